@@ -1,0 +1,157 @@
+spolt gain: DC differential gain in the hold configuration (architecture "Benches: gain", D6, D14)
+* The whole stage runs 15 warm-up periods and a 1 us hold with zero input; the transient's
+* end state then seeds the operating point: the floating nodes (top plates xp, xn and the
+* CMFB node) each get one charge fixture (a bench source through 1 GH) set to their
+* transient values, the phases are set to their hold levels, and the .op is compared with
+* the transient at the core's internal nodes: more than 10 mV apart anywhere (a latched or
+* metastable operating point) and dc_gain_db is printed as the sentinel 0.
+* dc_gain_db: |v(outp,outn)| / |v(xp,xn)| at 1 mHz, where the fixtures drive the top plates
+* (1 GH is 6 Mohm there, the 1 pF plates 1.6e14 ohm), i.e. the OTA's gain with its real
+* hold-phase loading at zero differential output.
+.include ../cir/spolt.sp
+.include inc/nextstage.sp
+.include inc/hold_stim.sp
+.include inc/stage_open.sp
+
+vdd vdd 0 {vdd}
+rph1 ph1s ph1 100
+rph2 ph2s ph2 100
+vin ic 0 {vdd/2}
+rsp ic inp 1k
+rsn ic inn 1k
+vrst vrst 0 {vdd/2}
+xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b nextstage
+xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b nextstage
+* charge fixtures (D14): one per floating node of the hold configuration
+lfxp xp fxp 1G
+vfxp fxp 0 dc {vdd/3} ac 0
+lfxn xn fxn 1G
+vfxn fxn 0 dc {vdd/3} ac 0 180
+lfcm cmfb fcm 1G
+vfcm fcm 0 dc {vdd/3}
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.save all
+.control
+tran 0.1n 2551n 0 0.5n
+* the transient's end state
+let n_end = length(time) - 1
+let e_xp = v(xp)[n_end]
+let e_xn = v(xn)[n_end]
+let e_cm = v(cmfb)[n_end]
+set e_xp = "$&e_xp"
+set e_cm = "$&e_cm"
+* the core's nodes (outputs, fold and source nodes, cascode gates, tail, booster internals)
+let e0 = v(outp)[n_end]
+let e1 = v(outn)[n_end]
+let e2 = v(xcore.fn_p)[n_end]
+let e3 = v(xcore.fn_n)[n_end]
+let e4 = v(xcore.gcn_p)[n_end]
+let e5 = v(xcore.gcn_n)[n_end]
+let e6 = v(xcore.fp_p)[n_end]
+let e7 = v(xcore.fp_n)[n_end]
+let e8 = v(xcore.gcp_p)[n_end]
+let e9 = v(xcore.gcp_n)[n_end]
+let e10 = v(xcore.xota.tail)[n_end]
+let e11 = v(xcore.xota.ts)[n_end]
+let e12 = v(xcore.xbn.tl)[n_end]
+let e13 = v(xcore.xbp.tl)[n_end]
+let e14 = v(xcore.xbp.lsp)[n_end]
+let e15 = v(xcore.xbp.lsn)[n_end]
+* the operating point in the hold configuration, seeded by the fixtures
+let vdd_v = v(vdd)[0]
+set vddv = "$&vdd_v"
+alter @vph2[dc] = $vddv
+alter @vph1[dc] = 0
+alter @vfxp[dc] = $&e_xp
+alter @vfxn[dc] = $&e_xn
+alter @vfcm[dc] = $&e_cm
+op
+let op_xp = v(xp)
+echo "op_xp_v = $&op_xp"
+echo "tran_xp_v = $e_xp"
+let op_cm = v(cmfb)
+echo "op_cmfb_v = $&op_cm"
+echo "tran_cmfb_v = $e_cm"
+let dmax = 0
+let d = abs(v(outp) - tran1.e0)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(outn) - tran1.e1)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.fn_p) - tran1.e2)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.fn_n) - tran1.e3)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.gcn_p) - tran1.e4)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.gcn_n) - tran1.e5)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.fp_p) - tran1.e6)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.fp_n) - tran1.e7)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.gcp_p) - tran1.e8)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.gcp_n) - tran1.e9)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.xota.tail) - tran1.e10)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.xota.ts) - tran1.e11)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.xbn.tl) - tran1.e12)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.xbp.tl) - tran1.e13)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.xbp.lsp) - tran1.e14)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.xbp.lsn) - tran1.e15)
+if d gt dmax
+  let dmax = d
+end
+let op_diff_mv = dmax * 1e3
+echo "op_diff_mv = $&op_diff_mv"
+set op_diff = "$&op_diff_mv"
+alter @vfxp[acmag] = 0.5
+alter @vfxn[acmag] = 0.5
+ac lin 1 1m 1m
+let a = mag(v(outp) - v(outn)) / mag(v(xp) - v(xn))
+let g = db(a)
+let od = $op_diff
+if od gt 10
+  echo "note: the operating point is more than 10 mV from the transient's end state: dc_gain_db is the sentinel"
+  let g = 0
+end
+let gg = g[0]
+echo "dc_gain_db = $&gg"
+.endc
+.end

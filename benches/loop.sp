@@ -1,0 +1,115 @@
+spolt loop: differential and common-mode loop gain by double injection (architecture "Benches: loop", D4, D14)
+* One transient: 15 warm-up periods, a 1 us hold (ph2), then a 1 us sample phase (ph1).
+* Hold configuration (ph2): the floating nodes (top plates xp, xn; the CMFB node cmfb) get
+* one charge fixture each (a bench source through 1 GH) at their transient values; the
+* differential loop is broken at the OTA inputs (benches/inc/stage_open.sp), the CM loop at
+* the core's cmfb gate. Sample configuration (ph1, S4 closed, S3 and S5 open; second
+* review, case 2): the CM loop again, where the output load is over six times lighter; the
+* top plates sit on vcm_in through S2 and keep their fixtures at the transient's values.
+* meas/loop_post.py combines the runs (Middlebrook) and prints pm_deg (worst crossing) and
+* cm_pm_deg (the worse of the two configurations).
+.include ../cir/spolt.sp
+.include inc/nextstage.sp
+.include inc/holdsample_stim.sp
+.include inc/stage_open.sp
+
+vdd vdd 0 {vdd}
+rph1 ph1s ph1 100
+rph2 ph2s ph2 100
+vin ic 0 {vdd/2}
+rsp ic inp 1k
+rsn ic inn 1k
+vrst vrst 0 {vdd/2}
+xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b nextstage
+xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b nextstage
+* charge fixtures (D14)
+lfxp xp fxp 1G
+vfxp fxp 0 dc {vdd/3}
+lfxn xn fxn 1G
+vfxn fxn 0 dc {vdd/3}
+lfcm cmfb fcm 1G
+vfcm fcm 0 dc {vdd/3}
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.save v(vdd) v(xp) v(xn) v(cmfb) v(outp) v(outn) v(vocm) v(cinn) v(cinp) v(cmfbc) i(vinjp) i(vinjn) i(vinjc)
+.control
+tran 0.1n 3554n 0 0.5n
+meas tran h_xp find v(xp) at=2550.5n
+meas tran h_xn find v(xn) at=2550.5n
+meas tran h_cm find v(cmfb) at=2550.5n
+meas tran s_xp find v(xp) at=3553.9n
+meas tran s_xn find v(xn) at=3553.9n
+meas tran s_cm find v(cmfb) at=3553.9n
+* keep the transient's values as variables: later plots cannot see the tran plot's vectors
+set h_xp = "$&h_xp"
+set h_xn = "$&h_xn"
+set h_cm = "$&h_cm"
+set s_xp = "$&s_xp"
+set s_xn = "$&s_xn"
+set s_cm = "$&s_cm"
+* ---- hold configuration
+alter @vph1[dc] = 0
+let vdd_v = v(vdd)[0]
+set vddv = "$&vdd_v"
+alter @vph2[dc] = $vddv
+alter @vfxp[dc] = $h_xp
+alter @vfxn[dc] = $h_xn
+alter @vfcm[dc] = $h_cm
+op
+let op_cm = v(cmfb)
+echo "hold_op_cmfb_v = $&op_cm"
+echo "hold_tran_cmfb_v = $h_cm"
+let op_ocm = (v(outp) + v(outn)) / 2
+echo "hold_op_outcm_v = $&op_ocm"
+* differential, voltage injection
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+ac dec 20 1k 10G
+let va = v(xp) - v(xn)
+let vb = v(cinn) - v(cinp)
+let vo = v(outp) - v(outn)
+wrdata loop_dm_v.txt real(va) imag(va) real(vb) imag(vb) real(vo) imag(vo)
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+* differential, current injection
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = 0.5
+ac dec 20 1k 10G
+let ib = -i(vinjp) + i(vinjn)
+wrdata loop_dm_i.txt real(ib) imag(ib)
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+* common mode, voltage then current injection
+alter @vinjc[acmag] = 1
+ac dec 20 1k 10G
+let va = v(cmfb)
+let vb = v(cmfbc)
+wrdata loop_cmh_v.txt real(va) imag(va) real(vb) imag(vb)
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+ac dec 20 1k 10G
+let ib = -i(vinjc)
+wrdata loop_cmh_i.txt real(ib) imag(ib)
+alter @iinjc[acmag] = 0
+* ---- sample configuration (ph1)
+alter @vph1[dc] = $vddv
+alter @vph2[dc] = 0
+alter @vfxp[dc] = $s_xp
+alter @vfxn[dc] = $s_xn
+alter @vfcm[dc] = $s_cm
+op
+let op_cm = v(cmfb)
+echo "sample_op_cmfb_v = $&op_cm"
+echo "sample_tran_cmfb_v = $s_cm"
+alter @vinjc[acmag] = 1
+ac dec 20 1k 10G
+let va = v(cmfb)
+let vb = v(cmfbc)
+wrdata loop_cms_v.txt real(va) imag(va) real(vb) imag(vb)
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+ac dec 20 1k 10G
+let ib = -i(vinjc)
+wrdata loop_cms_i.txt real(ib) imag(ib)
+.endc
+.end

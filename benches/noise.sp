@@ -1,0 +1,97 @@
+spolt noise: total differential output noise in hold, an estimate (architecture "Benches: noise", D12, D14)
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the
+* noise of this clocked stage is an ESTIMATE: .noise of the hold configuration from 1 kHz
+* to 10 GHz at the differential output (ota_uv), plus the sampled kT/C of the flip-around
+* (ktc_uv = sqrt(2 k T / (beta Cs)), D12), with beta and Cs measured in this deck at the
+* run's temperature, at 1 MHz, through the loop-break sources of benches/inc/stage_open.sp:
+*  - a unit differential current into the top plates, loop closed: the charge goes onto
+*    Cs, so Cs = 1 / (2 pi f |v(outp,outn)|); the current through the break sources into
+*    the OTA's inputs gives their capacitance Cg = |i| / (2 pi f |v(cinn,cinp)|);
+*  - a voltage injected at the break: the plate side then sees Cs against the rest of the
+*    plate's capacitance, beta_a = |v(xp,xn) / v(outp,outn)| (the OTA input carries no
+*    signal current in that run);
+*  - beta = 1 / (1/beta_a + Cg/Cs), the whole plate capacitance with the OTA's input.
+* total_uv = sqrt(ota_uv^2 + ktc_uv^2).
+* The operating point comes from the transient's end state through one charge fixture per
+* floating node (D14), printed beside the transient's value.
+.include ../cir/spolt.sp
+.include inc/nextstage.sp
+.include inc/hold_stim.sp
+.include inc/stage_open.sp
+
+vdd vdd 0 {vdd}
+rph1 ph1s ph1 100
+rph2 ph2s ph2 100
+vin ic 0 {vdd/2}
+rsp ic inp 1k
+rsn ic inn 1k
+vrst vrst 0 {vdd/2}
+xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b nextstage
+xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b nextstage
+lfxp xp fxp 1G
+vfxp fxp 0 dc {vdd/3}
+lfxn xn fxn 1G
+vfxn fxn 0 dc {vdd/3}
+lfcm cmfb fcm 1G
+vfcm fcm 0 dc {vdd/3}
+* the run's temperature in kelvin, read as a node voltage
+btk tk 0 v=temper+273.15
+rtk tk 0 1meg
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+tran 0.1n 2551n 0 0.5n
+let n_end = length(time) - 1
+let e_xp = v(xp)[n_end]
+let e_xn = v(xn)[n_end]
+let e_cm = v(cmfb)[n_end]
+alter @vph1[dc] = 0
+let vdd_v = v(vdd)[0]
+set vddv = "$&vdd_v"
+alter @vph2[dc] = $vddv
+alter @vfxp[dc] = $&e_xp
+alter @vfxn[dc] = $&e_xn
+alter @vfcm[dc] = $&e_cm
+set tran_cm = "$&e_cm"
+op
+let op_cm = v(cmfb)
+echo "op_cmfb_v = $&op_cm"
+echo "tran_cmfb_v = $tran_cm"
+let tk = v(tk)
+* beta: loop broken at the OTA inputs (voltage injection)
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+ac lin 1 1meg 1meg
+let beta_a = mag(v(xp) - v(xn)) / mag(v(outp) - v(outn))
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+* Cs: unit differential current into the top plates, loop closed
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = 0.5
+ac lin 1 1meg 1meg
+let cs = 1 / (2 * pi * 1e6 * mag(v(outp) - v(outn)))
+let cg = mag(-i(vinjp) + i(vinjn)) / (2 * pi * 1e6 * mag(v(cinn) - v(cinp)))
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+* the noise analysis wants an AC value on its input source (the fixture: open above DC)
+alter @vfxp[acmag] = 1
+noise v(outp,outn) vfxp dec 20 1k 10G
+* the noise command leaves its integrated plot current (onoise_total)
+* onoise_total is already the rms voltage over the band (checked: an RC gives sqrt(kT/C))
+let ota_uv = onoise_total * 1e6
+let beta = 1 / (1 / ac1.beta_a + ac2.cg / ac2.cs)
+let ktc_uv = sqrt(2 * 1.380649e-23 * op1.tk / (beta * ac2.cs)) * 1e6
+let total_uv = sqrt(ota_uv^2 + ktc_uv^2)
+let cs_pf = ac2.cs * 1e12
+let cg_pf = ac2.cg * 1e12
+let temp_c = op1.tk - 273.15
+echo "note: noise figures are an estimate from .noise in hold plus sampled kT/C"
+echo "beta = $&beta"
+echo "cs_pf = $&cs_pf"
+echo "cg_pf = $&cg_pf"
+echo "temp_c = $&temp_c"
+echo "ota_uv = $&ota_uv"
+echo "ktc_uv = $&ktc_uv"
+echo "total_uv = $&total_uv"
+.endc
+.end

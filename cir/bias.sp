@@ -1,0 +1,135 @@
+* bias_casc: constant-gm current reference with cascoded mirrors, start-up and the
+* vocm / vcm_in references (architecture "Budgets: Bias", D11; docs/blocks.md).
+*
+* Core (beta multiplier, I_ref = 20 uA at tt):
+*   leg A: vdd - MP1 - MPC1 - vcn -[Rn]- na - MNC1 - MN1 - vss        (MN1 diode through Rn)
+*   leg B: vdd - MP2 - MPC2 - vpg -[Rp]- vcp - MNC2 - MN2 - ns -[Rs]- vss  (MP2 diode through Rp)
+*   MN2 = 4 x MN1 with Rs (rppd) in its source sets gm(MN1) ~ 1/Rs, so I_ref ~ 1/(mu Cox Rs^2).
+*   Rn and Rp carry I_ref and set the low-voltage cascode gates vcn, vcp inside the two legs,
+*   so the cascodes start with the core (no separate cascode bias that would itself need a
+*   start-up). I*R of an rppd resistor in a constant-gm cell scales as 1/(mu*R), as the
+*   overdrive does, so the cascode headroom tracks the corners.
+* Outputs: each bias port is the gate of a reference device of docs/blocks.md (type, L,
+*   density, drain voltage), in its own 10 uA branch, so a kick from the core on one port
+*   does not reach the others or the core loop; each port has 1 pF cap_cmim to the rail of
+*   the devices it drives (1/gm of a 10 uA branch is about 15-20 kohm).
+* Start-up: Msu injects into vcn (through Rsu) while sx is low; Msn, a small copy of MP2,
+*   pulls sx to vdd once the core runs; Mw (gate at vcm_in) is the weak pull-down of sx and
+*   Csx holds sx low through a fast supply ramp.  Once started the injector is off and the
+*   start-up draws only I(Mw), a few hundred nA.
+*   START-UP LEG CURRENTS, from node pairs (Rsu = Rw = rppd w=0.5u l=39.1u, 20 kohm at tt,
+*   +-10% at the resistor corners):
+*     injector:        (v(vdd) - v(x.xbias.su_s)) / 20k
+*     weak pull-down:   v(x.xbias.sw) / 20k          (v(vss) = 0)
+* Bodies: NMOS at vss, PMOS n-wells at vdd (as the core's PMOS cascodes).
+*
+.subckt bias_casc vdd vss vbtail vbtc vbn vbp vbbn vbbp vbcm vcm_in vocm ibmon
+
+*--- constant-gm core --------------------------------------------------------------------
+* MN1 2 uA/um at L = 1.5u: moderate inversion (gm/Id ~ 7.5), where the constant-gm law holds
+xmn1  n1a na   vss  vss sg13_hv_nmos w=10u l=1.5u ng=2
+xmn2  n2a na   ns   vss sg13_hv_nmos w=40u l=1.5u ng=8
+* NMOS cascodes, L = 0.5u at 2 uA/um: V_DS(MN1, MN2) ~ 0.49 V from I*Rn
+xmnc1 na   vcn n1a  vss sg13_hv_nmos w=10u l=0.5u ng=2
+xmnc2 vcp  vcn n2a  vss sg13_hv_nmos w=10u l=0.5u ng=2
+* Rs sets I_ref (tuned for 20 uA at tt); rppd +-10% moves I_ref as 1/R^2
+xrs   ns   vss  vss rppd w=1u l=21.3u
+* Rn: I_ref*Rn lifts the cascode gate vcn above na (MN1's gate)
+xrn   vcn  na   vss rppd w=0.5u l=48u
+* PMOS mirror 1.2 uA/um at L = 1.5u and cascodes 3 uA/um at L = 0.5u: the same stack as
+* the core's tail (vbtail / vbtc), V_SD(MP) ~ 0.45 V from I_ref*Rp
+xmp1  p1a  vpg  vdd  vdd sg13_hv_pmos w=16.8u l=1.5u ng=4
+xmp2  p2a  vpg  vdd  vdd sg13_hv_pmos w=16.8u l=1.5u ng=4
+xmpc1 vcn  vcp  p1a  vdd sg13_hv_pmos w=6.6u l=0.5u ng=2
+xmpc2 vpg  vcp  p2a  vdd sg13_hv_pmos w=6.6u l=0.5u ng=2
+xrp   vpg  vcp  vss rppd w=0.5u l=53u
+
+*--- start-up ----------------------------------------------------------------------------
+* Rsu limits the injection to tens of uA and senses the injector current (see header)
+xrsu  vdd  su_s vss rppd w=0.5u l=39.1u
+* injector: on while sx is low (power-up, or core at zero current)
+xmsu  vcn  sx   su_s vdd sg13_hv_pmos w=2u l=1u
+* sense: copy of MP2 (~2.4 uA when running) pulls sx to vdd and turns the injector off
+xmsn  sx   vpg  vdd  vdd sg13_hv_pmos w=2u l=1.5u
+* weak pull-down: long NMOS on vcm_in (a gate, no load on the divider), a few hundred nA
+xmw   sx   vcm_in sw vss sg13_hv_nmos w=0.5u l=20u
+* Rw: sense of the weak pull-down current, v(sw)/Rw (20 kohm at tt); degenerates xmw
+xrw   sw   vss  vss rppd w=0.5u l=39.1u
+* holds sx low through a fast supply ramp (against the gate coupling of xmsu, xmsn)
+xcsx  sx   vss  cap_cmim w=6u l=6u
+
+*--- NMOS sinks from the core (2 uA/um copies of MN1, cascoded on vcn) ---------------------
+* feed the PMOS reference branches (10 uA each) and the ibmon monitor (20 uA)
+xmk1  k1   na   vss  vss sg13_hv_nmos w=5u l=1.5u
+xmkc1 vbtail vcn k1  vss sg13_hv_nmos w=5u l=0.5u
+xmk2  k2   na   vss  vss sg13_hv_nmos w=5u l=1.5u
+xmkc2 vbp  vcn  k2   vss sg13_hv_nmos w=5u l=0.5u
+xmk3  k3   na   vss  vss sg13_hv_nmos w=5u l=1.5u
+xmkc3 vbbn vcn  k3   vss sg13_hv_nmos w=5u l=0.5u
+xmk4  k4   na   vss  vss sg13_hv_nmos w=5u l=1.5u
+xmkc4 vbtc vcn  k4   vss sg13_hv_nmos w=5u l=0.5u
+xmk5  k5   na   vss  vss sg13_hv_nmos w=10u l=1.5u ng=2
+xmkc5 ibmon vcn k5   vss sg13_hv_nmos w=10u l=0.5u ng=2
+
+*--- PMOS sources from the core (1.2 uA/um copies of MP2, cascoded on vcp) ----------------
+* feed the NMOS reference branches (10 uA each)
+xmq1  q1   vpg  vdd  vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
+xmqc1 vbn  vcp  q1   vdd sg13_hv_pmos w=3.3u l=0.5u
+xmq2  q2   vpg  vdd  vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
+xmqc2 vbbp vcp  q2   vdd sg13_hv_pmos w=3.3u l=0.5u
+xmq3  q3   vpg  vdd  vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
+xmqc3 vbcm vcp  q3   vdd sg13_hv_pmos w=3.3u l=0.5u
+
+*--- PMOS references (L = 1.5u, 1.2 uA/um: 10 uA in 8.4 um) --------------------------------
+* vbtc: replica of the tail cascode (L = 0.5u, 3 uA/um) with its source held at
+* vdd - 0.45 V by Rtc (I*R tracks the overdrive, see header); diode, gate = drain = vbtc
+xrtc  vdd  tcs  vss rppd w=0.5u l=88u
+xmtc  vbtc vbtc tcs  vdd sg13_hv_pmos w=3.3u l=0.5u
+* vbtail: tail source replica under a tail-cascode replica on vbtc (V_SD 0.45 V exactly as
+* in the core); diode through the cascode
+xmrt  rt   vbtail vdd vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
+xmrtc vbtail vbtc rt  vdd sg13_hv_pmos w=3.3u l=0.5u
+* vbp, vbbn: V_SD 0.5 V, cascodes on vbtc at a lower density (1.4 uA/um)
+xmrp  rp   vbp  vdd  vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
+xmrpc vbp  vbtc rp   vdd sg13_hv_pmos w=7u l=0.5u
+xmrb  rb   vbbn vdd  vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
+xmrbc vbbn vbtc rb   vdd sg13_hv_pmos w=7u l=0.5u
+
+*--- NMOS references (L = 1.5u, 5 uA/um: 10 uA in 2 um), V_DS 0.5 V -----------------------
+* cascodes on vcn sized so that V_DS(reference) ~ 0.5 V
+xmrn  rn   vbn  vss  vss sg13_hv_nmos w=2u l=1.5u
+xmrnc vbn  vcn  rn   vss sg13_hv_nmos w=8u l=0.5u ng=2
+xmrbp rbp  vbbp vss  vss sg13_hv_nmos w=2u l=1.5u
+xmrbpc vbbp vcn rbp  vss sg13_hv_nmos w=8u l=0.5u ng=2
+xmrcm rcm  vbcm vss  vss sg13_hv_nmos w=2u l=1.5u
+xmrcmc vbcm vcn rcm  vss sg13_hv_nmos w=8u l=0.5u ng=2
+
+*--- decoupling: 1 pF on each bias port, to the rail of the devices it drives -----------
+xcd1  vdd  vbtail cap_cmim w=25.8u l=25.8u
+xcd2  vdd  vbtc   cap_cmim w=25.8u l=25.8u
+xcd3  vdd  vbp    cap_cmim w=25.8u l=25.8u
+xcd4  vdd  vbbn   cap_cmim w=25.8u l=25.8u
+xcd5  vbn  vss    cap_cmim w=25.8u l=25.8u
+xcd6  vbbp vss    cap_cmim w=25.8u l=25.8u
+xcd7  vbcm vss    cap_cmim w=25.8u l=25.8u
+
+*--- vocm = vdd/2 and vcm_in = vdd/3: rhigh dividers, decoupled by cap_cmim -----------------
+* vocm: 4 units of 25 kohm (33 uA at 3.3 V, 25 kohm Thevenin, tau 0.1 us with 4 pF): the
+* CMFB's refresh caps take 2*Cr*(out_cm - vocm) from vocm each period while the output CM
+* wakes up, and the output CM then lags vocm's recovery. With 4 x 100 kohm (tau 0.4 us) the
+* sh bench still read 12 mV of CM error after 15 periods (docs/notes.md); a one-period
+* recovery removes that lag. It costs 25 uA over the plan's 150 uA bias overhead.
+xro1  vdd  ro1  vss rhigh w=1u l=18.25u
+xro2  ro1  vocm vss rhigh w=1u l=18.25u
+xro3  vocm ro3  vss rhigh w=1u l=18.25u
+xro4  ro3  vss  vss rhigh w=1u l=18.25u
+* vcm_in: 2 units over 1 unit of 550 kohm (2 uA); the sampler's top plates return to about
+* vcm_in each period, so it takes little charge
+xri1  vdd  ri1  vss rhigh w=0.5u l=200u
+xri2  ri1  vcm_in vss rhigh w=0.5u l=200u
+xri3  vcm_in vss vss rhigh w=0.5u l=200u
+* vcm_in: 2.2 pF keeps >= 2 pF at the cap corners (-10%).  vocm: 4 pF, since the lag of
+* the output CM behind a recovering vocm goes as Q/(R*C^2) (dev check, slow_cold)
+xcvo  vocm vss  cap_cmim w=51.6u l=51.6u
+xcvi  vcm_in vss cap_cmim w=38.3u l=38.3u
+.ends bias_casc

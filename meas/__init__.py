@@ -1,0 +1,1 @@
+"""Spolt measurements: sine/delay fit, FFT figures, settling arithmetic, waveform reading."""

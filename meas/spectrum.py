@@ -1,0 +1,53 @@
+"""Spectral figures of a coherent record of held samples.
+
+The record holds N samples of a sine on an exact bin (coherent: the tone sits in bin k, with
+k and N coprime), so no window is used. Powers are per bin of the one-sided spectrum.
+SFDR: tone power over the largest other bin (DC excluded). SNDR: tone power over the sum of
+all other bins (DC excluded).
+"""
+import math
+
+import numpy as np
+
+from .wave import MeasError
+
+
+def _bins(x, k):
+    x = np.asarray(x, dtype=float)
+    n = x.size
+    if n < 8:
+        raise MeasError("record shorter than 8 samples")
+    if not np.all(np.isfinite(x)):
+        raise MeasError("non-finite sample in the record")
+    if not (0 < k < n // 2):
+        raise MeasError(f"tone bin {k} outside 1..{n // 2 - 1}")
+    if math.gcd(k, n) != 1:
+        raise MeasError(f"tone bin {k} and record length {n} are not coprime")
+    p = np.abs(np.fft.rfft(x)) ** 2
+    if p[k] <= 0:
+        raise MeasError("no tone in the record")
+    return p
+
+
+def sfdr_dbc(x, k):
+    """Tone power over the largest spur (any bin but DC and the tone), in dBc."""
+    p = _bins(x, k)
+    spur = np.delete(p, [0, k])
+    worst = float(np.max(spur))
+    if worst <= 0:
+        worst = p[k] * 1e-30
+    return 10 * math.log10(p[k] / worst)
+
+
+def sndr_db(x, k):
+    """Tone power over all other power (DC excluded), in dB."""
+    p = _bins(x, k)
+    rest = float(np.sum(np.delete(p, [0, k])))
+    if rest <= 0:
+        rest = p[k] * 1e-30
+    return 10 * math.log10(p[k] / rest)
+
+
+def tone_bin(n, k_over_n):
+    k = int(round(n * k_over_n))
+    return k
