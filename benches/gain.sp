@@ -151,7 +151,7 @@ if od gt 10
   echo "note: the operating point is more than 10 mV from the transient's end state: dc_gain_db is the sentinel"
   let g = 0
 end
-let gg = g[0]
+let gg = g
 echo "dc_gain_db = $&gg"
 .endc
 .end

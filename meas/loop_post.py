@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import loopgain  # noqa: E402
-from meas.wave import MeasError, read_wrdata  # noqa: E402
+from meas.wave import MeasError, read_wrdata, run_post  # noqa: E402
 
 
 def cplx(cols, k):
@@ -48,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasError as e:
-        print(f"loop_post: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "loop_post")

@@ -15,7 +15,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import settle  # noqa: E402
-from meas.wave import MeasError, read_wrdata, sample_at  # noqa: E402
+from meas.wave import MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
 STEPS = [(1500e-9, +1.0), (2600e-9, -1.0)]
 T_RISE = 51.1e-9
@@ -45,22 +45,17 @@ def main():
         steps.append({"v40": v40 - offset, "vfinal": vf - offset, "vin": sgn * VIN, "outs": outs})
         print(f"step_{'up' if sgn > 0 else 'down'}_err_pct = {settle.step_error_pct(v40, vf):.6f}")
     t_first = STEPS[0][0] + T_40
-    cm = (sample_at(t, op, [t_first])[0] + sample_at(t, on, [t_first])[0]) / 2
-    cm_err_mv = abs(cm - sample_at(t, vocm, [t_first])[0]) * 1e3
+    cm_err = cm_err_mv(t, op, on, vocm, t_first)
     fig, why = settle.settle_figure(steps, out_min=vdd / 2 - 0.6, out_max=vdd / 2 + 0.6)
     for w in why:
         print(f"note: {w}")
     print(f"offset_mv = {offset * 1e3:.4f}")
-    print(f"cm_err_mv = {cm_err_mv:.4f}")
-    if cm_err_mv > CM_LIMIT_MV:
-        print(f"note: output CM {cm_err_mv:.2f} mV off vocm at the first record: error_pct is the sentinel")
+    print(f"cm_err_mv = {cm_err:.4f}")
+    if cm_err > CM_LIMIT_MV:
+        print(f"note: output CM {cm_err:.2f} mV off vocm at the first record: error_pct is the sentinel")
         fig = settle.SENTINEL
     print(f"error_pct = {fig:.6f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasError as e:
-        print(f"settle_post: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "settle_post")

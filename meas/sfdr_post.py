@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import spectrum  # noqa: E402
-from meas.wave import MeasError, read_wrdata, sample_at  # noqa: E402
+from meas.wave import MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
 T = 100e-9
 N, K = 64, 31
@@ -26,20 +26,15 @@ def main():
     t, (op, on, vocm) = read_wrdata(os.path.join(d, "sfdr_wave.txt"), 3)
     th = (np.arange(FIRST, FIRST + N)) * T + T_HELD
     held = sample_at(t, op - on, th)
-    cm0 = (sample_at(t, op, th[:1])[0] + sample_at(t, on, th[:1])[0]) / 2
-    cm_err_mv = abs(cm0 - sample_at(t, vocm, th[:1])[0]) * 1e3
+    cm_err = cm_err_mv(t, op, on, vocm, th[0])
     sfdr = spectrum.sfdr_dbc(held, K)
-    print(f"cm_err_mv = {cm_err_mv:.4f}")
+    print(f"cm_err_mv = {cm_err:.4f}")
     print(f"sndr_db = {spectrum.sndr_db(held, K):.3f}")
-    if cm_err_mv > CM_LIMIT_MV:
+    if cm_err > CM_LIMIT_MV:
         print("note: output CM off vocm at the first record: sfdr_dbc is the sentinel 0")
         sfdr = 0.0
     print(f"sfdr_dbc = {sfdr:.3f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasError as e:
-        print(f"sfdr_post: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "sfdr_post")

@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import sinefit  # noqa: E402
-from meas.wave import MeasError, read_wrdata, sample_at  # noqa: E402
+from meas.wave import MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
 T = 100e-9          # clock period (fs = 10 MHz)
 FIN = 3 / 64 / T    # input tone
@@ -57,24 +57,19 @@ def main():
     th = k * T + T_HELD
     ts = k * T + T_SAMPLE
     held = sample_at(t, op - on, th)
-    cm0 = (sample_at(t, op, th[:1]) + sample_at(t, on, th[:1]))[0] / 2
-    cm_err_mv = abs(cm0 - sample_at(t, vocm, th[:1])[0]) * 1e3
+    cm_err = cm_err_mv(t, op, on, vocm, th[0])
     err, delay, offset = sinefit.error_lsb(ts, held, AMP, FIN, PHASE)
     capt = np.array([capture(t, cpt - cpb, gp, kk * T) - capture(t, cnt - cnb, gn, kk * T) for kk in k])
     capture_err = float(np.max(np.abs(capt - held))) / sinefit.LSB_V
-    print(f"cm_err_mv = {cm_err_mv:.4f}")
+    print(f"cm_err_mv = {cm_err:.4f}")
     print(f"fit_delay_ns = {delay * 1e9:.4f}")
     print(f"fit_offset_mv = {offset * 1e3:.4f}")
     print(f"capture_err_lsb = {capture_err:.4f}")
-    if cm_err_mv > CM_LIMIT_MV:
-        print(f"note: output CM {cm_err_mv:.2f} mV off vocm at the first record (> {CM_LIMIT_MV} mV): error_lsb is the sentinel")
+    if cm_err > CM_LIMIT_MV:
+        print(f"note: output CM {cm_err:.2f} mV off vocm at the first record (> {CM_LIMIT_MV} mV): error_lsb is the sentinel")
         err = SENTINEL
     print(f"error_lsb = {err:.4f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasError as e:
-        print(f"sh_post: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "sh_post")

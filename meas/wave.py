@@ -79,3 +79,19 @@ def read_figures(path):
     if not out:
         raise MeasError(f"{path}: no figures")
     return out
+
+
+def cm_err_mv(t, op, on, vocm, at):
+    """|output CM - vocm| in mV at time `at` (D9: read at the first record)."""
+    v = sample_at(t, (op + on) / 2 - vocm, [at])[0]
+    return abs(v) * 1e3
+
+
+def run_post(main, name):
+    """Run a post script's main(); a failed measurement exits non-zero with its reason."""
+    import sys
+    try:
+        main()
+    except MeasError as e:
+        print(f"{name}: {e}", file=sys.stderr)
+        sys.exit(1)

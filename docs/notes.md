@@ -60,3 +60,65 @@ CMFB node near 0 V, so the outputs start railed (1.5 V of CM error); the refresh
 per period is Cr over all the capacitance on the CMFB node, which includes about 0.35 pF
 of sink gates as well as Cc: with Cr = 0.1 pF that is only 0.13. Fix: Cr = 0.3 pF a side
 (factor 0.45 a period), at the cost of 0.2 pF more hold load on each output.
+
+## A 1 GH / 1 F fixture stalled the booster's kick transient (boost bench)
+Seen: the kick-and-release transient made no progress in 2 minutes. Cause: the inductor
+fixture on the booster inputs. Fix: 1 Gohm plus 1 uF per booster input in that bench (an
+RC of 1000 s), no inductor.
+
+## A 1 Tohm fixture was as weak as gmin (boost bench, slow_cold)
+Seen: the P booster dead (0.6 nA) and boost_n's input margin at -117 mV. Cause: the
+operating point fell back to gmin stepping, and gmin (1e-12 S) pulled the 1 Tohm-fixed
+booster inputs to about 0 V. Fix: 1 Gohm.
+
+## boost_n's input conductance ate its gain (boost bench, slow)
+Seen: 29.3 dB differential gain at slow (row budget 30 dB). Cause: at L = 1 um the input
+pair's output conductance (3.8 uS) exceeded the Lu-Wu load's gm_d (1 - k). Fix: inputs
+40u/1.5u: 31.0 dB nominal, at least 30.6 dB over 10 mismatch samples at slow.
+
+## boost_p's local loop had 64 deg of margin (boost dev deck)
+Cause: the level-shift follower pole (10 uA into 74 fF of pair gate) and a 150 um P cascode
+gate (0.17 pF) were too slow. Fix: 15 uA followers, a 20u/1u pair and an 80 um cascode:
+73 deg.
+
+## `gnd` is a reserved name in the control language (boost bench)
+Seen: a measure silently vanished. Cause: `let gnd = ...` fails ("no such vector as 0").
+Fix: another name.
+
+## Sampler: boost too low, S1 too weak at slow (sampler dev decks)
+Seen: a 0.6 pF boost cap gave only 0.80 vdd of boost; S1 at 24 um was 94 to 102 ohm at slow
+(85 C), which is the worst corner for it, not slow_cold. Fix: 0.9 pF boost cap, S1 30 um.
+
+## Sampler delays left their window at slow (sampler dev decks)
+Seen: after tuning at tt, S1 opened 1.03 ns and S3 1.04 ns after their edges at slow.
+Cause: slow (85 C) is the slowest corner for the drivers. Fix: shorter rppd delay
+resistors and a larger driver for S3's NMOS gate (its two gates now within 0.1 ns).
+
+## The replica's S5 opened before its bottom-plate switch (nextstage dev deck)
+Seen: the captured sample moved by millivolts. Cause: S5's driver hung on the bottom-plate
+switch's gate node. Fix: a separate driver for the bottom-plate switch and an rppd delay
+for S5. Half-size dummy switches overcorrected and slowed S5 past S3's opening; slower S5
+edges left S5 on when S3 opened; both were dropped.
+
+## Tight tolerances with the 1 GH fixtures stopped the AC benches' transients (gain, loop)
+Seen: "timestep too small" at the start of the long hold, at a bias resistor's internal
+node. Cause: the 1 GH fixture inductors with reltol 1e-6 (and 1e-5) and gear integration;
+the same transient without the inductors, or with reltol 1e-4, runs. Fix: reltol 1e-4 in
+gain, loop and noise; the .op then lies 0.29 mV from the transient's end state at the
+core's nodes (gain, tt), inside the 10 mV check.
+
+## .noise aborted with "Too many iterations without convergence" (noise bench)
+Cause: not convergence: the noise input source (the top-plate fixture) had no AC value,
+and a `.save` list also kept the noise vectors out. Fix: the deck gives the fixture an AC
+value before `noise` and saves all.
+
+## onoise_total is already an rms voltage (noise bench)
+Seen: 11.7 mV of OTA noise. Cause: the deck took the square root of onoise_total, which
+ngspice gives in V rms (checked: an RC reads sqrt(kT/C)). Fix: ota_uv = onoise_total * 1e6:
+137 uV at tt, 85 C.
+
+## beta from the loop-break voltage run missed the OTA's input (noise bench)
+Seen: beta 0.97. Cause: with the voltage injected at the OTA input, the input carries no
+signal current, so the plate side sees only Cs and the switch and wire capacitance. Fix:
+the OTA input capacitance is read from the current-injection run (0.255 pF) and added:
+beta 0.768.
