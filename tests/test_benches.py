@@ -53,3 +53,27 @@ def test_generated_stimulus_is_current(tmp_path):
     subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gen_stim.py")], check=True)
     for n in names:
         assert open(os.path.join(inc, n)).read() == before[n], n
+
+
+def stim_params(name):
+    with open(os.path.join(ROOT, "benches", "inc", name)) as f:
+        for line in f:
+            if line.startswith(".param"):
+                return dict(kv.split("=") for kv in line.split()[1:])
+    raise AssertionError(f"no .param line in {name}")
+
+
+def test_deck_times_match_the_stimulus():
+    # control sections cannot read .param, so the decks carry the generated times as literals
+    hold = stim_params("hold_stim.sp")["tstop_held"]
+    hs = stim_params("holdsample_stim.sp")
+    st = stim_params("settle_stim.sp")["tstop_settle"]
+
+    def deck(name):
+        return open(os.path.join(ROOT, "benches", name)).read()
+
+    for d in ("gain.sp", "noise.sp"):
+        assert re.search(r"^tran \S+ " + re.escape(hold.replace(".000n", "n")) + " ", deck(d), re.M), d
+    assert re.search(r"^tran \S+ " + re.escape(hs["t_sample_end"].replace(".000n", "n")) + " ", deck("loop.sp"), re.M)
+    assert "at=" + hs["t_hold_end"].replace("00n", "n") in deck("loop.sp")
+    assert re.search(r"^tran \S+ " + re.escape(st.replace(".000n", "n")) + " ", deck("settle.sp"), re.M)
