@@ -5,6 +5,16 @@ spolt gain: DC differential gain in the hold configuration (architecture "Benche
 * transient values, the phases are set to their hold levels, and the .op is compared with
 * the transient at the core's internal nodes: more than 10 mV apart anywhere (a latched or
 * metastable operating point) and dc_gain_db is printed as the sentinel 0.
+* Two fixtures are trimmed by the bench from the outputs, since the OTA's input and the
+* CMFB node are open at DC and both reach the outputs with gains of 1e4 and more: a bare
+* source would have to hold xp - xn, or cmfb, to the transient's value within a fraction
+* of a microvolt, finer than the transient resolves its node values (reltol 1e-4) and
+* finer than the slow drift of a 1 us hold. With mismatch the untrimmed .op lay 13 to
+* 1300 mV off (docs/notes.md). Trims: v(fxn) = v(fxn0) - 0.1 (v(outp,outn) - v(dref)),
+* v(fcm) = v(fcm0) + 0.1 (out_cm - v(cmref)), dref and cmref the transient's differential
+* and CM output. They place only the two outputs; every other node of the core (booster
+* gates and internals, fold and source nodes, tail) is still compared with the
+* transient, and the AC ratio v(outp,outn) / v(xp,xn) is still the OTA's gain.
 * dc_gain_db: |v(outp,outn)| / |v(xp,xn)| at 1 mHz, where the fixtures drive the top plates
 * (1 GH is 6 Mohm there, the 1 pF plates 1.6e14 ohm), i.e. the OTA's gain with its real
 * hold-phase loading at zero differential output.
@@ -26,9 +36,13 @@ xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b nextstage
 lfxp xp fxp 1G
 vfxp fxp 0 dc {vdd/3} ac 0
 lfxn xn fxn 1G
-vfxn fxn 0 dc {vdd/3} ac 0 180
+vfxn fxn0 0 dc {vdd/3} ac 0 180
+vdref dref 0 dc 0
+bfxn fxn fxn0 v = -0.1 * (v(outp) - v(outn) - v(dref))
 lfcm cmfb fcm 1G
-vfcm fcm 0 dc {vdd/3}
+vfcm fcm0 0 dc {vdd/3}
+vcmref cmref 0 dc {vdd/2}
+bfcm fcm fcm0 v = 0.1 * (0.5 * (v(outp) + v(outn)) - v(cmref))
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .save all
@@ -65,6 +79,10 @@ alter @vph2[dc] = $vddv
 alter @vph1[dc] = 0
 alter @vfxp[dc] = $&e_xp
 alter @vfxn[dc] = $&e_xn
+let e_od = e0 - e1
+alter @vdref[dc] = $&e_od
+let e_oc = 0.5 * (e0 + e1)
+alter @vcmref[dc] = $&e_oc
 alter @vfcm[dc] = $&e_cm
 op
 let op_xp = v(xp)

@@ -122,3 +122,30 @@ Seen: beta 0.97. Cause: with the voltage injected at the OTA input, the input ca
 signal current, so the plate side sees only Cs and the switch and wire capacitance. Fix:
 the OTA input capacitance is read from the current-injection run (0.255 pF) and added:
 beta 0.768.
+
+## The gain bench's operating point railed with mismatch (gain, run of 2026-12-25)
+Seen: in the first whole `signoff run`, 36 of the 40 mismatch samples printed the sentinel
+0: the .op lay 13 to 1300 mV from the transient's end state (0.29 mV at tt without
+mismatch). Cause: the bench, not the circuit. The OTA's input and the CMFB node are open at
+DC, so the three fixtures fixed xp, xn and cmfb to their transient values, and the outputs
+followed them with gains of 1e4 and more: with an offset of millivolts, xp - xn had to be
+right within 0.1 uV, finer than the transient resolves it. The worst node after a
+differential trim alone was the output CM (5 to 8 mV), from cmfb. Fix: the xn and cmfb
+fixtures' sources are trimmed by the bench from the outputs (gain 0.1 V/V) towards the
+transient's differential and CM output; every other node of the core is still compared.
+tt, 2 samples: op_diff 0.24 and 0.49 mV, dc_gain 90.0 and 94.5 dB.
+
+## Output CM 15 to 60 mV off vocm at the corners and with mismatch (sh, settle, sfdr; same run)
+Seen: cm_err_mv 3.6 mV at tt, 15 mV at slow, 26 mV at fast, 29 mV at slow_cold, and 0.5 to
+62 mV over the settle bench's mismatch samples, so that `function`, `sfdr` and `settling`
+print their sentinels at those corners and samples (the settle steps themselves are within
+0.0102% in every sample). Cause: a plain SC CMFB has no gain ahead of its error device:
+in steady state v(cmfb) - vbcm = out_cm - vocm, so the output CM is off by exactly the
+difference between the cmfb voltage that balances the core's currents and vbcm. vbcm is a
+diode at the sinks' density, right only while every mirror ratio is exact; an imbalance
+dI of the core's sink, source and tail currents moves it by dI / gm_cmfb, with gm_cmfb about
+1.5 mS (30% of the sinks): 1% of the 1 mA balance is 7 mV. At the corners the imbalance is
+systematic (drain voltages of the references against the core's), with mismatch it is
+mostly the small 10 uA reference devices of vbn, vbp, vbtail and vbcm. Not fixed yet: the
+rows are on `signoff/pending`. Candidates: vbcm from a scaled replica of one half of the
+core (tracks the corners), larger reference devices, and a larger CMFB share of the sinks.
