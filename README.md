@@ -30,7 +30,37 @@ high-impedance nodes or adds its pole-zero doublets.
 benches).
 
 ## Results
-RESULTS_TABLE
+From `.ci/run` on a clean clone of commit c52573c (2026-12-25, 06:54 to 07:26 UTC, its
+`signoff run signoff/spolt.toml`, verdict SIGNOFF OPEN), copied from its
+`build/signoff/spolt/spec/table.md`. Every figure is from the schematic (nothing is drawn
+or extracted yet); "Where" names the worst corner or mismatch sample. The missed rows are on
+`signoff/pending` with their reasons. 99 LSB, 100 % and 0 dBc are sentinels, not
+measurements: those benches print them when the output CM is more than 5 mV off vocm at
+the first record (D9), which it is at the corners (15 to 29 mV) and in most mismatch
+samples (docs/notes.md); at those points the settle steps themselves are within 0.0102%.
+The model rows wait for the real-number model.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Main function at typical: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1507 | LSB | tt | 0.1507 | 0.1507 | met on the schematic |
+| Main function at every corner: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 99 | LSB | slow | 0.1507 | 99 | missed on the schematic |
+| DC differential gain, hold configuration, every corner with mismatch | at least 84 | 88.498 | dB | slow sample 2 | 88.498 | 107.1 | met on the schematic |
+| Hold settling error at 40 ns, share of a 2 Vppd step, every corner with mismatch | at most 0.025 | 100 | % | tt sample 1 | 0.001047 | 100 | missed on the schematic |
+| Closed-loop phase margin of the differential loop in the hold configuration | at least 55 | 89.75 | deg | fast | 89.75 | 93.34 | met on the schematic |
+| SFDR at 2 Vppd, coherent input at 31/64 of the sample rate, 64-sample record, transistors | at least 70 | 0 | dBc | slow | 0 | 102.4 | missed on the schematic |
+| Total differential output noise at 85 C, rms: estimate from .noise in hold plus sampled kT/C | at most 180 | 183.54 | uV | fast temp=85 | 175.05 | 183.54 | missed on the schematic |
+| Supply power at typical, averaged over whole clock periods | at most 8 | 4.7181 | mW | tt | 4.7181 | 4.7181 | met on the schematic |
+| Model against transistors: difference of hold settling errors at 40 ns, share of the 2 Vppd step | at most 0.005 |  | % |  |  |  | not measured |
+| Bias start-up: from the supply reaching 90% until the bias current is within 2% of its final value | at most 2 | 0.84015 | us | slow_cold | 0.22146 | 0.84015 | met on the schematic |
+| Phase margin of the main common-mode loop (switched-capacitor CMFB) in the hold configuration | at least 45 | 85.68 | deg | slow_cold | 85.68 | 86.15 | met on the schematic |
+| N-side booster common-mode gain below one, with no common-mode loop | at most 0 | -20.374 | dB | slow | -21.639 | -20.374 | met on the schematic |
+| P-side booster common-mode gain below one, with no common-mode loop | at most 0 | -23.35 | dB | slow | -33.482 | -23.35 | met on the schematic |
+| Differential output offset from mismatch, untrimmed (correlated double sampling removes it): sigma of 30 samples | no limit | 4.0634 | mV | tt, sigma of 30 samples | 4.0634 | 4.0634 | measured on the schematic (stretch) |
+| Stretch: DC differential gain at typical | at least 95 | 96.913 | dB | tt | 96.913 | 96.913 | met on the schematic (stretch) |
+| Stretch: SNDR of the model with mismatch, 1024-point record | at least 72 |  | dB |  |  |  | not measured (stretch) |
+| Second review, case 2: CM loop phase margin in the sample configuration (S4 closed, S3 and S5 open), where the output load is over six times lighter | at least 45 | 85.68 | deg | slow_cold | 85.68 | 86.15 | met on the schematic |
+| Second review, case 3: start-up from the forced zero-current state with the supply steady (a slow supply ramp must not be what starts the bias) | at most 2 | 0.84015 | us | slow_cold | 0.22146 | 0.84015 | met on the schematic |
+| Second review, case 4: what the next stage captures at ph2's fall against the held output at the end of hold, worst of 16 records | at most 1 | 1.2802 | LSB | slow_cold | 0.2108 | 1.2802 | missed on the schematic |
 
 ## Use
 - `make sim`: the main job, the `sh` bench at the typical corner: the whole stage samples
