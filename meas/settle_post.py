@@ -15,14 +15,13 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import settle  # noqa: E402
-from meas.wave import MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
+from meas.wave import CM_LIMIT_MV, MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
 STEPS = [(1500e-9, +1.0), (2600e-9, -1.0)]
 T_RISE = 51.1e-9
 T_40 = T_RISE + 40e-9
 T_FINAL = 51e-9 + 1000e-9 - 0.1e-9
 VIN = 1.0        # differential input magnitude, V
-CM_LIMIT_MV = 5.0
 
 
 def main():

@@ -12,13 +12,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import spectrum  # noqa: E402
-from meas.wave import MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
+from meas.wave import CM_LIMIT_MV, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
 T = 100e-9
 N, K = 64, 31
 FIRST = 15
 T_HELD = 97.9e-9
-CM_LIMIT_MV = 5.0
 
 
 def main():

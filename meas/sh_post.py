@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import sinefit  # noqa: E402
-from meas.wave import MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
+from meas.wave import CM_LIMIT_MV, MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
 T = 100e-9          # clock period (fs = 10 MHz)
 FIN = 3 / 64 / T    # input tone
@@ -30,7 +30,6 @@ T_HELD = 97.9e-9    # end of hold, just before ph2 falls at 98 ns
 T_CAPT = (98.0e-9, 100.5e-9)   # window after ph2's fall in which the bottom-plate switch opens
 V_OFF = 0.3         # the bottom-plate switch's gate is below this: off
 SENTINEL = 99.0
-CM_LIMIT_MV = 5.0
 
 
 def capture(t, vcap, gate, t0):

@@ -5,6 +5,7 @@ value that is not a finite number raises MeasError; nothing is read as a zero.
 """
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -81,6 +82,11 @@ def read_figures(path):
     return out
 
 
+# D9 (architecture "Benches and figures"): a bench whose output CM is further than this
+# from vocm at its first record prints its figure as a sentinel.
+CM_LIMIT_MV = 5.0
+
+
 def cm_err_mv(t, op, on, vocm, at):
     """|output CM - vocm| in mV at time `at` (D9: read at the first record)."""
     v = sample_at(t, (op + on) / 2 - vocm, [at])[0]
@@ -89,7 +95,6 @@ def cm_err_mv(t, op, on, vocm, at):
 
 def run_post(main, name):
     """Run a post script's main(); a failed measurement exits non-zero with its reason."""
-    import sys
     try:
         main()
     except MeasError as e:

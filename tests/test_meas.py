@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from meas import settle, sinefit, spectrum
-from meas.wave import MeasError, read_figures, read_wrdata, sample_at
+from meas.wave import MeasError, cm_err_mv, read_figures, read_wrdata, sample_at
 
 FS = 10e6
 T = 1 / FS
@@ -276,3 +276,25 @@ def test_sh_post_missing_file_fails(tmp_path):
     r = subprocess.run([sys.executable, os.path.join(root, "meas", "sh_post.py")],
                        env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
     assert r.returncode != 0
+
+
+def cm_record(cm_off_v):
+    # outputs 1.65 V -+ 0.5 V; the CM steps from vocm + cm_off_v to vocm at 50 ns
+    t = np.linspace(0, 100e-9, 101)
+    vocm = np.full_like(t, 1.65)
+    cm = np.where(t < 50e-9, 1.65 + cm_off_v, 1.65)
+    return t, cm + 0.5, cm - 0.5, vocm
+
+
+@pytest.mark.parametrize("off", [+6e-3, -6e-3])
+def test_cm_err_is_the_size_of_the_offset_of_either_sign(off):
+    t, op, on, vocm = cm_record(off)
+    assert abs(cm_err_mv(t, op, on, vocm, 20e-9) - 6.0) < 1e-9
+    # read at the given instant: the CM is back at vocm after 50 ns
+    assert cm_err_mv(t, op, on, vocm, 80e-9) < 1e-9
+
+
+def test_cm_err_outside_the_record_fails():
+    t, op, on, vocm = cm_record(6e-3)
+    with pytest.raises(MeasError):
+        cm_err_mv(t, op, on, vocm, 200e-9)

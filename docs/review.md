@@ -28,3 +28,25 @@ latest result. "Not run yet" rows say why. Results name their run; all are schem
 | R3 | start-up tested only with a fast ramp | `startup` adds a run from the forced zero-current state with vdd steady; own row `startup_forced` | signoff sim, tt: ramp run 0 us (within 2% before the supply reaches 90%), forced run 0.358 us; a dev run with the injector removed prints 99. CI run: startup_forced 0.22 to 0.84 us |
 | R4 | S3 and the next stage's switch open on the same edge | S3 opens 0.66 to 0.72 ns after ph2 falls (own delay); the replica samples on its bottom plate at ph2's fall; `sh` prints `capture_err_lsb`; own row `capture` (at most 1 LSB) | signoff sim, tt: 0.60 LSB. S3 delay window 0.51 to 0.95 ns over the four corners (sampler dev decks). CI run: 0.21 to 1.28 LSB, over 1 LSB at slow_cold: on `signoff/pending` |
 
+
+## Operating points and waveforms read (2026-12-25, schematic)
+- Operating points in hold, every corner without mismatch: a dev copy of `gain` (not
+  committed; the product benches cannot name devices once the core is extracted) printed
+  PSP's `vsat` (V_DS - V_DSsat) and `ids` of each of the 72 MOS of spolt_core and
+  bias_casc after the seeded .op (signoff sim --schematic). Every device is saturated but
+  the bias cell's start-up sense PMOS (xmsn, 0.1 to 0.45 uA, in triode by design). Least
+  core margin: 196 mV at tt (tail source), 111 mV at slow (boost_p tail), 181 mV at fast
+  (tail source), 151 mV at slow_cold (PMOS sources and tail cascode). The boosters are not
+  latched: diode and cross loads carry 20.6 / 19.0 uA at tt and 15.6 / 14.4 uA at
+  slow_cold (the ratio of k = 0.92). At slow_cold the bias current is 15.2 uA, not 20 uA.
+- `settle` waveform, tt (signoff sim, the bench's own tolerances): ph2's start kicks the
+  output to -0.35 V differential and the CM 124 mV below vocm (the replica's charge
+  sharing); the step is within 22 uV of its final value at 40 ns in both directions. The
+  falling step then overshoots to 41 uV at 50 ns and returns over about 300 ns, with the
+  output CM 16 mV above vocm at 25 ns decaying on the same scale (before the falling step
+  the ph1 CM is 36 mV above vocm, 11 mV before the rising one). The settling row has room
+  (500 uV); the slow CM-coupled tail is something the model's doublet term must follow for
+  model_agreement (budget 30 uV, D13).
+- Warm-up (same run): the output CM error at the end of each hold falls from 1.04 V
+  (period 0) by about 0.5 a period to 3.7 mV at period 14, against the 3.1 mV static
+  offset of the plain SC CMFB at tt.
