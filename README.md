@@ -1,9 +1,10 @@
 # Spolt
 
 Spolt is a fully differential switched-capacitor sample-and-hold for the shared 12-bit
-column-group ADC of a CMOS image sensor. It samples a 2 Vppd input at 10 MS/s onto 1 pF a
-side and settles to 0.025% of a 2 Vppd step within 40 ns while driving a 2 pF next stage.
-It is built in IHP SG13G2 with sg13_hv MOS, on a 3.0 to 3.6 V supply, from -40 to 85 C.
+column-group ADC of a CMOS image sensor. Its specification: sample a 2 Vppd input at
+10 MS/s onto 1 pF a side and settle to 0.025% of a 2 Vppd step within 40 ns while driving
+a 2 pF next stage, in IHP SG13G2 with sg13_hv MOS, on a 3.0 to 3.6 V supply, from -40 to
+85 C. What the circuit does so far is in the table of results below.
 
 What sets it apart: the folded-cascode OTA is gain-boosted with differential-only boosters.
 Each booster is a modified Lu-Wu stage with cross-coupled loads, so its common-mode gain

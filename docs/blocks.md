@@ -42,9 +42,11 @@ PMOS source 270 uA; each booster at most 100 uA; bias at most 150 uA with refere
 
 ## CMFB
 `cmfb` drives the gates of the CMFB part of the NMOS sinks. A rise of `cmfb` pulls both
-outputs down, so `cmfb_sc` makes `cmfb` = vbcm + (out_cm - vocm) times the cap divider:
-sense caps Cc = 0.2 pF from each output to `cmfb`, refresh caps Cr >= 0.07 pF a side,
-charged to (vocm - vbcm) in ph1 and put across the outputs and `cmfb` in ph2.
+outputs down. `cmfb_sc` has sense caps Cc = 0.2 pF from each output to `cmfb` and refresh
+caps Cr (at least 0.35 Cc; 0.3 pF a side as built) charged to (vocm - vbcm) in ph1 and put
+across the outputs and `cmfb` in ph2. In steady state `cmfb` - vbcm = out_cm - vocm
+exactly, so the output CM is off vocm by the difference between the `cmfb` voltage that
+balances the core's currents and vbcm (docs/notes.md, "Output CM 15 to 60 mV off vocm").
 
 ## Sampler
 `sampler` holds Cs = 1 pF a side (cap_cmim), S1 (input to Cs bottom plate, ph1 delayed:
