@@ -33,7 +33,8 @@ benches).
 ## Results
 From `.ci/run` on a clean clone of commit c52573c (2026-12-25, 06:54 to 07:26 UTC, its
 `signoff run signoff/spolt.toml`, verdict SIGNOFF OPEN), copied from its
-`build/signoff/spolt/spec/table.md`. Every figure is from the schematic (nothing is drawn
+`build/signoff/spolt/spec/table.md`; `.ci/run` on a clean clone of 62a2d0c (07:53 to 08:18
+UTC) gave the same table and the same values.csv. Every figure is from the schematic (nothing is drawn
 or extracted yet); "Where" names the worst corner or mismatch sample. The missed rows are on
 `signoff/pending` with their reasons. 99 LSB, 100 % and 0 dBc are sentinels, not
 measurements: those benches print them when the output CM is more than 5 mV off vocm at

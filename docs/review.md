@@ -5,7 +5,8 @@ D1 to D14) and of the second review of the plan (issue "Cases from a second revi
 plan", cases R1 to R4), naming the bench, test or recorded run that answers it and its
 latest result. "Not run yet" rows say why. Results name their run; all are schematic
 (nothing is drawn yet). "CI run" is `.ci/run` on a clean clone of commit c52573c,
-2026-12-25 06:54 to 07:26 UTC (its `signoff run`, SIGNOFF OPEN). "signoff sim, tt" is a
+2026-12-25 06:54 to 07:26 UTC (its `signoff run`, SIGNOFF OPEN); the CI run of 62a2d0c
+(07:53 to 08:18 UTC) gave the same figures. "signoff sim, tt" is a
 one-bench run at tt (`signoff sim signoff/spolt.toml BENCH --corner tt --samples 0`) on the schematic during
 this issue's work (2026-12-25, before the CI run); where a CI-run figure follows it, that one is the
 latest. "Dev deck" is a development deck outside the product benches; "helper's signoff
