@@ -7,9 +7,12 @@ spolt boost: the two differential-only boosters with copies of their real loads 
 *   A: differential AC drive: n/p_diff_gain_db at 1 kHz, input margins at the operating
 *      point, and the local loop gain (return at the cascode source over the injection)
 *   B: common-mode AC drive: n/p_cm_gain_db, the largest CM gain over 1 kHz..10 GHz
-*   C: kskew = 0.03 (3 sigma of the 1% sigma(dk) budget, on one cross load device): two
-*      opposite current kicks at the outputs, released; n/p_kick_ok = 1 if the differential
-*      output returns within 10 mV of its value before the kick (no latch)
+*   C: a 3 sigma load skew (3% of the cross/diode ratio k, three times the 1% sigma(dk)
+*      budget), made by the bench: an extra long, narrow device of the load's type in
+*      parallel with the out_p cross device (same gate, drain and source), W/L 3% of the
+*      cross device's; then two opposite current kicks at the outputs, released;
+*      n/p_kick_ok = 1 if the differential output returns within 10 mV of its value before
+*      the kick (no latch)
 * Biases from bias_casc. The cascode drains sit at vdd/2, the main output CM.
 .include ../cir/core.sp
 .include ../cir/bias.sp
@@ -22,17 +25,17 @@ vo vo 0 {vdd/2}
 * half of the tail stack, one input device at vcm_in, the sinks (vbn, and cmfb at its
 * nominal vbcm), the N cascode whose gate the booster drives
 .subckt nbranch vdd vss fn gcn vo vbtail vbtc vbn vbcm vcm_in
-xmt  ts   vbtail vdd vdd sg13_hv_pmos w=187.5u l=1.5u ng=15
-xmtc tl   vbtc   ts  vdd sg13_hv_pmos w=75u l=0.5u ng=6
+xmt  ts   vbtail vdd vdd sg13_hv_pmos w=200u l=1.5u ng=25
+xmtc tl   vbtc   ts  vdd sg13_hv_pmos w=125u l=0.5u ng=25
 xmi  fn   vcm_in tl  tl  sg13_hv_pmos w=180u l=0.4u ng=18
-xms  fn   vbn    vss vss sg13_hv_nmos w=69u l=1.5u ng=6
-xmc  fn   vbcm   vss vss sg13_hv_nmos w=30u l=1.5u ng=3
-xmnc vo   gcn    fn  vss sg13_hv_nmos w=60u l=0.45u ng=6
+xms  fn   vbn    vss vss sg13_hv_nmos w=50u l=3u ng=25
+xmc  fn   vbcm   vss vss sg13_hv_nmos w=60u l=1.5u ng=30
+xmnc vo   gcn    fn  vss sg13_hv_nmos w=60u l=0.45u ng=10
 xw1  fn vss cparasitic c=10f
 .ends nbranch
 * one P branch of ota_fc: the PMOS source on vbp and the P cascode
 .subckt pbranch vdd vss fp gcp vo vbp
-xps  fp   vbp    vdd vdd sg13_hv_pmos w=225u l=1.5u ng=18
+xps  fp   vbp    vdd vdd sg13_hv_pmos w=240u l=3u ng=30
 xpc  vo   gcp    fp  vdd sg13_hv_pmos w=80u l=0.5u ng=8
 xw1  fp vss cparasitic c=10f
 .ends pbranch
@@ -61,7 +64,10 @@ vnbn snbn 0 dc 0 ac 1
 * C: 3-sigma load skew, kicks of 20 uA pulled from out_p (gncn), then from out_n (gncp)
 xncp vdd 0 fncp gncp vo vbtail vbtc vbn vbcm vcm_in nbranch
 xncn vdd 0 fncn gncn vo vbtail vbtc vbn vbcm vcm_in nbranch
-xbnc vdd 0 incp incn gncn gncp vbbn boost_n kskew=0.03
+xbnc vdd 0 incp incn gncn gncp vbbn boost_n
+* the skew: 3% of the cross device (3.33u/7.6u) in parallel with it at out_p (= gncp);
+* W/L = 0.03 * 3.33/7.6 = 0.01314 -> 0.3u / 22.8u
+xkn gncp gncn 0 0 sg13_hv_nmos w=0.3u l=22.8u
 rncp fncp incp 1G
 rncn fncn incn 1G
 cncp incp sncc 1u
@@ -91,7 +97,10 @@ vpbp spbp 0 dc 0 ac 1
 vpbn spbn 0 dc 0 ac 1
 xpcp vdd 0 fpcp gpcp vo vbp pbranch
 xpcn vdd 0 fpcn gpcn vo vbp pbranch
-xbpc vdd 0 ipcp ipcn gpcn gpcp vbbp boost_p kskew=0.03
+xbpc vdd 0 ipcp ipcn gpcn gpcp vbbp boost_p
+* the skew: 3% of the cross device (5.05u/5.4u) in parallel with it at out_p (= gpcp);
+* W/L = 0.03 * 5.05/5.4 = 0.02806 -> 0.3u / 10.7u
+xkp gpcp gpcn vdd vdd sg13_hv_pmos w=0.3u l=10.7u
 rpcp fpcp ipcp 1G
 rpcn fpcn ipcn 1G
 cpcp ipcp spcc 1u

@@ -1,5 +1,5 @@
 spolt gain: DC differential gain in the hold configuration (architecture "Benches: gain", D6, D14)
-* The whole stage runs 15 warm-up periods and a 1 us hold with zero input; the transient's
+* The whole stage runs 15 warm-up periods and a 400 ns hold with zero input; the transient's
 * end state then seeds the operating point: the floating nodes (top plates xp, xn and the
 * CMFB node) each get one charge fixture (a bench source through 1 GH) set to their
 * transient values, the phases are set to their hold levels, and the .op is compared with
@@ -47,7 +47,7 @@ bfcm fcm fcm0 v = 0.1 * (0.5 * (v(outp) + v(outn)) - v(cmref))
 .option method=gear reltol=1e-4 rshunt=1e12
 .save all
 .control
-tran 0.1n 2551n 0 0.5n
+tran 0.1n 1951n 0 0.5n
 * the transient's end state
 let n_end = length(time) - 1
 let e_xp = v(xp)[n_end]

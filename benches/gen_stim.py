@@ -3,7 +3,9 @@
 
 settle_stim.sp, the `settle` bench. Architecture "Benches: settle" and D3, D9: 15 warm-up periods of the normal clock
 (T = 100 ns, ph1 1-48 ns, ph2 51-98 ns) with the input alternating between -1 V and +1 V
-differential; then a sample of +1 V held for 1 us, then a sample of -1 V held for 1 us.
+differential; then a sample of +1 V held for HOLD, then a sample of -1 V held for HOLD.
+HOLD is 400 ns: the recorded runs of docs/review.md (D4, "Hold length") show the held output
+within 4 uV (0.0002% of the step) of its 1 us value by then at tt and slow_cold.
 In each ph1 the next-stage replica is driven to the opposite full scale of the coming
 sample, so the output and its 2 pF load move a true 2 Vppd step. The run starts in ph1 (high from t = 0)
 with the supply up. The phases switch at vdd levels with 0.2 ns edges (the deck adds the 100 ohm); the input and the replica reset move
@@ -22,7 +24,7 @@ T = 100e-9
 EDGE = 0.2e-9
 IN_EDGE = 1e-9
 WARM = 15
-HOLD = 1000e-9
+HOLD = 400e-9
 INC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "inc")
 
 

@@ -1,5 +1,5 @@
 spolt loop: differential and common-mode loop gain by double injection (architecture "Benches: loop", D4, D14)
-* One transient: 15 warm-up periods, a 1 us hold (ph2), then a 1 us sample phase (ph1).
+* One transient: 15 warm-up periods, a 400 ns hold (ph2), then a 400 ns sample phase (ph1).
 * Hold configuration (ph2): the floating nodes (top plates xp, xn; the CMFB node cmfb) get
 * one charge fixture each (a bench source through 1 GH) at their transient values; the
 * differential loop is broken at the OTA inputs (benches/inc/stage_open.sp), the CM loop at
@@ -33,13 +33,13 @@ vfcm fcm 0 dc {vdd/3}
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(xp) v(xn) v(cmfb) v(outp) v(outn) v(vocm) v(cinn) v(cinp) v(cmfbc) i(vinjp) i(vinjn) i(vinjc)
 .control
-tran 0.1n 3554n 0 0.5n
-meas tran h_xp find v(xp) at=2550.5n
-meas tran h_xn find v(xn) at=2550.5n
-meas tran h_cm find v(cmfb) at=2550.5n
-meas tran s_xp find v(xp) at=3553.9n
-meas tran s_xn find v(xn) at=3553.9n
-meas tran s_cm find v(cmfb) at=3553.9n
+tran 0.1n 2354n 0 0.5n
+meas tran h_xp find v(xp) at=1950.5n
+meas tran h_xn find v(xn) at=1950.5n
+meas tran h_cm find v(cmfb) at=1950.5n
+meas tran s_xp find v(xp) at=2353.9n
+meas tran s_xn find v(xn) at=2353.9n
+meas tran s_cm find v(cmfb) at=2353.9n
 * keep the transient's values as variables: later plots cannot see the tran plot's vectors
 set h_xp = "$&h_xp"
 set h_xn = "$&h_xn"

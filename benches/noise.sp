@@ -40,7 +40,7 @@ rtk tk 0 1meg
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
-tran 0.1n 2551n 0 0.5n
+tran 0.1n 1951n 0 0.5n
 let n_end = length(time) - 1
 let e_xp = v(xp)[n_end]
 let e_xn = v(xn)[n_end]

@@ -9,10 +9,11 @@
 *   so the cascodes start with the core (no separate cascode bias that would itself need a
 *   start-up). I*R of an rppd resistor in a constant-gm cell scales as 1/(mu*R), as the
 *   overdrive does, so the cascode headroom tracks the corners.
-* Outputs: each bias port is the gate of a reference device of docs/blocks.md (type, L,
-*   density, drain voltage), in its own 10 uA branch, so a kick from the core on one port
-*   does not reach the others or the core loop; each port has 1 pF cap_cmim to the rail of
-*   the devices it drives (1/gm of a 10 uA branch is about 15-20 kohm).
+* Outputs: each bias port but vbcm is the gate of a reference device of docs/blocks.md, one
+*   unit finger (W per finger and L) of the devices it biases, in its own 10 uA branch, so
+*   that a kick from the core on one port does not reach the others or the core loop; vbcm
+*   comes from a replica of one half of ota_fc (below). Each port has 1 pF cap_cmim to the
+*   rail of the devices it drives (1/gm of a 10 uA branch is about 15-20 kohm).
 * Start-up: Msu injects into vcn (through Rsu) while sx is low; Msn, a small copy of MP2,
 *   pulls sx to vdd once the core runs; Mw (gate at vcm_in) is the weak pull-down of sx and
 *   Csx holds sx low through a fast supply ramp.  Once started the injector is off and the
@@ -58,8 +59,8 @@ xrw   sw   vss  vss rppd w=0.5u l=39.1u
 * holds sx low through a fast supply ramp (against the gate coupling of xmsu, xmsn)
 xcsx  sx   vss  cap_cmim w=6u l=6u
 
-*--- NMOS sinks from the core (2 uA/um copies of MN1, cascoded on vcn) ---------------------
-* feed the PMOS reference branches (10 uA each) and the ibmon monitor (20 uA)
+*--- NMOS feeds from the core (unit copies of MN1's 5u x 1.5u finger, 10 uA each, ---------
+* cascoded on vcn by copies of MNC1's 5u x 0.5u finger): the PMOS references and ibmon
 xmk1  k1   na   vss  vss sg13_hv_nmos w=5u l=1.5u
 xmkc1 vbtail vcn k1  vss sg13_hv_nmos w=5u l=0.5u
 xmk2  k2   na   vss  vss sg13_hv_nmos w=5u l=1.5u
@@ -71,38 +72,64 @@ xmkc4 vbtc vcn  k4   vss sg13_hv_nmos w=5u l=0.5u
 xmk5  k5   na   vss  vss sg13_hv_nmos w=10u l=1.5u ng=2
 xmkc5 ibmon vcn k5   vss sg13_hv_nmos w=10u l=0.5u ng=2
 
-*--- PMOS sources from the core (1.2 uA/um copies of MP2, cascoded on vcp) ----------------
-* feed the NMOS reference branches (10 uA each)
+*--- PMOS feeds from the core (unit copies of MP2's 4.2u x 1.5u finger, 5 uA each, --------
+* cascoded on vcp by copies of MPC2's 3.3u x 0.5u finger): the NMOS references, 10 uA each
 xmq1  q1   vpg  vdd  vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
 xmqc1 vbn  vcp  q1   vdd sg13_hv_pmos w=3.3u l=0.5u
 xmq2  q2   vpg  vdd  vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
 xmqc2 vbbp vcp  q2   vdd sg13_hv_pmos w=3.3u l=0.5u
-xmq3  q3   vpg  vdd  vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
-xmqc3 vbcm vcp  q3   vdd sg13_hv_pmos w=3.3u l=0.5u
 
-*--- PMOS references (L = 1.5u, 1.2 uA/um: 10 uA in 8.4 um) --------------------------------
-* vbtc: replica of the tail cascode (L = 0.5u, 3 uA/um) with its source held at
-* vdd - 0.45 V by Rtc (I*R tracks the overdrive, see header); diode, gate = drain = vbtc
+*--- PMOS references: each one unit finger of the devices it biases (E1), 10 uA ------------
+* vbtc: PC finger (5u x 0.5u) of the tail cascode, its source held at vdd - 0.45 V by Rtc
+* (I*R tracks the overdrive, see header); diode, gate = drain = vbtc
 xrtc  vdd  tcs  vss rppd w=0.5u l=88u
-xmtc  vbtc vbtc tcs  vdd sg13_hv_pmos w=3.3u l=0.5u
-* vbtail: tail source replica under a tail-cascode replica on vbtc (V_SD 0.45 V exactly as
-* in the core); diode through the cascode
-xmrt  rt   vbtail vdd vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
-xmrtc vbtail vbtc rt  vdd sg13_hv_pmos w=3.3u l=0.5u
-* vbp, vbbn: V_SD 0.5 V, cascodes on vbtc at a lower density (1.4 uA/um)
-xmrp  rp   vbp  vdd  vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
-xmrpc vbp  vbtc rp   vdd sg13_hv_pmos w=7u l=0.5u
-xmrb  rb   vbbn vdd  vdd sg13_hv_pmos w=8.4u l=1.5u ng=2
+xmtc  vbtc vbtc tcs  vdd sg13_hv_pmos w=5u l=0.5u
+* vbtail: P1 finger (8u x 1.5u) of the tail under a PC finger on vbtc, as in the core (V_SD
+* 0.45 V); diode through the cascode
+xmrt  rt   vbtail vdd vdd sg13_hv_pmos w=8u l=1.5u
+xmrtc vbtail vbtc rt  vdd sg13_hv_pmos w=5u l=0.5u
+* vbp: P3 finger (8u x 3u) of the PMOS sources; its cascode on vbtc is wide (low density) so
+* that its V_SD is near the core's vdd - fp (about 0.6 V)
+xmrp  rp   vbp  vdd  vdd sg13_hv_pmos w=8u l=3u
+xmrpc vbp  vbtc rp   vdd sg13_hv_pmos w=10u l=0.5u ng=2
+* vbbn: P1 finger of boost_n's tail (V_SD about 0.5 V)
+xmrb  rb   vbbn vdd  vdd sg13_hv_pmos w=8u l=1.5u
 xmrbc vbbn vbtc rb   vdd sg13_hv_pmos w=7u l=0.5u
 
-*--- NMOS references (L = 1.5u, 5 uA/um: 10 uA in 2 um), V_DS 0.5 V -----------------------
-* cascodes on vcn sized so that V_DS(reference) ~ 0.5 V
-xmrn  rn   vbn  vss  vss sg13_hv_nmos w=2u l=1.5u
-xmrnc vbn  vcn  rn   vss sg13_hv_nmos w=8u l=0.5u ng=2
+*--- NMOS references: each one unit finger of the devices it biases (E1), 10 uA ------------
+* vbn: N3 finger (2u x 3u) of the fixed sinks; cascode on vcn sized for V_DS ~0.7 V (fn)
+xmrn  rn   vbn  vss  vss sg13_hv_nmos w=2u l=3u
+xmrnc vbn  vcn  rn   vss sg13_hv_nmos w=4u l=0.5u
+* vbbp: N1 finger (2u x 1.5u) of boost_p's tail and follower sinks (V_DS ~0.5 V)
 xmrbp rbp  vbbp vss  vss sg13_hv_nmos w=2u l=1.5u
 xmrbpc vbbp vcn rbp  vss sg13_hv_nmos w=8u l=0.5u ng=2
-xmrcm rcm  vbcm vss  vss sg13_hv_nmos w=2u l=1.5u
-xmrcmc vbcm vcn rcm  vss sg13_hv_nmos w=8u l=0.5u ng=2
+
+*--- vbcm: replica of one half of ota_fc at 2/5 scale (E1, E2) ------------------------------
+* In steady state the SC CMFB holds cmfb - vbcm = out_cm - vocm, so the output CM is off vocm
+* by whatever the core's CMFB sinks need on cmfb minus vbcm. vbcm is therefore made by the
+* same balance as the core's fold node: unit-finger copies, on the same gate voltages, of
+* half the tail (10 of 25 P1 fingers), a source (12 of 30 P3 fingers) through a copy of its
+* N cascode path, and the fixed sinks (10 of 25 N3 fingers) take their currents from rf, a
+* copy of fn; the rest flows in a diode copy of the CMFB sinks (12 of 30 N1 fingers) whose
+* gate is vbcm. A reference or feed that is off (mismatch, corners) moves the core and the replica
+* alike, and vbcm follows; what is left is the replica's own mismatch with the core.
+* tail copy (100 uA) with its cascode, into rf
+xrt1  rt1  vbtail vdd vdd sg13_hv_pmos w=80u l=1.5u ng=10
+xrt2  rf   vbtc   rt1 vdd sg13_hv_pmos w=50u l=0.5u ng=10
+* source copy (120 uA); its cascode on vbtc holds V_SD near the core's (as xmrpc does)
+xrp1  rp1  vbp    vdd vdd sg13_hv_pmos w=96u l=3u ng=12
+xrp2  vbcm vbtc   rp1 vdd sg13_hv_pmos w=120u l=0.5u ng=24
+* N cascode copy: 4 fingers of the core's 6u x 0.45u N cascode finger at its density
+* (30 uA a finger), gate at vgr (a copy of gcn's CM), so that rf sits at fn
+xrnc  vbcm vgr    rf  vss sg13_hv_nmos w=24u l=0.45u ng=4
+* fixed sink copy (100 uA, N3) and the CMFB sink copy (120 uA, N1), diode through the cascode
+xrs   rf   vbn    vss vss sg13_hv_nmos w=20u l=3u ng=10
+xrc   rf   vbcm   vss vss sg13_hv_nmos w=24u l=1.5u ng=12
+* vgr: copy of boost_n's output CM (its half tail, 5 P1 fingers, into one Lu-Wu load whose
+* diode and cross devices both see the CM level)
+xrg1  vgr  vbbn   vdd vdd sg13_hv_pmos w=40u l=1.5u ng=5
+xrg2  vgr  vgr    vss vss sg13_hv_nmos w=3.6u l=7.6u
+xrg3  vgr  vgr    vss vss sg13_hv_nmos w=3.33u l=7.6u
 
 *--- decoupling: 1 pF on each bias port, to the rail of the devices it drives -----------
 xcd1  vdd  vbtail cap_cmim w=25.8u l=25.8u

@@ -6,26 +6,29 @@
 * the cascode whose source is in_p (a fall of fp_p pulls gcp_p up: negative feedback).
 * Lu-Wu load at each output: diode PMOS and cross PMOS to vdd, k = 5.05/5.46 = 0.925;
 * the load's |V_GS| sets gcp, so fp = gcp + |V_GS(P cascode)| with no CM loop.
-* kskew: bench skew only (default 0), as in boost_n; not a design value.
-.subckt boost_p vdd vss in_p in_n out_p out_n vbias kskew=0
-* Level shift: NMOS followers (body at vss: V_GS ~1.05 V) on 15 uA sinks (vbbp reference
-* L=1.5u at 5 uA/um -> 3 um); 15 uA puts the follower pole (~0.6 GHz into the pair's
-* gates) well above the loop's crossover (10 uA left the local loop at 64 deg).
+* Unit finger of the vbbp sinks: N1, sg13_hv_nmos 2u x 1.5u, 10 uA a finger (the vbbp
+* reference's finger).
+.subckt boost_p vdd vss in_p in_n out_p out_n vbias
+* Level shift: NMOS followers (body at vss: V_GS ~1.05 V) on 20 uA sinks (2 N1 fingers);
+* 20 uA puts the follower pole (~0.7 GHz into the pair's gates) well above the loop's
+* crossover (10 uA left the local loop at 64 deg).
 xfp  vdd   in_p  lsp vss sg13_hv_nmos w=4u l=0.5u ng=1
 xfn  vdd   in_n  lsn vss sg13_hv_nmos w=4u l=0.5u ng=1
-xsp  lsp   vbias vss vss sg13_hv_nmos w=3u l=1.5u ng=1
-xsn  lsn   vbias vss vss sg13_hv_nmos w=3u l=1.5u ng=1
-* Pair tail: vbbp reference density -> 12 um for 60 uA (30 uA a side); 90 uA in all.
-xmt  tl    vbias vss vss sg13_hv_nmos w=12u l=1.5u ng=2
+xsp  lsp   vbias vss vss sg13_hv_nmos w=4u l=1.5u ng=2
+xsn  lsn   vbias vss vss sg13_hv_nmos w=4u l=1.5u ng=2
+* Pair tail: 6 N1 fingers, 60 uA (30 uA a side); 100 uA in all.
+xmt  tl    vbias vss vss sg13_hv_nmos w=12u l=1.5u ng=6
 * Inputs: NMOS pair on the shifted levels (~fp - 1.05 V), drains at gcp ~vdd - 1.6 V:
 * V_DS - V_DSsat ~0.7 V.
 xm1  out_n lsp   tl  vss sg13_hv_nmos w=20u l=1u ng=2
 xm2  out_p lsn   tl  vss sg13_hv_nmos w=20u l=1u ng=2
-* Loads: PMOS, long L, |V_GS| ~1.6 V at 30 uA a side (tt): fp ~vdd - 0.48 V.
-xmdp out_p out_p vdd vdd sg13_hv_pmos w=5.46u l=4.2u ng=1
-xmxp out_p out_n vdd vdd sg13_hv_pmos w={5.05u*(1+kskew)} l=4.2u ng=1
-xmdn out_n out_n vdd vdd sg13_hv_pmos w=5.46u l=4.2u ng=1
-xmxn out_n out_p vdd vdd sg13_hv_pmos w=5.05u l=4.2u ng=1
+* Loads: PMOS, long L, |V_GS| ~1.75 V at 30 uA a side (tt): fp ~vdd - 0.6 V, which keeps
+* the L = 3u PMOS sources (V_DSsat 0.34 V at tt, 0.38 V at fast and 85 C) 0.15 V or more
+* out of triode.
+xmdp out_p out_p vdd vdd sg13_hv_pmos w=5.46u l=5.4u ng=1
+xmxp out_p out_n vdd vdd sg13_hv_pmos w=5.05u l=5.4u ng=1
+xmdn out_n out_n vdd vdd sg13_hv_pmos w=5.46u l=5.4u ng=1
+xmxn out_n out_p vdd vdd sg13_hv_pmos w=5.05u l=5.4u ng=1
 * Estimated wire loads (schematic only).
 xw1 out_p vss cparasitic c=5f
 xw2 out_n vss cparasitic c=5f

@@ -3,17 +3,19 @@
 *
 * Cc (0.2 pF a side) from each output to cmfb sense the output CM; cmfb drives the gates of
 * the CMFB part of the core's NMOS sinks (a rise of cmfb pulls both outputs down).
-* Cr (0.3 pF a side = 1.5 Cc, >= 0.35 Cc) is charged to (vocm - vbcm) in ph1 and put across
+* Cr (0.35 pF a side = 1.75 Cc, >= 0.35 Cc) is charged to (vocm - vbcm) in ph1 and put across
 * (outp, cmfb) and (outn, cmfb) in ph2, so that in steady state v(cmfb) - vbcm =
-* out_cm - vocm. An initial CM error decays each period by about
-* (2 Cc + Cg)/(2 Cc + 2 Cr + Cg), with Cg (about 0.35 pF) the gate load of the core's CMFB
-* sinks on cmfb: 0.45 a period here, so the 1.5 V of a railed start (cmfb at 0 V) is below
-* 1 mV after 15 periods. With Cr = 0.1 pF the factor was 0.87 and the sh bench still read
-* 27 mV of CM error after 15 periods (docs/notes.md). Cost: Cr adds 0.2 pF to each
-* output's hold load (Cc + Cr = 0.5 pF to the CM node, an AC ground for the signal).
-* Phase assignment as in the plan (refresh in ph2).  The reverse (Cr across the outputs in
-* ph1) would take Cr off the hold load, but puts the refresh switches' charge injection on
-* cmfb at the start of hold; kept as planned, see the report.
+* out_cm - vocm (vbcm is made by a replica of the core's half in bias_casc, so that this
+* difference is the replica's mismatch alone). An initial CM error decays each period by
+* about (2 Cc + Cg)/(2 Cc + 2 Cr + Cg), with Cg (about 0.6 pF) the gate load of the core's
+* CMFB sinks (30 N1 fingers a side) on cmfb: 0.59 a period, so the 1.5 V of a railed start
+* (cmfb at 0 V) is below 1 mV after 15 periods. Cost: Cr adds 0.35 pF to each output's hold
+* load (Cc + Cr = 0.55 pF to the CM node, an AC ground for the signal); 0.5 pF slowed the
+* hold step (docs/notes.md).
+* Phases: refresh (Cr charged) in ph1, Cr across the outputs in ph2, as in the plan. The
+* reverse (Cr across the outputs in ph1) would take Cr off the hold load, but puts the
+* refresh switches' charge injection on cmfb at the start of hold (docs/notes.md, "Reverse
+* CMFB phase assignment was worse").
 * Switches: CMOS transmission gates of minimum size (R_on a few kohm: R_on*Cr < 2 ns against
 * 47 ns phases); the n and p halves cancel most of the charge injection.  ph1 and ph2 are
 * buffered by the block's own two-inverter chains (true and complement at vdd levels).
@@ -35,9 +37,9 @@ xccp cmfb outp cap_cmim w=11.55u l=11.55u
 xccn cmfb outn cap_cmim w=11.55u l=11.55u
 
 *--- refresh capacitors Cr: top plate on the cmfb / vbcm side (b), bottom on a ------------
-* 0.3 pF: 200 um2
-xcrp crpb crpa cap_cmim w=14.14u l=14.14u
-xcrn crnb crna cap_cmim w=14.14u l=14.14u
+* 0.35 pF: 233 um2
+xcrp crpb crpa cap_cmim w=15.28u l=15.28u
+xcrn crnb crna cap_cmim w=15.28u l=15.28u
 
 *--- ph1: Cr to (vocm, vbcm) ------------------------------------------------------------
 xs1n crpa ph1d vocm vss sg13_hv_nmos w=1u l=0.45u

@@ -50,14 +50,26 @@ xs2n xn g2 vcm_in vss sg13_hv_nmos w=4u l=0.45u ng=1
 xs4n outp s4n outn vss sg13_hv_nmos w=50u l=0.45u ng=5
 xs4p outp s4p outn vdd sg13_hv_pmos w=130u l=0.4u ng=13
 
+*---------------------------------------------------------------- Cd: outp to outn
+* 0.2 pF across the outputs: 0.4 pF more on each side for the differential signal and none
+* for the CM loop. It sets the hold-phase noise bandwidth: the OTA's share of the output
+* noise goes as 1/C_Leff, and at fast, 85 C the estimate stood at 173.9 uV against 180
+* without it (docs/notes.md, noise breakdown); the hold step then settles about 12% slower,
+* from a margin of five at slow_cold. Two 0.1 pF MIMs in anti-parallel, so that each output
+* carries one PLUS and one MINUS plate (the same parasitic on both sides).
+xcdo1 outp outn cap_cmim w=8.16u l=8.16u
+xcdo2 outn outp cap_cmim w=8.16u l=8.16u
+
 *---------------------------------------------------------------- S3: bp to out, ph2d
-* CMOS over 1.0..2.0 V: 50/140 um gives at most 90.3 ohm at slow (85 C), 79.5 ohm at
-* slow_cold, 57.0 ohm at tt over 1.15..2.15 V (budget 100); the PMOS carries the top of the
-* range at vdd 3.0
-xs3pn bpp s3n outp vss sg13_hv_nmos w=50u l=0.45u ng=5
-xs3pp bpp s3p outp vdd sg13_hv_pmos w=140u l=0.4u ng=14
-xs3nn bpn s3n outn vss sg13_hv_nmos w=50u l=0.45u ng=5
-xs3np bpn s3p outn vdd sg13_hv_pmos w=140u l=0.4u ng=14
+* CMOS over 1.0..2.0 V: 100/280 um, about 45 ohm at slow (85 C) and 29 ohm at tt (budget
+* 100 ohm); the PMOS carries the top of the range at vdd 3.0. S3 is in the hold-phase
+* feedback path, and its thermal noise reaches the output: at 50/140 um it gave 10% of the
+* hold-phase output noise power at fast, 85 C (docs/notes.md, noise breakdown); doubling it
+* took the OTA's share from 130.6 to 118.1 uV (dev deck).
+xs3pn bpp s3n outp vss sg13_hv_nmos w=100u l=0.45u ng=10
+xs3pp bpp s3p outp vdd sg13_hv_pmos w=280u l=0.4u ng=28
+xs3nn bpn s3n outn vss sg13_hv_nmos w=100u l=0.45u ng=10
+xs3np bpn s3p outn vdd sg13_hv_pmos w=280u l=0.4u ng=28
 * wires from the switches to the outputs (the far ends of Cs)
 xcpop outp vss cparasitic c=20f
 xcpon outn vss cparasitic c=20f
@@ -147,12 +159,12 @@ xb1n m1 ph2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1
 xb1p m1 ph2 vdd vdd sg13_hv_pmos w=8u l=0.4u ng=1
 xrd2 m1 m0 vss rppd w=1u l=11u
 xcd2 m0 vss cap_cmim w=7u l=7u
-xb2n q m0 vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-xb2p q m0 vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1
-* b3: S3 PMOS gates (2 x 140 um, about 0.6 pF); b4: S3 NMOS gates (2 x 50 um)
-xb3n s3p q vss vss sg13_hv_nmos w=14u l=0.45u ng=2
-xb3p s3p q vdd vdd sg13_hv_pmos w=34u l=0.4u ng=4
-xb4n s3n s3p vss vss sg13_hv_nmos w=20u l=0.45u ng=4
-xb4p s3n s3p vdd vdd sg13_hv_pmos w=50u l=0.4u ng=10
+xb2n q m0 vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+xb2p q m0 vdd vdd sg13_hv_pmos w=20u l=0.4u ng=2
+* b3: S3 PMOS gates (2 x 280 um, about 1.2 pF); b4: S3 NMOS gates (2 x 100 um)
+xb3n s3p q vss vss sg13_hv_nmos w=28u l=0.45u ng=4
+xb3p s3p q vdd vdd sg13_hv_pmos w=68u l=0.4u ng=8
+xb4n s3n s3p vss vss sg13_hv_nmos w=40u l=0.45u ng=8
+xb4p s3n s3p vdd vdd sg13_hv_pmos w=100u l=0.4u ng=20
 
 .ends sampler

@@ -1,8 +1,12 @@
 """Post script of the `settle` bench: prints error_pct and cm_err_mv.
 
+cm_err_mv (D9) is |output CM - vocm| at the first record, held to 5 mV by a row of its own
+(signoff/spolt.toml); error_pct is what the steps do, whatever the CM does.
+
 Reads $SIGNOFF_DIR/settle_wave.txt (benches/settle.sp: outp, outn, the bias block's vocm).
-The times follow benches/gen_stim.py: step A (+1 V) from period start 1500 ns,
-step B (-1 V) from 2600 ns; ph2 rises at 51 ns (0.2 ns edge) and holds 1 us.
+The times are those of the generated stimulus (benches/inc/settle_stim.sp, written by
+benches/gen_stim.py): step A (+1 V) from period start t_step_a, step B (-1 V) from t_step_b;
+in each, ph2 rises at 51 ns (0.2 ns edge) and holds t_hold.
 v(40 ns) is read 40 ns after the middle of ph2's rising edge; v(final) just before ph2
 falls. The held output carries the stage's offset (the OTA's input offset, not trimmed),
 which is the same for both signs: it is taken as the mean of the two finals and removed
@@ -15,13 +19,27 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import settle  # noqa: E402
-from meas.wave import CM_LIMIT_MV, MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
+from meas.wave import MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
-STEPS = [(1500e-9, +1.0), (2600e-9, -1.0)]
+STIM = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "inc", "settle_stim.sp")
 T_RISE = 51.1e-9
 T_40 = T_RISE + 40e-9
-T_FINAL = 51e-9 + 1000e-9 - 0.1e-9
 VIN = 1.0        # differential input magnitude, V
+
+
+def stim_times(path=STIM):
+    """(t_step_a, t_step_b, t_hold) in seconds from the stimulus' .param line."""
+    if not os.path.isfile(path):
+        raise MeasError(f"missing stimulus file {path}")
+    with open(path) as f:
+        for line in f:
+            if line.startswith(".param"):
+                kv = dict(x.split("=", 1) for x in line.split()[1:])
+                try:
+                    return tuple(float(kv[k].rstrip("n")) * 1e-9 for k in ("t_step_a", "t_step_b", "t_hold"))
+                except (KeyError, ValueError):
+                    raise MeasError(f"{path}: unparsed .param line: {line.strip()!r}")
+    raise MeasError(f"{path}: no .param line")
 
 
 def main():
@@ -30,6 +48,9 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise MeasError("SIGNOFF_VDD is missing or not a number")
+    t_a, t_b, t_hold = stim_times()
+    STEPS = [(t_a, +1.0), (t_b, -1.0)]
+    T_FINAL = 51e-9 + t_hold - 0.1e-9
     t, (op, on, vocm) = read_wrdata(os.path.join(d, "settle_wave.txt"), 3)
     vd = op - on
     finals = [sample_at(t, vd, [t0 + T_FINAL])[0] for t0, _ in STEPS]
@@ -50,9 +71,6 @@ def main():
         print(f"note: {w}")
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"cm_err_mv = {cm_err:.4f}")
-    if cm_err > CM_LIMIT_MV:
-        print(f"note: output CM {cm_err:.2f} mV off vocm at the first record: error_pct is the sentinel")
-        fig = settle.SENTINEL
     print(f"error_pct = {fig:.6f}")
 
 

@@ -2,8 +2,8 @@
 
 Reads $SIGNOFF_DIR/sfdr_wave.txt (benches/sfdr.sp: outp, outn, the bias block's vocm).
 64 held samples (end of each hold, periods 15..78) of a coherent tone in bin 31 of 64;
-the FFT is meas/spectrum.py. sfdr_dbc is the sentinel 0 when the output CM is more than
-5 mV off vocm at the first record (D9).
+the FFT is meas/spectrum.py. cm_err_mv (D9) is |output CM - vocm| at the first record,
+held to 5 mV by a row of its own (signoff/spolt.toml).
 """
 import os
 import sys
@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import spectrum  # noqa: E402
-from meas.wave import CM_LIMIT_MV, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
+from meas.wave import cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
 T = 100e-9
 N, K = 64, 31
@@ -29,9 +29,6 @@ def main():
     sfdr = spectrum.sfdr_dbc(held, K)
     print(f"cm_err_mv = {cm_err:.4f}")
     print(f"sndr_db = {spectrum.sndr_db(held, K):.3f}")
-    if cm_err > CM_LIMIT_MV:
-        print("note: output CM off vocm at the first record: sfdr_dbc is the sentinel 0")
-        sfdr = 0.0
     print(f"sfdr_dbc = {sfdr:.3f}")
 
 

@@ -3,8 +3,9 @@
 Reads $SIGNOFF_DIR/sh_wave.txt (written by benches/sh.sp: outp, outn, the bias block's
 vocm, and the two next-stage replica caps' plates). The stimulus below must match the deck.
 - error_lsb (architecture "Benches: sh"): worst |held - input| at the end of each hold after
-  one fitted delay (0 to 5 ns) and the offset (meas/sinefit.py). It is printed as the
-  sentinel 99 when the output CM is more than 5 mV off vocm at the first record (D9).
+  one fitted delay (0 to 5 ns) and the offset (meas/sinefit.py).
+- cm_err_mv (D9): |output CM - vocm| at the first record, held to 5 mV by a row of its own
+  (signoff/spolt.toml), so that error_lsb shows how the stage holds whatever the CM does.
 - capture_err_lsb (second review, case 4): what the next stage captures at ph2's fall
   against the held output at the end of hold, worst over the records. The replica's
   bottom-plate switch (gate net c2 of benches/inc/nextstage.sp) opens first and freezes the
@@ -18,7 +19,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import sinefit  # noqa: E402
-from meas.wave import CM_LIMIT_MV, MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
+from meas.wave import MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
 T = 100e-9          # clock period (fs = 10 MHz)
 FIN = 3 / 64 / T    # input tone
@@ -29,7 +30,6 @@ T_SAMPLE = 48e-9    # ph1's fall in each period: the nominal sampling instant
 T_HELD = 97.9e-9    # end of hold, just before ph2 falls at 98 ns
 T_CAPT = (98.0e-9, 100.5e-9)   # window after ph2's fall in which the bottom-plate switch opens
 V_OFF = 0.3         # the bottom-plate switch's gate is below this: off
-SENTINEL = 99.0
 
 
 def capture(t, vcap, gate, t0):
@@ -64,9 +64,6 @@ def main():
     print(f"fit_delay_ns = {delay * 1e9:.4f}")
     print(f"fit_offset_mv = {offset * 1e3:.4f}")
     print(f"capture_err_lsb = {capture_err:.4f}")
-    if cm_err > CM_LIMIT_MV:
-        print(f"note: output CM {cm_err:.2f} mV off vocm at the first record (> {CM_LIMIT_MV} mV): error_lsb is the sentinel")
-        err = SENTINEL
     print(f"error_lsb = {err:.4f}")
 
 

@@ -82,11 +82,6 @@ def read_figures(path):
     return out
 
 
-# D9 (architecture "Benches and figures"): a bench whose output CM is further than this
-# from vocm at its first record prints its figure as a sentinel.
-CM_LIMIT_MV = 5.0
-
-
 def cm_err_mv(t, op, on, vocm, at):
     """|output CM - vocm| in mV at time `at` (D9: read at the first record)."""
     v = sample_at(t, (op + on) / 2 - vocm, [at])[0]

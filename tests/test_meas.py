@@ -262,11 +262,13 @@ def test_sh_post_known_answers(tmp_path):
     assert f["cm_err_mv"] < 0.01
 
 
-def test_sh_post_cm_error_gives_sentinel(tmp_path):
+def test_sh_post_cm_error_is_printed_not_a_sentinel(tmp_path):
+    # the 5 mV bound is a row of its own: the held error is still measured
     f = run_sh_post(tmp_path, cm_off=6e-3)
+    g = run_sh_post(tmp_path, cm_off=0.0)
     assert abs(f["fit_delay_ns"] - 1.0) < 0.01
     assert abs(f["cm_err_mv"] - 6.0) < 0.01
-    assert f["error_lsb"] == 99.0
+    assert abs(f["error_lsb"] - g["error_lsb"]) < 1e-3
 
 
 def test_sh_post_missing_file_fails(tmp_path):

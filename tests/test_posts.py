@@ -9,6 +9,9 @@ import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+from meas.settle_post import stim_times  # noqa: E402
+from meas.wave import MeasError  # noqa: E402
 
 
 def run_post(script, d, env=None):
@@ -28,17 +31,19 @@ def write(path, t, cols):
             f.write(" ".join(f"{t[i]:.6e} {c[i]:.9f}" for c in cols) + "\n")
 
 
-def settle_wave(path, tail_up=1e-4, tail_down=-3e-4, final_err=0.0, vdd=3.3):
-    """Steps of the settle bench: +1 V from 1500 ns, -1 V from 2600 ns; at 40 ns after ph2
-    rises each is tail_* away from its final value, decaying to nothing by the end."""
-    t = np.arange(0, 3656e-9, 0.1e-9)
+def settle_wave(path, tail_up=1e-4, tail_down=-3e-4, final_err=0.0, vdd=3.3, cm_off=0.0):
+    """Steps of the settle bench at the generated stimulus' times: +1 V from t_step_a, -1 V
+    from t_step_b; at 40 ns after ph2 rises each is tail_* away from its final value,
+    decaying to nothing by the end."""
+    t_a, t_b, t_hold = stim_times()
+    t = np.arange(0, t_b + 51e-9 + t_hold + 5e-9, 0.1e-9)
     vd = np.full(t.size, -1.0)
-    for t0, s, tail in ((1500e-9, 1.0, tail_up), (2600e-9, -1.0, tail_down)):
+    for t0, s, tail in ((t_a, 1.0, tail_up), (t_b, -1.0, tail_down)):
         m = t >= t0 + 51e-9
         x = t[m] - (t0 + 91.1e-9)
         vd[m] = s + final_err + tail * np.exp(-x / 20e-9)
     cm = vdd / 2
-    write(path, t, [cm + vd / 2, cm - vd / 2, np.full(t.size, cm)])
+    write(path, t, [cm + cm_off + vd / 2, cm + cm_off - vd / 2, np.full(t.size, cm)])
 
 
 def test_settle_post_worst_of_two(tmp_path):
@@ -49,13 +54,24 @@ def test_settle_post_worst_of_two(tmp_path):
     assert abs(f["step_up_err_pct"] - 0.005) < 1e-4
 
 
+def test_settle_post_cm_error_is_printed_not_a_sentinel(tmp_path):
+    # the output CM 6 mV above vocm: printed as cm_err_mv (a row of its own); the steps
+    # are still measured
+    settle_wave(str(tmp_path / "settle_wave.txt"), cm_off=6e-3)
+    rc, f = run_post("settle_post.py", tmp_path, {"SIGNOFF_VDD": "3.3"})
+    assert rc == 0
+    assert abs(f["cm_err_mv"] - 6.0) < 0.01
+    assert abs(f["error_pct"] - 0.015) < 1e-4
+
+
 def test_settle_post_wrong_final_is_sentinel(tmp_path):
     settle_wave(str(tmp_path / "settle_wave.txt"))
     # the up step's output 4 mV (differential) off for its whole hold: the common offset
     # takes half of it, and each final is still 2 mV from its input (limit 1 mV)
-    t = np.arange(0, 3656e-9, 0.1e-9)
+    t_a, t_b, t_hold = stim_times()
     data = np.loadtxt(tmp_path / "settle_wave.txt")
-    m = (t >= 1551e-9) & (t < 2600e-9)
+    t = data[:, 0]
+    m = (t >= t_a + 51e-9) & (t < t_b)
     data[m, 1] += 2e-3
     data[m, 3] -= 2e-3
     np.savetxt(tmp_path / "settle_wave.txt", data)
@@ -89,10 +105,23 @@ def test_sfdr_post_known_spur(tmp_path):
     assert abs(f["sfdr_dbc"] - 75.0) < 0.05
 
 
-def test_sfdr_post_cm_sentinel_and_missing(tmp_path):
-    sfdr_wave(str(tmp_path / "sfdr_wave.txt"), cm_off=6e-3)
+def test_sfdr_post_cm_error_printed_and_missing(tmp_path):
+    # a CM error is printed as its own figure; the spectrum is still measured
+    sfdr_wave(str(tmp_path / "sfdr_wave.txt"), cm_off=6e-3, spur_dbc=-75.0)
     rc, f = run_post("sfdr_post.py", tmp_path)
-    assert rc == 0 and f["sfdr_dbc"] == 0.0
+    assert rc == 0 and abs(f["cm_err_mv"] - 6.0) < 0.01
+    assert abs(f["sfdr_dbc"] - 75.0) < 0.05
     os.remove(tmp_path / "sfdr_wave.txt")
     rc, _ = run_post("sfdr_post.py", tmp_path)
     assert rc != 0
+
+
+def test_settle_stim_times_read_and_garbled(tmp_path):
+    t_a, t_b, t_hold = stim_times()
+    assert t_b > t_a + t_hold and t_hold > 40e-9
+    bad = tmp_path / "stim.sp"
+    bad.write_text(".param t_step_a=1500.000n t_hold=x\n")
+    with pytest.raises(MeasError):
+        stim_times(str(bad))
+    with pytest.raises(MeasError):
+        stim_times(str(tmp_path / "missing.sp"))

@@ -18,35 +18,50 @@ the architecture ("Spolt: architecture and budgets", sections "Blocks and ports"
 flip-around hold, Cs of the p side joins top plate `xp` to `outp`, so `xp` drives the core's
 `inn` and `xn` drives `inp` (negative feedback).
 
-## Bias voltages: defined by reference devices
-Each bias voltage is the gate voltage of a reference device at a stated current density,
-so the core and the bias block can be sized apart. A device that takes a bias copies the
-reference's L and density (it may have any width or finger count).
+## Bias voltages: defined by unit fingers
+Each bias voltage is the gate voltage of a reference device in `bias_casc` that is one unit
+finger (W per finger and L) of the devices it biases, at the same current a finger, so that
+a current ratio is a finger count at every corner: a reference of another finger width
+carries another current per um across the corners (narrow-width effects: 0.92 to 0.98 of
+the reference's current per um was seen with 2 um and 4.2 um reference fingers against
+10 to 12.5 um core fingers). A device that takes a bias is a whole number of these fingers.
 
-| port | device it drives | reference: type, L, density | where the reference's drain sits |
+| port | devices it drives | unit finger: type, W x L, current | reference's drain |
 |---|---|---|---|
-| `vbtail` | PMOS tail source of the input pair | sg13_hv_pmos, L = 1.5 um, 1.2 uA/um | V_SD 0.45 V (cascoded) |
-| `vbtc` | PMOS cascode of the tail | sg13_hv_pmos, L = 0.5 um, 3 uA/um | holds the tail source at V_SD = 0.45 V |
-| `vbp` | PMOS sources above the P cascodes | sg13_hv_pmos, L = 1.5 um, 1.2 uA/um | V_SD 0.5 V |
-| `vbbn` | PMOS tail of `boost_n` | sg13_hv_pmos, L = 1.5 um, 1.2 uA/um | V_SD 0.5 V or more |
-| `vbn` | NMOS sinks (fixed part) | sg13_hv_nmos, L = 1.5 um, 5 uA/um | V_DS 0.5 V |
-| `vbbp` | NMOS tail and level-shift followers of `boost_p` | sg13_hv_nmos, L = 1.5 um, 5 uA/um | V_DS 0.5 V or more |
-| `vbcm` | the CMFB's refresh reference: the nominal `cmfb` voltage | sg13_hv_nmos, L = 1.5 um, 5 uA/um | V_DS 0.5 V |
+| `vbtail` | PMOS tail source of the input pair (40 fingers) | P1: sg13_hv_pmos 8u x 1.5u, 10 uA | V_SD 0.45 V (cascoded on vbtc) |
+| `vbtc` | PMOS tail cascode (40 fingers) | PC: sg13_hv_pmos 5u x 0.5u, 10 uA | holds the tail source at V_SD = 0.45 V |
+| `vbp` | PMOS sources above the P cascodes (25 fingers a side) | P3: sg13_hv_pmos 8u x 3u, 10 uA | V_SD about 0.6 V |
+| `vbbn` | PMOS tail of `boost_n` (10 fingers) | P1 | V_SD about 0.5 V |
+| `vbn` | NMOS sinks, fixed part (20 fingers a side) | N3: sg13_hv_nmos 2u x 3u, 10 uA | V_DS about 0.7 V (fn) |
+| `vbbp` | NMOS tail (6 fingers) and level-shift sinks (2 each) of `boost_p` | N1: sg13_hv_nmos 2u x 1.5u, 10 uA | V_DS about 0.5 V |
+| `vbcm` | the CMFB's refresh reference: the nominal `cmfb` voltage | a replica of one half of `ota_fc` (below) | |
 
-The reference current follows the constant-gm cell (20 uA at tt, rppd); densities move with
-it over corners.
+The references are fed from the constant-gm cell (20 uA at tt, rppd) through unit copies of
+its own mirror fingers; currents a finger move with it over the corners.
 
-## Currents at tt (budget)
-Input tail 450 uA; each NMOS sink 495 uA (about 345 uA on `vbn`, 150 uA on `cmfb`); each
-PMOS source 270 uA; each booster at most 100 uA; bias at most 150 uA with references.
+`vbcm` is made by a replica of one half of `ota_fc` at 2/5 scale, of the same unit fingers
+and on the same gate voltages: 8 tail fingers on vbtail (with 8 cascode fingers on vbtc)
+and 10 source fingers on vbp feed a copy of the fold node (its N cascode copy has the core
+cascode's finger and density, its gate at a copy of boost_n's output CM), from which 8 N3
+fingers on vbn and a diode of 10 N3 fingers take the current; the diode's gate is vbcm. So
+vbcm is the gate voltage at which the core's 25 CMFB fingers a side balance the fold node,
+whatever the references and their feeds do; the output CM is then off vocm only by the
+replica's mismatch with the core.
+
+## Currents at tt
+Input tail 400 uA; each NMOS sink side 450 uA (200 uA on `vbn`, about 250 uA on `cmfb`: a 56%
+CMFB share); each PMOS source 250 uA (the cascode branch, 0.625 of the tail); each booster
+100 uA; bias about 0.45 mA with the replica and the references.
 
 ## CMFB
 `cmfb` drives the gates of the CMFB part of the NMOS sinks. A rise of `cmfb` pulls both
 outputs down. `cmfb_sc` has sense caps Cc = 0.2 pF from each output to `cmfb` and refresh
-caps Cr (at least 0.35 Cc; 0.3 pF a side as built) charged to (vocm - vbcm) in ph1 and put
+caps Cr (at least 0.35 Cc; 0.5 pF a side as built) charged to (vocm - vbcm) in ph1 and put
 across the outputs and `cmfb` in ph2. In steady state `cmfb` - vbcm = out_cm - vocm
 exactly, so the output CM is off vocm by the difference between the `cmfb` voltage that
-balances the core's currents and vbcm (docs/notes.md, "Output CM 15 to 60 mV off vocm").
+balances the core's currents and vbcm; vbcm comes from the replica above, so that this
+difference is the replica's mismatch alone (docs/notes.md, "Output CM 15 to 60 mV off
+vocm").
 
 ## Sampler
 `sampler` holds Cs = 1 pF a side (cap_cmim), S1 (input to Cs bottom plate, ph1 delayed:

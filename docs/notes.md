@@ -30,7 +30,9 @@ ngspice's control language `>` inside `let` redirects output to a file. Fix: `gt
 ## vocm too weak for the CMFB's refresh charge (bias_casc, dev deck)
 Seen: 4.8 mV of CM error after 15 periods with a slow tail. Cause: while the output CM wakes
 up, the refresh caps take 2 Cr (out_cm - vocm) from vocm each period; a 550 kohm, 2.2 pF
-divider was dragged up by 43 mV for microseconds. Fix: 4 x 100 kohm rhigh and 4 pF.
+divider was dragged up by 43 mV for microseconds. Fix: 4 pF and, after the next two notes'
+changes, 4 x 25 kohm rhigh (25 kohm Thevenin, a 0.1 us recovery; 4 x 100 kohm still left
+12 mV of CM error after 15 periods in `sh`).
 
 ## Reverse CMFB phase assignment was worse (cmfb_sc, dev deck)
 Seen: with Cr across the outputs in ph1, 10.5 mV of CM error after 24 periods (0.11 mV as
@@ -51,7 +53,9 @@ output, in proportion to the signal. Cause: once its bottom-plate switch has ope
 floating pair is kicked by S5's turn-off; the 2 pF's bottom-plate parasitic (1.5%) turns the
 0.5 V kick of cbot into 7 mV of v(ctop) - v(cbot), though the charge on cbot, which is the
 sample, did not change. Fix: meas/sh_post.py reads v(ctop) - v(cbot) at the instant the
-bottom-plate switch's gate falls below 0.3 V: 0.22 LSB.
+bottom-plate switch's gate falls below 0.3 V: 0.22 LSB in the dev run of that day; the
+landed stage's `sh` at tt read 0.60 LSB (the figure in docs/review.md, R4), with the
+next-stage replica and S3 timing then in place.
 
 ## CMFB wake-up too slow for 15 warm-up periods (sh bench, D9)
 Seen: `cm_err_mv` 27 mV at the first record after 15 periods (error_lsb printed as the
@@ -146,6 +150,12 @@ diode at the sinks' density, right only while every mirror ratio is exact; an im
 dI of the core's sink, source and tail currents moves it by dI / gm_cmfb, with gm_cmfb about
 1.5 mS (30% of the sinks): 1% of the 1 mA balance is 7 mV. At the corners the imbalance is
 systematic (drain voltages of the references against the core's), with mismatch it is
-mostly the small 10 uA reference devices of vbn, vbp, vbtail and vbcm. Not fixed yet: the
-rows are on `signoff/pending`. Candidates: vbcm from a scaled replica of one half of the
-core (tracks the corners), larger reference devices, and a larger CMFB share of the sinks.
+mostly the small 10 uA reference devices of vbn, vbp, vbtail and vbcm. Candidates then:
+vbcm from a scaled replica of one half of the core (tracks the corners), larger reference
+devices, and a larger CMFB share of the sinks.
+Correction (design review of the landed stage, E1): the systematic part at the corners is
+not the drain voltages (they matched within 40 mV) but the finger widths: the NMOS
+references of vbn and vbcm were single 2 um fingers and biased 10 to 11.5 um fingers, the
+PMOS references 4.2 um fingers for 12.5 um fingers, and an isolated device at the same
+V_GS and V_DS = 0.45 V carried 0.924 (NMOS) and 0.98 (PMOS) of the reference's current per
+um at fast and slow_cold. Fixed as the next note says.
