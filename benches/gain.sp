@@ -1,4 +1,4 @@
-spolt gain: DC differential gain in the hold configuration (architecture "Benches: gain", D6, D14)
+spolt gain: DC differential gain in the hold configuration (docs/benches.md, "gain", D6, D14)
 * The whole stage runs 15 warm-up periods and a 400 ns hold with zero input; the transient's
 * end state then seeds the operating point: the floating nodes (top plates xp, xn and the
 * CMFB node) each get one charge fixture (a bench source through 1 GH) set to their

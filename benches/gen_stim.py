@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the generated stimulus includes of the benches (benches/inc/*_stim.sp).
 
-settle_stim.sp, the `settle` bench. Architecture "Benches: settle" and D3, D9: 15 warm-up periods of the normal clock
+settle_stim.sp, the `settle` bench. docs/benches.md, "settle" and D3, D9: 15 warm-up periods of the normal clock
 (T = 100 ns, ph1 1-48 ns, ph2 51-98 ns) with the input alternating between -1 V and +1 V
 differential; then a sample of +1 V held for HOLD, then a sample of -1 V held for HOLD.
 HOLD is 400 ns: the recorded runs of docs/review.md (D4, "Hold length") show the held output

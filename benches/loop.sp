@@ -1,4 +1,4 @@
-spolt loop: differential and common-mode loop gain by double injection (architecture "Benches: loop", D4, D14)
+spolt loop: differential and common-mode loop gain by double injection (docs/benches.md, "loop", D4, D14)
 * One transient: 15 warm-up periods, a 400 ns hold (ph2), then a 400 ns sample phase (ph1).
 * Hold configuration (ph2): the floating nodes (top plates xp, xn; the CMFB node cmfb) get
 * one charge fixture each (a bench source through 1 GH) at their transient values; the

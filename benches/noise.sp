@@ -1,4 +1,4 @@
-spolt noise: total differential output noise in hold, an estimate (architecture "Benches: noise", D12, D14)
+spolt noise: total differential output noise in hold, an estimate (docs/benches.md, "noise", D12, D14)
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the
 * noise of this clocked stage is an ESTIMATE: .noise of the hold configuration from 1 kHz
 * to 10 GHz at the differential output (ota_uv), plus the sampled kT/C of the flip-around

@@ -1,4 +1,4 @@
-spolt offset: zero input held; differential output offset (architecture "Benches: offset")
+spolt offset: zero input held; differential output offset (docs/benches.md, "offset")
 * Both inputs at vdd/2 through 1 kohm; 15 warm-up periods, then the held differential
 * output at the end of the next 2 holds, averaged. offset_mv is reported (30 mismatch
 * samples, sigma; untrimmed: the sensor's correlated double sampling removes it).

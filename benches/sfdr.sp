@@ -1,4 +1,4 @@
-spolt sfdr: 2 Vppd coherent sine at 31/64 fs, 64 held samples (architecture "Benches: sfdr")
+spolt sfdr: 2 Vppd coherent sine at 31/64 fs, 64 held samples (docs/benches.md, "sfdr")
 * 15 warm-up periods, then 64 records at the end of each hold. meas/sfdr_post.py reads
 * sfdr_wave.txt and prints sfdr_dbc (FFT of the held differential samples, meas/spectrum.py)
 * and cm_err_mv at the first record (D9; sfdr_dbc is the sentinel 0 above 5 mV).

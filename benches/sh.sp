@@ -1,4 +1,4 @@
-spolt sh: the whole stage samples and holds a sine (architecture "Benches: sh")
+spolt sh: the whole stage samples and holds a sine (docs/benches.md, "sh")
 * 16 samples of a coherent 2 Vppd sine at 3/64 fs (fs = 10 MHz), after 15 warm-up periods.
 * The post script meas/sh_post.py reads sh_wave.txt and prints error_lsb (worst held sample
 * against the input after one fitted delay and the offset), cm_err_mv (D9) and

@@ -1,4 +1,4 @@
-* startup: bias_casc start-up from an all-zero state (D11; architecture "Benches: startup")
+* startup: bias_casc start-up from an all-zero state (D11; docs/benches.md, "startup")
 *
 * Two copies of bias_casc, independent, in one transient:
 *   xb1: supply ramps 0 -> {vdd} in 1 us from the all-zero state.  startup_ramp_us is the time

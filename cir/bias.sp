@@ -1,5 +1,5 @@
 * bias_casc: constant-gm current reference with cascoded mirrors, start-up and the
-* vocm / vcm_in references (architecture "Budgets: Bias", D11; docs/blocks.md).
+* vocm / vcm_in references (docs/blocks.md "Bias voltages"; D11).
 *
 * Core (beta multiplier, I_ref = 20 uA at tt):
 *   leg A: vdd - MP1 - MPC1 - vcn -[Rn]- na - MNC1 - MN1 - vss        (MN1 diode through Rn)
@@ -104,27 +104,29 @@ xmrnc vbn  vcn  rn   vss sg13_hv_nmos w=4u l=0.5u
 xmrbp rbp  vbbp vss  vss sg13_hv_nmos w=2u l=1.5u
 xmrbpc vbbp vcn rbp  vss sg13_hv_nmos w=8u l=0.5u ng=2
 
-*--- vbcm: replica of one half of ota_fc at 2/5 scale (E1, E2) ------------------------------
+*--- vbcm: replica of one half of ota_fc at 3/5 scale (E1, E2) ------------------------------
 * In steady state the SC CMFB holds cmfb - vbcm = out_cm - vocm, so the output CM is off vocm
 * by whatever the core's CMFB sinks need on cmfb minus vbcm. vbcm is therefore made by the
 * same balance as the core's fold node: unit-finger copies, on the same gate voltages, of
-* half the tail (10 of 25 P1 fingers), a source (12 of 30 P3 fingers) through a copy of its
-* N cascode path, and the fixed sinks (10 of 25 N3 fingers) take their currents from rf, a
-* copy of fn; the rest flows in a diode copy of the CMFB sinks (12 of 30 N1 fingers) whose
+* half the tail (15 of 25 P1 fingers), a source (18 of 30 P3 fingers) through a copy of its
+* N cascode path, and the fixed sinks (15 of 25 N3 fingers) take their currents from rf, a
+* copy of fn; the rest flows in a diode copy of the CMFB sinks (18 of 30 N1 fingers) whose
 * gate is vbcm. A reference or feed that is off (mismatch, corners) moves the core and the replica
-* alike, and vbcm follows; what is left is the replica's own mismatch with the core.
-* tail copy (100 uA) with its cascode, into rf
-xrt1  rt1  vbtail vdd vdd sg13_hv_pmos w=80u l=1.5u ng=10
-xrt2  rf   vbtc   rt1 vdd sg13_hv_pmos w=50u l=0.5u ng=10
-* source copy (120 uA); its cascode on vbtc holds V_SD near the core's (as xmrpc does)
-xrp1  rp1  vbp    vdd vdd sg13_hv_pmos w=96u l=3u ng=12
-xrp2  vbcm vbtc   rp1 vdd sg13_hv_pmos w=120u l=0.5u ng=24
-* N cascode copy: 4 fingers of the core's 6u x 0.45u N cascode finger at its density
+* alike, and vbcm follows; what is left is the replica's own mismatch with the core, mostly
+* the diode copy's threshold, which goes straight to the output CM: hence 3/5 scale (330 uA;
+* at 2/5 the output CM's sigma was 1.4 to 1.5 mV over the mismatch samples).
+* tail copy (150 uA) with its cascode, into rf
+xrt1  rt1  vbtail vdd vdd sg13_hv_pmos w=120u l=1.5u ng=15
+xrt2  rf   vbtc   rt1 vdd sg13_hv_pmos w=75u l=0.5u ng=15
+* source copy (180 uA); its cascode on vbtc holds V_SD near the core's (as xmrpc does)
+xrp1  rp1  vbp    vdd vdd sg13_hv_pmos w=144u l=3u ng=18
+xrp2  vbcm vbtc   rp1 vdd sg13_hv_pmos w=180u l=0.5u ng=36
+* N cascode copy: 6 fingers of the core's 6u x 0.45u N cascode finger at its density
 * (30 uA a finger), gate at vgr (a copy of gcn's CM), so that rf sits at fn
-xrnc  vbcm vgr    rf  vss sg13_hv_nmos w=24u l=0.45u ng=4
-* fixed sink copy (100 uA, N3) and the CMFB sink copy (120 uA, N1), diode through the cascode
-xrs   rf   vbn    vss vss sg13_hv_nmos w=20u l=3u ng=10
-xrc   rf   vbcm   vss vss sg13_hv_nmos w=24u l=1.5u ng=12
+xrnc  vbcm vgr    rf  vss sg13_hv_nmos w=36u l=0.45u ng=6
+* fixed sink copy (150 uA, N3) and the CMFB sink copy (180 uA, N1), diode through the cascode
+xrs   rf   vbn    vss vss sg13_hv_nmos w=30u l=3u ng=15
+xrc   rf   vbcm   vss vss sg13_hv_nmos w=36u l=1.5u ng=18
 * vgr: copy of boost_n's output CM (its half tail, 5 P1 fingers, into one Lu-Wu load whose
 * diode and cross devices both see the CM level)
 xrg1  vgr  vbbn   vdd vdd sg13_hv_pmos w=40u l=1.5u ng=5

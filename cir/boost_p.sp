@@ -1,7 +1,7 @@
 * boost_p: P-side differential-only booster (modified Lu-Wu stage, no CM loop of its own).
 * Senses fp_p/fp_n (vdd-0.7..vdd-0.3 V) and drives the PMOS cascode gates.
 * An NMOS pair on fp directly would sit in triode (V_DS ~ V_GS(in) - |V_GS(P cascode)|),
-* so NMOS source followers shift the inputs down first (architecture, D1).
+* so NMOS source followers shift the inputs down first (D1 of the plan's design review).
 * Sign: v(out_p)-v(out_n) = +A (v(in_p)-v(in_n)); spolt_core wires out_n to the gate of
 * the cascode whose source is in_p (a fall of fp_p pulls gcp_p up: negative feedback).
 * Lu-Wu load at each output: diode PMOS and cross PMOS to vdd, k = 5.05/5.46 = 0.925;

@@ -1,5 +1,5 @@
-* cmfb_sc: switched-capacitor common-mode feedback of the main output (architecture
-* "Budgets: CMFB", D9; docs/blocks.md "CMFB").  No static current.
+* cmfb_sc: switched-capacitor common-mode feedback of the main output (docs/benches.md
+* "Budgets", D9; docs/blocks.md "CMFB").  No static current.
 *
 * Cc (0.2 pF a side) from each output to cmfb sense the output CM; cmfb drives the gates of
 * the CMFB part of the core's NMOS sinks (a rise of cmfb pulls both outputs down).

@@ -1,4 +1,4 @@
-* spolt: the whole sample-and-hold stage (architecture "Block diagram").
+* spolt: the whole sample-and-hold stage (README.md "Block diagram").
 * Wires the leaves; no device of its own but the estimated wire loads of the long nets,
 * which go once the stage is drawn.
 .include core.sp
@@ -17,7 +17,7 @@ xsamp vdd vss inp inn xp xn outp outn vcm_in ph1 ph2 sampler
 xcore vdd vss xn xp outp outn cmfb vbtail vbtc vbn vbp vbbn vbbp spolt_core
 * switched-capacitor CMFB of the main output
 xcmfb vdd vss outp outn cmfb vocm vbcm ph1 ph2 cmfb_sc
-* estimated wire loads (architecture "Budgets": 0.2 pF wiring on each output; 20 fF on
+* estimated wire loads (docs/benches.md "Budgets": 0.2 pF wiring on each output; 20 fF on
 * each top plate run from the sampler to the pair; 30 fF on cmfb to the sink gates)
 xwop outp vss cparasitic c=200f
 xwon outn vss cparasitic c=200f

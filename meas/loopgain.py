@@ -1,4 +1,4 @@
-"""Loop gain by double injection, and its phase margin (architecture "Benches: loop").
+"""Loop gain by double injection, and its phase margin (docs/benches.md, "loop").
 
 Middlebrook's double injection at one break point: a series voltage source between the
 driving side a and the loaded side b (v_b = v_a + v_z), then a shunt current into the

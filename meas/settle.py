@@ -1,4 +1,4 @@
-"""Hold settling error of the `settle` bench (architecture "Benches: settle", D6).
+"""Hold settling error of the `settle` bench (docs/benches.md, "settle", D6).
 
 For each step sign: error = |v(40 ns) - v(final)| / 2 V * 100, in percent of the 2 Vppd
 step, with v(final) from a 1 us hold in the same run. The figure is the worst over both

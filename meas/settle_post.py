@@ -11,7 +11,7 @@ v(40 ns) is read 40 ns after the middle of ph2's rising edge; v(final) just befo
 falls. The held output carries the stage's offset (the OTA's input offset, not trimmed),
 which is the same for both signs: it is taken as the mean of the two finals and removed
 before each final is held to the sampled input within 1 mV (meas/settle.py).
-The outputs' range check (D6) is the architecture's 0.9..2.1 V at vdd 3.0, that is
+The outputs' range check (D6) is docs/benches.md's vdd/2 -+ 0.6 V (0.9..2.1 V at vdd 3.0), that is
 vdd/2 -+ 0.6 V, moved with the run's supply ($SIGNOFF_VDD) as the output CM is vdd/2.
 """
 import os

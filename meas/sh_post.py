@@ -2,7 +2,7 @@
 
 Reads $SIGNOFF_DIR/sh_wave.txt (written by benches/sh.sp: outp, outn, the bias block's
 vocm, and the two next-stage replica caps' plates). The stimulus below must match the deck.
-- error_lsb (architecture "Benches: sh"): worst |held - input| at the end of each hold after
+- error_lsb (docs/benches.md, "sh"): worst |held - input| at the end of each hold after
   one fitted delay (0 to 5 ns) and the offset (meas/sinefit.py).
 - cm_err_mv (D9): |output CM - vocm| at the first record, held to 5 mV by a row of its own
   (signoff/spolt.toml), so that error_lsb shows how the stage holds whatever the CM does.

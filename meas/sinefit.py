@@ -1,6 +1,6 @@
 """Held-sample error of a sample-and-hold against its input sine.
 
-The architecture ("Benches: sh") defines error_lsb: the worst |held - input| at the end of
+docs/benches.md ("sh") defines error_lsb: the worst |held - input| at the end of
 hold, after removing one fitted delay (0 to 5 ns: the tracking lag) and the offset; the
 amplitude is not fitted. The input is the bench's own sine, known exactly:
     vin(t) = amp * sin(2 pi f t + phase).

@@ -28,30 +28,31 @@ the reference's current per um was seen with 2 um and 4.2 um reference fingers a
 
 | port | devices it drives | unit finger: type, W x L, current | reference's drain |
 |---|---|---|---|
-| `vbtail` | PMOS tail source of the input pair (40 fingers) | P1: sg13_hv_pmos 8u x 1.5u, 10 uA | V_SD 0.45 V (cascoded on vbtc) |
-| `vbtc` | PMOS tail cascode (40 fingers) | PC: sg13_hv_pmos 5u x 0.5u, 10 uA | holds the tail source at V_SD = 0.45 V |
-| `vbp` | PMOS sources above the P cascodes (25 fingers a side) | P3: sg13_hv_pmos 8u x 3u, 10 uA | V_SD about 0.6 V |
+| `vbtail` | PMOS tail source of the input pair (50 fingers) | P1: sg13_hv_pmos 8u x 1.5u, 10 uA | V_SD 0.45 V (cascoded on vbtc) |
+| `vbtc` | PMOS tail cascode (50 fingers) | PC: sg13_hv_pmos 5u x 0.5u, 10 uA | holds the tail source at V_SD = 0.45 V |
+| `vbp` | PMOS sources above the P cascodes (30 fingers a side) | P3: sg13_hv_pmos 8u x 3u, 10 uA | V_SD about 0.6 V |
 | `vbbn` | PMOS tail of `boost_n` (10 fingers) | P1 | V_SD about 0.5 V |
-| `vbn` | NMOS sinks, fixed part (20 fingers a side) | N3: sg13_hv_nmos 2u x 3u, 10 uA | V_DS about 0.7 V (fn) |
+| `vbn` | NMOS sinks, fixed part (25 fingers a side) | N3: sg13_hv_nmos 2u x 3u, 10 uA | V_DS about 0.7 V (fn) |
 | `vbbp` | NMOS tail (6 fingers) and level-shift sinks (2 each) of `boost_p` | N1: sg13_hv_nmos 2u x 1.5u, 10 uA | V_DS about 0.5 V |
-| `vbcm` | the CMFB's refresh reference: the nominal `cmfb` voltage | a replica of one half of `ota_fc` (below) | |
+| `vbcm` | the CMFB's refresh reference: the nominal `cmfb` voltage, on the CMFB sinks (30 fingers a side) | N1, through a replica of one half of `ota_fc` (below) | |
 
 The references are fed from the constant-gm cell (20 uA at tt, rppd) through unit copies of
 its own mirror fingers; currents a finger move with it over the corners.
 
-`vbcm` is made by a replica of one half of `ota_fc` at 2/5 scale, of the same unit fingers
-and on the same gate voltages: 8 tail fingers on vbtail (with 8 cascode fingers on vbtc)
-and 10 source fingers on vbp feed a copy of the fold node (its N cascode copy has the core
-cascode's finger and density, its gate at a copy of boost_n's output CM), from which 8 N3
-fingers on vbn and a diode of 10 N3 fingers take the current; the diode's gate is vbcm. So
+`vbcm` is made by a replica of one half of `ota_fc` at 3/5 scale, of the same unit fingers
+and on the same gate voltages: 15 tail fingers on vbtail (with 15 cascode fingers on vbtc)
+and 18 source fingers on vbp feed a copy of the fold node (its N cascode copy has the core
+cascode's finger and density, its gate at a copy of boost_n's output CM), from which 15 N3
+fingers on vbn and a diode of 18 N1 fingers take the current; the diode's gate is vbcm. So
 vbcm is the gate voltage at which the core's 25 CMFB fingers a side balance the fold node,
 whatever the references and their feeds do; the output CM is then off vocm only by the
 replica's mismatch with the core.
 
 ## Currents at tt
-Input tail 400 uA; each NMOS sink side 450 uA (200 uA on `vbn`, about 250 uA on `cmfb`: a 56%
-CMFB share); each PMOS source 250 uA (the cascode branch, 0.625 of the tail); each booster
-100 uA; bias about 0.45 mA with the replica and the references.
+Input tail 500 uA; each NMOS sink side 550 uA (250 uA on `vbn`, about 300 uA on `cmfb`: a 55%
+CMFB share); each PMOS source 300 uA (the cascode branch, 0.6 of the tail); each booster
+100 uA; bias about 0.6 mA with the replica (330 uA) and the references (op at tt, 2026-12-25:
+tail 500.9 uA, sinks 254 + 297 uA, sources 300.8 uA).
 
 ## CMFB
 `cmfb` drives the gates of the CMFB part of the NMOS sinks. A rise of `cmfb` pulls both

@@ -159,3 +159,53 @@ references of vbn and vbcm were single 2 um fingers and biased 10 to 11.5 um fin
 PMOS references 4.2 um fingers for 12.5 um fingers, and an isolated device at the same
 V_GS and V_DS = 0.45 V carried 0.924 (NMOS) and 0.98 (PMOS) of the reference's current per
 um at fast and slow_cold. Fixed as the next note says.
+
+## Output CM at the corners and with mismatch: unit fingers and a replica for vbcm
+(bias_casc, ota_fc; signoff sim runs of 2026-12-25, schematic)
+Fix of the note above (E1, E2). Every reference in bias_casc is now one unit finger (W per
+finger and L) of the devices it biases, at the same current a finger, and each current
+source in ota_fc and the boosters is a whole number of those fingers (docs/blocks.md). vbcm
+no longer comes from a diode at the sinks' density: it is made by a replica of one half of
+ota_fc at 2/5 scale, of the same fingers on the same gates (tail, source through a copy of
+the N cascode path, fixed sinks), whose left-over current flows in a diode copy of the CMFB
+sinks; so whatever the references and their feeds do, vbcm moves with what the core's CMFB
+sinks need. The CMFB share went from 30% to 55% of the sinks.
+Result: cm_err_mv at tt 0.24 mV (was 3.6), slow_cold 1.2 mV (was 29) in `sh`; a development
+bench of the output CM after 15 periods at zero input gave a sigma of 1.5 mV over 6 mismatch
+samples at tt and at slow_cold (worst 3.6 mV), the replica's own mismatch (its diode copy
+chiefly).
+
+## The first resized core settled five times slower (settle, tt and slow_cold)
+Seen: with the tail at 400 uA, the sinks' CMFB part in N3 fingers (L = 3u) and Cr raised to
+0.5 pF for the larger gate load on cmfb, `settle` read 0.0064% at tt and 0.072% at slow_cold
+(limit 0.025%); the step decayed with a 3.6 ns time constant at tt against 2.9 ns before,
+and the output CM was still 6 mV off 40 ns after the step at slow_cold. Cause (development
+copies of the settle bench, one change each): Cr's 0.2 pF more on each output and 11% less
+tail current; the booster loads' new lengths did not matter. Fix: the tail back up to
+500 uA (50 fingers, sources and sinks with it), Cr 0.35 pF, and the CMFB part of the sinks in
+N1 fingers (L = 1.5u: half the gate area per uA and 1.4 times the gm), so that Cr can be
+small and the CM loop is fast: 0.00045% at tt and 0.0050% at slow_cold before the output
+Cd below, CM error at the first record 0.4 and 0.8 mV.
+
+## Noise over its row at fast, 85 C: where it came from (noise, .noise breakdown)
+The landed stage read 183.5 uV at fast, 85 C. A development copy of the `noise` deck
+(ngspice .noise with points per summary 1, the integrated per-device terms of noise3 summed
+in power), tt at 85 C, landed stage, OTA share 137.2 uV:
+| group | share of the OTA's output noise power |
+|---|---|
+| input pair | 20.2% |
+| NMOS sinks (vbn part 14.7%, CMFB part 5.7%) | 20.4% |
+| PMOS sources | 14.5% |
+| N and P cascodes | 6.2% |
+| next-stage replica's switches (S5, its bottom-plate switch) | 22.2% |
+| sampler S3 | 10.2% |
+| boost_n, boost_p | 5.4% |
+| CMFB switches, the rest | 1.3% |
+So the fold's current sources gave 35% (not the 65% of a hand estimate from gm alone), and
+the switches in the hold-phase output path a third: their thermal noise reaches the
+output through the closed loop. Changes and what each gave (OTA share at fast, 85 C):
+sinks and sources at L = 3u (gm/Id 3.7 for 5.1) with the resized core 130.6 uV; S3 twice as
+wide (29 ohm at tt) 124.5 uV; 0.2 pF across the outputs (sampler, Cd) 115.5 uV: total
+167.5 uV with kT/C 121.3 uV. The same breakdown of the resized stage at fast, 85 C before
+S3 and Cd: pair 23.5%, sinks 17.5%, sources 13.6%, cascodes 6.3%, replica switches 23.1%,
+S3 9.6%, boosters 5.0%.

@@ -1,16 +1,14 @@
 # Spolt: review table
 
 One row for each finding of the plan's design review ("Spolt: design review of the plan",
-D1 to D14) and of the second review of the plan (issue "Cases from a second review of the
-plan", cases R1 to R4), naming the bench, test or recorded run that answers it and its
-latest result. "Not run yet" rows say why. Results name their run; all are schematic
-(nothing is drawn yet). "CI run" is `.ci/run` on a clean clone of commit c52573c,
-2026-12-25 06:54 to 07:26 UTC (its `signoff run`, SIGNOFF OPEN); the CI run of 62a2d0c
-(07:53 to 08:18 UTC) gave the same figures. "signoff sim, tt" is a
-one-bench run at tt (`signoff sim signoff/spolt.toml BENCH --corner tt --samples 0`) on the schematic during
-this issue's work (2026-12-25, before the CI run); where a CI-run figure follows it, that one is the
-latest. "Dev deck" is a development deck outside the product benches; "helper's signoff
-sim" a one-bench run by a helper during the first cut.
+D1 to D14), of the second review of the plan (cases R1 to R4) and of the review of the landed
+stage (E1 to E5), naming the bench, test or recorded run that answers it and its latest
+result. "Not run yet" rows say why. Every result names its run and its view (schematic or
+extracted core). The kinds of run: "CI run" is `.ci/run` on a clean clone (its `signoff run`);
+"signoff sim, CORNER" a one-bench run (`signoff sim signoff/spolt.toml BENCH --corner CORNER
+--samples 0`, or with the samples named) during the corners-and-mismatch work of
+2026-12-25; "dev deck" a development deck or copy of a bench outside the product benches,
+not committed; "recorded run" a run kept in the section "Recorded runs" below.
 
 | ID | Finding (short) | Answered by | Latest result |
 |---|---|---|---|

@@ -1,0 +1,46 @@
+# Spolt: benches and the figures they print
+
+What each bench in `benches/` does and how each figure is defined, so that a deck, its post
+script and a row of `signoff/spolt.toml` can be read without other documents. The plan these
+definitions come from is "Spolt: architecture and budgets", section "Benches and figures";
+the findings named D1 to D14 and E1 to E5 are those of the plan's design review and of the
+review of the landed stage, each a row of `docs/review.md`.
+
+## Common to the whole-stage benches
+- Each deck includes `cir/spolt.sp` (signoff puts the listed leaf cells in its place), drives
+  ph1 and ph2 at {vdd} through 100 ohm with 0.2 ns edges (ph1 1 to 48 ns, ph2 51 to 98 ns of a
+  100 ns period), feeds each input through 1 kohm (the column buffer) and loads each output
+  with the next-stage replica (`benches/inc/nextstage.sp`: 2 pF through a switch closed in
+  ph2, sampled on its bottom plate at ph2's fall).
+- Transients start in ph1 with the supply up and run 15 warm-up periods before any record.
+  Each prints `cm_err_mv` = |out_cm - vocm| at its first record (D9), held to 5 mV by a row of
+  its own (`cm_sh`, `cm_settle`, `cm_sfdr`); the other figures are measured whatever the CM
+  does. A figure is a sentinel only where its record can't be read.
+- Currents are taken from a transient (an operating point can hide a latch).
+- Switched-capacitor nodes in .op, .ac and .noise get one charge fixture each (a bench source
+  through 1 GH, set from the transient's end state), never two on one node (D14).
+
+## The benches
+| bench | what it does | figures (rows) |
+|---|---|---|
+| `sh` | 16 held samples of a 2 Vppd coherent sine at 3/64 fs | `error_lsb`: worst \|held - input\| at the end of hold after one fitted delay (0 to 5 ns) and the offset, amplitude not fitted, LSB = 2 V/4096 (function, function_tt); `power_mw`: vdd times the mean supply current over the last 4 whole periods (power); `capture_err_lsb`: what the next stage captures against the held output (capture); `cm_err_mv` (cm_sh) |
+| `settle` | true 2 Vppd steps, -1 V to +1 V and back, the replica driven in ph1 to the opposite full scale (D3); holds of 400 ns | `error_pct`: worst over both signs of \|v(40 ns) - v(final)\| / 2 V * 100, v(final) at the end of the hold; 100 when a final is more than 1 mV from the sampled input (after the offset common to both signs) or an output leaves vdd/2 -+ 0.6 V (D6) (settling); `cm_err_mv` (cm_settle). Tolerances reltol 1e-5, vntol 1e-7, maxstep 50 ps (D13) |
+| `gain` | hold configuration at zero input; .op seeded from the transient's end state, compared with it at every core node (more than 10 mV apart: sentinel 0, D6) | `dc_gain_db` (dc_gain, dc_gain_stretch) |
+| `loop` | double injection (Middlebrook) in hold, and the CM loop in the sample configuration too | `pm_deg` (phase_margin), `cm_pm_deg` (cm_phase_margin), `cm_pm_sample_deg` (cm_phase_margin_sample) |
+| `noise` | .noise in hold from 1 kHz to 10 GHz at 85 C, plus the sampled kT/C 2kT/(beta Cs) with beta and Cs measured in the deck: an estimate | `ota_uv`, `ktc_uv`, `total_uv` (noise) |
+| `sfdr` | 64 held samples of a 2 Vppd coherent sine at 31/64 fs; FFT | `sfdr_dbc` (sfdr), `sndr_db`, `cm_err_mv` (cm_sfdr) |
+| `startup` | bias_casc from the all-zero state with a 1 us supply ramp, and from its forced zero-current state with the supply steady (D11) | `startup_us` (startup), `startup_forced_us` (startup_forced); 99 unless the bias current ends within 30% of 20 uA and the start-up leg below 1 uA |
+| `powerup` | the whole stage from the all-zero state with a 1 us supply ramp and the clocks running (E5) | `powerup_us` (powerup) |
+| `boost` | each booster around copies of the branch it boosts: diff and CM gain, input V_DS - V_DSsat margins (D1, D7), the local loop, and a kick-and-release test with a 3 sigma load skew made in the bench (D6) | `n_cm_gain_db`, `p_cm_gain_db` (booster CM gains), `n_kick_ok`, `p_kick_ok` (booster latch rows) |
+| `offset` | zero input held; 30 mismatch samples | `offset_mv` (output_offset, reported) |
+
+## Budgets the benches are read against
+From "Spolt: architecture and budgets", section "Budgets", as this design meets them (the
+figures at tt; docs/blocks.md has the currents):
+- load: Cs = 1 pF a side, next stage 2 pF, CMFB caps (Cc 0.2 pF, Cr 0.35 pF a side), Cd 0.2 pF
+  across the outputs; beta about 0.75;
+- settling at 40 ns well inside 0.025% at every corner with mismatch; phase margin at least 55
+  deg; CM loop phase margin at least 45 deg;
+- booster input margins at least 100 mV, booster CM gain below 0 dB, no latch with a 3 sigma
+  load skew;
+- output swing 1.0 to 2.0 V a side at vdd 3.0 V; noise at most 180 uV at 85 C (an estimate).
