@@ -2,10 +2,15 @@
 #   make sim     the main job: the `sh` bench (the whole stage samples and holds a sine) at tt
 #   make check   the measurement tests, then `signoff run` on each configuration in signoff/
 #   make stim    regenerate the benches' generated stimulus (benches/inc/*_stim.sp)
+# Recorded runs outside CI (docs/review.md, "Recorded runs: headroom and long start-up"):
+#   make headroom       boost, startup, gain, loop at the corners the locked ones do not
+#                       reach (benches/extra/headroom.toml): build/headroom/summary.md
+#   make startup-long   bias start-up with a 1 ms supply ramp and after a dip to 1.0 V, at
+#                       the four locked corners: build/startup_long/summary.md
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff stim bench
+.PHONY: sim check test signoff stim bench headroom startup-long
 
 sim:
 	signoff sim signoff/spolt.toml sh --corner tt --samples 0
@@ -27,3 +32,19 @@ check: test signoff
 
 stim:
 	$(PYTHON) benches/gen_stim.py
+
+# Recorded runs (not part of `make check`). Each case is one `signoff sim` on 2 cores; a
+# missed limit is recorded in the summary, a run that could not be made fails the target.
+RECORD := $(PYTHON) benches/extra/recorded_run.py
+HEADROOM_CASES := sf_3v0_m40,sf_3v0_85,sf_3v6_m40,sf_3v6_85,fs_3v0_m40,fs_3v0_85,fs_3v6_m40,fs_3v6_85,ss_3v6_85_rc_bcs,ff_3v0_m40_rc_wcs
+
+headroom:
+	$(RECORD) benches/extra/headroom.toml --out build/headroom --cases $(HEADROOM_CASES) \
+	  --benches boost,startup,gain,loop --summary build/headroom/summary.md \
+	  --title "Headroom run: sf, fs and the passive skews (D7, D8), schematic"
+
+startup-long:
+	$(RECORD) benches/extra/startup_long.toml --out build/startup_long --cases tt,slow,fast,slow_cold \
+	  --benches startup_ramp_1ms,startup_dip \
+	  --summary build/startup_long/summary.md \
+	  --title "Long start-up runs: 1 ms supply ramp and a dip to 1.0 V (D11), schematic"
