@@ -7,9 +7,17 @@ vocm, and the two next-stage replica caps' plates). The stimulus below must matc
   sentinel 99 when the output CM is more than 5 mV off vocm at the first record (D9).
 - capture_err_lsb (second review, case 4): what the next stage captures at ph2's fall
   against the held output at the end of hold, worst over the records. The replica's
-  bottom-plate switch (gate net c2 of benches/inc/nextstage.sp) opens first and freezes the
-  charge on its 2 pF; the capture is v(ctop) - v(cbot) of each side at the instant c2 has
-  fallen below 0.3 V (the switch is off), before later kicks move the floating pair.
+  bottom-plate switch (gate net c2 of benches/inc/nextstage.sp) opens first and fixes the
+  charge on cbot; that charge is the sample. Once the switch is off, cbot floats with
+  ctop, and later kicks (S5 opening) move both plates; the plain difference
+  v(ctop) - v(cbot) then moves by k times the move of cbot (k = Cpb/C, cbot's own
+  capacitance over the 2 pF). The capture is read in the charge form, as the replica's
+  header prescribes: v(ctop) - (1 + k) v(cbot), that is the plate difference extrapolated
+  to v(cbot) = 0. For each side, over the interval from the switch's gate falling below
+  V_OFF to the end of the window (before ph1), one least-squares fit gives
+  v(ctop) - v(cbot) = capture_i + k v(cbot) with a capture for each record and one k for
+  the side. It fails when cbot does not move enough to fit k, when k is not a plausible
+  parasitic ratio, or when the charge is not constant in the interval (fit residual).
 """
 import os
 import sys
@@ -27,14 +35,17 @@ PHASE = 0.0
 FIRST, COUNT = 15, 16   # 15 warm-up periods, then 16 records
 T_SAMPLE = 48e-9    # ph1's fall in each period: the nominal sampling instant
 T_HELD = 97.9e-9    # end of hold, just before ph2 falls at 98 ns
-T_CAPT = (98.0e-9, 100.5e-9)   # window after ph2's fall in which the bottom-plate switch opens
-V_OFF = 0.3         # the bottom-plate switch's gate is below this: off
+T_CAPT = (98.0e-9, 100.5e-9)   # ph2's fall (98 ns) to before ph1 rises (101 ns) and resets cbot
+V_OFF = 0.03        # the bottom-plate switch's gate is off (1% of vdd): cbot's charge is fixed
+MIN_SPAN = 0.02     # V: cbot must move this much over a side's intervals for k to be fitted
+K_MAX = 0.1         # a parasitic ratio Cpb/C outside 0..K_MAX is not the replica's
+MAX_RMS = 0.1 * sinefit.LSB_V   # rms fit residual above this: the charge was not constant
 SENTINEL = 99.0
 
 
-def capture(t, vcap, gate, t0):
-    """v(ctop) - v(cbot) when the bottom-plate switch's gate first falls below V_OFF
-    inside the capture window of the period that starts at t0."""
+def capture_window(t, gate, t0):
+    """Indices of the capture interval of the period that starts at t0: from the bottom-plate
+    switch's gate first falling below V_OFF after ph2's fall to the end of T_CAPT."""
     m = (t >= t0 + T_CAPT[0]) & (t <= t0 + T_CAPT[1])
     idx = np.nonzero(m)[0]
     if idx.size < 2:
@@ -42,11 +53,41 @@ def capture(t, vcap, gate, t0):
     below = idx[gate[idx] < V_OFF]
     if below.size == 0 or below[0] == idx[0]:
         raise MeasError(f"the bottom-plate switch does not open inside the window at {t0:.3e} s")
-    i = below[0]
-    # interpolate the crossing between samples i-1 and i
-    x = (gate[i - 1] - V_OFF) / (gate[i - 1] - gate[i])
-    tc = t[i - 1] + x * (t[i] - t[i - 1])
-    return float(np.interp(tc, t, vcap))
+    win = idx[idx >= below[0]]
+    if win.size < 3:
+        raise MeasError(f"fewer than 3 points after the bottom-plate switch opens at {t0:.3e} s")
+    return win
+
+
+def capture_side(t, vtop, vbot, gate, t0s):
+    """Captures of one side in the charge form, one for each period start in t0s.
+
+    Returns (captures, k, rms residual): the least-squares fit of
+    v(ctop) - v(cbot) = capture_i + k v(cbot) over each record's capture interval."""
+    wins = [capture_window(t, gate, t0) for t0 in t0s]
+    n = len(wins)
+    rows = sum(w.size for w in wins)
+    a = np.zeros((rows, n + 1))
+    y = np.empty(rows)
+    r = 0
+    for i, w in enumerate(wins):
+        a[r:r + w.size, i] = 1.0
+        a[r:r + w.size, n] = vbot[w]
+        y[r:r + w.size] = vtop[w] - vbot[w]
+        r += w.size
+    span = float(np.ptp(a[:, n]))
+    if span < MIN_SPAN:
+        raise MeasError(f"cbot moves only {span * 1e3:.2f} mV after the bottom-plate switch opens: k cannot be fitted")
+    x, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
+    if rank < n + 1:
+        raise MeasError("the capture fit is singular")
+    k = float(x[n])
+    if not 0.0 < k < K_MAX:
+        raise MeasError(f"fitted k = {k:.4g} is not a parasitic ratio of the replica (0..{K_MAX})")
+    rms = float(np.sqrt(np.mean((y - a @ x) ** 2)))
+    if rms > MAX_RMS:
+        raise MeasError(f"the charge on cbot is not constant after the bottom-plate switch opens (fit residual {rms * 1e6:.1f} uV rms)")
+    return x[:n], k, rms
 
 
 def main():
@@ -58,11 +99,15 @@ def main():
     held = sample_at(t, op - on, th)
     cm_err = cm_err_mv(t, op, on, vocm, th[0])
     err, delay, offset = sinefit.error_lsb(ts, held, AMP, FIN, PHASE)
-    capt = np.array([capture(t, cpt - cpb, gp, kk * T) - capture(t, cnt - cnb, gn, kk * T) for kk in k])
-    capture_err = float(np.max(np.abs(capt - held))) / sinefit.LSB_V
+    t0s = k * T
+    cap_p, k_p, rms_p = capture_side(t, cpt, cpb, gp, t0s)
+    cap_n, k_n, rms_n = capture_side(t, cnt, cnb, gn, t0s)
+    capture_err = float(np.max(np.abs(cap_p - cap_n - held))) / sinefit.LSB_V
     print(f"cm_err_mv = {cm_err:.4f}")
     print(f"fit_delay_ns = {delay * 1e9:.4f}")
     print(f"fit_offset_mv = {offset * 1e3:.4f}")
+    print(f"capture_k = {max(k_p, k_n):.5f}")
+    print(f"capture_fit_rms_uv = {max(rms_p, rms_n) * 1e6:.3f}")
     print(f"capture_err_lsb = {capture_err:.4f}")
     if cm_err > CM_LIMIT_MV:
         print(f"note: output CM {cm_err:.2f} mV off vocm at the first record (> {CM_LIMIT_MV} mV): error_lsb is the sentinel")

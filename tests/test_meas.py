@@ -194,43 +194,115 @@ def test_read_figures(tmp_path):
         read_figures(str(p))
 
 
-# ---- sh post script pieces ----
-def test_sh_capture_reads_at_gate_crossing():
-    from meas import sh_post
-    t = np.linspace(0, 101e-9, 10101)
-    gate = np.where(t < 98.5e-9, 3.3, 0.0)          # bottom-plate gate falls at 98.5 ns
-    vcap = np.where(t < 98.6e-9, 1.0, 1.2)          # the pair is kicked later, at 98.6 ns
-    assert abs(sh_post.capture(t, vcap, gate, 0.0) - 1.0) < 1e-9
-    # a gate that falls after the kick reads the kicked value: the edge order matters
-    gate2 = np.where(t < 98.7e-9, 3.3, 0.0)
-    assert abs(sh_post.capture(t, vcap, gate2, 0.0) - 1.2) < 1e-9
+# ---- sh post script pieces: the next stage's capture in the charge form ----
+K_REP = 0.012   # cbot's parasitic over the 2 pF in the synthetic replica
 
 
-def test_sh_capture_without_opening_fails():
+def replica_side(t, out, t0s, t_off=98.3e-9, t_kick=98.6e-9, vb_open=-0.05, vb_kick=None,
+                 k=K_REP, leak=0.0, jump=0.0):
+    """One side of a synthetic replica: its plates follow out (cbot at vss) until the
+    bottom-plate gate falls at t_off into each period; then cbot floats with the charge
+    sample s = out(t_off): cbot sits at vb_open, is kicked to vb_kick at t_kick, and
+    ctop - cbot = s + k cbot (charge form), plus a leak (V/s) or a jump (V, at 99.5 ns) of
+    the charge itself. Returns (ctop, cbot, gate, samples)."""
+    ctop, cbot = out.copy(), np.zeros_like(t)
+    gate = np.full_like(t, 3.3)
+    samples = []
+    for i, t0 in enumerate(t0s):
+        s = float(np.interp(t0 + t_off, t, out))
+        samples.append(s)
+        m = (t >= t0 + t_off) & (t < t0 + 101e-9)
+        gate[m] = 0.0
+        vk = -0.25 - 0.1 * i / len(t0s) if vb_kick is None else vb_kick
+        vb = np.where(t[m] < t0 + t_kick, vb_open, vk)
+        q = s + leak * (t[m] - t0 - t_off) + np.where(t[m] >= t0 + 99.5e-9, jump, 0.0)
+        cbot[m] = vb
+        ctop[m] = vb + q + k * vb
+    return ctop, cbot, gate, np.array(samples)
+
+
+def replica_record(n=4, **kw):
+    t = np.arange(0, (n + 1) * T, 0.02e-9)
+    out = 1.65 + 0.3 * np.sin(2 * math.pi * t / (7 * T))
+    t0s = np.arange(n) * T
+    return (t, t0s) + replica_side(t, out, t0s, **kw)
+
+
+def test_sh_capture_charge_form_known_answer():
     from meas import sh_post
-    t = np.linspace(0, 101e-9, 1001)
+    t, t0s, ctop, cbot, gate, want = replica_record()
+    got, k, rms = sh_post.capture_side(t, ctop, cbot, gate, t0s)
+    assert np.max(np.abs(got - want)) < 1e-9
+    assert abs(k - K_REP) < 1e-9 and rms < 1e-9
+    # the plain difference at the end of the window is k v(cbot) off: about 3 to 4 mV
+    end = [np.interp(t0 + 100.4e-9, t, ctop - cbot) for t0 in t0s]
+    assert np.min(np.abs(np.array(end) - want)) > 2.5e-3
+
+
+def test_sh_capture_follows_k_not_a_fixed_ratio():
+    # a replica with twice the parasitic ratio reads the same samples
+    from meas import sh_post
+    t, t0s, ctop, cbot, gate, want = replica_record(k=2 * K_REP)
+    got, k, _ = sh_post.capture_side(t, ctop, cbot, gate, t0s)
+    assert np.max(np.abs(got - want)) < 1e-9 and abs(k - 2 * K_REP) < 1e-9
+
+
+def test_sh_capture_takes_the_charge_when_the_gate_falls():
+    # a later gate fall reads the output at that later instant: the edge order matters
+    from meas import sh_post
+    t, t0s, ctop, cbot, gate, want = replica_record(t_off=98.45e-9)
+    got, _, _ = sh_post.capture_side(t, ctop, cbot, gate, t0s)
+    out_early = [np.interp(t0 + 98.3e-9, t, ctop) for t0 in t0s]
+    assert np.max(np.abs(got - want)) < 1e-9
+    assert np.min(np.abs(got - np.array(out_early))) > 1e-5
+
+
+@pytest.mark.parametrize("kw", [{"leak": -0.5e6}, {"jump": 1e-3}])
+def test_sh_capture_charge_that_moves_fails(kw):
+    # 0.5 mV/ns of leak, or 1 mV of charge moved after the switch opened
+    from meas import sh_post
+    t, t0s, ctop, cbot, gate, _ = replica_record(**kw)
     with pytest.raises(MeasError):
-        sh_post.capture(t, np.ones_like(t), np.full_like(t, 3.3), 0.0)
+        sh_post.capture_side(t, ctop, cbot, gate, t0s)
 
 
-def write_sh_wave(path, err_sample=None, err_v=0.0, cm_off=0.0, capt_off=0.0):
-    """A synthetic sh_wave.txt: ideal held outputs of the sh bench's sine, the replica's
-    pair following the output until its gate falls at 98.3 ns of each period."""
+def test_sh_capture_without_opening_or_kick_fails():
     from meas import sh_post
-    T = sh_post.T
-    t = np.arange(0, 31.2 * T, 0.05e-9)
-    k = np.floor((t - 51e-9) / T)
-    ts = k * T + 48e-9 - 1e-9                       # 1 ns of tracking lag
+    t, t0s, ctop, cbot, gate, _ = replica_record()
+    with pytest.raises(MeasError):
+        sh_post.capture_side(t, ctop, cbot, np.full_like(t, 3.3), t0s)
+    # cbot never moves after the switch opens: k cannot be fitted
+    t, t0s, ctop, cbot, gate, _ = replica_record(vb_kick=-0.05)
+    with pytest.raises(MeasError):
+        sh_post.capture_side(t, ctop, cbot, gate, t0s)
+    # a negative "parasitic ratio" is no replica
+    t, t0s, ctop, cbot, gate, _ = replica_record(k=-0.01)
+    with pytest.raises(MeasError):
+        sh_post.capture_side(t, ctop, cbot, gate, t0s)
+
+
+def write_sh_wave(path, err_sample=None, err_v=0.0, cm_off=0.0, capt_err=None):
+    """A synthetic sh_wave.txt: ideal held outputs of the sh bench's sine (1 ns of tracking
+    lag), each side's replica in the charge form of replica_side with its bottom-plate gate
+    falling at 98.3 ns. capt_err: {record: V} added to the differential capture."""
+    from meas import sh_post
+    T_ = sh_post.T
+    t = np.arange(0, 31.2 * T_, 0.05e-9)
+    k = np.floor((t - 51e-9) / T_)
+    ts = k * T_ + 48e-9 - 1e-9
     vd = np.sin(2 * math.pi * sh_post.FIN * ts)
     if err_sample is not None:
         vd = vd + np.where(k == err_sample, err_v, 0.0)
     vocm = np.full_like(t, 1.65)
     op, on = 1.65 + cm_off + vd / 2, 1.65 + cm_off - vd / 2
-    ph = (t - k * T)
-    gate = np.where((ph > 40e-9) & (ph < 98.3e-9), 3.3, 0.0)
-    cpt, cnt = op + capt_off / 2, on - capt_off / 2
-    zero = np.zeros_like(t)
-    cols = [op, on, vocm, cpt, zero, cnt, zero, gate, gate]
+    # the replicas see the held outputs plus the capture errors (half a side)
+    e = np.zeros_like(t)
+    for rec, v in (capt_err or {}).items():
+        e += np.where(k == rec, v, 0.0)
+    t0s = np.arange(31) * T_
+    cpt, cpb, gp, _ = replica_side(t, op + e / 2, t0s)
+    cnt, cnb, gn, _ = replica_side(t, on - e / 2, t0s)
+    cols = [op, on, vocm, cpt, cpb, cnt, cnb, gp, gn]
     with open(path, "w") as f:
         for i in range(t.size):
             f.write(" ".join(f"{t[i]:.6e} {c[i]:.9f}" for c in cols) + "\n")
@@ -249,7 +321,7 @@ def run_sh_post(tmp_path, **kw):
 
 def test_sh_post_known_answers(tmp_path):
     from meas import sh_post
-    f = run_sh_post(tmp_path, err_sample=20, err_v=3 * sinefit.LSB_V, capt_off=2 * sinefit.LSB_V)
+    f = run_sh_post(tmp_path, err_sample=20, err_v=3 * sinefit.LSB_V, capt_err={22: 2 * sinefit.LSB_V})
     # independent answer: a small spike seen through a linear least-squares fit of an offset
     # and a delay (the sine's slope) over the 16 records
     k = np.arange(sh_post.FIRST, sh_post.FIRST + sh_post.COUNT)
@@ -258,8 +330,15 @@ def test_sh_post_known_answers(tmp_path):
     e = np.where(k == 20, 3.0, 0.0)
     r = e - a @ np.linalg.lstsq(a, e, rcond=None)[0]
     assert abs(f["error_lsb"] - np.max(np.abs(r))) < 0.1
-    assert abs(f["capture_err_lsb"] - 2.0) < 0.05
+    assert abs(f["capture_err_lsb"] - 2.0) < 0.01
+    assert abs(f["capture_k"] - K_REP) < 1e-5
     assert f["cm_err_mv"] < 0.01
+
+
+@pytest.mark.parametrize("order", [(1.0, -3.0), (-3.0, 1.0)])
+def test_sh_post_capture_is_the_worst_record_in_both_orders(tmp_path, order):
+    f = run_sh_post(tmp_path, capt_err={18: order[0] * sinefit.LSB_V, 25: order[1] * sinefit.LSB_V})
+    assert abs(f["capture_err_lsb"] - 3.0) < 0.01
 
 
 def test_sh_post_cm_error_gives_sentinel(tmp_path):

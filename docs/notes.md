@@ -149,3 +149,46 @@ systematic (drain voltages of the references against the core's), with mismatch 
 mostly the small 10 uA reference devices of vbn, vbp, vbtail and vbcm. Not fixed yet: the
 rows are on `signoff/pending`. Candidates: vbcm from a scaled replica of one half of the
 core (tracks the corners), larger reference devices, and a larger CMFB share of the sinks.
+
+## The next stage's capture carried a gain error at slow_cold (sh, capture_err_lsb)
+Seen: 1.28 LSB at slow_cold against the row's 1 LSB (0.60 at tt), in proportion to the
+signal. Cause: not the sampler's S3, which opens after the capture. As the replica's
+bottom-plate switch sb2 opens, part of its channel charge crosses the 2 pF and S5 into the
+stage output, and the share that returns through sb2 before it is off depends on S5's
+resistance; the CMOS S5 went from 40 ohm at 1.0 V to 81 ohm at 1.9 V at slow_cold (its
+PMOS weak at 3.0 V, -40 C): a -0.06% gain error of the captured charge. Fix: S5 is an NMOS
+with a bootstrapped gate, as the sampler's S1 (48 to 54 ohm at slow_cold, 78 to 88 ohm at
+slow), and a compensation device against its opening kick (next note). `signoff sim` of
+`sh`, schematic, no mismatch, the capture read in the charge form ("The plain plate
+difference was not the captured charge" below): capture_err_lsb 0.44 at tt, 0.14 at slow,
+0.56 at fast, 0.25 at slow_cold (the former replica, read the same way: 0.44 at tt, 0.08 at
+fast in a dev deck, 1.21 at slow_cold; slow not run). Left open: at tt the error per side
+has a knee near 1.3 V of output, and at fast a slope (+0.28 mV per volt a side) whose cause
+was not found; 40 um of PMOS junction added on ctop made fast worse (0.60 LSB), and a
+45 um S5 leaked (dev decks).
+
+## The bootstrapped S5 let the captured charge leak (nextstage and sh dev decks, slow, fast)
+Seen: after S5 opened, the charge form of the capture drifted by 1.6 to 3.5 mV in 2 ns at
+slow (85 C), and `sh` at fast could not fit a constant charge (4.7 mV rms). Cause: S5's
+gate falls by more than 3 V; its channel and overlap charge pulled the floating ctop-cbot
+pair 0.5 to 0.6 V below vss, where the bottom-plate NMOS switches (gates at 0 V) conduct
+from cbot. Fix: a 40 um NMOS on ctop with its gate on S5's off phase gives the charge back:
+cbot stays above -0.28 V, leak below 20 uV. A slower gate pull-down instead (2 to 4 um)
+left the gate's tail past the capture window; a 45 um S5 kicked harder and leaked at fast.
+
+## A PMOS compensation device made the capture step (sh, dev deck, slow_cold and tt)
+Seen: with an NMOS and a PMOS on ctop for the compensation, the capture error per side
+stepped by 0.33 mV near 1.3 V (slow_cold), 1.14 LSB at tt. Cause: the PMOS (gate low in
+ph2) forms its channel only above |Vtp|, so ctop's capacitance, and with it the share of
+sb2's charge that stays on cbot, jumps there. Fix: the NMOS alone, gate at 0 V in ph2.
+
+## The plain plate difference was not the captured charge (meas/sh_post.py)
+Seen: the post script read v(ctop) - v(cbot) at the instant sb2's gate fell below 0.3 V,
+while the replica's header prescribed the charge form v(ctop) - (1 + k) v(cbot). Cause:
+at that instant cbot is already 40 to 90 mV below vss (sb2's own charge) and sb2's gate
+is still falling (its overlap moves the charge by up to 0.9 mV until the gate is at 0 V);
+the plain difference equals the charge only while v(cbot) is 0. Fix: the post script fits
+v(ctop) - v(cbot) = capture + k v(cbot) over the interval from sb2's gate below 0.03 V to
+just before ph1 (one k a side, 0.011 to 0.012), which is the charge form with k measured,
+and fails if the charge is not constant there. Read so, the former CMOS replica gives 1.21
+LSB at slow_cold and 0.44 at tt (0.08 at fast, dev deck).
