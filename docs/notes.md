@@ -192,3 +192,12 @@ v(ctop) - v(cbot) = capture + k v(cbot) over the interval from sb2's gate below 
 just before ph1 (one k a side, 0.011 to 0.012), which is the charge form with k measured,
 and fails if the charge is not constant there. Read so, the former CMOS replica gives 1.21
 LSB at slow_cold and 0.44 at tt (0.08 at fast, dev deck).
+
+## Whole-stage power-up reads the sentinel at slow_cold (powerup bench)
+Seen: powerup_us = 99 at slow_cold (0.90 us at tt; signoff sim, schematic, no mismatch).
+The bias (v(vbn) within 2 mV of its end value) is settled 0.10 us after the supply reaches
+90%, the held sample 0.20 us after it, and the CMFB has woken up (CM within 5 mV of its own
+end value) 1.20 us after it; but the CM ends 27.8 mV off vocm, so the 5 mV bound never
+holds. Cause: the plain SC CMFB's static offset at the corners ("Output CM 15 to 60 mV off
+vocm" above), not the power-up. At tt the CMFB wake-up sets the figure too (CM 0.90 us,
+held sample 0.20 us, bias before 90%). Not fixed here: it goes with the CM offset.
