@@ -165,7 +165,11 @@ difference was not the captured charge" below): capture_err_lsb 0.44 at tt, 0.14
 fast in a dev deck, 1.21 at slow_cold; slow not run). Left open: at tt the error per side
 has a knee near 1.3 V of output, and at fast a slope (+0.28 mV per volt a side) whose cause
 was not found; 40 um of PMOS junction added on ctop made fast worse (0.60 LSB), and a
-45 um S5 leaked (dev decks).
+45 um S5 leaked (dev decks). Cost, at tt (signoff sim, same day): as S5 closes at the start
+of each hold its boost circuit takes charge from the outputs, a common-mode kick: settle's
+cm_err_mv went from 3.5 to 4.4 mV (its bound is 5 mV), sh's from 3.6 to 3.9 mV; settle's
+error_pct 0.00056% (0.0011% before), sfdr 100.7 dBc (102.4), sh error_lsb 0.141 (0.151),
+power_mw 4.762 (4.718: the bench's supply feeds the replica's drivers too).
 
 ## The bootstrapped S5 let the captured charge leak (nextstage and sh dev decks, slow, fast)
 Seen: after S5 opened, the charge form of the capture drifted by 1.6 to 3.5 mV in 2 ns at
@@ -193,11 +197,13 @@ just before ph1 (one k a side, 0.011 to 0.012), which is the charge form with k 
 and fails if the charge is not constant there. Read so, the former CMOS replica gives 1.21
 LSB at slow_cold and 0.44 at tt (0.08 at fast, dev deck).
 
-## Whole-stage power-up reads the sentinel at slow_cold (powerup bench)
-Seen: powerup_us = 99 at slow_cold (0.90 us at tt; signoff sim, schematic, no mismatch).
-The bias (v(vbn) within 2 mV of its end value) is settled 0.10 us after the supply reaches
-90%, the held sample 0.20 us after it, and the CMFB has woken up (CM within 5 mV of its own
-end value) 1.20 us after it; but the CM ends 27.8 mV off vocm, so the 5 mV bound never
-holds. Cause: the plain SC CMFB's static offset at the corners ("Output CM 15 to 60 mV off
-vocm" above), not the power-up. At tt the CMFB wake-up sets the figure too (CM 0.90 us,
-held sample 0.20 us, bias before 90%). Not fixed here: it goes with the CM offset.
+## Whole-stage power-up reads the sentinel at the corners (powerup bench)
+Seen: powerup_us = 99 at slow, fast and slow_cold, 0.90 us at tt (signoff sim, schematic,
+no mismatch). At slow_cold the bias (v(vbn) within 2 mV of its end value) is settled
+0.10 us after the supply reaches 90%, the held sample 0.20 us after it, and the CMFB has
+woken up (CM within 5 mV of its own end value) 1.20 us after it (1.00 us at slow, 0.90 us
+at fast); but the CM ends 27.8 mV off vocm (-15.8 mV at slow, 26.0 mV at fast), so the
+5 mV bound never holds. Cause: the plain SC CMFB's static offset at the corners ("Output
+CM 15 to 60 mV off vocm" above), not the power-up. At tt the CMFB wake-up sets the figure
+too (CM 0.90 us, held sample 0.20 us, bias before 90%). Not fixed here: it goes with the CM
+offset. A run takes 3.5 to 4.5 minutes at one corner on a shared machine.
