@@ -30,8 +30,8 @@ vin ic 0 {vdd/2}
 rsp ic inp 1k
 rsn ic inn 1k
 vrst vrst 0 {vdd/2}
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b nextstage
+xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 * charge fixtures (D14): one per floating node of the hold configuration
 lfxp xp fxp 1G
 vfxp fxp 0 dc {vdd/3} ac 0
@@ -39,6 +39,9 @@ lfxn xn fxn 1G
 vfxn fxn0 0 dc {vdd/3} ac 0 180
 vdref dref 0 dc 0
 bfxn fxn fxn0 v = -0.1 * (v(outp) - v(outn) - v(dref))
+* the replica's S5 gates (port gs5, benches/inc/nextstage.sp) carry no fixture here: S5's
+* resistance at the .op does not enter a DC gain, and a fixture on them stopped this
+* transient at its first step (timestep too small, tt; docs/notes.md)
 lfcm cmfb fcm 1G
 vfcm fcm0 0 dc {vdd/3}
 vcmref cmref 0 dc {vdd/2}

@@ -20,33 +20,48 @@ vin ic 0 {vdd/2}
 rsp ic inp 1k
 rsn ic inn 1k
 vrst vrst 0 {vdd/2}
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b nextstage
+xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 * charge fixtures (D14)
 lfxp xp fxp 1G
 vfxp fxp 0 dc {vdd/3}
 lfxn xn fxn 1G
 vfxn fxn 0 dc {vdd/3}
+* the replica's S5 gates (bootstrapped: a floating island at DC) held at their transient
+* values, one fixture each (benches/inc/nextstage.sp, port gs5); 0 V at the start, where
+* the gates sit in ph1, so that the fixture carries no current into the transient
+lfgp gs5p fgp 1G
+vfgp fgp 0 dc 0
+lfgn gs5n fgn 1G
+vfgn fgn 0 dc 0
 lfcm cmfb fcm 1G
 vfcm fcm 0 dc {vdd/3}
 
 .option method=gear reltol=1e-4 rshunt=1e12
-.save v(vdd) v(xp) v(xn) v(cmfb) v(outp) v(outn) v(vocm) v(cinn) v(cinp) v(cmfbc) i(vinjp) i(vinjn) i(vinjc)
+.save v(vdd) v(xp) v(xn) v(cmfb) v(gs5p) v(gs5n) v(outp) v(outn) v(vocm) v(cinn) v(cinp) v(cmfbc) i(vinjp) i(vinjn) i(vinjc)
 .control
 tran 0.1n 2354n 0 0.5n
 meas tran h_xp find v(xp) at=1950.5n
 meas tran h_xn find v(xn) at=1950.5n
 meas tran h_cm find v(cmfb) at=1950.5n
+meas tran h_gp find v(gs5p) at=1950.5n
+meas tran h_gn find v(gs5n) at=1950.5n
 meas tran s_xp find v(xp) at=2353.9n
 meas tran s_xn find v(xn) at=2353.9n
 meas tran s_cm find v(cmfb) at=2353.9n
+meas tran s_gp find v(gs5p) at=2353.9n
+meas tran s_gn find v(gs5n) at=2353.9n
 * keep the transient's values as variables: later plots cannot see the tran plot's vectors
 set h_xp = "$&h_xp"
 set h_xn = "$&h_xn"
 set h_cm = "$&h_cm"
+set h_gp = "$&h_gp"
+set h_gn = "$&h_gn"
 set s_xp = "$&s_xp"
 set s_xn = "$&s_xn"
 set s_cm = "$&s_cm"
+set s_gp = "$&s_gp"
+set s_gn = "$&s_gn"
 * ---- hold configuration
 alter @vph1[dc] = 0
 let vdd_v = v(vdd)[0]
@@ -55,6 +70,8 @@ alter @vph2[dc] = $vddv
 alter @vfxp[dc] = $h_xp
 alter @vfxn[dc] = $h_xn
 alter @vfcm[dc] = $h_cm
+alter @vfgp[dc] = $h_gp
+alter @vfgn[dc] = $h_gn
 op
 let op_cm = v(cmfb)
 echo "hold_op_cmfb_v = $&op_cm"
@@ -97,6 +114,8 @@ alter @vph2[dc] = 0
 alter @vfxp[dc] = $s_xp
 alter @vfxn[dc] = $s_xn
 alter @vfcm[dc] = $s_cm
+alter @vfgp[dc] = $s_gp
+alter @vfgn[dc] = $s_gn
 op
 let op_cm = v(cmfb)
 echo "sample_op_cmfb_v = $&op_cm"

@@ -26,12 +26,19 @@ vin ic 0 {vdd/2}
 rsp ic inp 1k
 rsn ic inn 1k
 vrst vrst 0 {vdd/2}
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b nextstage
+xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 lfxp xp fxp 1G
 vfxp fxp 0 dc {vdd/3}
 lfxn xn fxn 1G
 vfxn fxn 0 dc {vdd/3}
+* the replica's S5 gates (bootstrapped: a floating island at DC) held at their transient
+* values, one fixture each (benches/inc/nextstage.sp, port gs5); 0 V at the start, where
+* the gates sit in ph1, so that the fixture carries no current into the transient
+lfgp gs5p fgp 1G
+vfgp fgp 0 dc 0
+lfgn gs5n fgn 1G
+vfgn fgn 0 dc 0
 lfcm cmfb fcm 1G
 vfcm fcm 0 dc {vdd/3}
 * the run's temperature in kelvin, read as a node voltage
@@ -45,6 +52,8 @@ let n_end = length(time) - 1
 let e_xp = v(xp)[n_end]
 let e_xn = v(xn)[n_end]
 let e_cm = v(cmfb)[n_end]
+let e_gp = v(gs5p)[n_end]
+let e_gn = v(gs5n)[n_end]
 alter @vph1[dc] = 0
 let vdd_v = v(vdd)[0]
 set vddv = "$&vdd_v"
@@ -52,6 +61,8 @@ alter @vph2[dc] = $vddv
 alter @vfxp[dc] = $&e_xp
 alter @vfxn[dc] = $&e_xn
 alter @vfcm[dc] = $&e_cm
+alter @vfgp[dc] = $&e_gp
+alter @vfgn[dc] = $&e_gn
 set tran_cm = "$&e_cm"
 op
 let op_cm = v(cmfb)

@@ -38,8 +38,8 @@ rsn in inn 1k
 x1 vdd 0 inp inn outp outn ph1 ph2 spolt
 * next-stage replica on each output, reset to v(vdd)/2 in ph1
 brst vrst 0 v = v(vdd) / 2
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b nextstage
+xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 
 * 45 periods: the ramp (10), then 35 more; maxstep 0.5 ns and reltol 1e-4 keep a run at
 * one corner to a few minutes (the held samples are read against a 1 LSB bound, 488 uV)

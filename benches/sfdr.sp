@@ -17,8 +17,8 @@ rsp ip inp 1k
 rsn in inn 1k
 x1 vdd 0 inp inn outp outn ph1 ph2 spolt
 vrst vrst 0 {vdd/2}
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b nextstage
+xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(outp) v(outn) v(x1.vocm)

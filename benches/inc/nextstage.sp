@@ -9,6 +9,11 @@
 *   ctop     the capacitor's plate that joins out through S5 (the MIM's MINUS plate)
 *   cbot     the capacitor's sampling plate, held at vss by the bottom-plate switches
 *            (the MIM's PLUS plate); both are ports so that benches can read them
+*   gs5      S5's bootstrapped gate (node ga inside): a port only so that the .op, .ac and
+*            .noise benches can hold it at its transient value with one charge fixture
+*            (D14): at DC the boosted gate and its boost capacitor's top plate are a floating
+*            island, and an operating point without the fixture puts the gate near vdd
+*            (S5 152 ohm at tt instead of about 60). Transient benches leave it unconnected.
 *
 * Operation
 *   ph1: ctop reset to vrst (CMOS switch), cbot at vss (NMOS sb1), S5 open, S5's boost
@@ -56,7 +61,7 @@
 * -0.28 V over vdd/2 -+ 0.5 V at every corner and the leak at slow is below 20 uV (dev
 * deck).
 
-.subckt nextstage vdd vss out ph1 ph2 vrst ctop cbot
+.subckt nextstage vdd vss out ph1 ph2 vrst ctop cbot ga
 
 * 2 pF cap_cmim (36.5 um square at 1.5 fF/um2). The MIM's PLUS (top metal, smallest
 * parasitic) is on cbot, the node whose switch opens first and whose charge is the sample,

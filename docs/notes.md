@@ -270,3 +270,16 @@ at fast); but the CM ends 27.8 mV off vocm (-15.8 mV at slow, 26.0 mV at fast), 
 CM 15 to 60 mV off vocm" above), not the power-up. At tt the CMFB wake-up sets the figure
 too (CM 0.90 us, held sample 0.20 us, bias before 90%). Not fixed here: it goes with the CM
 offset. A run takes 3.5 to 4.5 minutes at one corner on a shared machine.
+
+## The replica's bootstrapped S5 gate floats at DC (noise, loop, gain benches)
+Seen: after the next-stage replica got its bootstrapped S5, the .op of the noise and loop
+benches put S5's gate near vdd (152 ohm at tt instead of about 60 in the transient): the
+boosted gate and its boost capacitor's top plate are a floating island at DC. Fix: the
+gate is a port of `nextstage` (gs5), and the noise and loop benches hold it at its
+transient value with one charge fixture each (a 1 GH inductor to a source that is altered
+to the transient's value, as for the other floating nodes, D14). The gain bench does not:
+with the same fixture its transient stopped at its first step at tt ("timestep too small",
+node xbias.rt1, at 31 fs; the same deck without the fixture ran), and S5's resistance does
+not enter a DC gain. Runs (`signoff sim ... --corner tt --samples 0`, schematic): noise
+164.19 uV at 85 C (160.6 before, with the old S5), loop PM 91.7 deg, CM PM 84.98 (hold) and
+85.86 deg (sample), gain 98.40 dB.
