@@ -1,0 +1,428 @@
+# spolt_core layout: ota_fc + boost_n + boost_p (cir/core.sp), IHP SG13G2 sg13_hv MOS.
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/core.py OUT.gds
+#  or: klayout -zz -r layout/core.py -rd out=OUT.gds
+# The kit's SG13_dev PCells (nmosHV, pmosHV, ptap1, ntap1) are placed from the device table
+# below and wired with straight hand-placed metal:
+#   Metal1  the PCells' source/drain strips, gate bars over poly bars, tap rings;
+#   Metal2  horizontal tracks over each row (one a net) and ring stubs;
+#   Metal3  vertical columns beside the blocks (one a net), where the ports are labelled.
+# The p half of the circuit is wired to the left columns and the n half to the right ones,
+# mirrored about x = 0; nets common to both halves have a column on each side.
+import os
+import sys
+
+import klayout.db as db
+
+# ---------------------------------------------------------------------------------------
+# Device table (cir/ota_fc.sp, cir/boost_n.sp, cir/boost_p.sp, nets as in cir/core.sp).
+# name: (type, W per finger um, L um, fingers, drain, gate, source, body)
+# A change of sizes is an edit here; the rows below say only where the fingers go.
+# ---------------------------------------------------------------------------------------
+DEV = {
+    # ota_fc
+    'mt':    ('p', 12.5, 1.5, 30, 'ts', 'vbtail', 'vdd', 'vdd'),     # tail source
+    'mtc':   ('p', 12.5, 0.5, 12, 'tail', 'vbtc', 'ts', 'vdd'),      # tail cascode
+    'm1':    ('p', 10.0, 0.4, 18, 'fn_n', 'inp', 'tail', 'tail'),    # input pair, own n-well
+    'm2':    ('p', 10.0, 0.4, 18, 'fn_p', 'inn', 'tail', 'tail'),
+    'msp':   ('n', 11.5, 1.5, 6, 'fn_p', 'vbn', 'vss', 'vss'),       # sinks on vbn
+    'msn':   ('n', 11.5, 1.5, 6, 'fn_n', 'vbn', 'vss', 'vss'),
+    'mcp':   ('n', 10.0, 1.5, 3, 'fn_p', 'cmfb', 'vss', 'vss'),      # sinks on cmfb
+    'mcn':   ('n', 10.0, 1.5, 3, 'fn_n', 'cmfb', 'vss', 'vss'),
+    'mncp':  ('n', 10.0, 0.45, 6, 'outp', 'gcn_p', 'fn_p', 'vss'),   # N cascodes
+    'mncn':  ('n', 10.0, 0.45, 6, 'outn', 'gcn_n', 'fn_n', 'vss'),
+    'mpsp':  ('p', 12.5, 1.5, 18, 'fp_p', 'vbp', 'vdd', 'vdd'),      # P sources
+    'mpsn':  ('p', 12.5, 1.5, 18, 'fp_n', 'vbp', 'vdd', 'vdd'),
+    'mpcp':  ('p', 10.0, 0.5, 8, 'outp', 'gcp_p', 'fp_p', 'vdd'),    # P cascodes
+    'mpcn':  ('p', 10.0, 0.5, 8, 'outn', 'gcp_n', 'fp_n', 'vdd'),
+    # boost_n (xbn: in_p fn_p, in_n fn_n, out_p gcn_n, out_n gcn_p, vbias vbbn)
+    'bn_mt':  ('p', 11.17, 1.5, 6, 'bn_tl', 'vbbn', 'vdd', 'vdd'),   # 67 um in 6 fingers
+    'bn_m1':  ('p', 10.0, 1.5, 4, 'gcn_p', 'fn_p', 'bn_tl', 'vdd'),
+    'bn_m2':  ('p', 10.0, 1.5, 4, 'gcn_n', 'fn_n', 'bn_tl', 'vdd'),
+    'bn_mdp': ('n', 3.6, 6.4, 1, 'gcn_n', 'gcn_n', 'vss', 'vss'),    # Lu-Wu load of out_p
+    'bn_mxp': ('n', 3.33, 6.4, 1, 'gcn_n', 'gcn_p', 'vss', 'vss'),
+    'bn_mdn': ('n', 3.6, 6.4, 1, 'gcn_p', 'gcn_p', 'vss', 'vss'),    # Lu-Wu load of out_n
+    'bn_mxn': ('n', 3.33, 6.4, 1, 'gcn_p', 'gcn_n', 'vss', 'vss'),
+    # boost_p (xbp: in_p fp_p, in_n fp_n, out_p gcp_n, out_n gcp_p, vbias vbbp)
+    'bp_fp':  ('n', 4.0, 0.5, 1, 'vdd', 'fp_p', 'bp_lsp', 'vss'),    # level-shift followers
+    'bp_fn':  ('n', 4.0, 0.5, 1, 'vdd', 'fp_n', 'bp_lsn', 'vss'),
+    'bp_sp':  ('n', 3.0, 1.5, 1, 'bp_lsp', 'vbbp', 'vss', 'vss'),    # their sinks
+    'bp_sn':  ('n', 3.0, 1.5, 1, 'bp_lsn', 'vbbp', 'vss', 'vss'),
+    'bp_mt':  ('n', 6.0, 1.5, 2, 'bp_tl', 'vbbp', 'vss', 'vss'),     # pair tail
+    'bp_m1':  ('n', 10.0, 1.0, 2, 'gcp_p', 'bp_lsp', 'bp_tl', 'vss'),
+    'bp_m2':  ('n', 10.0, 1.0, 2, 'gcp_n', 'bp_lsn', 'bp_tl', 'vss'),
+    'bp_mdp': ('p', 5.46, 4.2, 1, 'gcp_n', 'gcp_n', 'vdd', 'vdd'),   # Lu-Wu load of out_p
+    'bp_mxp': ('p', 5.05, 4.2, 1, 'gcp_n', 'gcp_p', 'vdd', 'vdd'),
+    'bp_mdn': ('p', 5.46, 4.2, 1, 'gcp_p', 'gcp_p', 'vdd', 'vdd'),   # Lu-Wu load of out_n
+    'bp_mxn': ('p', 5.05, 4.2, 1, 'gcp_p', 'gcp_n', 'vdd', 'vdd'),
+}
+
+# Ports of spolt_core, in the order of its .subckt line (cir/core.sp).
+PORTS = 'vdd vss inp inn outp outn cmfb vbtail vbtc vbn vbp vbbn vbbp'.split()
+
+# Columns: (left, right) pairs of the two halves, mirrored; then the nets of both halves.
+HALVES = [('outp', 'outn'), ('fn_p', 'fn_n'), ('fp_p', 'fp_n'), ('gcn_p', 'gcn_n'),
+          ('gcp_p', 'gcp_n'), ('inn', 'inp'), ('bp_lsp', 'bp_lsn')]
+COMMON = ['tail', 'ts', 'bn_tl', 'bp_tl', 'cmfb', 'vbtail', 'vbtc', 'vbn', 'vbp',
+          'vbbn', 'vbbp', 'vss', 'vdd']
+
+
+def abba(a, b, n):
+    """n fingers in the order a b b a a b b a ...: each shared source strip between an a
+    and a b finger, each drain strip between two fingers of one device (common centroid
+    when n is a multiple of 4)."""
+    return [(a, b, b, a)[i % 4] for i in range(n)]
+
+
+def pairs(a, b, order):
+    """Two-finger islands (one drain strip between two source strips), order as 'abba'."""
+    return [[{'a': a, 'b': b}[c]] * 2 for c in order]
+
+
+# Blocks, bottom to top: (name, ring: 'p' substrate ties to vss or 'n' well ties to NET, rows).
+# A row is a list of islands (one PCell each, one active); an island lists its fingers
+# left to right; 'dum' is a dummy finger, its gate, source and drain on the outer strip.
+BLOCKS = [
+    ('fold', ('p', 'vss'), [
+        [abba('msp', 'msn', 12)],
+        [abba('mcp', 'mcn', 6)],
+        pairs('mncp', 'mncn', 'abbaab'),
+    ]),
+    ('boost_n_load', ('p', 'vss'), [
+        [['bn_mdp'], ['bn_mxp'], ['bn_mxn'], ['bn_mdn']],
+    ]),
+    ('boost_p_n', ('p', 'vss'), [
+        [['bp_sp', 'bp_sn'], ['bp_mt', 'bp_mt']],
+        [['bp_fp', 'bp_fn']],
+        [abba('bp_m1', 'bp_m2', 4)],
+    ]),
+    ('boost_p_load', ('n', 'vdd'), [
+        [['bp_mdp'], ['bp_mxp'], ['bp_mxn'], ['bp_mdn']],
+    ]),
+    ('boost_n_p', ('n', 'vdd'), [
+        [['bn_mt'] * 6],
+        [abba('bn_m1', 'bn_m2', 8)],
+    ]),
+    ('sources', ('n', 'vdd'), [
+        [abba('mpsp', 'mpsn', 18)],
+        [abba('mpsn', 'mpsp', 18)],
+    ]),
+    ('cascodes', ('n', 'vdd'), [
+        pairs('mpcp', 'mpcn', 'abbaabba'),
+        [['mtc'] * 12],
+    ]),
+    ('tail', ('n', 'vdd'), [
+        [['mt'] * 15],
+        [['mt'] * 15],
+    ]),
+    ('pair', ('n', 'tail'), [
+        [['dum'] + abba('m1', 'm2', 36) + ['dum']],
+    ]),
+]
+
+# ---------------------------------------------------------------------------------------
+# Drawing rules used here (um); the PCells draw the devices and taps themselves.
+# ---------------------------------------------------------------------------------------
+ISLAND_GAP = 1.0     # active to active between islands of one row
+ROW_GAP = 1.0        # between the gate bars of two rows
+BAR_IN, BAR_OUT = 0.36, 0.76   # gate poly bar, from the active edge
+CONT, VIA = 0.16, 0.19
+RING_MARGIN = 1.3    # block contents to the inner edge of its tap ring
+RING_W = 1.0         # ntap1 1 um wide (NBL.a)
+BLOCK_GAP = 2.5    # wells of two nets 1.8 apart (NW.b1)
+TRACK_W = 0.2        # Metal2
+COL_W, COL_PITCH = 0.3, 0.8    # Metal3 columns
+CHANNEL_GAP = 1.0    # ring to the first column
+
+L_ACTIV, L_POLY, L_CONT, L_M1, L_V1, L_M2, L_V2, L_M3, L_M3PIN, L_NWELL, L_TGO = (
+    (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (30, 2), (31, 0), (44, 0))
+
+
+def snap(x):
+    return round(x * 200) / 200.0   # 5 nm grid
+
+
+def library():
+    lib = db.Library.library_by_name('SG13_dev')
+    if lib is None:   # outside the KLayout application: load the kit's PCell library
+        tech = os.path.join(os.environ['KLAYOUT_PATH'].split(':')[0], 'python')
+        sys.path += [tech, os.path.join(tech, 'pycell4klayout-api', 'source', 'python')]
+        import sg13g2_pycell_lib  # noqa: F401
+    return db.Library.library_by_name('SG13_dev')
+
+
+class Drawing:
+    def __init__(self, out):
+        self.out = out
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        library()
+        self.top = self.ly.create_cell('spolt_core')
+        self.layer = {k: self.ly.layer(*k) for k in (L_ACTIV, L_POLY, L_CONT, L_M1, L_V1, L_M2,
+                                                      L_V2, L_M3, L_M3PIN, L_NWELL, L_TGO)}
+        self.tracks = []     # (net, y, x0, x1)  Metal2
+        self.stubs = {}      # net -> list of (x, y) points that its Metal2 must reach
+        self.hits = []       # (net, y): a Metal2 track at y that its column must meet
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layer[layer]).insert(
+            db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def square(self, layer, x, y, a):
+        self.box(layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
+
+    def pcell(self, name, params):
+        """One PCell variant, drawn on its own (the kit's PCells are drawn one at a time)."""
+        cell = self.ly.create_cell(name, 'SG13_dev', {k: str(v) for k, v in params.items()})
+        if cell is None:
+            raise SystemExit('no PCell %s in SG13_dev' % name)
+        return cell
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def shapes_of(self, cell, layer):
+        return sorted((s.dbbox() for s in cell.shapes(self.ly.layer(*layer)).each()
+                       if s.is_box() or s.is_polygon()), key=lambda b: (b.left, b.bottom))
+
+    def via1(self, x, y):
+        """Via1 with a Metal1 pad (0.01 side, 0.05 end enclosure) on a vertical strip."""
+        self.square(L_V1, x, y, VIA)
+        self.box(L_M1, x - VIA / 2 - 0.01, y - VIA / 2 - 0.05, x + VIA / 2 + 0.01, y + VIA / 2 + 0.05)
+
+
+def strip_nets(fingers):
+    """The net of each source/drain strip of an island: each finger's strips are its
+    drain and source, and a shared strip has one net."""
+    real = [i for i, f in enumerate(fingers) if f != 'dum']
+    first = DEV[fingers[real[0]]]
+    for start in (first[4], first[6]):
+        nets, ok = [None] * (len(fingers) + 1), True
+        nets[real[0]] = start
+        for k in range(real[0], len(fingers)):
+            if fingers[k] == 'dum':
+                nets[k + 1] = nets[k]
+                continue
+            d, s = DEV[fingers[k]][4], DEV[fingers[k]][6]
+            if nets[k] == d:
+                nets[k + 1] = s
+            elif nets[k] == s:
+                nets[k + 1] = d
+            else:
+                ok = False
+                break
+        if ok:
+            for k in range(real[0]):
+                nets[k] = start
+            return nets
+    raise SystemExit('island %s: neighbouring fingers share no net' % fingers)
+
+
+def draw_row(dr, row, y0, x_center):
+    """Place one row with its active bottoms at y0, centred on x_center; return its top."""
+    y0 = snap(y0)
+    kinds = {DEV[f][0] for isl in row for f in isl if f != 'dum'}
+    assert len(kinds) == 1, 'a row holds one device type: %s' % row
+    kind = kinds.pop()
+    # island sizes and total width
+    specs = []
+    for isl in row:
+        devs = {(DEV[f][1], DEV[f][2]) for f in isl if f != 'dum'}
+        assert len(devs) == 1, 'an island holds one W per finger and one L: %s' % isl
+        wf, l = devs.pop()
+        specs.append((wf, l))
+    w_max = max(s[0] for s in specs)
+    w_min = min(s[0] for s in specs)
+    # place the islands
+    cells, x = [], 0.0
+    for isl, (wf, l) in zip(row, specs):
+        name = 'pmosHV' if kind == 'p' else 'nmosHV'
+        cell = dr.pcell(name, {'w': '%.3fu' % (wf * len(isl)), 'l': '%.3fu' % l, 'ng': len(isl)})
+        active = max(dr.shapes_of(cell, L_ACTIV), key=lambda b: b.area())
+        cells.append((cell, active.width()))
+        x += active.width() + ISLAND_GAP
+    width = x - ISLAND_GAP
+    x = snap(x_center - width / 2)
+    placed = []
+    for (cell, w_act), isl, (wf, l) in zip(cells, row, specs):
+        dr.place(cell, x, y0)
+        strips = [b.moved(snap(x), snap(y0)) for b in dr.shapes_of(cell, L_M1) if b.height() > wf / 2]
+        polys = [b.moved(snap(x), snap(y0)) for b in dr.shapes_of(cell, L_POLY)]
+        assert len(strips) == len(isl) + 1 and len(polys) == len(isl), 'PCell %s: %d strips, %d gates' % (
+            cell.name, len(strips), len(polys))
+        placed.append((isl, wf, strips, polys, strip_nets(isl)))
+        x += w_act + ISLAND_GAP
+    # gate nets: at most two, one bar above the row and one below
+    gates = []
+    for isl, *_ in placed:
+        for f in isl:
+            if f != 'dum' and DEV[f][5] not in gates:
+                gates.append(DEV[f][5])
+    assert len(gates) <= 2, 'a row has at most two gate nets: %s' % gates
+    top_y = snap(y0 + w_max)
+    bar_y = {gates[0]: (top_y + BAR_IN, top_y + BAR_OUT)}
+    if len(gates) == 2:
+        bar_y[gates[1]] = (y0 - BAR_OUT, y0 - BAR_IN)
+    contacts = {g: [] for g in gates}
+    for isl, wf, strips, polys, nets in placed:
+        for k, (f, p) in enumerate(zip(isl, polys)):
+            if f == 'dum':
+                # dummy: gate up to a contact, tied by Metal1 to its outer strip
+                lo, hi = top_y + BAR_IN, top_y + BAR_OUT
+                dr.box(L_POLY, p.left, y0 + wf, p.right, hi)
+                cx, cy = p.center().x, snap((lo + hi) / 2)
+                dr.square(L_CONT, cx, cy, CONT)
+                outer = strips[k] if k == 0 else strips[k + 1]
+                dr.box(L_M1, cx, cy - CONT / 2 - 0.05, outer.center().x, cy + CONT / 2 + 0.05)
+                dr.box(L_M1, outer.left, outer.top - 0.1, outer.right, cy + CONT / 2 + 0.05)
+                dr.box(L_M1, cx - CONT / 2 - 0.05, cy - CONT / 2 - 0.05, cx + CONT / 2 + 0.05, cy + CONT / 2 + 0.05)
+                continue
+            g = DEV[f][5]
+            lo, hi = bar_y[g]
+            if lo > y0:
+                dr.box(L_POLY, p.left, y0 + wf, p.right, hi)
+            else:
+                dr.box(L_POLY, p.left, lo, p.right, y0)
+            contacts[g].append((p.left, p.right))
+    for g, spans in contacts.items():
+        lo, hi = bar_y[g]
+        cy = snap((lo + hi) / 2)
+        x0, x1 = min(s[0] for s in spans), max(s[1] for s in spans)
+        dr.box(L_POLY, x0, lo, x1, hi)
+        cxs = [(a + b) / 2 for a, b in spans]
+        for cx in cxs:
+            dr.square(L_CONT, cx, cy, CONT)
+            dr.square(L_V1, cx, cy, VIA)
+        dr.box(L_M1, min(cxs) - CONT / 2 - 0.15, cy - CONT / 2 - 0.05, max(cxs) + CONT / 2 + 0.15, cy + CONT / 2 + 0.05)
+        dr.tracks.append((g, cy, min(cxs) - 0.2, max(cxs) + 0.2))
+    # source/drain tracks, evenly inside the narrowest active of the row
+    sd = []
+    for isl, wf, strips, polys, nets in placed:
+        for n in nets:
+            if n not in sd:
+                sd.append(n)
+    pitch = w_min / (len(sd) + 1)
+    assert pitch >= 0.45, 'row %s: %d tracks do not fit in %.2f um' % (row, len(sd), w_min)
+    for j, n in enumerate(sd):
+        ty = snap(y0 + pitch * (j + 1))
+        xs = []
+        for isl, wf, strips, polys, nets in placed:
+            for s, sn in zip(strips, nets):
+                if sn == n:
+                    dr.via1(s.center().x, ty)
+                    xs.append(s.center().x)
+        dr.tracks.append((n, ty, min(xs) - 0.2, max(xs) + 0.2))
+    left = min(p[2][0].left for p in placed)
+    right = max(p[2][-1].right for p in placed)
+    bottom = y0 - BAR_OUT if len(gates) == 2 else y0
+    return bottom, top_y + BAR_OUT, left, right, kind
+
+
+def draw_block(dr, block, y_base):
+    name, (tie, tie_net), rows = block
+    # first pass: heights (rows stacked from y_base + margin)
+    y = y_base + RING_W + RING_MARGIN
+    boxes = []
+    for row in rows:
+        w_max = max(DEV[f][1] for isl in row for f in isl if f != 'dum')
+        n_gates = len({DEV[f][5] for isl in row for f in isl if f != 'dum'})
+        y0 = y + (BAR_OUT if n_gates == 2 else 0)
+        b, t, l, r, kind = draw_row(dr, row, y0, 0.0)
+        boxes.append((b, t, l, r, kind))
+        y = t + ROW_GAP
+    ib = y_base + RING_W
+    it = max(b[1] for b in boxes) + RING_MARGIN
+    il = min(b[2] for b in boxes) - RING_MARGIN
+    ir = max(b[3] for b in boxes) + RING_MARGIN
+    assert {b[4] for b in boxes} == {'n' if tie == 'p' else 'p'}, 'block %s: NMOS in p rings, PMOS in n rings' % name
+    return name, tie, tie_net, (il, ib, ir, it), {b[4] for b in boxes}
+
+
+def draw_ring(dr, tie, net, box, half_width):
+    il, ib, ir, it = box
+    il, ir = -half_width, half_width
+    cellname = 'ptap1' if tie == 'p' else 'ntap1'
+    W = RING_W
+    across = dr.pcell(cellname, {'w': '%.3fu' % (ir - il + 2 * W), 'l': '%.3fu' % W})
+    side = dr.pcell(cellname, {'w': '%.3fu' % W, 'l': '%.3fu' % (it - ib)})
+    dr.place(across, il - W, ib - W)
+    dr.place(across, il - W, it)
+    dr.place(side, il - W, ib)
+    dr.place(side, ir, ib)
+    e, s = 0.18, 0.08   # Metal1 over the whole ring (the taps' own insets), one wire
+    dr.box(L_M1, il - W + s, ib - W + e, ir + W - s, ib - e)
+    dr.box(L_M1, il - W + s, it + e, ir + W - s, it + W - e)
+    dr.box(L_M1, il - W + s, ib - W + e, il - s, it + W - e)
+    dr.box(L_M1, ir + s, ib - W + e, ir + W - s, it + W - e)
+    # the ring's net: Metal2 along its bottom strip from one column to the other
+    sy = ib - W / 2
+    for sx in (il - W / 2, ir + W / 2):
+        dr.square(L_V1, sx, sy, VIA)
+    dr.tracks.append((net, sy, il - W / 2 - 0.2, ir + W / 2 + 0.2))
+    if tie == 'n':
+        g = 0.24   # the ntap1 PCells' own well enclosure
+        dr.box(L_NWELL, il - W - g, ib - W - g, ir + W + g, it + W + g)
+    # thick gate oxide over the block's devices, one region (TGO.e), clear of the taps (TGO.b)
+    dr.box(L_TGO, il + 0.5, ib + 0.5, ir - 0.5, it - 0.5)
+
+
+def main(out):
+    dr = Drawing(out)
+    # blocks, bottom to top
+    y = 0.0
+    placed = []
+    for block in BLOCKS:
+        name, tie, net, box, kinds = draw_block(dr, block, y)
+        placed.append((tie, net, box))
+        y = box[3] + RING_W + BLOCK_GAP
+    half = max(max(-b[0], b[2]) for _, _, b in placed)
+    for tie, net, box in placed:
+        draw_ring(dr, tie, net, box, half)
+    # columns: p half left, n half right, common nets on both sides
+    edge = half + RING_W + CHANNEL_GAP
+    column = {}
+    order = HALVES + [(n, n) for n in COMMON]
+    for i, (a, b) in enumerate(order):
+        x = edge + COL_W / 2 + i * COL_PITCH
+        column.setdefault(a, []).append(-x)
+        column.setdefault(b, []).append(x)
+    nets_used = {t[0] for t in dr.tracks}
+    missing = nets_used - set(column)
+    assert not missing, 'nets with no column: %s' % missing
+    ys = {}
+    for net, ty, x0, x1 in dr.tracks:
+        xs = column[net]
+        lo, hi = min(xs + [x0]), max(xs + [x1])
+        # a track runs from its devices out to its net's column(s), and no further
+        if len(xs) == 1:
+            lo, hi = (xs[0] - 0.15, x1) if xs[0] < 0 else (x0, xs[0] + 0.15)
+        else:
+            lo, hi = xs[0] - 0.15, xs[1] + 0.15
+        dr.box(L_M2, lo, ty - TRACK_W / 2, hi, ty + TRACK_W / 2)
+        for cx in xs:
+            dr.square(L_V2, cx, ty, VIA)
+        ys.setdefault(net, []).append(ty)
+    top_y = max(max(v) for v in ys.values()) + 1.0
+    for net, xs in column.items():
+        if net not in ys:
+            raise SystemExit('net %s has a column but no track' % net)
+        lo, hi = min(ys[net]) - 0.3, max(ys[net]) + 0.3
+        if net in PORTS:
+            hi = top_y
+        for cx in xs:
+            dr.box(L_M3, cx - COL_W / 2, lo, cx + COL_W / 2, hi)
+    # ports: a pin and its label on each port's (left) column, at the top
+    for net in PORTS:
+        if net not in column:
+            raise SystemExit('port %s has no wire' % net)
+        cx = column[net][0]
+        dr.box(L_M3PIN, cx - COL_W / 2, top_y - 1.0, cx + COL_W / 2, top_y)
+        dr.top.shapes(dr.layer[L_M3PIN]).insert(db.DText(net, db.DTrans(db.DVector(cx, top_y - 0.5))))
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    dr.ly.write(out)
+    bb = dr.top.dbbox()
+    print('spolt_core: %.1f x %.1f um = %.0f um2 -> %s' % (bb.width(), bb.height(), bb.area(), out))
+
+
+if __name__ == '__main__':
+    target = globals().get('out') or (sys.argv[1] if len(sys.argv) > 1 else 'build/layout/spolt_core.gds')
+    main(target)
