@@ -38,4 +38,4 @@ layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PY) layout/core.py build/layout/spolt_core.gds
 
 layout-png: layout
-	$(KLAYOUT_PY) layout/png.py build/layout/spolt_core.gds docs/layout_core.png 420
+	$(KLAYOUT_PY) layout/png.py build/layout/spolt_core.gds docs/layout_core.png 300

@@ -81,15 +81,9 @@ def pairs(a, b, order):
 # Blocks, bottom to top: (name, ring: 'p' substrate ties to vss or 'n' well ties to NET, rows).
 # A row is a list of islands (one PCell each, one active); an island lists its fingers
 # left to right; 'dum' is a dummy finger, its gate, source and drain on the outer strip.
+# The order keeps each high-impedance net's column short: fp and gcp within the first four
+# blocks, outp/outn across the fourth and fifth, fn and gcn within the fifth to eighth.
 BLOCKS = [
-    ('fold', ('p', 'vss'), [
-        [abba('msp', 'msn', 12)],
-        [abba('mcp', 'mcn', 6)],
-        pairs('mncp', 'mncn', 'abbaab'),
-    ]),
-    ('boost_n_load', ('p', 'vss'), [
-        [['bn_mdp'], ['bn_mxp'], ['bn_mxn'], ['bn_mdn']],
-    ]),
     ('boost_p_n', ('p', 'vss'), [
         [['bp_sp', 'bp_sn'], ['bp_mt', 'bp_mt']],
         [['bp_fp', 'bp_fn']],
@@ -98,24 +92,34 @@ BLOCKS = [
     ('boost_p_load', ('n', 'vdd'), [
         [['bp_mdp'], ['bp_mxp'], ['bp_mxn'], ['bp_mdn']],
     ]),
-    ('boost_n_p', ('n', 'vdd'), [
-        [['bn_mt'] * 6],
-        [abba('bn_m1', 'bn_m2', 8)],
-    ]),
     ('sources', ('n', 'vdd'), [
         [abba('mpsp', 'mpsn', 18)],
         [abba('mpsn', 'mpsp', 18)],
     ]),
-    ('cascodes', ('n', 'vdd'), [
+    ('p_cascodes', ('n', 'vdd'), [
         pairs('mpcp', 'mpcn', 'abbaabba'),
+    ]),
+    ('fold', ('p', 'vss'), [
+        pairs('mncp', 'mncn', 'abbaab'),
+        [abba('mcp', 'mcn', 6)],
+        [abba('msp', 'msn', 12)],
+    ]),
+    ('boost_n_load', ('p', 'vss'), [
+        [['bn_mdp'], ['bn_mxp'], ['bn_mxn'], ['bn_mdn']],
+    ]),
+    ('boost_n_p', ('n', 'vdd'), [
+        [abba('bn_m1', 'bn_m2', 8)],
+        [['bn_mt'] * 6],
+    ]),
+    ('pair', ('n', 'tail'), [
+        [['dum'] + abba('m1', 'm2', 36) + ['dum']],
+    ]),
+    ('tail_cascode', ('n', 'vdd'), [
         [['mtc'] * 12],
     ]),
     ('tail', ('n', 'vdd'), [
         [['mt'] * 15],
         [['mt'] * 15],
-    ]),
-    ('pair', ('n', 'tail'), [
-        [['dum'] + abba('m1', 'm2', 36) + ['dum']],
     ]),
 ]
 
@@ -401,22 +405,23 @@ def main(out):
         for cx in xs:
             dr.square(L_V2, cx, ty, VIA)
         ys.setdefault(net, []).append(ty)
-    top_y = max(max(v) for v in ys.values()) + 1.0
+    ends = {}
     for net, xs in column.items():
         if net not in ys:
             raise SystemExit('net %s has a column but no track' % net)
         lo, hi = min(ys[net]) - 0.3, max(ys[net]) + 0.3
         if net in PORTS:
-            hi = top_y
+            hi = max(hi, lo + 1.2)   # room for the pin
+        ends[net] = hi
         for cx in xs:
             dr.box(L_M3, cx - COL_W / 2, lo, cx + COL_W / 2, hi)
-    # ports: a pin and its label on each port's (left) column, at the top
+    # ports: a pin and its label at the top end of each port's (left) column
     for net in PORTS:
         if net not in column:
             raise SystemExit('port %s has no wire' % net)
-        cx = column[net][0]
-        dr.box(L_M3PIN, cx - COL_W / 2, top_y - 1.0, cx + COL_W / 2, top_y)
-        dr.top.shapes(dr.layer[L_M3PIN]).insert(db.DText(net, db.DTrans(db.DVector(cx, top_y - 0.5))))
+        cx, hi = column[net][0], ends[net]
+        dr.box(L_M3PIN, cx - COL_W / 2, hi - 1.0, cx + COL_W / 2, hi)
+        dr.top.shapes(dr.layer[L_M3PIN]).insert(db.DText(net, db.DTrans(db.DVector(cx, hi - 0.5))))
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     dr.ly.write(out)
     bb = dr.top.dbbox()
