@@ -149,3 +149,54 @@ systematic (drain voltages of the references against the core's), with mismatch 
 mostly the small 10 uA reference devices of vbn, vbp, vbtail and vbcm. Not fixed yet: the
 rows are on `signoff/pending`. Candidates: vbcm from a scaled replica of one half of the
 core (tracks the corners), larger reference devices, and a larger CMFB share of the sinks.
+
+## The core's first layout shorted most nets (layout/core.py, `signoff extract`)
+Seen: LVS found 33 PMOS in the layout against 15 in the schematic, 18 nets against 27, and
+the vbn sinks 11.47 um wide instead of 11.5 um. Cause: each block's tap ring was drawn with
+its inner edge where the first row starts instead of a margin below it, so the ring's tap
+overlapped the first row of every block: the ptap's pSD cut 0.03 um off the NMOS sinks'
+active, and in the PMOS blocks the ntap lay across the source strips. Fix: the ring's inner
+edge at the block's base plus the ring width, the rows 1.3 um above it; then the match.
+
+## Off-grid via centres (layout/core.py, DRC M2.c, V1.c1, V2.c1)
+Seen: 10 enclosure errors, all at the source/drain tracks of one booster row. Cause: the
+tracks sit at W/(k+1) steps inside the narrowest active (3.33 um there), off the 5 nm grid,
+so the via, its Metal1 pad and the Metal2 track rounded to different sides. Fix: each track,
+bar and row origin is put on the 5 nm grid before its via and metal are drawn.
+
+## Metal1 notches at the tap rings' corners (layout/core.py, DRC M1.b)
+Seen: 32 Metal1 space/notch errors at the rings' corners. Cause: the Metal1 drawn over the
+whole ring (so that its four tap strips are one wire) was inset 0.18 um on every side,
+against the taps' own 0.08 um across and 0.18 um along: 0.1 um notches at each corner.
+Fix: the ring's Metal1 uses the taps' own insets.
+
+## core_gain: values lost between the .op and the .ac (ngspice control language)
+Seen: "indexing a scalar (g)", then "vector err_mv is not available" after the `ac`.
+Cause: a vector of length one is a scalar in ngspice, and the vectors made while the .op
+plot was current are not visible once the .ac plot is. Fix: no index on the one-point
+result, and the operating-point check carried across as a string variable (`set`).
+
+## core_gain: the first sentinel caught the known corner CM error (core_gain, all corners)
+Seen: dc_gain_db printed as the sentinel 0 at fast and slow_cold, with the outputs 25.7 and
+27.3 mV above vdd/2. Cause: the bench's first check (each output within 20 mV of vdd/2) was
+tighter than the output CM error that the bias references give at the corners ("Output CM
+15 to 60 mV off vocm" above), which the bench's steady-state CMFB source reproduces; the
+operating point itself was right (outputs 3 uV apart). Fix: the sentinel marks a wrong or
+latched operating point only: the outputs more than 10 mV apart, or their CM more than
+100 mV off vdd/2. Extracted core: 96.9 dB at tt, 93.7 at slow, 97.8 at fast, 96.8 at
+slow_cold (`signoff sim` per corner, no mismatch).
+
+## LVS of the whole run refuses the core's estimated wire loads (signoff run signoff/core.toml)
+Seen: `signoff extract` matched the layout, but the lvs check of the whole run failed: "the
+schematic holds ideal elements, which can't be drawn: xota/xw1 ..." (the eleven
+`cparasitic` wire loads of ota_fc, boost_n and boost_p). Cause: those estimates stay in
+cir/ until the drawn core is signed in (tool notes: "A block once drawn loses its estimated
+wire loads"). Not fixed here: cir/ changes with the core's sizes. A copy of the project with
+those eleven lines removed (and nothing else changed) was run in full (see below).
+Run: `signoff run signoff/core.toml -j 2` on that copy (cir/ota_fc.sp, boost_n.sp and
+boost_p.sp without their `cparasitic` lines, the layout from `make layout`), 2026-12-25:
+SIGNOFF PASS; DRC no violation; LVS 32 devices and 13 ports match; extraction (C only)
+812.7 fF of wiring; area 18544 um2; core_dc_gain 93.72 dB at slow (93.72 to 97.80 dB over
+the four corners, extracted core, no mismatch); the planted fault cmfb_sink_drain_net
+caught by LVS. In the project itself the same run fails only its lvs check, for the reason
+above.
