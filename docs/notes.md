@@ -200,3 +200,7 @@ SIGNOFF PASS; DRC no violation; LVS 32 devices and 13 ports match; extraction (C
 the four corners, extracted core, no mismatch); the planted fault cmfb_sink_drain_net
 caught by LVS. In the project itself the same run fails only its lvs check, for the reason
 above.
+On the same copy, with `layout = "build/layout/spolt_core.gds"` added to spolt_core in
+signoff/spolt.toml, `signoff sim signoff/spolt.toml BENCH --corner tt --samples 0 -j 2`
+(extracted core, the other blocks from their schematics): gain 96.91 dB (schematic
+96.91); settle 0.001133% worst step, cm_err 3.36 mV. Only tt was run this way.
