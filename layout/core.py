@@ -6,6 +6,8 @@
 #   Metal1  the PCells' source/drain strips, gate bars over poly bars, tap rings;
 #   Metal2  horizontal tracks over each row (one a net) and ring stubs;
 #   Metal3  vertical columns beside the blocks (one a net), where the ports are labelled.
+# Each block sits in a tap ring (substrate ties to vss around NMOS, well ties around PMOS);
+# the input pair has its own n-well at tail and a substrate guard ring around that well.
 # The p half of the circuit is wired to the left columns and the n half to the right ones,
 # mirrored about x = 0; nets common to both halves have a column on each side.
 import os
@@ -78,7 +80,9 @@ def pairs(a, b, order):
     return [[{'a': a, 'b': b}[c]] * 2 for c in order]
 
 
-# Blocks, bottom to top: (name, ring: 'p' substrate ties to vss or 'n' well ties to NET, rows).
+# Blocks, bottom to top: (name, ring, rows). The ring: ('p', 'vss') substrate ties, or
+# ('n', NET) well ties in the block's own n-well at NET; a third entry adds a substrate guard
+# ring on that net around the well.
 # A row is a list of islands (one PCell each, one active); an island lists its fingers
 # left to right; 'dum' is a dummy finger, its gate, source and drain on the outer strip.
 # The order keeps each high-impedance net's column short: fp and gcp within the first four
@@ -111,7 +115,7 @@ BLOCKS = [
         [abba('bn_m1', 'bn_m2', 8)],
         [['bn_mt'] * 6],
     ]),
-    ('pair', ('n', 'tail'), [
+    ('pair', ('n', 'tail', 'vss'), [
         [['dum'] + abba('m1', 'm2', 36) + ['dum']],
     ]),
     ('tail_cascode', ('n', 'vdd'), [
@@ -133,6 +137,7 @@ CONT, VIA = 0.16, 0.19
 RING_MARGIN = 1.3    # block contents to the inner edge of its tap ring
 RING_W = 1.0         # ntap1 1 um wide (NBL.a)
 BLOCK_GAP = 2.5    # wells of two nets 1.8 apart (NW.b1)
+GUARD_GAP = 1.0    # n-well ring to substrate guard ring (the well's 0.24 and NW.f)
 TRACK_W = 0.2        # Metal2
 COL_W, COL_PITCH = 0.3, 0.8    # Metal3 columns
 CHANNEL_GAP = 1.0    # ring to the first column
@@ -322,7 +327,7 @@ def draw_row(dr, row, y0, x_center):
 
 
 def draw_block(dr, block, y_base):
-    name, (tie, tie_net), rows = block
+    name, (tie, tie_net, *guard), rows = block
     # first pass: heights (rows stacked from y_base + margin)
     y = y_base + RING_W + RING_MARGIN
     boxes = []
@@ -338,12 +343,11 @@ def draw_block(dr, block, y_base):
     il = min(b[2] for b in boxes) - RING_MARGIN
     ir = max(b[3] for b in boxes) + RING_MARGIN
     assert {b[4] for b in boxes} == {'n' if tie == 'p' else 'p'}, 'block %s: NMOS in p rings, PMOS in n rings' % name
-    return name, tie, tie_net, (il, ib, ir, it), {b[4] for b in boxes}
+    return name, tie, tie_net, guard, (il, ib, ir, it)
 
 
-def draw_ring(dr, tie, net, box, half_width):
-    il, ib, ir, it = box
-    il, ir = -half_width, half_width
+def tap_ring(dr, tie, net, il, ib, ir, it):
+    """Four tap strips around the box (inner edges), one Metal1 wire, tied to net's columns."""
     cellname = 'ptap1' if tie == 'p' else 'ntap1'
     W = RING_W
     across = dr.pcell(cellname, {'w': '%.3fu' % (ir - il + 2 * W), 'l': '%.3fu' % W})
@@ -362,9 +366,19 @@ def draw_ring(dr, tie, net, box, half_width):
     for sx in (il - W / 2, ir + W / 2):
         dr.square(L_V1, sx, sy, VIA)
     dr.tracks.append((net, sy, il - W / 2 - 0.2, ir + W / 2 + 0.2))
+
+
+def draw_ring(dr, tie, net, guard, box, half_width):
+    il, ib, ir, it = box
+    il, ir = -half_width, half_width
+    W = RING_W
+    tap_ring(dr, tie, net, il, ib, ir, it)
     if tie == 'n':
         g = 0.24   # the ntap1 PCells' own well enclosure
         dr.box(L_NWELL, il - W - g, ib - W - g, ir + W + g, it + W + g)
+    if guard:
+        g = W + GUARD_GAP
+        tap_ring(dr, 'p', guard[0], il - g, ib - g, ir + g, it + g)
     # thick gate oxide over the block's devices, one region (TGO.e), clear of the taps (TGO.b)
     dr.box(L_TGO, il + 0.5, ib + 0.5, ir - 0.5, it - 0.5)
 
@@ -374,15 +388,18 @@ def main(out):
     # blocks, bottom to top
     y = 0.0
     placed = []
+    guarded = RING_W + GUARD_GAP
     for block in BLOCKS:
-        name, tie, net, box, kinds = draw_block(dr, block, y)
-        placed.append((tie, net, box))
-        y = box[3] + RING_W + BLOCK_GAP
-    half = max(max(-b[0], b[2]) for _, _, b in placed)
-    for tie, net, box in placed:
-        draw_ring(dr, tie, net, box, half)
+        if block[1][2:]:
+            y += guarded
+        name, tie, net, guard, box = draw_block(dr, block, y)
+        placed.append((tie, net, guard, box))
+        y = box[3] + RING_W + BLOCK_GAP + (guarded if guard else 0)
+    half = max(max(-b[0], b[2]) for *_, b in placed)
+    for tie, net, guard, box in placed:
+        draw_ring(dr, tie, net, guard, box, half)
     # columns: p half left, n half right, common nets on both sides
-    edge = half + RING_W + CHANNEL_GAP
+    edge = half + RING_W + CHANNEL_GAP + (guarded if any(p[2] for p in placed) else 0)
     column = {}
     order = HALVES + [(n, n) for n in COMMON]
     for i, (a, b) in enumerate(order):
