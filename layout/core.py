@@ -68,16 +68,34 @@ COMMON = ['tail', 'ts', 'bn_tl', 'bp_tl', 'cmfb', 'vbtail', 'vbtc', 'vbn', 'vbp'
           'vbbn', 'vbbp', 'vss', 'vdd']
 
 
-def abba(a, b, n):
-    """n fingers in the order a b b a a b b a ...: each shared source strip between an a
-    and a b finger, each drain strip between two fingers of one device (common centroid
-    when n is a multiple of 4)."""
-    return [(a, b, b, a)[i % 4] for i in range(n)]
+def nf(name):
+    return DEV[name][3]
 
 
-def pairs(a, b, order):
-    """Two-finger islands (one drain strip between two source strips), order as 'abba'."""
-    return [[{'a': a, 'b': b}[c]] * 2 for c in order]
+def abba(a, b, n=None):
+    """n fingers (default: all of a and b) in the order a b b a a b b a ...: each shared
+    source strip between an a and a b finger, each drain strip between two fingers of one
+    device (common centroid when n is a multiple of 4)."""
+    assert nf(a) == nf(b), 'a matched pair: %s %s' % (a, b)
+    return [(a, b, b, a)[i % 4] for i in range(n or nf(a) + nf(b))]
+
+
+def pairs(a, b):
+    """Islands of two fingers (a drain strip between two source strips) in the order a b b a
+    ...; an odd finger of each device in a one-finger island at the end."""
+    assert nf(a) == nf(b), 'a matched pair: %s %s' % (a, b)
+    islands = [[x] * 2 for x in abba(a, b, nf(a) // 2 * 2)]
+    return islands + ([[a], [b]] if nf(a) % 2 else [])
+
+
+def shared(a, b):
+    """Single-finger devices a and b on one active sharing their common strip; else apart."""
+    return [[a, b]] if nf(a) == nf(b) == 1 else [[a] * nf(a), [b] * nf(b)]
+
+
+def split(name, rows):
+    """The fingers of one device over several rows."""
+    return [[[name] * (nf(name) // rows + (i < nf(name) % rows))] for i in range(rows)]
 
 
 # Blocks, bottom to top: (name, ring, rows). The ring: ('p', 'vss') substrate ties, or
@@ -85,46 +103,44 @@ def pairs(a, b, order):
 # ring on that net around the well.
 # A row is a list of islands (one PCell each, one active); an island lists its fingers
 # left to right; 'dum' is a dummy finger, its gate, source and drain on the outer strip.
-# The order keeps each high-impedance net's column short: fp and gcp within the first four
-# blocks, outp/outn across the fourth and fifth, fn and gcn within the fifth to eighth.
+# Finger counts come from the device table. The order keeps each high-impedance net's
+# column short: fp and gcp within the first four blocks, outp/outn across the fourth and
+# fifth, fn and gcn within the fifth to eighth.
 BLOCKS = [
     ('boost_p_n', ('p', 'vss'), [
-        [['bp_sp', 'bp_sn'], ['bp_mt', 'bp_mt']],
-        [['bp_fp', 'bp_fn']],
-        [abba('bp_m1', 'bp_m2', 4)],
+        shared('bp_sp', 'bp_sn') + [['bp_mt'] * nf('bp_mt')],
+        shared('bp_fp', 'bp_fn'),
+        [abba('bp_m1', 'bp_m2')],
     ]),
     ('boost_p_load', ('n', 'vdd'), [
-        [['bp_mdp'], ['bp_mxp'], ['bp_mxn'], ['bp_mdn']],
+        [['bp_mdp'] * nf('bp_mdp'), ['bp_mxp'] * nf('bp_mxp'), ['bp_mxn'] * nf('bp_mxn'), ['bp_mdn'] * nf('bp_mdn')],
     ]),
-    ('sources', ('n', 'vdd'), [
-        [abba('mpsp', 'mpsn', 18)],
-        [abba('mpsn', 'mpsp', 18)],
+    ('sources', ('n', 'vdd'), [   # two rows, the second with the halves exchanged
+        [abba('mpsp', 'mpsn', nf('mpsp'))],
+        [abba('mpsn', 'mpsp', nf('mpsp'))],
     ]),
     ('p_cascodes', ('n', 'vdd'), [
-        pairs('mpcp', 'mpcn', 'abbaabba'),
+        pairs('mpcp', 'mpcn'),
     ]),
     ('fold', ('p', 'vss'), [
-        pairs('mncp', 'mncn', 'abbaab'),
-        [abba('mcp', 'mcn', 6)],
-        [abba('msp', 'msn', 12)],
+        pairs('mncp', 'mncn'),
+        [abba('mcp', 'mcn')],
+        [abba('msp', 'msn')],
     ]),
     ('boost_n_load', ('p', 'vss'), [
-        [['bn_mdp'], ['bn_mxp'], ['bn_mxn'], ['bn_mdn']],
+        [['bn_mdp'] * nf('bn_mdp'), ['bn_mxp'] * nf('bn_mxp'), ['bn_mxn'] * nf('bn_mxn'), ['bn_mdn'] * nf('bn_mdn')],
     ]),
     ('boost_n_p', ('n', 'vdd'), [
-        [abba('bn_m1', 'bn_m2', 8)],
-        [['bn_mt'] * 6],
+        [abba('bn_m1', 'bn_m2')],
+        [['bn_mt'] * nf('bn_mt')],
     ]),
     ('pair', ('n', 'tail', 'vss'), [
-        [['dum'] + abba('m1', 'm2', 36) + ['dum']],
+        [['dum'] + abba('m1', 'm2') + ['dum']],
     ]),
     ('tail_cascode', ('n', 'vdd'), [
-        [['mtc'] * 12],
+        [['mtc'] * nf('mtc')],
     ]),
-    ('tail', ('n', 'vdd'), [
-        [['mt'] * 15],
-        [['mt'] * 15],
-    ]),
+    ('tail', ('n', 'vdd'), split('mt', 2)),
 ]
 
 # ---------------------------------------------------------------------------------------
