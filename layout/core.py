@@ -22,40 +22,40 @@ import klayout.db as db
 # ---------------------------------------------------------------------------------------
 DEV = {
     # ota_fc
-    'mt':    ('p', 12.5, 1.5, 30, 'ts', 'vbtail', 'vdd', 'vdd'),     # tail source
-    'mtc':   ('p', 12.5, 0.5, 12, 'tail', 'vbtc', 'ts', 'vdd'),      # tail cascode
+    'mt':    ('p', 8.0, 1.5, 50, 'ts', 'vbtail', 'vdd', 'vdd'),      # tail source
+    'mtc':   ('p', 5.0, 0.5, 50, 'tail', 'vbtc', 'ts', 'vdd'),       # tail cascode
     'm1':    ('p', 10.0, 0.4, 18, 'fn_n', 'inp', 'tail', 'tail'),    # input pair, own n-well
     'm2':    ('p', 10.0, 0.4, 18, 'fn_p', 'inn', 'tail', 'tail'),
-    'msp':   ('n', 11.5, 1.5, 6, 'fn_p', 'vbn', 'vss', 'vss'),       # sinks on vbn
-    'msn':   ('n', 11.5, 1.5, 6, 'fn_n', 'vbn', 'vss', 'vss'),
-    'mcp':   ('n', 10.0, 1.5, 3, 'fn_p', 'cmfb', 'vss', 'vss'),      # sinks on cmfb
-    'mcn':   ('n', 10.0, 1.5, 3, 'fn_n', 'cmfb', 'vss', 'vss'),
-    'mncp':  ('n', 10.0, 0.45, 6, 'outp', 'gcn_p', 'fn_p', 'vss'),   # N cascodes
-    'mncn':  ('n', 10.0, 0.45, 6, 'outn', 'gcn_n', 'fn_n', 'vss'),
-    'mpsp':  ('p', 12.5, 1.5, 18, 'fp_p', 'vbp', 'vdd', 'vdd'),      # P sources
-    'mpsn':  ('p', 12.5, 1.5, 18, 'fp_n', 'vbp', 'vdd', 'vdd'),
+    'msp':   ('n', 2.0, 3.0, 25, 'fn_p', 'vbn', 'vss', 'vss'),       # sinks on vbn
+    'msn':   ('n', 2.0, 3.0, 25, 'fn_n', 'vbn', 'vss', 'vss'),
+    'mcp':   ('n', 2.0, 1.5, 30, 'fn_p', 'cmfb', 'vss', 'vss'),      # sinks on cmfb
+    'mcn':   ('n', 2.0, 1.5, 30, 'fn_n', 'cmfb', 'vss', 'vss'),
+    'mncp':  ('n', 6.0, 0.45, 10, 'outp', 'gcn_p', 'fn_p', 'vss'),   # N cascodes
+    'mncn':  ('n', 6.0, 0.45, 10, 'outn', 'gcn_n', 'fn_n', 'vss'),
+    'mpsp':  ('p', 8.0, 3.0, 30, 'fp_p', 'vbp', 'vdd', 'vdd'),       # P sources
+    'mpsn':  ('p', 8.0, 3.0, 30, 'fp_n', 'vbp', 'vdd', 'vdd'),
     'mpcp':  ('p', 10.0, 0.5, 8, 'outp', 'gcp_p', 'fp_p', 'vdd'),    # P cascodes
     'mpcn':  ('p', 10.0, 0.5, 8, 'outn', 'gcp_n', 'fp_n', 'vdd'),
     # boost_n (xbn: in_p fn_p, in_n fn_n, out_p gcn_n, out_n gcn_p, vbias vbbn)
-    'bn_mt':  ('p', 11.17, 1.5, 6, 'bn_tl', 'vbbn', 'vdd', 'vdd'),   # 67 um in 6 fingers
+    'bn_mt':  ('p', 8.0, 1.5, 10, 'bn_tl', 'vbbn', 'vdd', 'vdd'),
     'bn_m1':  ('p', 10.0, 1.5, 4, 'gcn_p', 'fn_p', 'bn_tl', 'vdd'),
     'bn_m2':  ('p', 10.0, 1.5, 4, 'gcn_n', 'fn_n', 'bn_tl', 'vdd'),
-    'bn_mdp': ('n', 3.6, 6.4, 1, 'gcn_n', 'gcn_n', 'vss', 'vss'),    # Lu-Wu load of out_p
-    'bn_mxp': ('n', 3.33, 6.4, 1, 'gcn_n', 'gcn_p', 'vss', 'vss'),
-    'bn_mdn': ('n', 3.6, 6.4, 1, 'gcn_p', 'gcn_p', 'vss', 'vss'),    # Lu-Wu load of out_n
-    'bn_mxn': ('n', 3.33, 6.4, 1, 'gcn_p', 'gcn_n', 'vss', 'vss'),
+    'bn_mdp': ('n', 3.6, 7.6, 1, 'gcn_n', 'gcn_n', 'vss', 'vss'),    # Lu-Wu load of out_p
+    'bn_mxp': ('n', 3.33, 7.6, 1, 'gcn_n', 'gcn_p', 'vss', 'vss'),
+    'bn_mdn': ('n', 3.6, 7.6, 1, 'gcn_p', 'gcn_p', 'vss', 'vss'),    # Lu-Wu load of out_n
+    'bn_mxn': ('n', 3.33, 7.6, 1, 'gcn_p', 'gcn_n', 'vss', 'vss'),
     # boost_p (xbp: in_p fp_p, in_n fp_n, out_p gcp_n, out_n gcp_p, vbias vbbp)
     'bp_fp':  ('n', 4.0, 0.5, 1, 'vdd', 'fp_p', 'bp_lsp', 'vss'),    # level-shift followers
     'bp_fn':  ('n', 4.0, 0.5, 1, 'vdd', 'fp_n', 'bp_lsn', 'vss'),
-    'bp_sp':  ('n', 3.0, 1.5, 1, 'bp_lsp', 'vbbp', 'vss', 'vss'),    # their sinks
-    'bp_sn':  ('n', 3.0, 1.5, 1, 'bp_lsn', 'vbbp', 'vss', 'vss'),
-    'bp_mt':  ('n', 6.0, 1.5, 2, 'bp_tl', 'vbbp', 'vss', 'vss'),     # pair tail
+    'bp_sp':  ('n', 2.0, 1.5, 2, 'bp_lsp', 'vbbp', 'vss', 'vss'),    # their sinks
+    'bp_sn':  ('n', 2.0, 1.5, 2, 'bp_lsn', 'vbbp', 'vss', 'vss'),
+    'bp_mt':  ('n', 2.0, 1.5, 6, 'bp_tl', 'vbbp', 'vss', 'vss'),     # pair tail
     'bp_m1':  ('n', 10.0, 1.0, 2, 'gcp_p', 'bp_lsp', 'bp_tl', 'vss'),
     'bp_m2':  ('n', 10.0, 1.0, 2, 'gcp_n', 'bp_lsn', 'bp_tl', 'vss'),
-    'bp_mdp': ('p', 5.46, 4.2, 1, 'gcp_n', 'gcp_n', 'vdd', 'vdd'),   # Lu-Wu load of out_p
-    'bp_mxp': ('p', 5.05, 4.2, 1, 'gcp_n', 'gcp_p', 'vdd', 'vdd'),
-    'bp_mdn': ('p', 5.46, 4.2, 1, 'gcp_p', 'gcp_p', 'vdd', 'vdd'),   # Lu-Wu load of out_n
-    'bp_mxn': ('p', 5.05, 4.2, 1, 'gcp_p', 'gcp_n', 'vdd', 'vdd'),
+    'bp_mdp': ('p', 5.46, 5.4, 1, 'gcp_n', 'gcp_n', 'vdd', 'vdd'),   # Lu-Wu load of out_p
+    'bp_mxp': ('p', 5.05, 5.4, 1, 'gcp_n', 'gcp_p', 'vdd', 'vdd'),
+    'bp_mdn': ('p', 5.46, 5.4, 1, 'gcp_p', 'gcp_p', 'vdd', 'vdd'),   # Lu-Wu load of out_n
+    'bp_mxn': ('p', 5.05, 5.4, 1, 'gcp_p', 'gcp_n', 'vdd', 'vdd'),
 }
 
 # Ports of spolt_core, in the order of its .subckt line (cir/core.sp).
@@ -93,6 +93,16 @@ def shared(a, b):
     return [[a, b]] if nf(a) == nf(b) == 1 else [[a] * nf(a), [b] * nf(b)]
 
 
+def rows_abba(a, b, rows):
+    """All fingers of a and b in rows of a b b a ..., every other row with a and b exchanged,
+    so that the whole array is balanced where one row can't be."""
+    n = (nf(a) + nf(b)) // rows
+    out = [[abba(a, b, n) if k % 2 == 0 else abba(b, a, n)] for k in range(rows)]
+    count = [f for r in out for f in r[0]]
+    assert n * rows == nf(a) + nf(b) and count.count(a) == nf(a), 'rows of %s %s: %d' % (a, b, rows)
+    return out
+
+
 def split(name, rows):
     """The fingers of one device over several rows."""
     return [[[name] * (nf(name) // rows + (i < nf(name) % rows))] for i in range(rows)]
@@ -108,25 +118,21 @@ def split(name, rows):
 # fifth, fn and gcn within the fifth to eighth.
 BLOCKS = [
     ('boost_p_n', ('p', 'vss'), [
-        shared('bp_sp', 'bp_sn') + [['bp_mt'] * nf('bp_mt')],
+        [abba('bp_sp', 'bp_sn')],
+        [['bp_mt'] * nf('bp_mt')],
         shared('bp_fp', 'bp_fn'),
         [abba('bp_m1', 'bp_m2')],
     ]),
     ('boost_p_load', ('n', 'vdd'), [
         [['bp_mdp'] * nf('bp_mdp'), ['bp_mxp'] * nf('bp_mxp'), ['bp_mxn'] * nf('bp_mxn'), ['bp_mdn'] * nf('bp_mdn')],
     ]),
-    ('sources', ('n', 'vdd'), [   # two rows, the second with the halves exchanged
-        [abba('mpsp', 'mpsn', nf('mpsp'))],
-        [abba('mpsn', 'mpsp', nf('mpsp'))],
-    ]),
+    # P sources: six rows in two rings (each P+ active within 20 um of a well tie, LU.a)
+    ('sources_1', ('n', 'vdd'), rows_abba('mpsp', 'mpsn', 6)[:3]),
+    ('sources_2', ('n', 'vdd'), rows_abba('mpsp', 'mpsn', 6)[3:]),
     ('p_cascodes', ('n', 'vdd'), [
         pairs('mpcp', 'mpcn'),
     ]),
-    ('fold', ('p', 'vss'), [
-        pairs('mncp', 'mncn'),
-        [abba('mcp', 'mcn')],
-        [abba('msp', 'msn')],
-    ]),
+    ('fold', ('p', 'vss'), [pairs('mncp', 'mncn')] + rows_abba('mcp', 'mcn', 4) + rows_abba('msp', 'msn', 5)),
     ('boost_n_load', ('p', 'vss'), [
         [['bn_mdp'] * nf('bn_mdp'), ['bn_mxp'] * nf('bn_mxp'), ['bn_mxn'] * nf('bn_mxn'), ['bn_mdn'] * nf('bn_mdn')],
     ]),
@@ -137,10 +143,8 @@ BLOCKS = [
     ('pair', ('n', 'tail', 'vss'), [
         [['dum'] + abba('m1', 'm2') + ['dum']],
     ]),
-    ('tail_cascode', ('n', 'vdd'), [
-        [['mtc'] * nf('mtc')],
-    ]),
-    ('tail', ('n', 'vdd'), split('mt', 2)),
+    ('tail_cascode', ('n', 'vdd'), split('mtc', 2)),
+    ('tail', ('n', 'vdd'), split('mt', 3)),
 ]
 
 # ---------------------------------------------------------------------------------------
