@@ -214,3 +214,18 @@ On the same copy, with `layout = "build/layout/spolt_core.gds"` added to spolt_c
 signoff/spolt.toml, `signoff sim signoff/spolt.toml BENCH --corner tt --samples 0 -j 2`
 (extracted core, the other blocks from their schematics): gain 96.91 dB (schematic
 96.91); settle 0.001133% worst step, cm_err 3.36 mV. Only tt was run this way.
+
+## The layout after the core's resizing (L = 3 um sinks and sources, 2 um sink fingers)
+The device table follows cir/ as merged from the resized core. One row of the new sinks (50
+fingers of L = 3 um) or sources (60 fingers) would be 170 to 200 um wide, so they are drawn
+in several rows of a b b a order, each other row with the halves exchanged (`rows_abba`);
+the sources in two rings of three rows, so that every P+ active stays within 20 um of a well
+tie (LU.a). Same copy without the wire loads, `signoff run signoff/core.toml -j 2`: SIGNOFF
+PASS; DRC no violation; LVS 32 devices and 13 ports match; 1322 fF of wiring; area
+23318 um2 (77.6 x 300.6 um); core_dc_gain 90.30 dB at slow, 90.30 to 99.56 dB over the
+corners (extracted; the schematic gives the same figures at DC); the planted fault caught by
+LVS. The project's own run: DRC, extraction and the row pass, lvs fails on the wire loads.
+Wiring capacitance per net from that extraction (to all other nets, fF) against the
+schematic's estimates: fn_p/fn_n 127/130 (10), fp_p/fp_n 58/59 (10), tail 98 (10),
+outp/outn 24/24 (20), gcn_p/gcn_n 45/46 (5), gcp_p/gcp_n 46/43 (5). The fold nodes carry
+the tracks of nine sink rows; no stage bench has been run on this extraction yet.
