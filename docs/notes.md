@@ -228,4 +228,8 @@ LVS. The project's own run: DRC, extraction and the row pass, lvs fails on the w
 Wiring capacitance per net from that extraction (to all other nets, fF) against the
 schematic's estimates: fn_p/fn_n 127/130 (10), fp_p/fp_n 58/59 (10), tail 98 (10),
 outp/outn 24/24 (20), gcn_p/gcn_n 45/46 (5), gcp_p/gcp_n 46/43 (5). The fold nodes carry
-the tracks of nine sink rows; no stage bench has been run on this extraction yet.
+the tracks of nine sink rows. Whole stage on the same copy with the layout key of
+spolt_core in signoff/spolt.toml, `signoff sim ... --corner tt --samples 0 -j 2` (extracted
+core, other blocks from their schematics): settle 0.000717% worst step, cm_err 0.34 mV
+(the same copy's schematic run, `--schematic`, with its wire loads removed: 0.0011%);
+loop pm 91.78 deg, CM pm 84.58 deg. Only tt was run this way.
