@@ -26,7 +26,7 @@ bench:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -51,12 +51,18 @@ startup-long:
 	  --summary build/startup_long/summary.md \
 	  --title "Long start-up runs: 1 ms supply ramp and a dip to 1.0 V (D11), schematic"
 
-# KLayout's Python module with the kit's PCell library (tool notes: KLayout PCells)
-KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
+# The core's layout: KLayout's Python module ($$PYTHON_EXE) with the kit's PCell library
+# (tool notes: KLayout PCells), or else the klayout application in batch mode.
+KLAYOUT_PY ?= $(PYTHON_EXE)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/layout/spolt_core.gds
 
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PY) layout/core.py build/layout/spolt_core.gds
+	@if [ -n "$(KLAYOUT_PY)" ]; then \
+	  KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PY) layout/core.py $(GDS); \
+	else \
+	  mkdir -p $(dir $(GDS)) && KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd out=$(GDS); \
+	fi
 
 layout-png: layout
-	$(KLAYOUT_PY) layout/png.py build/layout/spolt_core.gds docs/layout_core.png 300
+	$(or $(KLAYOUT_PY),$(PYTHON)) layout/png.py $(GDS) docs/layout_core.png 300
