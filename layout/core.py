@@ -114,8 +114,8 @@ def split(name, rows):
 # A row is a list of islands (one PCell each, one active); an island lists its fingers
 # left to right; 'dum' is a dummy finger, its gate, source and drain on the outer strip.
 # Finger counts come from the device table. The order keeps each high-impedance net's
-# column short: fp and gcp within the first four blocks, outp/outn across the fourth and
-# fifth, fn and gcn within the fifth to eighth.
+# column short: fp and gcp within the first five blocks, outp/outn across the p_cascodes
+# and fold blocks, fn and gcn from fold to pair.
 BLOCKS = [
     ('boost_p_n', ('p', 'vss'), [
         [abba('bp_sp', 'bp_sn')],
@@ -348,6 +348,8 @@ def draw_row(dr, row, y0, x_center):
 
 def draw_block(dr, block, y_base):
     name, (tie, tie_net, *guard), rows = block
+    for f in {f for row in rows for isl in row for f in isl if f != 'dum'}:
+        assert DEV[f][7] == tie_net, '%s: body %s, but block %s ties %s' % (f, DEV[f][7], name, tie_net)
     # first pass: heights (rows stacked from y_base + margin)
     y = y_base + RING_W + RING_MARGIN
     boxes = []
