@@ -2,6 +2,8 @@
 #   make sim     the main job: the `sh` bench (the whole stage samples and holds a sine) at tt
 #   make check   the measurement tests, then `signoff run` on each configuration in signoff/
 #   make stim    regenerate the benches' generated stimulus (benches/inc/*_stim.sp)
+#   make layout  draw the core, build/layout/spolt_core.gds (layout/core.py, the kit's PCells)
+#   make layout-png  its picture, docs/layout_core.png
 # Recorded runs outside CI (docs/review.md, "Recorded runs: headroom and long start-up"):
 #   make headroom       boost, startup, gain, loop at the corners the locked ones do not
 #                       reach (benches/extra/headroom.toml): build/headroom/summary.md
@@ -10,7 +12,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff stim bench headroom startup-long
+.PHONY: sim check test signoff stim bench headroom startup-long layout layout-png
 
 sim:
 	signoff sim signoff/spolt.toml sh --corner tt --samples 0
@@ -24,7 +26,7 @@ bench:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -48,3 +50,19 @@ startup-long:
 	  --benches startup_ramp_1ms,startup_dip \
 	  --summary build/startup_long/summary.md \
 	  --title "Long start-up runs: 1 ms supply ramp and a dip to 1.0 V (D11), schematic"
+
+# The core's layout: KLayout's Python module ($$PYTHON_EXE) with the kit's PCell library
+# (tool notes: KLayout PCells), or else the klayout application in batch mode.
+KLAYOUT_PY ?= $(PYTHON_EXE)
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/layout/spolt_core.gds
+
+layout:
+	@if [ -n "$(KLAYOUT_PY)" ]; then \
+	  KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PY) layout/core.py $(GDS); \
+	else \
+	  mkdir -p $(dir $(GDS)) && KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd out=$(GDS); \
+	fi
+
+layout-png: layout
+	$(or $(KLAYOUT_PY),$(PYTHON)) layout/png.py $(GDS) docs/layout_core.png 300
