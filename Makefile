@@ -4,6 +4,8 @@
 #   make stim    regenerate the benches' generated stimulus (benches/inc/*_stim.sp)
 #   make layout  draw the core, build/layout/spolt_core.gds (layout/core.py, the kit's PCells)
 #   make layout-png  its picture, docs/layout_core.png
+#   make extract  Magic's extraction of the core (signoff extract), its fingers joined into
+#                multi-finger devices: build/extracted/spolt_core.merged.spice
 # Recorded runs outside CI (docs/review.md, "Recorded runs: headroom and long start-up"):
 #   make headroom       boost, startup, gain, loop at the corners the locked ones do not
 #                       reach (benches/extra/headroom.toml): build/headroom/summary.md
@@ -12,21 +14,21 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff stim bench headroom startup-long layout layout-png
+.PHONY: sim check test signoff stim bench headroom startup-long layout layout-png extract
 
-sim:
+sim: extract
 	signoff sim signoff/spolt.toml sh --corner tt --samples 0
 
 # one bench at one corner while designing: make bench B=settle C=tt
 B ?= sh
 C ?= tt
-bench:
+bench: extract
 	signoff sim signoff/spolt.toml $(B) --corner $(C) --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -40,7 +42,7 @@ stim:
 RECORD := $(PYTHON) benches/extra/recorded_run.py
 HEADROOM_CASES := sf_3v0_m40,sf_3v0_85,sf_3v6_m40,sf_3v6_85,fs_3v0_m40,fs_3v0_85,fs_3v6_m40,fs_3v6_85,ss_3v6_85_rc_bcs,ff_3v0_m40_rc_wcs
 
-headroom:
+headroom: extract
 	$(RECORD) benches/extra/headroom.toml --out build/headroom --cases $(HEADROOM_CASES) \
 	  --benches boost,startup,gain,loop --summary build/headroom/summary.md \
 	  --title "Headroom run: sf, fs and the passive skews (D7, D8), schematic"
@@ -66,3 +68,10 @@ layout:
 
 layout-png: layout
 	$(or $(KLAYOUT_PY),$(PYTHON)) layout/png.py $(GDS) docs/layout_core.png 300
+
+# The benches simulate the drawn core: Magic's extraction (signoff extract, the netlist that
+# signoff matches against the schematic) with each device's parallel fingers joined
+# (layout/merge_fingers.py); signoff/spolt.toml names the result as the core's extraction.
+extract: layout
+	signoff extract signoff/core.toml spolt_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/spolt_core.spice build/extracted/spolt_core.merged.spice

@@ -23,7 +23,4 @@ xmdp out_p out_p vss vss sg13_hv_nmos w=3.6u l=7.6u ng=1
 xmxp out_p out_n vss vss sg13_hv_nmos w=3.33u l=7.6u ng=1
 xmdn out_n out_n vss vss sg13_hv_nmos w=3.6u l=7.6u ng=1
 xmxn out_n out_p vss vss sg13_hv_nmos w=3.33u l=7.6u ng=1
-* Estimated wire loads (schematic only).
-xw1 out_p vss cparasitic c=5f
-xw2 out_n vss cparasitic c=5f
 .ends boost_n

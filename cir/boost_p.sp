@@ -29,7 +29,4 @@ xmdp out_p out_p vdd vdd sg13_hv_pmos w=5.46u l=5.4u ng=1
 xmxp out_p out_n vdd vdd sg13_hv_pmos w=5.05u l=5.4u ng=1
 xmdn out_n out_n vdd vdd sg13_hv_pmos w=5.46u l=5.4u ng=1
 xmxn out_n out_p vdd vdd sg13_hv_pmos w=5.05u l=5.4u ng=1
-* Estimated wire loads (schematic only).
-xw1 out_p vss cparasitic c=5f
-xw2 out_n vss cparasitic c=5f
 .ends boost_p

@@ -57,12 +57,4 @@ xmpsn fp_n vbp    vdd  vdd sg13_hv_pmos w=240u l=3u ng=30
 xmpcp outp gcp_p  fp_p vdd sg13_hv_pmos w=80u l=0.5u ng=8
 xmpcn outn gcp_n  fp_n vdd sg13_hv_pmos w=80u l=0.5u ng=8
 
-* Estimated wire loads (schematic only; removed once the core is drawn).
-xw1 outp vss cparasitic c=20f
-xw2 outn vss cparasitic c=20f
-xw3 fn_p vss cparasitic c=10f
-xw4 fn_n vss cparasitic c=10f
-xw5 fp_p vss cparasitic c=10f
-xw6 fp_n vss cparasitic c=10f
-xw7 tail vss cparasitic c=10f
 .ends ota_fc

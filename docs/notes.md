@@ -209,9 +209,6 @@ wide (29 ohm at tt) 124.5 uV; 0.2 pF across the outputs (sampler, Cd) 115.5 uV: 
 167.5 uV with kT/C 121.3 uV. The same breakdown of the resized stage at fast, 85 C before
 S3 and Cd: pair 23.5%, sinks 17.5%, sources 13.6%, cascodes 6.3%, replica switches 23.1%,
 S3 9.6%, boosters 5.0%.
-mostly the small 10 uA reference devices of vbn, vbp, vbtail and vbcm. Not fixed yet: the
-rows are on `signoff/pending`. Candidates: vbcm from a scaled replica of one half of the
-core (tracks the corners), larger reference devices, and a larger CMFB share of the sinks.
 
 ## The next stage's capture carried a gain error at slow_cold (sh, capture_err_lsb)
 Seen: 1.28 LSB at slow_cold against the row's 1 LSB (0.60 at tt), in proportion to the
@@ -358,3 +355,18 @@ spolt_core in signoff/spolt.toml, `signoff sim ... --corner tt --samples 0 -j 2`
 core, other blocks from their schematics): settle 0.000717% worst step, cm_err 0.34 mV
 (the same copy's schematic run, `--schematic`, with its wire loads removed: 0.0011%);
 loop pm 91.78 deg, CM pm 84.58 deg. Only tt was run this way.
+
+## The extracted core made every stage bench three times slower (settle, tt)
+Seen: with the drawn core put back (Magic's capacitance-only extraction), one `settle` run
+took 10.5 minutes alone on the machine (632 s, ngspice's default sparse solver; 557 s with
+KLU), against about 3 before: 20 such runs would take the whole CI budget. Cause: Magic lists
+every gate finger as a device of its own, 386 PSP instances for the schematic's 32, and each
+instance costs the same whatever its width. Fix: `make extract` joins each device's
+parallel fingers (same gate, bulk, drain-source pair, L and finger width) into one
+multi-finger device with the summed width and diffusion areas (layout/merge_fingers.py), and
+spolt.toml names that netlist as the core's extraction; signoff still matches it against
+the schematic. The kit's model scales by the width per finger and draws mismatch with the
+sigma of the total area, so the circuit is the same: dev copies of the settle deck at tt
+without mismatch (same run folder, one netlist each): error_pct 0.000419% (fingers) and
+0.000426% (joined), cm_err_mv 0.206 and 0.223 mV, offset 5.7 and 5.6 uV; 513 s against
+167 s (both with KLU, side by side).
