@@ -110,7 +110,7 @@ vpcc spcc 0 dc 0
 ikp1 0 gpcn pulse(0 20u 50n 1n 1n 100n 10)
 ikp2 0 gpcp pulse(0 20u 1550n 1n 1n 100n 10)
 
-.option method=gear reltol=1e-4
+.option klu method=gear reltol=1e-4
 .control
 op
 * worst input V_DS - V_DSsat of each booster at its operating point (copy A), in mV

@@ -20,7 +20,7 @@ vip inp vcm_in dc 0 ac 0.5
 vin inn vcm_in dc 0 ac 0.5 180
 bcm cmfb 0 v = v(vbcm) + 0.5 * (v(outp) + v(outn)) - v(vocm)
 
-.option method=gear reltol=1e-5
+.option klu method=gear reltol=1e-5
 .control
 op
 let diff_mv = 1e3 * (v(outp) - v(outn))

@@ -47,7 +47,9 @@ vfcm fcm0 0 dc {vdd/3}
 vcmref cmref 0 dc {vdd/2}
 bfcm fcm fcm0 v = 0.1 * (0.5 * (v(outp) + v(outn)) - v(cmref))
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* KLU: with the sparse solver the first step of this transient failed ("timestep too small")
+* in most mismatch samples once the core was extracted (docs/notes.md)
+.option klu method=gear reltol=1e-4 rshunt=1e12
 .save all
 .control
 tran 0.1n 1951n 0 0.5n

@@ -45,7 +45,9 @@ vfcm fcm 0 dc {vdd/3}
 btk tk 0 v=temper+273.15
 rtk tk 0 1meg
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* KLU: with the sparse solver the first step of this transient failed ("timestep too small")
+* in most mismatch samples once the core was extracted (docs/notes.md)
+.option klu method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 0.1n 1951n 0 0.5n
 let n_end = length(time) - 1
@@ -86,6 +88,8 @@ alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 * the noise analysis wants an AC value on its input source (the fixture: open above DC)
 alter @vfxp[acmag] = 1
+* ngspice runs .noise with the sparse solver only
+option sparse
 noise v(outp,outn) vfxp dec 20 1k 10G
 * the noise command leaves its integrated plot current (onoise_total)
 * onoise_total is already the rms voltage over the band (checked: an RC gives sqrt(kT/C))

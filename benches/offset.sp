@@ -16,7 +16,7 @@ x1 vdd 0 inp inn outp outn ph1 ph2 spolt
 vrst vrst 0 {vdd/2}
 xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
 xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
-.option method=gear reltol=1e-4 rshunt=1e12
+.option klu method=gear reltol=1e-4 rshunt=1e12
 .save v(outp) v(outn)
 .control
 tran 0.1n 1.7u 0 0.5n

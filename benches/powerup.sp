@@ -43,7 +43,7 @@ xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 
 * 45 periods: the ramp (10), then 35 more; maxstep 0.5 ns and reltol 1e-4 keep a run at
 * one corner to a few minutes (the held samples are read against a 1 LSB bound, 488 uV)
-.option method=gear reltol=1e-4 rshunt=1e12
+.option klu method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(outp) v(outn) v(x1.vocm) v(x1.vbn)
 .control
 tran 0.1n 4.5u 0 0.5n

@@ -27,7 +27,7 @@ vrst vrst 0 {vdd/2}
 xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
 xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option klu method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(outp) v(outn) v(x1.vocm) v(capp_t) v(capp_b) v(capn_t) v(capn_b) v(xnsp.c2) v(xnsn.c2) i(vdd)
 .control
 tran 0.05n 3.11u 0 0.2n

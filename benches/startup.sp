@@ -50,7 +50,7 @@ xl2co co2 0    cparasitic c=1p
 * op fails and ngspice falls back to a transient op that starts the cell (no forced state).
 .ic v(xb2.vpg)={vdd} v(xb2.vcp)={vdd} v(xb2.na)=0 v(xb2.vcn)=0 v(xb2.sx)={vdd}
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options klu method=gear reltol=1e-4 rshunt=1e12
 .save vdd1 vdd2 vm1#branch vm2#branch xb1.su_s xb2.su_s xb1.sw xb2.sw
 
 .control

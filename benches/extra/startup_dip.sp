@@ -37,7 +37,7 @@ xl1cm cm1 0    cparasitic c=3p
 xl1ci ci1 0    cparasitic c=1p
 xl1co co1 0    cparasitic c=1p
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options klu method=gear reltol=1e-4 rshunt=1e12
 .save vdd1 vm1#branch xb1.su_s xb1.sw xb1.sx
 
 .control

@@ -36,7 +36,7 @@ xl1co co1 0    cparasitic c=1p
 
 * the operating point at t = 0 has the supply at 0 V: the all-zero state (no uic; rshunt
 * lets it converge with the cell's nets floating, as in benches/startup.sp)
-.options method=gear reltol=1e-4 rshunt=1e12
+.options klu method=gear reltol=1e-4 rshunt=1e12
 .save vdd1 vm1#branch xb1.su_s xb1.sw xb1.sx
 
 .control

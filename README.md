@@ -22,7 +22,7 @@ high-impedance nodes or adds its pole-zero doublets.
                                                              │ PMOS pair, fold  │
                                        boost_n ── gcn / fn ──┤ N cascodes       │
                                        boost_p ── gcp / fp ──┤ P cascodes       │
-                                       cmfb_sc ── cmfb ──────┤ N sinks (30%)    │
+                                       cmfb_sc ── cmfb ──────┤ N sinks (55%)    │
                                        bias_casc ─ vb* ─────▶ all blocks, vcm_in, vocm
 ```
 `spolt_core` = `ota_fc` + `boost_n` + `boost_p`; `spolt` = core + `cmfb_sc` + `bias_casc` +
@@ -68,18 +68,30 @@ The model rows wait for the real-number model.
 - `make sim`: the main job, the `sh` bench at the typical corner: the whole stage samples
   and holds a sine through a 1 kohm source, and prints its figures.
 - `make check`: the measurement tests (`tests/`), then `signoff run` on each configuration
-  in `signoff/`. `.ci/run` installs what it uses, prints `signoff/pending`, and runs this.
+  in `signoff/` (`core.toml`: DRC, LVS and extraction of the drawn core and its own gain
+  row; `spolt.toml`: every row of the specification at every corner with mismatch, on the
+  extracted core). `.ci/run` installs what it uses, prints `signoff/pending`, and runs this.
 - `make bench B=settle C=slow`: one bench at one corner while designing.
+- `make layout`: draws the core, `spolt_core` (`layout/core.py`, the kit's PCells), into
+  `build/layout/spolt_core.gds`; `make layout-png` its picture, `docs/layout_core.png`.
+- `make extract`: Magic's extraction of the drawn core (`signoff extract`) with each device's
+  parallel fingers joined (`layout/merge_fingers.py`): the netlist the stage's benches
+  simulate. `make sim`, `make bench` and `make check` make it first.
+- `make headroom`, `make startup-long`: recorded runs outside CI (sf and fs corners, the
+  passives against the transistors; a 1 ms supply ramp and supply dips); their results are
+  in `docs/review.md`, "Recorded runs".
 - `make stim`: regenerates the benches' generated stimulus (`benches/gen_stim.py`).
 
 ## Tools
-- `signoff`, the project's sign-off command (installed on the machine; `signoff help`). It
-  runs the benches at every corner and mismatch sample and holds each figure to the
-  specification's locked limits (`signoff/spolt.limits.toml`). Only a last line of
+- `signoff`, the project's sign-off command (installed on the machine; `signoff help`),
+  which the project needs and does not install. It runs the benches at every corner and
+  mismatch sample, checks the drawn core (DRC, LVS, extraction) and holds each figure to
+  the specification's locked limits (`signoff/spolt.limits.toml`). Only a last line of
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending
   list, `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (sg13_hv MOS, cap_cmim, rppd,
-  rhigh).
+  rhigh), and KLayout's Python module (`$PYTHON_EXE`) or the `klayout` application for the
+  layout.
 - Python 3 with numpy and pytest (the measurements in `meas/` and their tests).
 - GNU make.
 
@@ -89,6 +101,8 @@ The model rows wait for the real-number model.
   loop-break copy of the top level, and the generated stimulus (with its generator).
 - `meas/`: the measurements (sine and delay fit, FFT, settling, loop gain) and the benches'
   post scripts; `tests/`: their tests.
-- `signoff/`: the sign-off configuration, the locked limits' copy, and the pending list.
+- `layout/`: the core's layout script (`core.py`), its picture's script (`png.py`) and the
+  finger-joining of its extraction (`merge_fingers.py`).
+- `signoff/`: the sign-off configurations, the locked limits' copy, and the pending list.
 - `docs/`: block interfaces (`blocks.md`), the review table (`review.md`), design notes
   (`notes.md`).

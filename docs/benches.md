@@ -17,6 +17,9 @@ review of the landed stage, each a row of `docs/review.md`.
   its own (`cm_sh`, `cm_settle`, `cm_sfdr`); the other figures are measured whatever the CM
   does. A figure is a sentinel only where its record can't be read.
 - Currents are taken from a transient (an operating point can hide a latch).
+- In `signoff run` and `signoff sim` the core (`spolt_core`) is the drawn one: Magic's
+  capacitance-only extraction of build/layout/spolt_core.gds with each device's parallel
+  fingers joined (`make extract`); the other leaves are their schematics.
 - Switched-capacitor nodes in .op, .ac and .noise get one charge fixture each (a bench source
   through 1 GH, set from the transient's end state), never two on one node (D14).
 
@@ -31,7 +34,7 @@ review of the landed stage, each a row of `docs/review.md`.
 | `sfdr` | 64 held samples of a 2 Vppd coherent sine at 31/64 fs; FFT | `sfdr_dbc` (sfdr), `sndr_db`, `cm_err_mv` (cm_sfdr) |
 | `startup` | bias_casc from the all-zero state with a 1 us supply ramp, and from its forced zero-current state with the supply steady (D11) | `startup_us` (startup), `startup_forced_us` (startup_forced); 99 unless the bias current ends within 30% of 20 uA and the start-up leg below 1 uA |
 | `powerup` | the whole stage from the all-zero state with a 1 us supply ramp and the clocks running (E5) | `powerup_us` (powerup) |
-| `boost` | each booster around copies of the branch it boosts: diff and CM gain, input V_DS - V_DSsat margins (D1, D7), the local loop, and a kick-and-release test with a 3 sigma load skew made in the bench (D6) | `n_cm_gain_db`, `p_cm_gain_db` (booster CM gains), `n_kick_ok`, `p_kick_ok` (booster latch rows) |
+| `boost` | each booster (its schematic, `cir/boost_n.sp` and `cir/boost_p.sp`: the drawn core's extraction holds the boosters wired into the OTA, so this bench cannot take them from it) around copies of the branch it boosts: diff and CM gain, input V_DS - V_DSsat margins (D1, D7), the local loop, and a kick-and-release test with a 3 sigma load skew made in the bench (D6) | `n_cm_gain_db`, `p_cm_gain_db` (booster CM gains), `n_kick_ok`, `p_kick_ok` (booster latch rows) |
 | `offset` | zero input held; 30 mismatch samples | `offset_mv` (output_offset, reported) |
 
 ## Budgets the benches are read against

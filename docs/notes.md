@@ -370,3 +370,17 @@ sigma of the total area, so the circuit is the same: dev copies of the settle de
 without mismatch (same run folder, one netlist each): error_pct 0.000419% (fingers) and
 0.000426% (joined), cm_err_mv 0.206 and 0.223 mV, offset 5.7 and 5.6 uV; 513 s against
 167 s (both with KLU, side by side).
+
+## The AC benches' first transient step failed with the extracted core (gain, loop, noise)
+Seen: in the first whole run on the extracted core, `gain` gave no value in 31 of 40 runs,
+`loop` in 3 of 4 and `noise` in 3 of 4: "timestep too small" at the transient's first
+step (nodes xbias.n1a, outn) or, once, 48 ns into it (xbias.n2a, slow at 85 C); the
+schematic core had run. The same loop deck at tt with the schematic core, with the
+replica's S5-gate fixtures removed, or with KLU in place of the sparse solver ran through;
+a smaller first step did not help. Cause: the sparse solver's pivoting with the 1 GH
+charge fixtures in the matrix (the extracted core's wiring capacitances moved it just
+enough). Fix: every bench solves with KLU (`.option klu`; also 12% faster on `settle`);
+`noise` goes back to the sparse solver for its .noise analysis, which ngspice runs with no
+other. Dev copies of the failed run folders with KLU: gain tt sample 1 95.13 dB, loop tt
+PM 92.07 deg and CM PM 84.52 / 85.39 deg, noise slow at 85 C 156.4 uV; a gain run that had
+passed (tt sample 7) moved from 100.535 to 100.591 dB.
