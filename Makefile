@@ -45,7 +45,7 @@ HEADROOM_CASES := sf_3v0_m40,sf_3v0_85,sf_3v6_m40,sf_3v6_85,fs_3v0_m40,fs_3v0_85
 headroom: extract
 	$(RECORD) benches/extra/headroom.toml --out build/headroom --cases $(HEADROOM_CASES) \
 	  --benches boost,startup,gain,loop --summary build/headroom/summary.md \
-	  --title "Headroom run: sf, fs and the passive skews (D7, D8), schematic"
+	  --title "Headroom run: sf, fs and the passive skews (D7, D8), extracted core, other leaves schematic"
 
 startup-long:
 	$(RECORD) benches/extra/startup_long.toml --out build/startup_long --cases tt,slow,fast,slow_cold \

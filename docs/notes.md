@@ -384,3 +384,26 @@ enough). Fix: every bench solves with KLU (`.option klu`; also 12% faster on `se
 other. Dev copies of the failed run folders with KLU: gain tt sample 1 95.13 dB, loop tt
 PM 92.07 deg and CM PM 84.52 / 85.39 deg, noise slow at 85 C 156.4 uV; a gain run that had
 passed (tt sample 7) moved from 100.535 to 100.591 dB.
+
+## boost_n's inputs lose their margin at slow and at sf, 3.0 V, 85 C (boost; make headroom)
+Seen: with the drawn core and the resized OTA, boost_n's input V_DS - V_DSsat is 67 mV at
+slow (CI run, the plan's budget 100 mV; its differential gain 25.9 dB against 30 dB), and
+at sf, 3.0 V, 85 C (`make headroom`) -3 mV, with the booster's gain at 18.2 dB and the
+whole amplifier's DC gain at 82.99 dB, under the 84 dB of the dc_gain row at that case.
+Cause: with PMOS inputs and NMOS Lu-Wu loads, V_SD of an input = v(tl) - v(gcn) =
+(fn + V_SG(input)) - (fn + V_GS(N cascode)) = V_SG(input) - V_GS(N cascode): the load's
+V_GS (gcn's level) drops out, and in strong inversion so does the input's W/L (V_SDsat
+grows with its V_SG). Slow NMOS, fast PMOS, a hot die and the 3.0 V supply (less body
+effect on the inputs, whose n-well is at vdd) take it to zero. Attempts (boost bench,
+`signoff sim ... boost`, schematic boosters, dev copies of the netlists, not kept):
+1. N cascodes 1.5 times wider (15 fingers, with the bias replica's copy): 93.5 mV at slow
+   (67 before), 273 mV at tt.
+2. N cascodes twice as wide (20 fingers): 110 mV at slow, but 42 mV at sf, 3.0 V, 85 C
+   (booster gain 23.4 dB there).
+3. Twice as wide cascodes and boost_n's inputs at a quarter of the W/L (20u x 3u): 177 mV
+   at slow and 112 mV at sf, 3.0 V, 85 C, but the booster's gain falls to 26.5 / 23.9 dB
+   and its local-loop crossing to 62 / 66 MHz, under the main loop's 68 MHz crossing.
+Not fixed: the rows stand on `signoff/pending`. What the analysis points to: a level
+shift between fn and the inputs, as boost_p has (PMOS followers with their n-wells at
+their sources, so that the pair's common source stays below vdd - V_SDsat(tail) at
+3.0 V), which adds a follower pole to the local loop and needs new wells in the layout.

@@ -3,36 +3,45 @@
 One row for each finding of the plan's design review ("Spolt: design review of the plan",
 D1 to D14), of the second review of the plan (cases R1 to R4) and of the review of the landed
 stage (E1 to E5), naming the bench, test or recorded run that answers it and its latest
-result. "Not run yet" rows say why. Every result names its run and its view (schematic or
-extracted core). The kinds of run: "CI run" is `.ci/run` on a clean clone (its `signoff run`);
-"signoff sim, CORNER" a one-bench run (`signoff sim signoff/spolt.toml BENCH --corner CORNER
---samples 0`, or with the samples named) during the corners-and-mismatch work of
-2026-12-25; "dev deck" a development deck or copy of a bench outside the product benches,
-not committed; "recorded run" a run kept in the section "Recorded runs" below.
+result. Every result names its run and its view. The kinds of run:
+- "CI run": `.ci/run` on a clean clone (section "The CI run" below), its `signoff run
+  signoff/spolt.toml`. Its view is the extracted core: `spolt_core` is Magic's
+  capacitance-only extraction of the drawn core with its fingers joined (`make extract`),
+  the other leaves (bias_casc, sampler, cmfb_sc) and the benches' fixtures are schematics;
+  signoff's own table says "on the schematic" for such a mix.
+- "signoff sim, CORNER": a one-bench run (`signoff sim signoff/spolt.toml BENCH --corner
+  CORNER`), with its view named.
+- "dev deck": a development deck or copy of a bench outside the product benches, not
+  committed.
+- "recorded run": a run kept in the section "Recorded runs" below.
 
 | ID | Finding (short) | Answered by | Latest result |
 |---|---|---|---|
-| D1 | boost_p input pair in triode; booster input V_DS margins | `boost` prints `n_in_margin_mv`, `p_in_margin_mv`; boost_n has PMOS inputs in an n-well at vdd, boost_p NMOS source followers as level shift | signoff sim, tt: 315 mV and 744 mV; CI run, four corners: N 149 to 467 mV (worst at slow), P 619 to 852 mV: all >= 100 mV (no mismatch on this bench) |
-| D2 | SFDR budget: S1 resistance and its spread | `sfdr` at every corner; S1 is a bootstrapped NMOS (also case R1) | signoff sim, tt: sfdr_dbc 102.4 dBc. S1 R_on 48.9 to 53.4 ohm (spread 4.45 ohm) at slow_cold, sampler-only SFDR 102.6 dBc at slow_cold (dev deck with an ideal amplifier). The recorded switch-resistance sweep at slow_cold is not a make target yet (pending `make-headroom` row covers the recorded sweeps) |
-| D3 | no bench applied a true 2 Vppd step | `settle` drives the next-stage replica to the opposite full scale in each ph1 (benches/gen_stim.py) | signoff sim, tt: error_pct 0.0011% (both signs); the waveform shows the replica's charge sharing pull the output the wrong way first (-0.35 V at 52 ns), then the step to +1 V |
-| D4 | booster UGF window against the main second pole | `boost` prints each booster's local-loop UGF and PM (`n_loop_pm_deg`, `p_loop_pm_deg`); `settle` shows the tail | signoff sim, tt: local-loop PM 73.4 / 72.8 deg, UGF 153 / 118 MHz: below the plan's 200 to 330 MHz window (1.4 to 1.9 times beta f_u, not 1.5 to 2.5); the settle tail stays within 1 uV from 40 to 400 ns (helper's dev deck) and settle reads 0.0011% at tt. The loop bench does not print the booster margins: the booster loops are inside spolt_core, so `boost` measures them with copies of the cascode, sink and input devices |
-| D5 | DC gain at slow with mismatch | `gain` with 10 samples at every corner; `boost` prints diff gains | signoff sim, tt: 96.9 dB; boost diff gains 33.3 / 33.1 dB at tt; boost_n 30.6 to 31.5 dB over 10 samples at slow (helper's signoff sim). CI run, 10 samples at each corner: dc_gain 88.5 dB worst (slow, sample 2), 88.5 to 107.1 dB, all >= 84 |
-| D6 | a latched booster passes | `settle`: final against the sampled input (1 mV, after the offset common to both signs) and outputs in vdd/2 -+ 0.6 V, else 100; `gain`: .op seeded from the transient, sentinel 0 above 10 mV; `boost`: kick-and-release with a 3 sigma load skew | signoff sim, tt: settle checks pass; gain op_diff_mv 0.29 mV; n_kick_ok = p_kick_ok = 1 at all four corners (CI run). With mismatch the gain bench's .op first lay 13 to 1300 mV off: a bench fault, fixed by trimming the xn and cmfb fixtures from the outputs (docs/notes.md); CI run: every sample within 10 mV |
-| D7 | booster inputs leave saturation at sf/fs | `make headroom` (benches/extra/headroom.toml) | recorded run, 2026-12-25 (section "Recorded runs: headroom and long start-up"): boost_n input margin 80.2 mV at sf, 3.0 V, 85 C, under 100 mV (its diff gain 27.2 dB; whole OTA 90.5 dB); 211 to 537 mV in the other nine cases; boost_p 489 to 990 mV; no latch in any case. The locked corners' margins are in D1 |
-| D8 | worst headroom at ss/85 C with resistors bcs | `make headroom` (benches/extra/headroom.toml); core device margins from a dev copy of `gain` | recorded run, 2026-12-25 (section "Recorded runs: headroom and long start-up"): at ss, 3.6 V, 85 C, passives bcs, gain 95.5 dB, PM 91.9 / 86.4 deg, booster margins 227 / 693 mV, but startup_us prints 99: ibmon 28.4 uA, outside 20 uA +-30%. Core sink and source margins at zero output (dev copy): 331 / 299 mV there; least 192.6 / 160.6 mV at ff, 3.0 V, -40 C, passives wcs: every ota_fc device 150 mV or more from V_DSsat at zero output in the ten cases |
-| D9 | CM error at the first record | `sh`, `settle`, `sfdr` print `cm_err_mv` after 15 warm-up periods and print their figure as a sentinel above 5 mV | signoff sim, tt: 3.6 mV (sh), 3.5 mV (settle), 3.7 mV (sfdr). First cut read 27 mV; Cr raised to 0.3 pF and vocm's divider to 25 kohm (docs/notes.md). The remaining 3 mV is the core's cmfb offset from vbcm. CI run: 15, 26, 29 mV at slow, fast, slow_cold and 0.5 to 62 mV over the settle samples: a static offset of the plain SC CMFB (docs/notes.md); the rows it sentinels are on `signoff/pending` |
-| D10 | slew too slow for a true 2 Vppd step | `settle` (waveform read) | signoff sim, tt: after the charge-sharing kick the output moves from -0.35 V to +0.89 V differential between 52 and 65 ns; within 0.01% of the final value 32 ns after ph2 rises |
-| D11 | start-up figure passes a dead bias | `startup`: 99 unless ibmon is within 30% of 20 uA and the start-up leg is below 1 uA; plus the forced zero-current run (case R3) | signoff sim, tt: 0.358 us, ibmon 20.1 uA, leg 0.25 uA. `make startup-long`, recorded run 2026-12-25 (section "Recorded runs: headroom and long start-up"): the 1 ms ramp and dips to 1.0, 0.5 and 0 V start the bias at all four locked corners, within 2% before the supply is back at 90%, leg 0.11 to 0.40 uA; at 1.0 V the cell keeps 2.8 to 5.3 uA, so only the deeper dips restart it from off. CI run: startup_us 0.22 to 0.84 us (worst slow_cold), the worse of the ramp and forced runs |
-| D12 | noise undercounted | `noise` prints ota_uv, ktc_uv with beta and Cs measured in the deck (an estimate) | signoff sim, tt at 85 C: beta 0.768, Cs 1.003 pF, OTA input 0.255 pF; ota 137.2 uV, kT/C 113.3 uV, total 177.9 uV against 180: over the plan's 95 uV OTA budget; rppd checked to make noise in .noise (an RC gives sqrt(kT/C)). CI run: 175.05 to 183.54 uV, over 180 at fast (kT/C 121.2 uV with bcs capacitors): on `signoff/pending` |
-| D13 | model agreement below transient noise | `settle` states reltol 1e-5, vntol 1e-7, maxstep 50 ps; a recorded run 10 times tighter | recorded run, 2026-12-25, tt (signoff sim of a copy of `settle` with reltol 1e-6, vntol 1e-8, abstol 1e-14, maxstep 5 ps; 32 min on one thread): step errors 0.001088% / 0.001115% against 0.001088% / 0.001116% with the bench's own tolerances (signoff sim, same day): the figure moves by at most 0.000001% of the 2 V step (0.02 uV, the printed resolution), far inside 10 uV. Recorded here, not a make target |
-| D14 | fixtures on floating nodes | `gain`, `loop`, `noise`: one 1 GH fixture on each of xp, xn, cmfb; op printed beside the transient's value | signoff sim, tt: cmfb 0.998324 V in both (gain), 0.99832 / 0.99831 V hold / sample (loop) |
-| R1 | plain CMOS S1 cannot reach 70 dBc near Nyquist | S1 is a bootstrapped NMOS; `sfdr` at every corner | built; see D2. CI run: 102.4 dBc at tt; at slow, fast and slow_cold `sfdr` prints its CM sentinel 0 (output CM 15 to 29 mV off vocm, D9), so the whole-stage figure at slow_cold is not measured yet (sndr 94.9 dB there); on `signoff/pending` |
-| R2 | CM loop never checked in ph1 | `loop` measures the CM loop in the sample configuration too; `cm_pm_deg` is the worse; own row `cm_phase_margin_sample` | signoff sim, tt: hold 88.0 deg at 23 MHz, sample 86.0 deg at 81 MHz: the crossing moves 3.5 times up, the margin holds. CI run: cm_pm_deg 85.7 to 86.2 deg over the four corners (the sample configuration is the worse at each) |
-| R3 | start-up tested only with a fast ramp | `startup` adds a run from the forced zero-current state with vdd steady; own row `startup_forced` | signoff sim, tt: ramp run 0 us (within 2% before the supply reaches 90%), forced run 0.358 us; a dev run with the injector removed prints 99. CI run: startup_forced 0.22 to 0.84 us |
-| R4 | S3 and the next stage's switch open on the same edge | S3 opens 0.66 to 0.72 ns after ph2 falls (own delay); the replica samples on its bottom plate at ph2's fall; `sh` prints `capture_err_lsb`; own row `capture` (at most 1 LSB) | signoff sim, tt: 0.60 LSB. S3 delay window 0.51 to 0.95 ns over the four corners (sampler dev decks). CI run: 0.21 to 1.28 LSB, over 1 LSB at slow_cold: on `signoff/pending` |
+| D1 | boost_p input pair in triode; booster input V_DS margins | `boost` prints `n_in_margin_mv`, `p_in_margin_mv` (the plan's budget: at least 100 mV); boost_n has PMOS inputs in an n-well at vdd, boost_p NMOS source followers as level shift | CI run (the boosters' schematics, bench copies of the branches they boost): boost_p 555 to 794 mV; **boost_n 67 mV at slow** (250 at tt, 413 at fast, 266 at slow_cold), its diff gain 25.9 dB there (30 dB budget). Cause and three attempts in docs/notes.md ("boost_n's inputs lose their margin"); on `signoff/pending`. The whole amplifier still meets dc_gain at slow with mismatch (D5) |
+| D2 | SFDR budget: S1 resistance and its spread | `sfdr` at every corner; S1 is a bootstrapped NMOS (also case R1) | CI run: sfdr_dbc 95.38 dBc (slow) to 106.29 dBc (fast), sndr 92.0 to 102.7 dB. S1 R_on 48.9 to 53.4 ohm at slow_cold (dev deck of the sampler, schematic) |
+| D3 | no bench applied a true 2 Vppd step | `settle` drives the next-stage replica to the opposite full scale in each ph1 (benches/gen_stim.py) | CI run: error_pct 0.000089% to 0.009728% over 20 runs (worst slow sample 1); the waveform (signoff sim, tt, schematic core) shows the replica's charge sharing pull the output the wrong way first (-0.35 V at 52 ns), then the step to +1 V |
+| D4 | booster UGF window against the main second pole | `boost` prints each booster's local-loop UGF and PM (`n_loop_pm_deg`, `p_loop_pm_deg`); `settle` shows the tail | CI run: local-loop UGF 137 to 175 MHz (boost_n) and 91 to 122 MHz (boost_p), PM 74.4 to 77.1 deg; against the main loop's crossing at the same corner (58.9 to 78.0 MHz, `loop`), boost_p is at 1.51 to 1.67 times and boost_n at 2.25 to 2.62 times: inside the plan's 1.5 to 2.5 but for boost_n at slow_cold (2.62). The settle tail (signoff sim of `settle` with its hold lengthened to 1 us, slow_cold, schematic core, before the drawn core): -24 uV at 47 ns and -28 uV at 60 ns from the final value, back within 1 uV only after about 300 ns; error_pct with the 400 ns hold 0.012057% against 0.011966% with 1 us (1.8 uV apart), which is why the bench's holds are 400 ns |
+| D5 | DC gain at slow with mismatch | `gain` with 10 samples at every corner; `boost` prints diff gains | CI run: dc_gain 87.61 dB worst (slow sample 4), 87.61 to 116.05 dB, all >= 84; boost diff gains 25.9 to 33.8 dB (boost_n lowest at slow, D1) |
+| D6 | a latched booster passes | `settle`: final against the sampled input (1 mV, after the offset common to both signs) and outputs in vdd/2 -+ 0.6 V, else 100; `gain`: .op seeded from the transient, sentinel 0 above 10 mV; `boost`: kick-and-release with a 3 sigma load skew made in the bench | CI run: no settle sentinel in 20 runs; every gain run's .op within 10 mV of the transient; n_kick_ok = p_kick_ok = 1 at all four corners (rows booster_n_latch, booster_p_latch). The planted fault boost_n_loads_swapped (the Lu-Wu loads' widths exchanged, k > 1) fails booster_n_latch (CI run, faults) |
+| D7 | booster inputs leave saturation at sf/fs | `make headroom` (benches/extra/headroom.toml) | recorded run, 2026-12-25 (section "Recorded runs"): **boost_n input margin -3.1 mV at sf, 3.0 V, 85 C**, its diff gain 18.2 dB and the whole amplifier's dc_gain **82.99 dB**, under the 84 dB row there; 131 to 484 mV in the other nine cases; boost_p 420 to 934 mV; no latch in any case. On `signoff/pending` (D1) |
+| D8 | worst headroom at ss/85 C with resistors bcs | `make headroom` | recorded run, 2026-12-25: at ss, 3.6 V, 85 C, passives bcs, dc_gain 93.7 dB, PM 92.4 / 83.6 deg, booster margins 133 / 614 mV, but **startup_us prints 99**: ibmon 28.4 uA, outside 20 uA +-30% (on `signoff/pending`). The core's own device margins were printed by a dev copy of `gain` on the circuits before the core's resizing (least 160.6 mV over the ten cases, section "Recorded runs"); not re-run on the resized, drawn core |
+| D9 | CM error at the first record | `sh`, `settle`, `sfdr` print `cm_err_mv` after 15 warm-up periods; own rows cm_sh, cm_settle (with the settle row's mismatch samples), cm_sfdr, 5 mV each; the figures themselves print what they measure (E1, E2) | CI run: cm_sh 0.033 to 0.191 mV, cm_sfdr 0.008 to 0.470 mV, cm_settle 0.030 to 3.227 mV (worst slow sample 1) |
+| D10 | slew too slow for a true 2 Vppd step | `settle` (waveform read) | signoff sim, tt, schematic core (before the drawn core): after the charge-sharing kick the output moves from -0.35 V to +0.89 V differential between 52 and 65 ns; within 0.01% of the final value 32 ns after ph2 rises |
+| D11 | start-up figure passes a dead bias | `startup`: 99 unless ibmon is within 30% of 20 uA and the start-up leg is below 1 uA; plus the forced zero-current run (case R3); `make startup-long` | CI run: startup_us 0.213 to 0.825 us (worst slow_cold), ibmon 15.3 to 20.4 uA, leg 0.11 to 0.40 uA. Recorded run (`make startup-long`, 2026-12-25): the 1 ms ramp and dips to 1.0, 0.5 and 0 V start the bias at all four locked corners within 2% before the supply is back at 90% |
+| D12 | noise undercounted | `noise` prints ota_uv, ktc_uv with beta and Cs measured in the deck (an estimate) | CI run, 85 C: total 156.4 to 168.6 uV (worst fast: OTA 120.9, kT/C 117.5 uV, beta 0.793, Cs 0.903 pF), against 180 (E3) |
+| D13 | model agreement below transient noise | `settle` states reltol 1e-5, vntol 1e-7, maxstep 50 ps; a recorded run 10 times tighter | recorded run, 2026-12-25, tt, on the circuits before the core's resizing (signoff sim of a copy of `settle` with reltol 1e-6, vntol 1e-8, abstol 1e-14, maxstep 5 ps; 32 min on one thread): step errors 0.001088% / 0.001115% against 0.001088% / 0.001116% with the bench's own tolerances: 0.02 uV apart, far inside 10 uV. Not re-run on the drawn core |
+| D14 | fixtures on floating nodes | `gain`, `loop`, `noise`: one 1 GH fixture on each of xp, xn, cmfb and (`loop`, `noise`) on each S5 gate of the replica; op printed beside the transient's value | CI run: every gain run's op within 10 mV (op_diff_mv); `loop`: cmfb's op equals the transient's end within 10 uV in hold and in sample at every corner (0.939 to 1.041 V); the solver is KLU since the sparse solver failed these transients' first step with the extracted core (docs/notes.md) |
+| R1 | plain CMOS S1 cannot reach 70 dBc near Nyquist | S1 is a bootstrapped NMOS; `sfdr` at every corner | CI run: 95.38 dBc worst (slow); see D2 |
+| R2 | CM loop never checked in ph1 | `loop` measures the CM loop in the sample configuration too; own row cm_phase_margin_sample | CI run: cm_pm hold 82.89 to 85.68 deg, sample 84.99 to 85.51 deg |
+| R3 | start-up tested only with a fast ramp | `startup` adds a run from the forced zero-current state with vdd steady; own row startup_forced | CI run: startup_forced 0.213 to 0.825 us |
+| R4 | S3 and the next stage's switch open on the same edge | S3 opens 0.5 to 0.95 ns after ph2 falls (own delay); the replica samples on its bottom plate at ph2's fall; `sh` prints `capture_err_lsb`; own row capture (1 LSB) | CI run: 0.136 to 0.307 LSB (worst fast); see E4 |
+| E1 | output CM at the corners: the bias references were not unit copies of the devices they bias (narrow-width effects, 21 to 29 mV of output CM at the cold and fast corners) | every reference in bias_casc is one unit finger (W per finger and L) of the devices it biases, at the same current a finger, and every current source is a whole number of those fingers (docs/blocks.md "Bias voltages"); vbcm made by a 3/5-scale replica of one half of the OTA | CI run: cm_sh 0.033 to 0.191 mV at the four corners (was 15 to 29 mV); function 0.091 to 0.259 LSB (was the sentinel 99 at three corners) |
+| E2 | output CM with mismatch (up to 62 mV; sigma about 14 mV by hand) | the replica half for vbcm (its own mismatch is what is left), the CMFB share of the sinks raised from 30% to 55% (N1 fingers, L = 1.5u, for gm and a light gate load), Cr 0.35 pF; CM loop margins and warm-up re-run | CI run: cm_settle 0.030 to 3.227 mV over 20 mismatch samples (was 0.5 to 62 mV); CM loop PM 82.89 deg worst (hold, slow), 84.99 deg (sample); the CMFB wakes up within the 15 warm-up periods (E5: power-up 1.2 us) |
+| E3 | noise 183.5 uV at fast, 85 C, against 180 | sinks and sources at L = 3u (gm/Id 3.7), S3 twice as wide, 0.2 pF across the outputs (Cd); a .noise device breakdown in docs/notes.md ("Noise over its row at fast") | CI run, 85 C: 156.4 to 168.6 uV (worst fast), all under 180 |
+| E4 | capture 1.28 LSB at slow_cold against 1 | the next-stage replica's S5 is an NMOS with a bootstrapped gate and a charge-compensation device on ctop; `meas/sh_post.py` reads the capture in the charge form that benches/inc/nextstage.sp prescribes | CI run: capture 0.136 to 0.307 LSB (worst fast; 0.170 at slow_cold) |
+| E5 | the stage's own power-up unmeasured (bias and CMFB wake-up about 1.7 to 1.9 us by hand at slow_cold) | `powerup`: the whole stage from the all-zero state through a 1 us supply ramp with the clocks running; own row powerup (2 us): from the supply at 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV | CI run: 0.80 us (fast) to 1.20 us (slow, slow_cold) |
 
-
-## Operating points and waveforms read (2026-12-25, schematic)
+## Operating points and waveforms read (2026-12-25, the landed stage before the corners work, schematic)
 - Operating points in hold, every corner without mismatch: a dev copy of `gain` (not
   committed; the product benches cannot name devices once the core is extracted) printed
   PSP's `vsat` (V_DS - V_DSsat) and `ids` of each of the 72 MOS of spolt_core and
@@ -59,81 +68,74 @@ Recorded make targets outside CI (`make check` does not run them; their configur
 in `benches/extra/`, not in `signoff/`). Each runs one `signoff sim` a case on 2 cores with
 `--samples 0` (no mismatch) and writes a summary: every row's value and signoff's status
 for that case, then everything each bench printed. A figure that misses its limit is
-recorded there; the target fails only when a run could not be made. All figures below are
-from the schematic (nothing is drawn yet), on the circuits of commit 9c3e166.
+recorded there; the target fails only when a run could not be made. The runs below are of
+commit 9985cea's circuits and benches with KLU (the circuits of the CI run), 2026-12-25.
 
-### `make headroom` (D7, D8), 2026-12-25
+### `make headroom` (D7, D8)
 `make headroom` ran `signoff sim benches/extra/headroom.toml boost startup gain loop
---corner CASE -j 2 --samples 0 --out build/headroom/CASE` for each of 10 cases, and wrote
-build/headroom/summary.md; 10:41 to 11:05 UTC, 24.0 min wall, exit 0 (110 row values, 2
-missed, no run that could not be made). An earlier run of the same target on the same
-circuits (10:11 to 10:34 UTC, 23.0 min) gave the same 110 values. The cases are corners of
-that configuration, not of the locked file: sf and fs (slow NMOS / fast PMOS and the
-reverse) at 3.0 and 3.6 V and at -40 and 85 C with the passives typical; ss at 3.6 V, 85 C
-with resistors and capacitors bcs; ff at 3.0 V, -40 C with resistors and capacitors wcs.
-Its rows take the locked rows' limits (dc_gain 84 dB, phase margins 55 and 45 deg, start-up
-2 us, booster CM gains 0 dB) and the plan's budgets that `boost` prints (input
-V_DS - V_DSsat at least 100 mV; kick-and-release returns, `n/p_kick_ok` = 1), plus the gain
-bench's own 10 mV operating-point check.
+--corner CASE -j 2 --samples 0 --out build/headroom/CASE` for each of 10 cases and wrote
+build/headroom/summary.md; 13:43 to 13:54 UTC, 11.2 min wall, exit 0 (110 row values, 3
+missed, no run that could not be made). View: the extracted core (the same `make extract`
+netlist as the CI run) with the other leaves' schematics; `boost` uses the boosters'
+schematics. The cases are corners of that configuration, not of the locked file: sf and fs
+(slow NMOS / fast PMOS and the reverse) at 3.0 and 3.6 V and at -40 and 85 C with the
+passives typical; ss at 3.6 V, 85 C with resistors and capacitors bcs; ff at 3.0 V, -40 C
+with resistors and capacitors wcs. Its rows take the locked rows' limits (dc_gain 84 dB,
+phase margins 55 and 45 deg, start-up 2 us, booster CM gains 0 dB) and the plan's budgets
+that `boost` prints (input V_DS - V_DSsat at least 100 mV; kick-and-release returns,
+`n/p_kick_ok` = 1), plus the gain bench's own 10 mV operating-point check.
 
 | Case | N / P input margin (mV) | N / P diff gain (dB) | N / P CM gain (dB) | startup_us (ibmon uA) | dc_gain_db (op_diff mV) | pm / cm_pm (deg) |
 |---|---|---|---|---|---|---|
-| sf 3.0 V -40 C | 259.5 / 831.7 | 33.3 / 33.1 | -21.1 / -31.6 | 0.637 (17.5) | 97.07 (0.015) | 91.2 / 85.8 |
-| sf 3.0 V 85 C | **80.2** / 648.6 | 27.2 / 32.9 | -19.6 / -22.1 | 0.474 (23.5) | 90.50 (0.006) | 92.5 / 86.2 |
-| sf 3.6 V -40 C | 405.0 / 990.4 | 33.6 / 33.1 | -21.4 / -33.9 | 0.309 (17.7) | 97.68 (0.027) | 90.5 / 85.7 |
-| sf 3.6 V 85 C | 230.7 / 814.0 | 32.6 / 33.2 | -20.9 / -32.3 | 0 (23.6) | 96.24 (0.031) | 91.8 / 86.2 |
-| fs 3.0 V -40 C | 386.4 / 673.4 | 33.3 / 32.9 | -21.4 / -32.3 | 0.522 (17.0) | 97.09 (0.007) | 91.0 / 85.7 |
-| fs 3.0 V 85 C | 211.4 / 489.3 | 32.0 / 32.5 | -20.9 / -26.6 | 0.420 (22.8) | 94.87 (0.0003) | 92.3 / 86.2 |
-| fs 3.6 V -40 C | 536.5 / 826.2 | 33.4 / 33.0 | -21.6 / -33.4 | 0.310 (17.2) | 97.42 (0.005) | 90.3 / 85.7 |
-| fs 3.6 V 85 C | 366.6 / 650.4 | 33.3 / 32.9 | -21.3 / -32.7 | 0.245 (23.0) | 96.84 (0.007) | 91.6 / 86.2 |
-| ss 3.6 V 85 C, R C bcs | 227.2 / 693.2 | 32.1 / 33.0 | -20.7 / -29.5 | **99** (28.4) | 95.52 (0.015) | 91.9 / 86.4 |
-| ff 3.0 V -40 C, R C wcs | 366.7 / 756.2 | 33.5 / 32.9 | -21.6 / -33.5 | 0.451 (14.5) | 97.45 (0.004) | 90.8 / 85.6 |
+| sf 3.0 V -40 C | 203.4 / 775.5 | 33.1 / 33.6 | -20.8 / -28.1 | 0.623 (17.5) | 98.39 (0.011) | 91.7 / 84.5 |
+| sf 3.0 V 85 C | **-3.1** / 584.6 | 18.2 / 33.2 | -16.9 / -15.0 | 0.460 (23.5) | **82.99** (0.034) | 92.6 / 82.8 |
+| sf 3.6 V -40 C | 350.5 / 934.5 | 34.0 / 33.6 | -21.1 / -32.2 | 0.296 (17.7) | 99.71 (0.014) | 91.3 / 85.2 |
+| sf 3.6 V 85 C | 149.8 / 745.1 | 30.5 / 33.6 | -20.3 / -29.5 | 0.273 (23.6) | 95.72 (0.030) | 92.6 / 84.5 |
+| fs 3.0 V -40 C | 332.6 / 616.0 | 33.7 / 33.3 | -21.1 / -29.3 | 0.510 (17.0) | 98.80 (0.012) | 91.4 / 84.8 |
+| fs 3.0 V 85 C | 131.3 / 420.1 | 29.6 / 32.6 | -20.1 / -21.0 | 0.407 (22.8) | 92.81 (0.015) | 92.6 / 83.2 |
+| fs 3.6 V -40 C | 484.3 / 769.2 | 33.8 / 33.5 | -21.4 / -32.2 | 0.277 (17.2) | 99.44 (0.015) | 91.1 / 85.3 |
+| fs 3.6 V 85 C | 289.4 / 580.0 | 33.3 / 33.2 | -21.0 / -30.4 | 0.233 (23.0) | 98.25 (0.015) | 92.3 / 84.7 |
+| ss 3.6 V 85 C, R C bcs | 133.3 / 613.9 | 28.9 / 33.3 | -19.8 / -25.4 | **99** (28.4) | 93.73 (0.034) | 92.4 / 83.6 |
+| ff 3.0 V -40 C, R C wcs | 318.9 / 706.3 | 33.9 / 33.4 | -21.3 / -30.9 | 0.437 (14.5) | 99.17 (0.020) | 91.4 / 85.0 |
 
 n_kick_ok = p_kick_ok = 1 in every case. The start-up leg is 0.12 to 0.40 uA at the end in
-every case. Missed (bold; the 27.2 dB booster gain is a budget of the plan, not a row here):
-- **sf, 3.0 V, 85 C: boost_n input margin 80.2 mV against 100 mV (D7 holds there).** The
-  fold node of the booster's branch copy sits at 0.655 V (0.48 V at -40 C), and the
-  booster's differential gain falls to 27.2 dB, under the plan's 30 dB budget (which is set
-  for the worst of 10 mismatch samples; this is the nominal device). The whole amplifier
-  still reads 90.5 dB (row 84 dB), the lowest of the ten cases. At 3.6 V the same process
-  and temperature leave 230.7 mV, so it is the low supply with slow NMOS and fast PMOS,
-  hot, that takes the PMOS inputs of boost_n (in an n-well at vdd) out of their margin.
-  Not fixed (the circuits are outside this work); a candidate is a lower fn at 85 C or a
-  lower input V_GS.
+every case. Missed (bold), both on `signoff/pending`:
+- **sf, 3.0 V, 85 C: boost_n input margin -3.1 mV against 100 mV, and the whole
+  amplifier's DC gain 82.99 dB against the 84 dB of the dc_gain row.** The fold node sits
+  at 0.850 V (n_fn_v) and the booster's gain falls to 18.2 dB. V_SD of boost_n's PMOS inputs
+  is V_SG(input) - V_GS(N cascode), so slow NMOS, fast PMOS, a hot die and the low supply
+  (less body effect on the inputs) take it to zero; the same case at 3.6 V keeps 149.8 mV.
+  Cause and three attempts: docs/notes.md ("boost_n's inputs lose their margin"). The locked
+  slow corner reads 67 mV in the CI run (D1).
 - **ss, 3.6 V, 85 C, passives bcs: startup_us is the sentinel 99.** The cell starts (the
-  forced zero-current run in 0.303 us, the 1 us ramp within 2% before the supply reaches
-  90%, leg 0.27 uA), but its final ibmon is 28.4 uA, 42% over the 20 uA design value, and
-  the bench prints 99 outside 20 uA +-30% (D11). The constant-gm reference goes as
-  1/(mu R^2): rppd at bcs (-10%) alone gives +23%, and the hot mobility the rest; the sf and
-  fs cases at 85 C read 22.8 to 23.6 uA, the cold ones 14.5 to 17.7 uA. The +-30% window of
-  D11 is not met at this corner. The extra current shows in the boosters' supplies: 112 /
-  129 uA there (n_supply_ua, p_supply_ua; 90 to 108 uA in the other 85 C cases) against
-  the plan's at most 100 uA each.
+  forced zero-current run and the 1 us ramp, leg 0.27 uA), but its final ibmon is 28.4 uA,
+  42% over the 20 uA design value, and the bench prints 99 outside 20 uA +-30% (D11). The
+  constant-gm reference goes as 1/(mu R^2): rppd at bcs (-10%) alone gives +23%, and the hot
+  mobility the rest; the sf and fs cases at 85 C read 22.8 to 23.6 uA, the cold ones 14.5 to
+  17.7 uA. The extra current shows in the boosters' supplies: 142 / 143 uA there
+  (n_supply_ua, p_supply_ua; 114 to 120 uA in the other 85 C cases) against the plan's at
+  most 100 uA each. Not fixed (a resistor-trimmed or PTAT-compensated reference is outside
+  this work's circuits); listed.
 
 Fold headroom (D8's budget: fn at least V_DSsat(sink) + 0.15 V, fp at most vdd -
 V_DSsat(source) - 0.15 V). The four benches above do not print the core's own device
-margins, so a dev copy of `gain` (not committed: it names the devices inside cir/ota_fc.sp)
-printed V_DS - V_DSsat of the core's devices at the seeded hold operating point (zero
-differential output) in the same 10 cases, 11:08 to 11:20 UTC (`signoff sim` of a copy of
-headroom.toml, -j 2, no mismatch): least sink margin 192.6 mV and least PMOS source margin
-160.6 mV, both at ff 3.0 V -40 C with passives wcs; at ss 3.6 V 85 C bcs 331.0 and 298.9 mV
-(the roomiest case, not the tightest: the references track the higher current). Tail
-source 160.9 to 248.0 mV, tail cascode 481 to 1041 mV, N and P cascodes at least 598 mV,
-input pair at least 803 mV. fn 0.449 to 0.733 V, vdd - fp 0.350 to 0.624 V. Every
-device of ota_fc is 150 mV or more from V_DSsat at zero output (the boosters' own devices
-other than their inputs were not printed); the output swing (+-0.5 V a side) was not run
-at these cases.
+margins. A dev copy of `gain` (not committed) printed them on the circuits before the core's
+resizing (commit 9c3e166), 11:08 to 11:20 UTC in the same 10 cases: least sink margin
+192.6 mV and least PMOS source margin 160.6 mV, both at ff 3.0 V -40 C with passives wcs;
+every ota_fc device 150 mV or more from V_DSsat at zero output. Not re-run on the resized,
+drawn core (the product benches cannot name the devices of an extracted core); the fold
+node itself (n_fn_v of `boost`, a branch copy) is at 0.562 to 0.949 V in the ten cases.
 
-Not run at these cases: mismatch samples, and the sh, settle, sfdr, noise and offset
-benches.
+Not run at these cases: mismatch samples, and the sh, settle, sfdr, noise, offset and
+powerup benches.
 
-### `make startup-long` (D11), 2026-12-25
+### `make startup-long` (D11)
 `make startup-long` ran `signoff sim benches/extra/startup_long.toml startup_ramp_1ms
 startup_dip --corner CASE -j 2 --samples 0 --out build/startup_long/CASE` at tt, slow, fast
 and slow_cold (the locked corners: the configuration includes signoff/spolt.toml) and wrote
-build/startup_long/summary.md; 10:39 to 10:41 UTC, 135 s wall, exit 0 (32 row values, none
-missed). One bias_casc in each deck, with the loads and the start-up leg sense of
-benches/startup.sp:
+build/startup_long/summary.md; 13:43 to 13:44 UTC, 1.6 min wall, exit 0 (32 row values, none
+missed). View: bias_casc's schematic, one in each deck, with the loads and the start-up leg
+sense of benches/startup.sp:
 - `startup_ramp_1ms` (benches/extra/startup_ramp_1ms.sp): the supply ramps 0 -> vdd in 1 ms
   from the all-zero state, `tran 20n 1.2m`. startup_ms from the supply at 90% until ibmon
   stays within 2% of its end value; 99 if ibmon still moves in the last 0.1 ms, its end is
