@@ -4,7 +4,7 @@ Spolt is a fully differential switched-capacitor sample-and-hold for the shared 
 column-group ADC of a CMOS image sensor. Its specification: sample a 2 Vppd input at
 10 MS/s onto 1 pF a side and settle to 0.025% of a 2 Vppd step within 40 ns while driving
 a 2 pF next stage, in IHP SG13G2 with sg13_hv MOS, on a 3.0 to 3.6 V supply, from -40 to
-85 C. What the circuit does so far is in the table of results below.
+85 C. What the circuit does is in the table of results below.
 
 What sets it apart: the folded-cascode OTA is gain-boosted with differential-only boosters.
 Each booster is a modified Lu-Wu stage with cross-coupled loads, so its common-mode gain
@@ -31,38 +31,49 @@ high-impedance nodes or adds its pole-zero doublets.
 benches).
 
 ## Results
-From `.ci/run` on a clean clone of commit c52573c (2026-12-25, 06:54 to 07:26 UTC, its
-`signoff run signoff/spolt.toml`, verdict SIGNOFF OPEN), copied from its
-`build/signoff/spolt/spec/table.md`; `.ci/run` on a clean clone of 62a2d0c (07:53 to 08:18
-UTC) gave the same table and the same values.csv. Every figure is from the schematic (nothing is drawn
-or extracted yet); "Where" names the worst corner or mismatch sample. The missed rows are on
-`signoff/pending` with their reasons. 99 LSB, 100 % and 0 dBc are sentinels, not
-measurements: those benches print them when the output CM is more than 5 mV off vocm at
-the first record (D9), which it is at the corners (15 to 29 mV) and in most mismatch
-samples (docs/notes.md); at those points the settle steps themselves are within 0.0102%.
-The model rows wait for the real-number model.
+From `.ci/run` on a clean clone of commit 9a8d808 (2026-12-25, 13:56:45 to 14:19:40 UTC, an
+otherwise idle machine, 8 cores; its `signoff run signoff/spolt.toml`, verdict SIGNOFF
+OPEN: all that failed is on `signoff/pending`), copied from its
+`build/signoff/spolt/spec/table.md`. View: the core (`spolt_core`) is the drawn one,
+Magic's capacitance-only extraction with its fingers joined (`make extract`); the other
+leaves (bias_casc, sampler, cmfb_sc) are schematics, which is why signoff writes "on the
+schematic". "Where" names the worst corner or mismatch sample. The same run's `signoff run
+signoff/core.toml` passed (SIGNOFF PASS): DRC clean, LVS match, capacitance-only
+extraction of the core (23318 um2), its own DC gain row and the planted layout fault.
+Model rows wait for the real-number model. Outside this table, at corners the locked file
+does not hold (`make headroom`, docs/review.md "Recorded runs"), the DC gain is 82.99 dB at
+sf, 3.0 V, 85 C and the bias current 28.4 uA at ss, 3.6 V, 85 C with passives bcs: both on
+`signoff/pending`, with boost_n's input margin (67 mV at slow against the plan's 100 mV).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1507 | LSB | tt | 0.1507 | 0.1507 | met on the schematic |
-| Main function at every corner: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 99 | LSB | slow | 0.1507 | 99 | missed on the schematic |
-| DC differential gain, hold configuration, every corner with mismatch | at least 84 | 88.498 | dB | slow sample 2 | 88.498 | 107.1 | met on the schematic |
-| Hold settling error at 40 ns, share of a 2 Vppd step, every corner with mismatch | at most 0.025 | 100 | % | tt sample 1 | 0.001047 | 100 | missed on the schematic |
-| Closed-loop phase margin of the differential loop in the hold configuration | at least 55 | 89.75 | deg | fast | 89.75 | 93.34 | met on the schematic |
-| SFDR at 2 Vppd, coherent input at 31/64 of the sample rate, 64-sample record, transistors | at least 70 | 0 | dBc | slow | 0 | 102.4 | missed on the schematic |
-| Total differential output noise at 85 C, rms: estimate from .noise in hold plus sampled kT/C | at most 180 | 183.54 | uV | fast temp=85 | 175.05 | 183.54 | missed on the schematic |
-| Supply power at typical, averaged over whole clock periods | at most 8 | 4.7181 | mW | tt | 4.7181 | 4.7181 | met on the schematic |
+| Main function at typical: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1061 | LSB | tt | 0.1061 | 0.1061 | met on the schematic |
+| Main function at every corner: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.2585 | LSB | slow | 0.0908 | 0.2585 | met on the schematic |
+| DC differential gain, hold configuration, every corner with mismatch | at least 84 | 87.613 | dB | slow sample 4 | 87.613 | 116.05 | met on the schematic |
+| Hold settling error at 40 ns, share of a 2 Vppd step, every corner with mismatch | at most 0.025 | 0.009728 | % | slow sample 1 | 8.9e-05 | 0.009728 | met on the schematic |
+| Closed-loop phase margin of the differential loop in the hold configuration | at least 55 | 90.67 | deg | fast | 90.67 | 93.15 | met on the schematic |
+| SFDR at 2 Vppd, coherent input at 31/64 of the sample rate, 64-sample record, transistors | at least 70 | 95.378 | dBc | slow | 95.378 | 106.29 | met on the schematic |
+| Total differential output noise at 85 C, rms: estimate from .noise in hold plus sampled kT/C | at most 180 | 168.6 | uV | fast temp=85 | 156.41 | 168.6 | met on the schematic |
+| Supply power at typical, averaged over whole clock periods | at most 8 | 6.6441 | mW | tt | 6.6441 | 6.6441 | met on the schematic |
 | Model against transistors: difference of hold settling errors at 40 ns, share of the 2 Vppd step | at most 0.005 |  | % |  |  |  | not measured |
-| Bias start-up: from the supply reaching 90% until the bias current is within 2% of its final value | at most 2 | 0.84015 | us | slow_cold | 0.22146 | 0.84015 | met on the schematic |
-| Phase margin of the main common-mode loop (switched-capacitor CMFB) in the hold configuration | at least 45 | 85.68 | deg | slow_cold | 85.68 | 86.15 | met on the schematic |
-| N-side booster common-mode gain below one, with no common-mode loop | at most 0 | -20.374 | dB | slow | -21.639 | -20.374 | met on the schematic |
-| P-side booster common-mode gain below one, with no common-mode loop | at most 0 | -23.35 | dB | slow | -33.482 | -23.35 | met on the schematic |
-| Differential output offset from mismatch, untrimmed (correlated double sampling removes it): sigma of 30 samples | no limit | 4.0634 | mV | tt, sigma of 30 samples | 4.0634 | 4.0634 | measured on the schematic (stretch) |
-| Stretch: DC differential gain at typical | at least 95 | 96.913 | dB | tt | 96.913 | 96.913 | met on the schematic (stretch) |
+| Bias start-up: from the supply reaching 90% until the bias current is within 2% of its final value | at most 2 | 0.82474 | us | slow_cold | 0.21341 | 0.82474 | met on the schematic |
+| Phase margin of the main common-mode loop (switched-capacitor CMFB) in the hold configuration | at least 45 | 82.89 | deg | slow | 82.89 | 85.51 | met on the schematic |
+| N-side booster common-mode gain below one, with no common-mode loop | at most 0 | -19.046 | dB | slow | -21.46 | -19.046 | met on the schematic |
+| P-side booster common-mode gain below one, with no common-mode loop | at most 0 | -16.544 | dB | slow | -31.976 | -16.544 | met on the schematic |
+| Differential output offset from mismatch, untrimmed (correlated double sampling removes it): sigma of 30 samples | no limit | 3.0484 | mV | tt, sigma of 30 samples | 3.0484 | 3.0484 | measured on the schematic (stretch) |
+| Stretch: DC differential gain at typical | at least 95 | 98.399 | dB | tt | 98.399 | 98.399 | met on the schematic (stretch) |
 | Stretch: SNDR of the model with mismatch, 1024-point record | at least 72 |  | dB |  |  |  | not measured (stretch) |
-| Second review, case 2: CM loop phase margin in the sample configuration (S4 closed, S3 and S5 open), where the output load is over six times lighter | at least 45 | 85.68 | deg | slow_cold | 85.68 | 86.15 | met on the schematic |
-| Second review, case 3: start-up from the forced zero-current state with the supply steady (a slow supply ramp must not be what starts the bias) | at most 2 | 0.84015 | us | slow_cold | 0.22146 | 0.84015 | met on the schematic |
-| Second review, case 4: what the next stage captures at ph2's fall against the held output at the end of hold, worst of 16 records | at most 1 | 1.2802 | LSB | slow_cold | 0.2108 | 1.2802 | missed on the schematic |
+| D9: output CM against vocm at the first record of the sh bench | at most 5 | 0.1906 | mV | fast | 0.0328 | 0.1906 | met on the schematic |
+| D9: output CM against vocm at the first record of the settle bench, every corner with the settling row's mismatch samples | at most 5 | 3.2271 | mV | slow sample 1 | 0.0301 | 3.2271 | met on the schematic |
+| D9: output CM against vocm at the first record of the sfdr bench | at most 5 | 0.4695 | mV | slow_cold | 0.0082 | 0.4695 | met on the schematic |
+| D6: boost_n returns from a kick with a 3 sigma load skew (1 = no latch) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| D6: boost_p returns from a kick with a 3 sigma load skew (1 = no latch) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Second review, case 2: CM loop phase margin in the sample configuration (S4 closed, S3 and S5 open), where the output load is over six times lighter | at least 45 | 84.99 | deg | slow_cold | 84.99 | 85.51 | met on the schematic |
+| Second review, case 3: start-up from the forced zero-current state with the supply steady (a slow supply ramp must not be what starts the bias) | at most 2 | 0.82474 | us | slow_cold | 0.21341 | 0.82474 | met on the schematic |
+| Second review, case 4: what the next stage captures at ph2's fall against the held output at the end of hold, worst of 16 records | at most 1 | 0.3074 | LSB | fast | 0.1363 | 0.3074 | met on the schematic |
+| Whole-stage power-up: from the supply reaching 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV of vocm | at most 2 | 1.1979 | us | slow | 0.7979 | 1.1979 | met on the schematic |
+
+The core's layout (`make layout-png`): `docs/layout_core.png`.
 
 ## Use
 - `make sim`: the main job, the `sh` bench at the typical corner: the whole stage samples

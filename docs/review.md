@@ -41,6 +41,27 @@ result. Every result names its run and its view. The kinds of run:
 | E4 | capture 1.28 LSB at slow_cold against 1 | the next-stage replica's S5 is an NMOS with a bootstrapped gate and a charge-compensation device on ctop; `meas/sh_post.py` reads the capture in the charge form that benches/inc/nextstage.sp prescribes | CI run: capture 0.136 to 0.307 LSB (worst fast; 0.170 at slow_cold) |
 | E5 | the stage's own power-up unmeasured (bias and CMFB wake-up about 1.7 to 1.9 us by hand at slow_cold) | `powerup`: the whole stage from the all-zero state through a 1 us supply ramp with the clocks running; own row powerup (2 us): from the supply at 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV | CI run: 0.80 us (fast) to 1.20 us (slow, slow_cold) |
 
+## The CI run
+`.ci/run` on a clean clone of commit 9a8d808 with an empty HOME, 2026-12-25, 13:56:45 to
+14:19:40 UTC: 22.9 minutes of wall time on 8 cores, the machine otherwise idle; exit 0.
+- `signoff run signoff/core.toml`: SIGNOFF PASS. DRC clean, LVS match, pex (capacitance
+  only, 1322 fF of wiring), core area 23318 um2; row core_dc_gain (the drawn core alone with
+  the bias block, 84 dB) 90.30 dB (slow) to 99.56 dB; the planted layout fault
+  cmfb_sink_drain_net is caught (LVS).
+- `signoff run signoff/spolt.toml`: SIGNOFF OPEN; 21 of 22 items of spec pass, the one open
+  is model_agreement (no model yet); the planted circuit fault boost_n_loads_swapped is
+  caught (booster_n_latch).
+- Summed time of the simulations (from each run folder's first and last file times):
+  170.1 run-minutes: settle 61.5 (20 runs), gain 37.5 (41), offset 25.2 (30), sfdr 19.0
+  (4), sh 10.3 (4), powerup 8.4 (4), loop 3.8 (4), noise 3.2 (4), startup 0.4 (4), boost
+  0.3 (4), the circuit fault's runs 0.4 (5), core_gain 0.2 (4). A whole `make signoff` on
+  the same commit's circuits an hour earlier (13:19 UTC, idle machine) took 21.3 minutes and
+  159.7 run-minutes, with the same values.csv.
+- What made it fit: the stage's benches simulate the extracted core with its 386 fingers
+  joined into 33 devices (a `settle` run 167 s against 513 s, docs/notes.md), every bench
+  solves with KLU, and `settle` holds for 400 ns instead of 1 us (D4). No tolerance, sample
+  count or gate was changed.
+
 ## Operating points and waveforms read (2026-12-25, the landed stage before the corners work, schematic)
 - Operating points in hold, every corner without mismatch: a dev copy of `gain` (not
   committed; the product benches cannot name devices once the core is extracted) printed
