@@ -3,7 +3,8 @@
 
 settle_stim.sp, the `settle` bench. docs/benches.md, "settle" and D3, D9: 15 warm-up periods of the normal clock
 (T = 100 ns, ph1 1-48 ns, ph2 51-98 ns) with the input alternating between -1 V and +1 V
-differential; then a sample of +1 V held for HOLD, then a sample of -1 V held for HOLD.
+differential; then a sample of +1 V held for HOLD, then (3 ns after that hold, as in the normal clock)
+a sample of -1 V held for HOLD.
 HOLD is 400 ns: the recorded runs of docs/review.md (D4, "Hold length") show the held output
 within 4 uV (0.0002% of the step) of its 1 us value by then at tt and slow_cold.
 In each ph1 the next-stage replica is driven to the opposite full scale of the coming
@@ -33,7 +34,10 @@ def windows():
     w = [(k * T, -1 if k % 2 == 0 else +1, 47e-9) for k in range(WARM)]
     t0 = WARM * T
     w.append((t0, +1, HOLD))
-    t1 = t0 + 51e-9 + HOLD + 49e-9
+    # the next sample's ph1 rises 3 ns after the measured hold's ph2 falls, as in a period
+    # of the normal clock (both phases low for longer would open the loop and rail the
+    # outputs before the second step)
+    t1 = t0 + 51e-9 + HOLD + 2e-9
     w.append((t1, -1, HOLD))
     return w
 
@@ -72,9 +76,10 @@ def settle():
     chg_in, chg_rst = [], []
     for i in range(1, len(w)):
         t_prev, _, h_prev = w[i - 1]
-        # mid-hold in a warm-up period; after a long (measured) hold has ended, so that
-        # no input edge couples into the output while it settles or is read
-        tc = t_prev + 51e-9 + (23.5e-9 if h_prev < 100e-9 else h_prev + 9e-9)
+        # mid-hold in a warm-up period; after a long (measured) hold, in the 3 ns between
+        # ph2's fall and ph1's rise, so that no input edge couples into the output while
+        # it settles or is read
+        tc = t_prev + 51e-9 + (23.5e-9 if h_prev < 100e-9 else h_prev + 0.5e-9)
         chg_in.append((tc, sgn[i]))
     inp = level_pwl([(t, f"{{vdd/2+0.5*({s})}}") for t, s in chg_in], f"{{vdd/2+0.5*({sgn[0]})}}")
     inn = level_pwl([(t, f"{{vdd/2-0.5*({s})}}") for t, s in chg_in], f"{{vdd/2-0.5*({sgn[0]})}}")

@@ -38,7 +38,7 @@ lfcm cmfb fcm 1G
 vfcm fcm 0 dc {vdd/3}
 
 * KLU: with the sparse solver the first step of this transient failed ("timestep too small")
-* in most mismatch samples once the core was extracted (docs/notes.md)
+* at three of the four corners once the core was extracted (docs/notes.md)
 .option klu method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(xp) v(xn) v(cmfb) v(gs5p) v(gs5n) v(outp) v(outn) v(vocm) v(cinn) v(cinp) v(cmfbc) i(vinjp) i(vinjn) i(vinjc)
 .control

@@ -46,7 +46,7 @@ btk tk 0 v=temper+273.15
 rtk tk 0 1meg
 
 * KLU: with the sparse solver the first step of this transient failed ("timestep too small")
-* in most mismatch samples once the core was extracted (docs/notes.md)
+* at three of the four corners once the core was extracted (docs/notes.md)
 .option klu method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 0.1n 1951n 0 0.5n

@@ -74,7 +74,7 @@ def parse_mos(line, lineno):
 
 def merge(lines):
     """Return the merged netlist's lines and (fingers in, devices out)."""
-    head, tail, groups, order = [], [], {}, []
+    head, tail, caps, groups, order = [], [], [], {}, []
     in_sub = ended = False
     n_in = 0
     for i, raw in enumerate(lines, 1):
@@ -106,7 +106,7 @@ def merge(lines):
             if len(tok) != 4:
                 raise NetlistError(f"line {i}: capacitor not as 'C n1 n2 value': {s!r}")
             value(tok[3])
-            groups.setdefault(("cap",), []).append(line)
+            caps.append(line)
             continue
         if kind != "X":
             raise NetlistError(f"line {i}: element not read: {s!r}")
@@ -141,7 +141,7 @@ def merge(lines):
                    f"w={fmt(f0['w'] * len(fingers))} l={fmt(f0['l'])} ng={len(fingers)} "
                    f"ad={fmt(tot['ad'])} as={fmt(tot['as'])} "
                    f"pd={fmt(tot['pd'])} ps={fmt(tot['ps'])}" + (f" {extra}" if extra else ""))
-    out.extend(groups.get(("cap",), []))
+    out.extend(caps)
     out.extend(tail)
     return out, (n_in, len(order))
 

@@ -41,7 +41,7 @@ def test_fingers_join_with_sums_and_turned_drains():
     assert float(p["w"]) == pytest.approx(6e-6)
     assert float(p["l"]) == pytest.approx(1.5e-6)
     assert p["ng"] == "3"
-    # drain of the turned finger is its 'as' side: ad = 0.38 + 0.20 + 0.38 pF-um2 units
+    # the turned finger's drain is its as side: ad = 0.38p + 0.20p + 0.38p
     assert float(p["ad"]) == pytest.approx(0.96e-12)
     assert float(p["as"]) == pytest.approx(1.46e-12)
     assert float(p["pd"]) == pytest.approx(7.76e-6)

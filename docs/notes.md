@@ -407,3 +407,16 @@ Not fixed: the rows stand on `signoff/pending`. What the analysis points to: a l
 shift between fn and the inputs, as boost_p has (PMOS followers with their n-wells at
 their sources, so that the pair's common source stays below vdd - V_SDsat(tail) at
 3.0 V), which adds a follower pole to the local loop and needs new wells in the layout.
+
+## The settle bench railed the outputs between its two steps (settle, waveform read)
+Seen: reading the CI run's settle waveforms (slow sample 1, slow_cold sample 5, tt sample
+4): from the end of the first 400 ns hold (ph2 falls at 1951 ns) to the next ph1 (2001 ns)
+both phases were low for 50 ns, the loop was open, and the outputs ran to 0.09 V and
+3.0 V before the second step's sample phase shorted them again. The printed figures did not
+show it: the stage recovered within that ph1 (differential 0.26 mV, CM 6 mV off at its
+end). Cause: benches/gen_stim.py started the second window 49 ns after the first hold
+ended, so that the input edge fell between the holds; a real clock leaves 3 ns. Fix: the
+second window starts so that its ph1 rises 3 ns after the first hold's ph2 falls, and the
+input and replica reset move in those 3 ns. `signoff sim signoff/spolt.toml settle -j 8`
+(20 runs, extracted core): outputs within 0.87 to 2.25 V after the warm-up; settling
+0.009125% worst (slow sample 1; 0.009728% before), cm_settle unchanged (3.2271 mV).
