@@ -31,7 +31,7 @@ high-impedance nodes or adds its pole-zero doublets.
 benches).
 
 ## Results
-From `.ci/run` on a clean clone of commit 9a8d808 (2026-12-25, 13:56:45 to 14:19:40 UTC, an
+From `.ci/run` on a clean clone of commit 8f1c748 (2026-12-25, 14:31:21 to 14:52:55 UTC, an
 otherwise idle machine, 8 cores; its `signoff run signoff/spolt.toml`, verdict SIGNOFF
 OPEN: all that failed is on `signoff/pending`), copied from its
 `build/signoff/spolt/spec/table.md`. View: the core (`spolt_core`) is the drawn one,
@@ -50,7 +50,7 @@ sf, 3.0 V, 85 C and the bias current 28.4 uA at ss, 3.6 V, 85 C with passives bc
 | Main function at typical: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1061 | LSB | tt | 0.1061 | 0.1061 | met on the schematic |
 | Main function at every corner: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.2585 | LSB | slow | 0.0908 | 0.2585 | met on the schematic |
 | DC differential gain, hold configuration, every corner with mismatch | at least 84 | 87.613 | dB | slow sample 4 | 87.613 | 116.05 | met on the schematic |
-| Hold settling error at 40 ns, share of a 2 Vppd step, every corner with mismatch | at most 0.025 | 0.009728 | % | slow sample 1 | 8.9e-05 | 0.009728 | met on the schematic |
+| Hold settling error at 40 ns, share of a 2 Vppd step, every corner with mismatch | at most 0.025 | 0.009125 | % | slow sample 1 | 1.5e-05 | 0.009125 | met on the schematic |
 | Closed-loop phase margin of the differential loop in the hold configuration | at least 55 | 90.67 | deg | fast | 90.67 | 93.15 | met on the schematic |
 | SFDR at 2 Vppd, coherent input at 31/64 of the sample rate, 64-sample record, transistors | at least 70 | 95.378 | dBc | slow | 95.378 | 106.29 | met on the schematic |
 | Total differential output noise at 85 C, rms: estimate from .noise in hold plus sampled kT/C | at most 180 | 168.6 | uV | fast temp=85 | 156.41 | 168.6 | met on the schematic |

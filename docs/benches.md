@@ -38,12 +38,14 @@ review of the landed stage, each a row of `docs/review.md`.
 | `offset` | zero input held; 30 mismatch samples | `offset_mv` (output_offset, reported) |
 
 ## Budgets the benches are read against
-From "Spolt: architecture and budgets", section "Budgets", as this design meets them (the
-figures at tt; docs/blocks.md has the currents):
+From "Spolt: architecture and budgets", section "Budgets", with this design's values
+(docs/blocks.md has the currents); what each bench gives, and which budget is missed, is in
+docs/review.md:
 - load: Cs = 1 pF a side, next stage 2 pF, CMFB caps (Cc 0.2 pF, Cr 0.35 pF a side), Cd 0.2 pF
-  across the outputs; beta about 0.75;
+  across the outputs; beta 0.79 to 0.83 with the OTA's input capacitance (`noise`, CI run of
+  docs/review.md);
 - settling at 40 ns well inside 0.025% at every corner with mismatch; phase margin at least 55
   deg; CM loop phase margin at least 45 deg;
-- booster input margins at least 100 mV, booster CM gain below 0 dB, no latch with a 3 sigma
-  load skew;
+- booster input margins at least 100 mV (missed by boost_n at slow, D1), booster CM gain below
+  0 dB, no latch with a 3 sigma load skew;
 - output swing 1.0 to 2.0 V a side at vdd 3.0 V; noise at most 180 uV at 85 C (an estimate).

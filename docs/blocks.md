@@ -51,7 +51,8 @@ replica's mismatch with the core.
 ## Currents at tt
 Input tail 500 uA; each NMOS sink side 550 uA (250 uA on `vbn`, about 300 uA on `cmfb`: a 55%
 CMFB share); each PMOS source 300 uA (the cascode branch, 0.6 of the tail); each booster
-100 uA; bias about 0.6 mA with the replica (330 uA) and the references (op at tt, 2026-12-25:
+100 uA; bias about 0.6 mA with the replica (330 uA) and the references (operating point of a dev copy of
+`gain` at tt, schematic, 2026-12-25:
 tail 500.9 uA, sinks 254 + 297 uA, sources 300.8 uA).
 
 ## CMFB

@@ -19,7 +19,7 @@ result. Every result names its run and its view. The kinds of run:
 |---|---|---|---|
 | D1 | boost_p input pair in triode; booster input V_DS margins | `boost` prints `n_in_margin_mv`, `p_in_margin_mv` (the plan's budget: at least 100 mV); boost_n has PMOS inputs in an n-well at vdd, boost_p NMOS source followers as level shift | CI run (the boosters' schematics, bench copies of the branches they boost): boost_p 555 to 794 mV; **boost_n 67 mV at slow** (250 at tt, 413 at fast, 266 at slow_cold), its diff gain 25.9 dB there (30 dB budget). Cause and three attempts in docs/notes.md ("boost_n's inputs lose their margin"); on `signoff/pending`. The whole amplifier still meets dc_gain at slow with mismatch (D5) |
 | D2 | SFDR budget: S1 resistance and its spread | `sfdr` at every corner; S1 is a bootstrapped NMOS (also case R1) | CI run: sfdr_dbc 95.38 dBc (slow) to 106.29 dBc (fast), sndr 92.0 to 102.7 dB. S1 R_on 48.9 to 53.4 ohm at slow_cold (dev deck of the sampler, schematic) |
-| D3 | no bench applied a true 2 Vppd step | `settle` drives the next-stage replica to the opposite full scale in each ph1 (benches/gen_stim.py) | CI run: error_pct 0.000089% to 0.009728% over 20 runs (worst slow sample 1); the waveform (signoff sim, tt, schematic core) shows the replica's charge sharing pull the output the wrong way first (-0.35 V at 52 ns), then the step to +1 V |
+| D3 | no bench applied a true 2 Vppd step | `settle` drives the next-stage replica to the opposite full scale in each ph1 (benches/gen_stim.py) | CI run: error_pct 0.000015% to 0.009125% over 20 runs (worst slow sample 1); its waveforms read (slow sample 1, slow_cold sample 5, tt sample 4): outputs within 0.87 to 2.25 V after the warm-up, the falling step within 185 uV at 40 ns and within 1 uV of its final value from about 100 ns; an earlier stimulus left both phases low for 50 ns between the steps and railed the outputs (docs/notes.md). The start of ph2 (signoff sim, tt, schematic core) shows the replica's charge sharing pull the output the wrong way first (-0.35 V at 52 ns), then the step to +1 V |
 | D4 | booster UGF window against the main second pole | `boost` prints each booster's local-loop UGF and PM (`n_loop_pm_deg`, `p_loop_pm_deg`); `settle` shows the tail | CI run: local-loop UGF 137 to 175 MHz (boost_n) and 91 to 122 MHz (boost_p), PM 74.4 to 77.1 deg; against the main loop's crossing at the same corner (58.9 to 78.0 MHz, `loop`), boost_p is at 1.51 to 1.67 times and boost_n at 2.25 to 2.62 times: inside the plan's 1.5 to 2.5 but for boost_n at slow_cold (2.62). The settle tail (signoff sim of `settle` with its hold lengthened to 1 us, slow_cold, schematic core, before the drawn core): -24 uV at 47 ns and -28 uV at 60 ns from the final value, back within 1 uV only after about 300 ns; error_pct with the 400 ns hold 0.012057% against 0.011966% with 1 us (1.8 uV apart), which is why the bench's holds are 400 ns |
 | D5 | DC gain at slow with mismatch | `gain` with 10 samples at every corner; `boost` prints diff gains | CI run: dc_gain 87.61 dB worst (slow sample 4), 87.61 to 116.05 dB, all >= 84; boost diff gains 25.9 to 33.8 dB (boost_n lowest at slow, D1) |
 | D6 | a latched booster passes | `settle`: final against the sampled input (1 mV, after the offset common to both signs) and outputs in vdd/2 -+ 0.6 V, else 100; `gain`: .op seeded from the transient, sentinel 0 above 10 mV; `boost`: kick-and-release with a 3 sigma load skew made in the bench | CI run: no settle sentinel in 20 runs; every gain run's .op within 10 mV of the transient; n_kick_ok = p_kick_ok = 1 at all four corners (rows booster_n_latch, booster_p_latch). The planted fault boost_n_loads_swapped (the Lu-Wu loads' widths exchanged, k > 1) fails booster_n_latch (CI run, faults) |
@@ -42,8 +42,8 @@ result. Every result names its run and its view. The kinds of run:
 | E5 | the stage's own power-up unmeasured (bias and CMFB wake-up about 1.7 to 1.9 us by hand at slow_cold) | `powerup`: the whole stage from the all-zero state through a 1 us supply ramp with the clocks running; own row powerup (2 us): from the supply at 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV | CI run: 0.80 us (fast) to 1.20 us (slow, slow_cold) |
 
 ## The CI run
-`.ci/run` on a clean clone of commit 9a8d808 with an empty HOME, 2026-12-25, 13:56:45 to
-14:19:40 UTC: 22.9 minutes of wall time on 8 cores, the machine otherwise idle; exit 0.
+`.ci/run` on a clean clone of commit 8f1c748 with an empty HOME, 2026-12-25, 14:31:21 to
+14:52:55 UTC: 21.6 minutes of wall time on 8 cores, the machine otherwise idle; exit 0.
 - `signoff run signoff/core.toml`: SIGNOFF PASS. DRC clean, LVS match, pex (capacitance
   only, 1322 fF of wiring), core area 23318 um2; row core_dc_gain (the drawn core alone with
   the bias block, 84 dB) 90.30 dB (slow) to 99.56 dB; the planted layout fault
@@ -52,11 +52,11 @@ result. Every result names its run and its view. The kinds of run:
   is model_agreement (no model yet); the planted circuit fault boost_n_loads_swapped is
   caught (booster_n_latch).
 - Summed time of the simulations (from each run folder's first and last file times):
-  170.1 run-minutes: settle 61.5 (20 runs), gain 37.5 (41), offset 25.2 (30), sfdr 19.0
-  (4), sh 10.3 (4), powerup 8.4 (4), loop 3.8 (4), noise 3.2 (4), startup 0.4 (4), boost
-  0.3 (4), the circuit fault's runs 0.4 (5), core_gain 0.2 (4). A whole `make signoff` on
-  the same commit's circuits an hour earlier (13:19 UTC, idle machine) took 21.3 minutes and
-  159.7 run-minutes, with the same values.csv.
+  159.6 run-minutes: settle 57.6 (20 runs), gain 34.8 (41), offset 25.4 (30), sfdr 18.6
+  (4), powerup 8.1 (4), sh 7.3 (4), loop 3.5 (4), noise 3.0 (4), startup 0.3 (4), boost
+  0.3 (4), the circuit fault's runs 0.4 (5), core_gain 0.2 (4). The clean-clone run of
+  9a8d808 before the settle stimulus's fix (13:56:45 to 14:19:40 UTC) took 22.9 minutes and
+  170.1 run-minutes, with the same values but for the settling row's.
 - What made it fit: the stage's benches simulate the extracted core with its 386 fingers
   joined into 33 devices (a `settle` run 167 s against 513 s, docs/notes.md), every bench
   solves with KLU, and `settle` holds for 400 ns instead of 1 us (D4). No tolerance, sample
