@@ -418,5 +418,5 @@ end). Cause: benches/gen_stim.py started the second window 49 ns after the first
 ended, so that the input edge fell between the holds; a real clock leaves 3 ns. Fix: the
 second window starts so that its ph1 rises 3 ns after the first hold's ph2 falls, and the
 input and replica reset move in those 3 ns. `signoff sim signoff/spolt.toml settle -j 8`
-(20 runs, extracted core): outputs within 0.87 to 2.25 V after the warm-up; settling
+(20 runs, extracted core): outputs within 0.87 to 2.25 V after the warm-up (slow sample 1); settling
 0.009125% worst (slow sample 1; 0.009728% before), cm_settle unchanged (3.2271 mV).

@@ -19,7 +19,7 @@ result. Every result names its run and its view. The kinds of run:
 |---|---|---|---|
 | D1 | boost_p input pair in triode; booster input V_DS margins | `boost` prints `n_in_margin_mv`, `p_in_margin_mv` (the plan's budget: at least 100 mV); boost_n has PMOS inputs in an n-well at vdd, boost_p NMOS source followers as level shift | CI run (the boosters' schematics, bench copies of the branches they boost): boost_p 555 to 794 mV; **boost_n 67 mV at slow** (250 at tt, 413 at fast, 266 at slow_cold), its diff gain 25.9 dB there (30 dB budget). Cause and three attempts in docs/notes.md ("boost_n's inputs lose their margin"); on `signoff/pending`. The whole amplifier still meets dc_gain at slow with mismatch (D5) |
 | D2 | SFDR budget: S1 resistance and its spread | `sfdr` at every corner; S1 is a bootstrapped NMOS (also case R1) | CI run: sfdr_dbc 95.38 dBc (slow) to 106.29 dBc (fast), sndr 92.0 to 102.7 dB. S1 R_on 48.9 to 53.4 ohm at slow_cold (dev deck of the sampler, schematic) |
-| D3 | no bench applied a true 2 Vppd step | `settle` drives the next-stage replica to the opposite full scale in each ph1 (benches/gen_stim.py) | CI run: error_pct 0.000015% to 0.009125% over 20 runs (worst slow sample 1); its waveforms read (slow sample 1, slow_cold sample 5, tt sample 4): outputs within 0.87 to 2.25 V after the warm-up, the falling step within 185 uV at 40 ns and within 1 uV of its final value from about 100 ns; an earlier stimulus left both phases low for 50 ns between the steps and railed the outputs (docs/notes.md). The start of ph2 (signoff sim, tt, schematic core) shows the replica's charge sharing pull the output the wrong way first (-0.35 V at 52 ns), then the step to +1 V |
+| D3 | no bench applied a true 2 Vppd step | `settle` drives the next-stage replica to the opposite full scale in each ph1 (benches/gen_stim.py) | CI run: error_pct 0.000015% to 0.009125% over 20 runs (worst slow sample 1); its waveforms read (slow sample 1, slow_cold sample 5, tt sample 4): outputs within 0.85 to 2.43 V after the warm-up, the falling step 185 uV (slow sample 1) from its final value at 40 ns and within 3 uV of it from about 100 ns; an earlier stimulus left both phases low for 50 ns between the steps and railed the outputs (docs/notes.md). The start of ph2 (signoff sim, tt, schematic core) shows the replica's charge sharing pull the output the wrong way first (-0.35 V at 52 ns), then the step to +1 V |
 | D4 | booster UGF window against the main second pole | `boost` prints each booster's local-loop UGF and PM (`n_loop_pm_deg`, `p_loop_pm_deg`); `settle` shows the tail | CI run: local-loop UGF 137 to 175 MHz (boost_n) and 91 to 122 MHz (boost_p), PM 74.4 to 77.1 deg; against the main loop's crossing at the same corner (58.9 to 78.0 MHz, `loop`), boost_p is at 1.51 to 1.67 times and boost_n at 2.25 to 2.62 times: inside the plan's 1.5 to 2.5 but for boost_n at slow_cold (2.62). The settle tail (signoff sim of `settle` with its hold lengthened to 1 us, slow_cold, schematic core, before the drawn core): -24 uV at 47 ns and -28 uV at 60 ns from the final value, back within 1 uV only after about 300 ns; error_pct with the 400 ns hold 0.012057% against 0.011966% with 1 us (1.8 uV apart), which is why the bench's holds are 400 ns |
 | D5 | DC gain at slow with mismatch | `gain` with 10 samples at every corner; `boost` prints diff gains | CI run: dc_gain 87.61 dB worst (slow sample 4), 87.61 to 116.05 dB, all >= 84; boost diff gains 25.9 to 33.8 dB (boost_n lowest at slow, D1) |
 | D6 | a latched booster passes | `settle`: final against the sampled input (1 mV, after the offset common to both signs) and outputs in vdd/2 -+ 0.6 V, else 100; `gain`: .op seeded from the transient, sentinel 0 above 10 mV; `boost`: kick-and-release with a 3 sigma load skew made in the bench | CI run: no settle sentinel in 20 runs; every gain run's .op within 10 mV of the transient; n_kick_ok = p_kick_ok = 1 at all four corners (rows booster_n_latch, booster_p_latch). The planted fault boost_n_loads_swapped (the Lu-Wu loads' widths exchanged, k > 1) fails booster_n_latch (CI run, faults) |
