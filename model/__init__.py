@@ -1,0 +1,1 @@
+"""Spolt's real-number model: spolt.sv, its testbench tb_spolt.sv and their runner run_model."""
