@@ -21,7 +21,7 @@
 // steps and at ph2's fall are exact whatever the step. The sampling RC is advanced at every
 // change of vin with the exact solution for an input held over the interval, so a step
 // input is sampled exactly and a sine is sampled to the accuracy of the step at which the
-// testbench holds it (tb_spolt.sv: 10 ps, held at its mid-step value).
+// testbench holds it (tb_spolt.sv: 50 ps, held at its mid-step value).
 //
 // Parameters are real variables, not module parameters, so that a testbench sets them at run
 // time from a file: set_param(NAME, value) for each, then missing_params() (tb_spolt.sv).
@@ -38,10 +38,9 @@
 /* verilator lint_off DECLFILENAME */  // spolt.sv holds spolt_model, the stage's model
 /* verilator lint_off BLKSEQ */        // blocking assignments in event processes, by design
 /* verilator lint_off SYNCASYNCNET */  // vin is read on its own changes and at ph1's edges
-/* verilator lint_off UNUSEDSIGNAL */  // seed: Verilator does not count $dist_normal's use
 
 module spolt_model #(
-  parameter real STEP_PS = 10.0  // time step of the hold output [ps]: vout is refreshed at
+  parameter real STEP_PS = 50.0  // time step of the hold output [ps]: vout is refreshed at
                                  // this step from ph2's rise (closed form, exact at each step)
 ) (
   input  logic ph1,    // sample phase (the user's clock): Cs tracks vin, S4 shorts the outputs
@@ -83,7 +82,9 @@ module spolt_model #(
   bit [NPARAM-1:0] have_param;   // set_param has set parameter i (order of names below)
   bit params_ok;                 // all parameters set and in range (missing_params)
 
+  /* verilator lint_off UNUSEDSIGNAL */  // its use in $dist_normal is not counted by the linter
   integer seed;                  // noise seed, set by the testbench before the first ph1 fall
+  /* verilator lint_on UNUSEDSIGNAL */
 
   // ---- State ----
   real vs;           // voltage on Cs, differential [V]
@@ -259,4 +260,3 @@ endmodule
 /* verilator lint_on DECLFILENAME */
 /* verilator lint_on BLKSEQ */
 /* verilator lint_on SYNCASYNCNET */
-/* verilator lint_on UNUSEDSIGNAL */

@@ -205,6 +205,9 @@ module tb_spolt;
     if (!$value$plusargs("seed=%d", seed_arg)) $fatal(1, "no +seed=N");
     wave_on = $value$plusargs("wave=%s", wave_path);
 
+    if (WAVE_STEP_PS != STEP_PS * $rtoi(WAVE_STEP_PS / STEP_PS + 0.5))
+      $fatal(1, "the waveform step (%g ps) is not a multiple of the time step (%g ps)",
+             WAVE_STEP_PS, STEP_PS);
     read_params(params_path);
     dut.seed = seed_arg;
     read_stim(stim_path);

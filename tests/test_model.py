@@ -50,7 +50,8 @@ def at(wave, t):
 
 
 def test_param_names_are_the_models():
-    # The runner's list is the model's: all of them run, and each one left out stops the run.
+    # The runner's list holds each name once, the same as this file's test set; that the
+    # model takes each and stops without it is test_each_missing_parameter_stops_the_run.
     assert len(set(PARAM_NAMES)) == len(PARAM_NAMES) == len(BASE)
     assert set(PARAM_NAMES) == set(BASE)
 
