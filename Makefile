@@ -11,10 +11,14 @@
 #                       reach (benches/extra/headroom.toml): build/headroom/summary.md
 #   make startup-long   bias start-up with a 1 ms supply ramp and after a dip to 1.0 V, at
 #                       the four locked corners: build/startup_long/summary.md
+#   make sfdr1024       the whole stage's spectrum on a 1024-point record at 497/1024 fs, at
+#                       tt (benches/extra/sfdr1024.toml; about an hour of one core): SFDR,
+#                       SNDR, THD in build/sfdr1024/summary.md, the 1024 held samples in the
+#                       run folder's held_1024.txt (build/sfdr1024/tt/spec/sfdr1024/tt/)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff stim bench headroom startup-long layout layout-png extract
+.PHONY: sim check test signoff stim bench headroom startup-long sfdr1024 layout layout-png extract
 
 sim: extract
 	signoff sim signoff/spolt.toml sh --corner tt --samples 0
@@ -52,6 +56,11 @@ startup-long:
 	  --benches startup_ramp_1ms,startup_dip \
 	  --summary build/startup_long/summary.md \
 	  --title "Long start-up runs: 1 ms supply ramp and a dip to 1.0 V (D11), schematic"
+
+sfdr1024: extract
+	$(RECORD) benches/extra/sfdr1024.toml --out build/sfdr1024 --cases tt --benches sfdr1024 \
+	  --summary build/sfdr1024/summary.md \
+	  --title "Spectrum on a 1024-point record: 2 Vppd at 497/1024 fs, typical, extracted core, other leaves schematic"
 
 # The core's layout: KLayout's Python module ($$PYTHON_EXE) with the kit's PCell library
 # (tool notes: KLayout PCells), or else the klayout application in batch mode.

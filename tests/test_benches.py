@@ -77,3 +77,29 @@ def test_deck_times_match_the_stimulus():
     assert re.search(r"^tran \S+ " + re.escape(hs["t_sample_end"].replace(".000n", "n")) + " ", deck("loop.sp"), re.M)
     assert "at=" + hs["t_hold_end"].replace("00n", "n") in deck("loop.sp")
     assert re.search(r"^tran \S+ " + re.escape(st.replace(".000n", "n")) + " ", deck("settle.sp"), re.M)
+
+
+def test_sfdr1024_deck_post_and_config_agree():
+    # benches/extra/sfdr1024.sp: fin, tstop and the read instants it writes, against the post's
+    # record (meas/sfdr1024_post.py: FIRST warm-up periods, --n, --k, T_HELD) and the
+    # configuration's post line; and the circuit lines and options of benches/sfdr.sp
+    import tomllib
+    sys.path.insert(0, ROOT)
+    from meas import sfdr1024_post as post
+    deck = open(os.path.join(ROOT, "benches", "extra", "sfdr1024.sp")).read()
+    with open(os.path.join(ROOT, "benches", "extra", "sfdr1024.toml"), "rb") as f:
+        conf = tomllib.load(f)
+    bench = [b for b in conf["bench"] if b["name"] == "sfdr1024"][0]
+    m = re.search(r"--n (\d+) --k (\d+)$", bench["post"])
+    n, k = int(m.group(1)), int(m.group(2))
+    assert (n, k) == (1024, 497)
+    periods = post.FIRST + n
+    assert f"fin={{{k}*fs/{n}}}" in deck
+    assert f"tstop={{{periods}/fs}}" in deck
+    assert re.search(r"^tran 0\.05n " + re.escape(f"{periods * 0.1:.1f}u") + r" 0 0\.2n$", deck, re.M)
+    assert re.search(r"^let tread = 97\.9e-9 \+ 100e-9 \* vector\(" + str(periods) + r"\)$", deck, re.M)
+    assert abs(post.T_HELD - 97.9e-9) < 1e-18 and abs(post.T - 100e-9) < 1e-18
+    # the circuit, sources, replicas and options are sfdr.sp's, line for line
+    ci = open(os.path.join(ROOT, "benches", "sfdr.sp")).read()
+    body = lambda s: [l for l in s.splitlines() if l and l[0] in "vrx." and not l.startswith((".include", ".param", ".control", ".endc", ".end"))]
+    assert body(deck) == body(ci)

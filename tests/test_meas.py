@@ -126,6 +126,63 @@ def test_spectrum_bad_input_fails(bad):
         spectrum.sfdr_dbc(x, k)
 
 
+# ---- THD (harmonics 2..9, aliased) ----
+def cubic_record(n=1024, k=497, a3=4e-4, a2=0.0):
+    """A unit tone in bin k through y = x + a2 x^2 + a3 x^3: its harmonics are made by the
+    nonlinearity at 2k and 3k and alias into the record by themselves. x^3 = (3 sin - sin 3)/4
+    and x^2 = (1 - cos 2)/2: HD3 = (a3/4) / (1 + 3 a3/4), HD2 = (a2/2) / (1 + 3 a3/4)."""
+    x = np.sin(2 * math.pi * k * np.arange(n) / n + 0.2)
+    return x + a2 * x ** 2 + a3 * x ** 3
+
+
+def test_harmonic_bins_alias_into_the_first_zone():
+    b = spectrum.harmonic_bins(1024, 497)
+    assert b == {2: 30, 3: 467, 4: 60, 5: 437, 6: 90, 7: 407, 8: 120, 9: 377}
+    assert spectrum.harmonic_bins(64, 31)[3] == 29
+
+
+def test_thd_known_third_harmonic():
+    a3 = 4e-4
+    want = 20 * math.log10((a3 / 4) / (1 + 3 * a3 / 4))
+    x = cubic_record(a3=a3)
+    assert abs(spectrum.thd_db(x, 497) - want) < 0.01
+    assert abs(want + 80.0) < 0.01
+    # the one spur is the harmonic: SFDR is its size, the other way up
+    assert abs(spectrum.sfdr_dbc(x, 497) + want) < 0.01
+
+
+def test_thd_sums_second_and_third():
+    a2, a3 = 2e-4, 4e-4
+    g = 1 + 3 * a3 / 4
+    want = 10 * math.log10(((a2 / 2) / g) ** 2 + ((a3 / 4) / g) ** 2)
+    assert abs(spectrum.thd_db(cubic_record(a2=a2, a3=a3), 497) - want) < 0.01
+    assert abs(want - (-80.0 + 10 * math.log10(2))) < 0.01
+
+
+def test_thd_factor_two_harmonic_is_6db_and_ignores_other_spurs():
+    a = spectrum.thd_db(cubic_record(a3=4e-4), 497)
+    b = spectrum.thd_db(cubic_record(a3=8e-4), 497)
+    assert abs((b - a) - 6.0206) < 0.01
+    # a spur in a bin that is no harmonic's (bin 100) moves SFDR and SNDR, not THD
+    x = cubic_record(a3=4e-4) + 10 ** (-70 / 20) * np.sin(2 * math.pi * 100 * np.arange(1024) / 1024)
+    assert abs(spectrum.thd_db(x, 497) - a) < 0.05
+    assert abs(spectrum.sfdr_dbc(x, 497) - 70.0) < 0.05
+
+
+@pytest.mark.parametrize("bad", ["coprime", "alias", "nan"])
+def test_thd_bad_input_fails(bad):
+    x, k = cubic_record(), 497
+    if bad == "coprime":
+        k = 496
+    elif bad == "alias":
+        x, k = tone(n=8, k=3), 3   # harmonic 9 of bin 3 of 8 falls on the tone
+    else:
+        x = x.copy()
+        x[7] = np.nan
+    with pytest.raises(MeasError):
+        spectrum.thd_db(x, k)
+
+
 # ---- settling ----
 def step(v40, vf, vin=None, outs=(1.2, 2.0)):
     return {"v40": v40, "vfinal": vf, "vin": vf if vin is None else vin, "outs": list(outs)}

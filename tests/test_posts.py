@@ -125,3 +125,85 @@ def test_settle_stim_times_read_and_garbled(tmp_path):
         stim_times(str(bad))
     with pytest.raises(MeasError):
         stim_times(str(tmp_path / "missing.sp"))
+
+
+# ---- sfdr1024: held values at the read instants only ----
+def held_file(path, n=1024, k=497, a3=4e-4, cm_off=0.0, rows=None, t_read=97.9e-9):
+    """The file benches/extra/sfdr1024.sp writes: outp, outn, vocm at t_read into each period
+    from period 0 (15 warm-up periods, then n records). The held differential value is a
+    unit tone in bin k through y = x + a3 x^3 (HD3 = (a3/4) / (1 + 3 a3/4)), phase-continuous
+    from period 0; rows, when given, is the number of rows written."""
+    T = 100e-9
+    rows = 15 + n if rows is None else rows
+    m = np.arange(rows)
+    x = np.sin(2 * math.pi * k * (m - 15) / n + 0.3)
+    vd = x + a3 * x ** 3
+    cm = 1.65
+    write(path, m * T + t_read, [cm + cm_off + vd / 2, cm + cm_off - vd / 2, np.full(rows, cm)])
+    return vd[15:]
+
+
+def run_held_post(d, *args):
+    e = dict(os.environ, SIGNOFF_DIR=str(d))
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "meas", "sfdr1024_post.py"), *args],
+                       env=e, capture_output=True, text=True)
+    figs = {l.split("=")[0].strip(): float(l.split("=")[1]) for l in r.stdout.splitlines() if "=" in l}
+    return r.returncode, figs
+
+
+def test_sfdr1024_post_known_harmonic(tmp_path):
+    vd = held_file(str(tmp_path / "sfdr1024_held.txt"), a3=4e-4, cm_off=-2e-3)
+    rc, f = run_held_post(tmp_path, "--n", "1024", "--k", "497")
+    assert rc == 0
+    hd3 = 20 * math.log10(1e-4 / (1 + 3e-4))     # -80.003 dBc
+    assert abs(f["sfdr_dbc"] + hd3) < 0.1
+    assert abs(f["thd_db"] - hd3) < 0.1
+    assert abs(f["sndr_db"] + hd3) < 0.1
+    assert abs(f["cm_err_mv"] - 2.0) < 0.01
+    # the 1024 held samples, in order, for the datasheet's plot
+    h = np.loadtxt(tmp_path / "held_1024.txt")
+    assert h.shape == (1024, 3)
+    assert np.array_equal(h[:, 0], np.arange(1024))
+    assert abs(h[0, 1] - (15 * 100e-9 + 97.9e-9)) < 1e-15
+    assert np.max(np.abs(h[:, 2] - vd)) < 2e-9
+
+
+def test_sfdr1024_post_factor_two_harmonic(tmp_path):
+    held_file(str(tmp_path / "sfdr1024_held.txt"), a3=8e-4)
+    rc, f = run_held_post(tmp_path, "--n", "1024", "--k", "497")
+    assert rc == 0
+    assert abs(f["thd_db"] - 20 * math.log10(2e-4 / (1 + 6e-4))) < 0.1   # -73.98, not -80
+
+
+def test_sfdr1024_post_short_record_with_its_n(tmp_path):
+    # the smoke copy: 64 records at 31/64, the post told so
+    held_file(str(tmp_path / "sfdr1024_held.txt"), n=64, k=31)
+    rc, f = run_held_post(tmp_path, "--n", "64", "--k", "31")
+    assert rc == 0 and abs(f["sfdr_dbc"] - 80.0) < 0.1
+    assert (tmp_path / "held_64.txt").is_file()
+
+
+@pytest.mark.parametrize("case", ["64_for_1024", "1024_for_64", "one_more", "coprime", "at_sampling",
+                                  "missing", "no_n"])
+def test_sfdr1024_post_wrong_record_fails(tmp_path, case):
+    p = str(tmp_path / "sfdr1024_held.txt")
+    args = ["--n", "1024", "--k", "497"]
+    if case == "64_for_1024":
+        held_file(p, n=64, k=31)
+    elif case == "1024_for_64":
+        held_file(p)
+        args = ["--n", "64", "--k", "31"]
+    elif case == "one_more":
+        held_file(p, rows=15 + 1025)
+    elif case == "coprime":
+        held_file(p)
+        args = ["--n", "1024", "--k", "496"]
+    elif case == "at_sampling":
+        held_file(p, t_read=48e-9)          # the sampling edge, not the end of hold
+    elif case == "no_n":
+        held_file(p)
+        args = ["--k", "497"]
+    rc, f = run_held_post(tmp_path, *args)
+    assert rc != 0
+    assert "sfdr_dbc" not in f
+    assert not (tmp_path / "held_1024.txt").exists()

@@ -1,0 +1,61 @@
+spolt sfdr1024: 2 Vppd coherent sine at 497/1024 fs, 1024 held samples (make sfdr1024)
+* The circuit, phases, sources, next-stage replicas, options and max step of benches/sfdr.sp,
+* with fin = 497/1024 fs (497 and 1024 coprime; next to sfdr's 31/64): 15 warm-up periods,
+* then 1024 records at the end of each hold. tstop = (15 + 1024)/fs, as sfdr.sp's
+* (15 + 64)/fs: the last read, 97.9 ns into period 1038, is 2.1 ns before it.
+* meas/sfdr1024_post.py --n 1024 --k 497 reads sfdr1024_held.txt and prints sfdr_dbc,
+* sndr_db, thd_db (meas/spectrum.py) and cm_err_mv at the first record (D9).
+*
+* What is written: outp, outn and vocm at the read instants only, 97.9 ns into each of the
+* 1039 periods (warm-up included), 1039 rows. The post reads nothing but the held value
+* at these instants and the CM at the first record; the run's whole waveform is about 1.2M
+* time points (sfdr.sp's 7.9 us has 88811), some 130 MB as text, and even a 0.5 ns grid
+* would be 208k rows. The values come from ngspice's `interpolate` with polydegree 1: the
+* same linear interpolation between the two neighbouring time points that meas/wave.py's
+* sample_at does on sfdr.sp's full waveform. Checked on a copy of this deck that differs
+* only in fin (31/64 fs), tstop and the tran's stop (7.9 us) and the count of read instants
+* (79), and that also wrote its full waveform (signoff sim at tt, extracted core): at every
+* read instant the written outp, outn and vocm are within 0.1 nV, and the held
+* differential value within 0.13 nV, of the full waveform's linear interpolation (the
+* limit is 1 uV); meas/sfdr_post.py on the full waveform and meas/sfdr1024_post.py --n 64
+* --k 31 on the written file printed the same figures (sfdr_dbc 101.537, sndr_db 96.750,
+* cm_err_mv 0.0082).
+.include ../../cir/spolt.sp
+.include ../inc/nextstage.sp
+.param fs=10e6 fin={497*fs/1024} ain=0.5 tstop={1039/fs}
+
+vdd vdd 0 {vdd}
+vph1 ph1s 0 pulse({vdd} 0 48n 0.2n 0.2n 52.8n 100n)
+vph2 ph2s 0 pulse(0 {vdd} 51n 0.2n 0.2n 46.8n 100n)
+rph1 ph1s ph1 100
+rph2 ph2s ph2 100
+vinp ip 0 sin({vdd/2} {ain} {fin} 0 0 0)
+vinn in 0 sin({vdd/2} {-ain} {fin} 0 0 0)
+rsp ip inp 1k
+rsn in inn 1k
+x1 vdd 0 inp inn outp outn ph1 ph2 spolt
+vrst vrst 0 {vdd/2}
+xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
+
+.option klu method=gear reltol=1e-4 rshunt=1e12
+.save v(outp) v(outn) v(x1.vocm)
+.control
+tran 0.05n 103.9u 0 0.2n
+* copies on the transient's plot under plain names, so that the new plot can name them
+let op = v(outp)
+let on = v(outn)
+let vocm = v(x1.vocm)
+* the transient's plot by its name ({$tplot} below), whatever number ngspice gave it
+set tplot = $curplot
+* a plot whose scale is the read instants: 97.9 ns into each of the 1039 periods
+set curplot = new
+let tread = 97.9e-9 + 100e-9 * vector(1039)
+setscale tread
+set polydegree = 1
+let hop = interpolate({$tplot}.op)
+let hon = interpolate({$tplot}.on)
+let hvocm = interpolate({$tplot}.vocm)
+wrdata sfdr1024_held.txt hop hon hvocm
+.endc
+.end

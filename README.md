@@ -91,6 +91,11 @@ The core's layout (`make layout-png`): `docs/layout_core.png`.
 - `make headroom`, `make startup-long`: recorded runs outside CI (sf and fs corners, the
   passives against the transistors; a 1 ms supply ramp and supply dips); their results are
   in `docs/review.md`, "Recorded runs".
+- `make sfdr1024`: a recorded run outside CI, the whole stage's spectrum on a 1024-point
+  record at 497/1024 of the sample rate at typical (`benches/extra/sfdr1024.toml`, about an
+  hour of one core), for the real-number model's 1024-point records to be compared with:
+  SFDR, SNDR and THD in `build/sfdr1024/summary.md`, the held samples in the run folder's
+  `held_1024.txt`.
 - `make stim`: regenerates the benches' generated stimulus (`benches/gen_stim.py`).
 
 ## Tools
