@@ -5,7 +5,8 @@ The model's hold phase (differential volts; t from ph2's rise; SI units: s, V, V
 - kick:   0 <= t < T_K: v moves linearly from 0 to v_K = KAPPA*v_l (v_l: the load's level
           when the hold starts)
 - slew:   from v_K at T_K, if |v_T - v_K| > V_L: a ramp at SR towards v_T until
-          |v_T - v| = V_L (time t_L); else t_L = T_K
+          |v_T - v| = V_L (time t_L); else t_L = T_K. V_L < 0: the ramp ends |V_L| past
+          v_T (an overshoot, which then decays)
 - linear: v(t) = v_T - e_L*((1 - A_D)*exp(-(t - t_L)/TAU1) + A_D*exp(-(t - t_L)/TAU_D)),
           e_L = v_T - v(t_L)
 Before the hold (t < 0) the model's output is 0: ph1's S4 shorts outp to outn.
@@ -44,11 +45,18 @@ DOUBLET_GAIN = 0.5         # the second term is kept only if it halves the relat
 # fit_step
 KICK_WINDOW = 3e-9         # the kick's extreme is looked for in the first 3 ns of the hold
 FINAL_TOL_V = 1e-3         # the record's last point must be within 1 mV of v_final
-SR_BAND = (0.3, 0.7)       # SR: the mean slope between 30% and 70% of the way kick -> final
+SR_BAND = (0.2, 0.5)       # SR: the mean slope between 20% and 50% of the way kick -> final
+                           # (at slow the slew ends near 60% of a 1.6 V step: 70% was in the tail)
 TAIL_SLOPE_FRAC = 0.3      # the tail fit starts where the slope stays below 30% of SR
 SLOPE_SPAN = 0.05e-9       # slopes are read over 50 ps (resampled), not point to point
 TAIL_WINDOW = 80e-9        # the tail fit ends 80 ns after ph2's rise (or at the record's end)
 SMALL_STEP_OFFSET = 1e-9   # fit_small_step starts its tail fit 1 ns after ph2's rise
+RING_SIGNIFICANT = 3.0     # fit_step: the output passes v_final after its slew when the error
+                           # goes beyond it by more than 3 floors
+TAIL_MIN_PEAK = 10.0       # the decaying lobe that the tail fit starts from peaks above 10 floors
+RING_SHARE = 0.002         # fit_step times the model by the data (_ringing_tail) when the output
+                           # passes v_final after the slew by more than 0.2% of the step (or
+                           # when the exponential tail, taken back, cannot meet the slew)
 
 
 # ---------------------------------------------------------------- input checks
@@ -101,7 +109,7 @@ def _params(p):
     for k in ("SR", "TAU1", "TAU_D"):
         if q[k] <= 0:
             raise MeasError(f"{k} = {q[k]:g}: must be positive")
-    for k in ("T_K", "V_L"):
+    for k in ("T_K",):
         if q[k] < 0:
             raise MeasError(f"{k} = {q[k]:g}: must not be negative")
     return q
@@ -123,7 +131,7 @@ def model_times(params, vs, v_l):
     d = v_t - v_k
     if abs(d) > q["V_L"]:
         t_l = q["T_K"] + (abs(d) - q["V_L"]) / q["SR"]
-        e_l = math.copysign(q["V_L"], d)
+        e_l = math.copysign(1.0, d) * q["V_L"]    # V_L < 0: the slew ends past v_T
     else:
         t_l = q["T_K"]
         e_l = d
@@ -367,7 +375,8 @@ def _check_final(v, v_final):
                         f"{v_final:.6f} V (at most {1e3 * FINAL_TOL_V:g} mV)")
 
 
-def fit_step(t, v, v_final, v_load, t_rise, floor=TAIL_FLOOR_V):
+def fit_step(t, v, v_final, v_load, t_rise, floor=TAIL_FLOOR_V, max_resid_rel=TAIL_MAX_RESID_REL,
+             timed_by_data=False):
     """The model's dynamic parameters from the large step of one hold.
 
     t: absolute times (s); v: the differential output (V); v_final: its final value (from a
@@ -376,8 +385,8 @@ def fit_step(t, v, v_final, v_load, t_rise, floor=TAIL_FLOOR_V):
     - T_K, KAPPA: the point in [t_rise, t_rise + 3 ns] where v is furthest from v_final
       (the kick's extreme; the start when there is no kick away from the final value);
       T_K = its time - t_rise, KAPPA = v there / v_load (0 when v_load is 0).
-    - SR: the mean slope between the first crossings of 30% and 70% of the way from the
-      kick's extreme to v_final: 0.4*|v_final - v_K| / (t_70 - t_30).
+    - SR: the mean slope between the first crossings of 20% and 50% of the way from the
+      kick's extreme to v_final: 0.3*|v_final - v_K| / (t_50 - t_20).
     - the tail: fit_tail of e = v_final - v from the time after which the slope (read over
       50 ps) stays below 30% of SR, to t_rise + 80 ns or the record's end.
     - V_L, t_L: the tail fit extrapolated back to the point where its slope equals SR
@@ -390,11 +399,15 @@ def fit_step(t, v, v_final, v_load, t_rise, floor=TAIL_FLOOR_V):
     transistors' slew is not a straight line, which moves the model's tail by that much),
     DOUBLET and RESID_REL of the tail fit.
     Raises MeasError when the record has NaNs, is not monotonic in time, does not reach
-    within 1 mV of v_final at its end, has no slewing part (the 70% point is not reached
-    before the linear settling starts: V_L >= 30% of the step from the kick, or the tail's
+    within 1 mV of v_final at its end, has no slewing part (the 50% point is not reached
+    before the linear settling starts: V_L >= 50% of the step from the kick, or the tail's
     slope never reaches SR after the kick), or the tail approaches v_final from beyond it.
-    Returns {T_K, KAPPA, SR, V_L, TAU1, A_D, TAU_D, F_CL_HZ, T_L, T_L_MODEL, DOUBLET,
-    RESID_REL}.
+    Where the output passes v_final after the slew by more than RING_SHARE of the step, or
+    the tail taken back cannot meet the slew, or timed_by_data is true, the tail and the
+    model's timing come from the data instead (_ringing_tail); RINGING then is true and SR
+    is the mean rate that times the model's tail, SR_PHYS the slew's own slope.
+    Returns {T_K, KAPPA, SR, SR_PHYS, V_L, TAU1, A_D, TAU_D, F_CL_HZ, T_L, T_L_MODEL,
+    DOUBLET, RESID_REL, RINGING}.
     """
     t, v = _record(t, v, min_points=TAIL_MIN_POINTS)
     v_final, v_load, t_rise = (_scalar(a, n) for a, n in ((v_final, "v_final"), (v_load, "v_load"), (t_rise, "t_rise")))
@@ -414,28 +427,35 @@ def fit_step(t, v, v_final, v_load, t_rise, floor=TAIL_FLOOR_V):
         raise MeasError(f"no step: the kick's extreme is {1e3 * abs(dv):.3f} mV from v_final")
     s = math.copysign(1.0, dv)
 
-    # slew rate over 30%..70% of the way
+    # slew rate over 20%..50% of the way
     u = s * (v - v_k) / abs(dv)
     i0 = int(np.searchsorted(t, t_k))
-    t30, j30 = _crossing(t, u, SR_BAND[0], i0)
-    if t30 is None:
-        raise MeasError("no slewing part: the output never gets 30% of the way to v_final")
-    t70, j70 = _crossing(t, u, SR_BAND[1], j30)
-    if t70 is None or t70 <= t30:
-        raise MeasError("no slewing part: the output never gets 70% of the way to v_final")
-    sr = (SR_BAND[1] - SR_BAND[0]) * abs(dv) / (t70 - t30)
+    t_lo, j_lo = _crossing(t, u, SR_BAND[0], i0)
+    if t_lo is None:
+        raise MeasError(f"no slewing part: the output never gets {SR_BAND[0]:.0%} of the way to v_final")
+    t_hi, j_hi = _crossing(t, u, SR_BAND[1], j_lo)
+    if t_hi is None or t_hi <= t_lo:
+        raise MeasError(f"no slewing part: the output never gets {SR_BAND[1]:.0%} of the way to v_final")
+    sr = (SR_BAND[1] - SR_BAND[0]) * abs(dv) / (t_hi - t_lo)
 
     # the tail from where the slope stays below a fraction of SR
     t_end = min(t_rise + TAIL_WINDOW, float(t[-1]))
-    if t_end - t70 < 20 * SLOPE_SPAN:
-        raise MeasError("the record ends too soon after the 70% point for a tail fit")
-    tg = np.arange(t70, t_end, SLOPE_SPAN)
+    if t_end - t_hi < 20 * SLOPE_SPAN:
+        raise MeasError(f"the record ends too soon after the {SR_BAND[1]:.0%} point for a tail fit")
+    tg = np.arange(t_hi, t_end, SLOPE_SPAN)
     slope = np.abs(np.diff(np.interp(tg, t, v))) / SLOPE_SPAN
     steep = np.nonzero(slope >= TAIL_SLOPE_FRAC * sr)[0]
     if steep.size and steep[-1] >= slope.size - 10:
         raise MeasError("the output still moves at 30% of SR at the end of the tail window")
     t_s = float(tg[steep[-1] + 1]) if steep.size else float(tg[0])
-    tail = fit_tail(t, v_final - v, t_s, t_end, floor=floor)
+    common = {"T_K": t_k - t_rise, "KAPPA": kappa, "SR_PHYS": sr}
+    e_all = v_final - v
+    mw = (t >= t_s) & (t <= t_end)
+    if timed_by_data or np.any(s * e_all[mw] < -RING_SHARE * abs(dv)):
+        # the output passes v_final after its slew by more than 0.2% of the step (a ringing
+        # end of slew, or an overshoot); a smaller pass is left to the tail fit's residual
+        return dict(common, **_ringing_tail(t, e_all, s, dv, t_k, t_s, t_end, t_rise, floor, max_resid_rel))
+    tail = fit_tail(t, e_all, t_s, t_end, floor=floor, max_resid_rel=max_resid_rel)
     tau1, tau_d = tail["TAU1"], tail["TAU_D"]
     a1, a2 = tail["E0"] * (1 - tail["A_D"]), tail["E0"] * tail["A_D"]
 
@@ -446,7 +466,8 @@ def fit_step(t, v, v_final, v_load, t_rise, floor=TAIL_FLOOR_V):
     if tail_slope(0.0) >= sr:
         xb = 0.0
     elif tail_slope(xmax) < sr:
-        raise MeasError("no slewing part: the tail's slope never reaches SR after the kick")
+        # the fitted tail, taken back, never reaches SR: time the model's slew by the data
+        return dict(common, **_ringing_tail(t, e_all, s, dv, t_k, t_s, t_end, t_rise, floor, max_resid_rel))
     else:
         lo_, hi_ = 0.0, xmax
         for _ in range(80):
@@ -459,20 +480,68 @@ def fit_step(t, v, v_final, v_load, t_rise, floor=TAIL_FLOOR_V):
     f1, f2 = a1 * math.exp(xb / tau1), a2 * math.exp(xb / tau_d)
     e_l = f1 + f2
     if e_l * dv <= 0:
-        raise MeasError("the tail approaches v_final from beyond it: the model's slew cannot end there")
+        return dict(common, **_ringing_tail(t, e_all, s, dv, t_k, t_s, t_end, t_rise, floor, max_resid_rel))
     v_l_err = abs(e_l)
     if v_l_err >= (1 - SR_BAND[1]) * abs(dv):
         raise MeasError(f"no slewing part: the linear settling starts {1e3 * v_l_err:.1f} mV from v_final, "
-                        f"before the 70% point")
+                        f"before the {SR_BAND[1]:.0%} point")
     t_l = t_s - xb
-    return {"T_K": t_k - t_rise, "KAPPA": kappa, "SR": sr, "V_L": v_l_err, "TAU1": tau1,
-            "A_D": f2 / e_l if tail["DOUBLET"] else 0.0, "TAU_D": tau_d,
-            "F_CL_HZ": 1 / (2 * math.pi * tau1), "T_L": t_l - t_rise,
-            "T_L_MODEL": (t_k - t_rise) + (abs(dv) - v_l_err) / sr,
-            "DOUBLET": tail["DOUBLET"], "RESID_REL": tail["RESID_REL"]}
+    return dict(common, **{
+        "SR": sr, "V_L": v_l_err, "TAU1": tau1,
+        "A_D": f2 / e_l if tail["DOUBLET"] else 0.0, "TAU_D": tau_d,
+        "F_CL_HZ": 1 / (2 * math.pi * tau1), "T_L": t_l - t_rise,
+        "T_L_MODEL": (t_k - t_rise) + (abs(dv) - v_l_err) / sr,
+        "DOUBLET": tail["DOUBLET"], "RESID_REL": tail["RESID_REL"], "RINGING": False})
 
 
-def fit_small_step(t, v, v_final, t_rise, offset=SMALL_STEP_OFFSET, floor=TAIL_FLOOR_V):
+def _ringing_tail(t, e, s, dv, t_k, t_s, t_end, t_rise, floor, max_resid_rel):
+    """The tail of a step whose output passes v_final after its slew (it rings or
+    overshoots), which the model's slew-then-exponentials cannot follow piece by piece.
+    The model is timed by the data instead: the lobes of the error e = v_final - v after
+    t_s are the stretches between its sign changes (counted where |e| is above
+    RING_SIGNIFICANT floors); the last lobe whose peak is at least TAIL_MIN_PEAK floors is
+    the one that decays to the end, and fit_tail runs from its peak to t_end (later, smaller
+    lobes stay in its residual). t_L is that peak; V_L is the fitted error there, counted
+    positive on the side the step comes from and negative past v_final (the model then
+    slews past its target by |V_L|); SR is the mean rate that takes the model from the
+    kick's extreme to that point at t_L, so that the model's tail starts where and when
+    the transistors' does (SR_PHYS keeps the slope of the slew itself)."""
+    m = (t >= t_s) & (t <= t_end)
+    tw, ew = t[m], e[m]
+    sig = np.abs(ew) > RING_SIGNIFICANT * floor
+    sg = np.sign(ew)
+    idx = np.nonzero(sig)[0]
+    if idx.size == 0:
+        raise MeasError("the error after the slew stays within a few floors: nothing to fit")
+    # lobe boundaries: where the sign of the significant points changes
+    starts = [idx[0]] + [b for a, b in zip(idx[:-1], idx[1:]) if sg[a] != sg[b]]
+    peaks = []
+    for i, a in enumerate(starts):
+        b = starts[i + 1] if i + 1 < len(starts) else tw.size
+        j = a + int(np.argmax(np.abs(ew[a:b])))
+        peaks.append(j)
+    big = [j for j in peaks if abs(ew[j]) >= TAIL_MIN_PEAK * floor]
+    if not big:
+        raise MeasError("no lobe of the error after the slew rises above the fit's floor")
+    jp = big[-1]
+    t_p = float(tw[jp])
+    if t_end - t_p < 20 * SLOPE_SPAN:
+        raise MeasError("the last lobe of the error peaks too close to the window's end")
+    tail = fit_tail(t, e, t_p, t_end, floor=floor, max_resid_rel=max_resid_rel)
+    v_l = s * tail["E0"]                 # signed: negative past v_final
+    dist = abs(dv) - v_l
+    if t_p <= t_k or dist <= 0:
+        raise MeasError("the tail's start lies before the kick's extreme")
+    sr_eff = dist / (t_p - t_k)
+    return {"SR": sr_eff, "V_L": v_l, "TAU1": tail["TAU1"],
+            "A_D": tail["A_D"] if tail["DOUBLET"] else 0.0, "TAU_D": tail["TAU_D"],
+            "F_CL_HZ": 1 / (2 * math.pi * tail["TAU1"]), "T_L": t_p - t_rise,
+            "T_L_MODEL": t_p - t_rise, "DOUBLET": tail["DOUBLET"],
+            "RESID_REL": tail["RESID_REL"], "RINGING": True}
+
+
+def fit_small_step(t, v, v_final, t_rise, offset=SMALL_STEP_OFFSET, floor=TAIL_FLOOR_V,
+                   max_resid_rel=TAIL_MAX_RESID_REL):
     """TAU1, A_D, TAU_D of a small step (one that does not slew): fit_tail of
     e = v_final - v from t_rise + offset (1 ns by default: past the kick and ph2's edge)
     to the record's end; A_D is referred to that start, not to the model's t_L = T_K.
@@ -483,7 +552,7 @@ def fit_small_step(t, v, v_final, t_rise, offset=SMALL_STEP_OFFSET, floor=TAIL_F
     t, v = _record(t, v, min_points=TAIL_MIN_POINTS)
     v_final, t_rise, offset = (_scalar(a, n) for a, n in ((v_final, "v_final"), (t_rise, "t_rise"), (offset, "offset")))
     _check_final(v, v_final)
-    tail = fit_tail(t, v_final - v, t_rise + offset, float(t[-1]), floor=floor)
+    tail = fit_tail(t, v_final - v, t_rise + offset, float(t[-1]), floor=floor, max_resid_rel=max_resid_rel)
     return {"TAU1": tail["TAU1"], "A_D": tail["A_D"], "TAU_D": tail["TAU_D"],
             "F_CL_HZ": 1 / (2 * math.pi * tail["TAU1"]), "E0": tail["E0"],
             "DOUBLET": tail["DOUBLET"], "RESID_REL": tail["RESID_REL"]}

@@ -11,6 +11,7 @@
 //   kick              0 <= t < T_K:    v = v_K * t / T_K,                  v_K = KAPPA * v_l
 //   slew              T_K <= t < t_L:  v = v_K + sign(v_T - v_K) * SR * (t - T_K),
 //                     t_L = T_K + (|v_T - v_K| - V_L) / SR if |v_T - v_K| > V_L, else T_K
+//                     (V_L < 0: the slew ends |V_L| past v_T, an overshoot that then decays)
 //   linear settling   t >= t_L:        v = v_T - e_L*((1 - A_D)*exp(-(t - t_L)/TAU1)
 //                                                    + A_D*exp(-(t - t_L)/TAU_D)),
 //                     e_L = v_T - v(t_L)
@@ -73,7 +74,8 @@ module spolt_model #(
   real T_K;           // kick duration [s]: the output moves from 0 to v_K over [0, T_K)
   real KAPPA;         // kick [1]: v_K = KAPPA * v_l, charge shared with the load that starts at v_l
   real SR;            // slew rate [V/s]
-  real V_L;           // error at which slewing ends and linear settling starts [V]
+  real V_L;           // error at which slewing ends and linear settling starts [V]; negative
+                      //   when the slew ends past v_T (the transistors' overshoot at fast)
   real TAU1;          // dominant closed-loop time constant [s]: 1/(2*pi*beta*f_u)
   real A_D;           // share of the linear-settling error in the booster doublet [1]
   real TAU_D;         // time constant of the booster doublet [s]
@@ -147,7 +149,7 @@ module spolt_model #(
     else if (name == "T_K")          begin i = 10; T_K = v;          if (v < 0.0) bad = "below 0"; end
     else if (name == "KAPPA")        begin i = 11; KAPPA = v;        if (v < 0.0 || v > 1.0) bad = "outside 0..1"; end
     else if (name == "SR")           begin i = 12; SR = v;           if (v <= 0.0) bad = "not above 0"; end
-    else if (name == "V_L")          begin i = 13; V_L = v;          if (v < 0.0) bad = "below 0"; end
+    else if (name == "V_L")          begin i = 13; V_L = v;   end  // negative: the slew passes v_T
     else if (name == "TAU1")         begin i = 14; TAU1 = v;         if (v <= 0.0) bad = "not above 0"; end
     else if (name == "A_D")          begin i = 15; A_D = v;   end
     else if (name == "TAU_D")        begin i = 16; TAU_D = v;        if (v <= 0.0) bad = "not above 0"; end

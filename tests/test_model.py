@@ -85,6 +85,19 @@ def test_slew_then_linear(wd, sign):
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_slew_past_the_target(wd, sign):
+    # V_L = -20 mV: the slew ends 20 mV past the 1 V target at T_K + 1.02 V / SR = 11.2 ns,
+    # and the overshoot then decays with TAU1 (the transistors' end of slew at fast)
+    p = params(SR=1e8, V_L=-0.02, T_K=1e-9, TAU1=2e-9)
+    _, wave = run_model.run(p, [f"{sign} 0 200"], wd, seed=1, wave=True)
+    t, v = wave[0]
+    e = (sign - v) / sign
+    assert at((t, e), 11.2e-9) == pytest.approx(-0.02, abs=1e-9)
+    assert e.min() == pytest.approx(-0.02, abs=1e-6)
+    assert at((t, e), 15.2e-9) == pytest.approx(-0.02 * math.exp(-2), rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_kick(wd, sign):
     # KAPPA 0.3, load at -sign V: the output moves linearly to -0.3*sign V over T_K = 2 ns,
     # then slews towards the sampled +sign V.

@@ -282,3 +282,34 @@ def test_garbled_input_fails(kind, which):
             mf.fit_small_step(t, v, 1.0, T_RISE)
         else:
             mf.settling_error_pct(t, v, T_RISE, 1.0)
+
+
+# ---- a step whose output passes v_final after the slew (fast corner, slowed boosters) ----
+@pytest.mark.parametrize("v_final, v_load", [(1.0, -1.0), (-1.0, 1.0)])
+def test_overshoot_is_timed_by_the_data(v_final, v_load):
+    # the model's own overshoot: the slew ends 10 mV past v_T, then decays with 2.5 ns
+    p = params(V_L=-0.01, A_D=0.0, TAU1=2.5e-9)
+    t, v = hold_record(p, v_final, v_load)
+    f = mf.fit_step(t, v, v_final, v_load, T_RISE)
+    assert f["RINGING"]
+    assert abs(f["V_L"] / -0.01 - 1) < 0.05
+    assert abs(f["TAU1"] / 2.5e-9 - 1) < 0.05
+    assert abs(f["SR"] / 1e8 - 1) < 0.03 and abs(f["SR_PHYS"] / 1e8 - 1) < 0.03
+    assert abs(f["T_L"] - mf.model_times(p, v_final, v_load)[2]) < 0.05e-9
+
+
+def test_ringing_end_of_slew_gives_a_model_that_meets_the_data_at_40_ns():
+    # slew, then a damped ring (5 ns period, 1.5 ns decay, 50 mV) on top of a 3 ns tail that
+    # starts 20 mV short of v_final: the output passes v_final twice
+    p = params(A_D=0.0, V_L=0.02, TAU1=3.0e-9)
+    t, v = hold_record(p, 1.0, -1.0, t_to=250e-9)
+    t_l = mf.model_times(p, 1.0, -1.0)[2] + T_RISE
+    ring = np.where(t > t_l, 0.05 * np.sin(2 * np.pi * (t - t_l) / 5e-9) * np.exp(-(t - t_l) / 1.5e-9), 0.0)
+    v = v + ring
+    f = mf.fit_step(t, v, 1.0, -1.0, T_RISE)
+    assert f["RINGING"]
+    q = params(**{k: f[k] for k in ("T_K", "KAPPA", "SR", "V_L", "TAU1", "A_D", "TAU_D")})
+    vm = mf.model_waveform(t - T_RISE, q, 1.0, -1.0)
+    a = mf.settling_error_pct(t, v, T_RISE, 1.0)
+    b = mf.settling_error_pct(t, vm, T_RISE, 1.0)
+    assert a > 1e-5 and abs(a - b) < 0.1 * a

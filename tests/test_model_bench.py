@@ -1,0 +1,175 @@
+"""Tests of the `model` bench's own code: its timeline (model/timeline.py), the restart from
+a saved state, the Cs lookup and the comparison of settling errors (model/bench.py)."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model import bench, timeline as tl  # noqa: E402
+
+P = tl.Period
+
+
+# ---------------------------------------------------------------- timeline
+def test_normal_periods_are_100_ns_and_a_long_hold_stretches_its_own():
+    s, end = tl.starts([P(1, 0, 47e-9), P(-1, 0, 47e-9), P(1, 0, 400e-9), P(0, 0, 47e-9)])
+    assert np.allclose(s, [0, 100e-9, 200e-9, 653e-9])
+    assert end == pytest.approx(653e-9 + 51e-9 + 47e-9 + 5e-9)
+
+
+def test_phase_edges_follow_the_clock():
+    per = [P(1, 0, 47e-9), P(-1, 0, 400e-9)]
+    w = tl.waveforms(per)
+    # ph1 high from 0, falls at 48 ns; rises again at 101 ns
+    assert tl.value_at(w["ph1"], 10e-9) == 1 and tl.value_at(w["ph1"], 60e-9) == 0
+    assert tl.value_at(w["ph1"], 102e-9) == 1
+    # ph2 of the second period: 151 ns to 551 ns
+    assert tl.value_at(w["ph2"], 150e-9) == 0 and tl.value_at(w["ph2"], 300e-9) == 1
+    assert tl.value_at(w["ph2"], 551.5e-9) == 0
+    assert tl.ph2_rise(per, 1) == pytest.approx(151.1e-9)
+    assert tl.ph2_fall(per, 1) == pytest.approx(551e-9)
+    # the second sample's input arrives in the first hold (23.5 ns into it), never in a ph1
+    assert tl.value_at(w["vin"], 74e-9) == 1 and tl.value_at(w["vin"], 76e-9) == -1
+
+
+def test_phases_never_overlap():
+    per = [P(0.5, 0, 47e-9), P(-1, 1, 150e-9), P(1, -1, 400e-9), P(0, 0, 47e-9)]
+    w = tl.waveforms(per)
+    _, end = tl.starts(per)
+    for t in np.arange(0, end, 0.05e-9):
+        assert tl.value_at(w["ph1"], t) * tl.value_at(w["ph2"], t) == 0
+
+
+def test_cut_keeps_the_values_and_shifts_time():
+    per = [P(1, -1, 47e-9), P(-1, 1, 47e-9), P(0.5, 0, 400e-9)]
+    w = tl.waveforms(per)
+    t0 = 190e-9
+    for name, pts in w.items():
+        c = tl.cut(pts, t0)
+        assert c[0] == (0.0, tl.value_at(pts, t0))
+        for t in (0.0, 5e-9, 30e-9, 200e-9):
+            assert tl.value_at(c, t) == pytest.approx(tl.value_at(pts, t0 + t)), name
+
+
+def test_quiet_rejects_an_edge():
+    per = [P(1, 0, 47e-9), P(-1, 0, 47e-9)]
+    assert tl.quiet(per, 90e-9)
+    assert not tl.quiet(per, 48.5e-9)      # ph1's fall
+    assert not tl.quiet(per, 75e-9)        # the input's move in the hold
+
+
+def test_bad_timelines_fail():
+    with pytest.raises(tl.TimelineError):
+        tl.starts([])
+    with pytest.raises(tl.TimelineError):
+        tl.starts([P(1, 0, 5e-9)])
+
+
+def test_pwl_text_scales_and_offsets():
+    txt = tl.pwl([(0.0, 1.0), (1e-9, -1.0)], "0.5", "vdd/2")
+    assert txt == "0.0000n {vdd/2+(0.5)*(1)} 1.0000n {vdd/2+(0.5)*(-1)}"
+
+
+# ---------------------------------------------------------------- the bench's periods
+def test_nominal_runs_carry_the_settle_steps_and_samples_do_not():
+    per, idx = bench.periods(True)
+    a, b = idx["steps"]
+    assert (per[a].vin, per[a].vrst, per[a].hold) == (1.0, -1.0, bench.STEP_HOLD)
+    assert (per[b].vin, per[b].vrst, per[b].hold) == (-1.0, 1.0, bench.STEP_HOLD)
+    assert per[a - 1].vin == -1.0            # as in the settle bench: -1 V held before
+    per_s, idx_s = bench.periods(False)
+    assert idx_s["steps"] == [] and len(per_s) == len(per) - 3
+    # the characterisation steps are not the compared ones
+    for k in idx["big"] + [idx["small"]]:
+        assert abs(per[k].vin) < 1.0
+    s, _ = tl.starts(per)
+    assert tl.quiet(per, s[idx["save"]] + bench.T_SAVE)
+
+
+# ---------------------------------------------------------------- raw file and Cs
+def _raw(path, names, rows):
+    head = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{i}\t{n}\t{k}" for i, (n, k) in enumerate(names)]
+    with open(path, "wb") as f:
+        f.write(("\n".join(head) + "\nBinary:\n").encode())
+        f.write(np.asarray(rows, dtype="<f8").tobytes())
+
+
+def test_raw_last_point_and_state(tmp_path):
+    names = [("time", "time"), ("v(a)", "voltage"), ("v(x1.n.m1#bi)", "voltage"),
+             ("i(vdd)", "current")] + [(f"v(n{i})", "voltage") for i in range(60)]
+    rows = [[0.0] + [0.0] * (len(names) - 1), [2e-9, 1.25, 0.7, -1e-3] + [0.5 + i for i in range(60)]]
+    _raw(tmp_path / "state.raw", names, rows)
+    n, last = bench.raw_last_point(str(tmp_path / "state.raw"))
+    assert last[0] == 2e-9 and last[1] == 1.25
+    bench.write_state(str(tmp_path), 2e-9)
+    ic = (tmp_path / "state.ic").read_text()
+    assert ".ic v(a)=1.25" in ic and ".ic v(n59)=59.5" in ic
+    assert "#" not in ic.split("\n", 1)[1] and "i(vdd)" not in ic
+    assert not (tmp_path / "state.raw").exists()
+
+
+def test_state_at_the_wrong_time_fails(tmp_path):
+    names = [("time", "time")] + [(f"v(n{i})", "voltage") for i in range(60)]
+    _raw(tmp_path / "state.raw", names, [[1e-9] + [0.0] * 60])
+    with pytest.raises(bench.BenchError):
+        bench.write_state(str(tmp_path), 2e-9)
+
+
+def test_garbled_raw_fails(tmp_path):
+    p = tmp_path / "state.raw"
+    p.write_bytes(b"Title: x\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+                  b"\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\nBinary:\n" + b"\0" * 40)
+    with pytest.raises(bench.BenchError):
+        bench.raw_last_point(str(p))
+    with pytest.raises(bench.BenchError):
+        bench.raw_last_point(str(tmp_path / "missing.raw"))
+
+
+def test_cs_size_reads_the_sampler_netlist(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text(".subckt sampler a b\nxcsp xp bpp cap_cmim w=25.8u l=25.8u\n.ends\n")
+    assert bench.cs_size(str(p)) == ("25.8u", "25.8u")
+    p.write_text(".subckt sampler a b\nxcsn xn bpn cap_cmim w=25.8u l=25.8u\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.cs_size(str(p))
+
+
+# ---------------------------------------------------------------- the comparison
+def test_signed_error_reads_40_ns_against_the_last_value():
+    t = np.linspace(0, 400e-9, 4001)
+    v = 1.0 - 0.5 * np.exp(-t / 5e-9)            # rising: below the final at 40 ns
+    e = bench.signed_error_pct(t, v)
+    assert e == pytest.approx(-0.5 * math.exp(-8) / 2 * 100, rel=1e-3)
+    assert bench.signed_error_pct(t, -v) == pytest.approx(-e, rel=1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.signed_error_pct(t[:1], v[:1])
+
+
+def test_agreement_takes_the_worst_in_either_order():
+    pairs = [(-0.0079, -0.0073), (0.0091, 0.0073)]
+    w_t, w_m, d = bench.agreement(pairs)
+    assert (w_t, w_m) == (0.0091, 0.0073) and d == pytest.approx(0.0018)
+    w_t2, w_m2, d2 = bench.agreement(pairs[::-1])
+    assert (w_t2, w_m2, d2) == (w_t, w_m, d)
+    # the same magnitude from the wrong side does not agree
+    assert bench.agreement([(0.004, -0.004)])[2] == pytest.approx(0.008)
+    with pytest.raises(bench.BenchError):
+        bench.agreement([])
+    with pytest.raises(bench.BenchError):
+        bench.agreement([(float("nan"), 0.0)])
+
+
+def test_symmetric_means_the_two_directions():
+    up = dict(T_K=1e-9, KAPPA=0.34, SR=1.1e8, V_L=0.4, TAU1=3.7e-9, A_D=0.0, TAU_D=1e-6, RESID_REL=0.1, SR_PHYS=1.1e8, RINGING=False)
+    dn = dict(T_K=1.2e-9, KAPPA=0.36, SR=1.0e8, V_L=0.42, TAU1=3.9e-9, A_D=0.002, TAU_D=50e-9, RESID_REL=0.3, SR_PHYS=1.0e8, RINGING=True)
+    m = bench.symmetric([up, dn])
+    assert m["SR"] == pytest.approx(1.05e8) and m["A_D"] == pytest.approx(0.001)
+    assert m["TAU_D"] == 50e-9 and m["RESID_REL"] == 0.3 and m["RINGING"]
+    assert bench.symmetric([dn, up]) == m
+    with pytest.raises(bench.BenchError):
+        bench.symmetric([up])

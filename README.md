@@ -108,8 +108,16 @@ The core's layout (`make layout-png`): `docs/layout_core.png`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (sg13_hv MOS, cap_cmim, rppd,
   rhigh), and KLayout's Python module (`$PYTHON_EXE`) or the `klayout` application for the
   layout.
-- Python 3 with numpy and pytest (the measurements in `meas/` and their tests).
+- Icarus Verilog (`iverilog -g2012`, `vvp`): the real-number model `model/spolt.sv`, which
+  the `model` bench and `tests/test_model.py` run (`.ci/run` installs it from the
+  distribution's packages when it is missing).
+- Python 3 with numpy and pytest (the measurements in `meas/`, the model's fits and their
+  tests); matplotlib only to redraw the datasheet's curves (`docs/plots.py`).
 - GNU make.
+
+There is no digital flow: the stage has no logic of its own (the clock and both phases come
+from the user), so there is nothing for the kit's OpenROAD flow to synthesise, place or
+route, and no logic bench or logic fault applies.
 
 ## Layout of the repository
 - `cir/`: the circuits (hand-written SPICE, one block a file).
@@ -119,6 +127,10 @@ The core's layout (`make layout-png`): `docs/layout_core.png`.
   post scripts; `tests/`: their tests.
 - `layout/`: the core's layout script (`core.py`), its picture's script (`png.py`) and the
   finger-joining of its extraction (`merge_fingers.py`).
+- `model/`: the real-number SystemVerilog model (`spolt.sv`, its testbench `tb_spolt.sv`,
+  `model/README.md`), its Icarus runner, and the `model` bench (`bench.py`: block
+  simulations, fits, the model against the transistors); the fits are `meas/modelfit.py`.
 - `signoff/`: the sign-off configurations, the locked limits' copy, and the pending list.
-- `docs/`: block interfaces (`blocks.md`), the review table (`review.md`), design notes
-  (`notes.md`).
+- `docs/`: the datasheet (`datasheet.md`) with its curves (PNG, drawn by `plots.py` from a
+  named run), block interfaces (`blocks.md`), the benches' definitions (`benches.md`), the
+  review table (`review.md`), design notes (`notes.md`).

@@ -420,3 +420,94 @@ second window starts so that its ph1 rises 3 ns after the first hold's ph2 falls
 input and replica reset move in those 3 ns. `signoff sim signoff/spolt.toml settle -j 8`
 (20 runs, extracted core): outputs within 0.87 to 2.25 V after the warm-up (slow sample 1); settling
 0.009125% worst (slow sample 1; 0.009728% before), cm_settle unchanged (3.2271 mV).
+
+## The model bench's restart from a saved state (model)
+Need: the transistor step that the model is compared with must run at the settle bench's
+tolerances, and the stage needs about a microsecond of clocked warm-up before it; at those
+tolerances the warm-up alone would cost a minute and a half a run, at every corner and
+mismatch sample. ngspice 45 has no command that writes the circuit's state (`wric` is
+newer: "no such command available"). Fix (model/bench.py): run 1, at the loose tolerances
+of `sh` and `sfdr`, keeps every vector only from its static levels on (`tran` with a start
+time) and writes them as a binary raw file; the bench reads the last point and writes one
+`.ic` line for every node but the devices' inner ones (name#...); run 2 includes them
+without `uic`, so that its operating point holds every node and solves only the inner
+nodes, and restarts at the settle tolerances from the same instant (90 ns into a period,
+no edge within 2 ns). Check: the settle bench's own deck at tt (no mismatch, extracted
+core), cut at 1490 ns and restarted so, against the same deck run whole: the two steps'
+errors at 40 ns -1.69 / 3.05 uV both ways, the finals 0.01 uV apart; 47 s + 35 s against
+about 2.5 minutes for the whole run (one core each; dev copies in a run folder, not kept).
+
+## The slew rate read in the tail at slow (model: meas/modelfit.py)
+Seen: the first model run at slow stopped: "no slewing part: the linear settling starts
+397 mV from v_final, before the 70% point". Cause: the fit read the slew rate between 30%
+and 70% of the way from the kick to the final value, but at slow the 1.6 Vppd step's slew
+ends near 60% of the way (the tail's V_L = SR x TAU1 = 108 mV/ns x 3.8 ns = 0.41 V of a
+1.08 V way). Fix: the rate is read between 20% and 50% of the way.
+
+## The model's tail fits at fast and with mismatch (model: meas/modelfit.py, model/bench.py)
+Seen: in the first run over every corner and sample (`signoff sim signoff/spolt.toml model
+-j 3`, extracted core), fast stopped ("the tail approaches v_final from beyond it"), and so
+did tt samples 1 and 2 (a tail "not two decaying exponentials", relative residual 0.62).
+Cause: at fast the output passes its final value by 27 mV right after the slew and rings
+once (the falling step at tt passes it by 12 mV with some mismatch samples), which the
+model's slew-then-exponentials cannot follow piece by piece; and with mismatch the late
+tail carries an opposite-signed component of 1 to 2 uV, which the relative weighting (floor
+1 uV) made count as much as the early error. Fix: the tail fits weigh errors below 5 uV
+(a twentieth of the agreement row) as 5 uV; where a step passes its final value by more
+than 0.2% of the step, or the fitted tail cannot meet the slew, the model is timed by the
+data (`_ringing_tail`): the tail is fitted from the peak of its last decaying lobe, V_L is
+the error there (negative past the final value: the model's slew then overshoots and the
+overshoot decays), and the model's SR is the mean rate that brings it there at that time
+(the slew's own slope is printed as `sr_v_per_us`); when one direction needs this, both
+are fitted so, and the model takes the mean of the two. Offline check on the run folders
+of the first runs (the fits and the Python form of the model, meas/modelfit.model_waveform):
+agreement 0.000332% (tt), 0.000757% (slow), 0.000067% (fast).
+
+## The small step's bandwidth read the edge (model)
+Seen: `f_cl_small_mhz` read 131.6 MHz at tt in one run and 44.0 MHz in another of the same
+circuit. Cause: the small step's tail fit started 1 ns after ph2's rise, where the switches'
+charge and the small kick add a fast component; the two-exponential fit took it for the
+main pole. Fix: the fit starts 5 ns after the rise: 44.0 (tt), 36.8 (slow), 48.8 (fast),
+41.5 MHz (slow_cold). The closed-loop time constant of a small step (3.6 ns at tt) is about
+1.5 times 1/(2 pi) over the differential loop's crossing (67.8 MHz, `loop`); not explained
+here (candidates: the replica's series switch with its 2 pF, the CM loop's coupling). The
+model takes its time constant from the large steps, which is what it is compared on.
+
+## Choosing the circuit fault that moves the model (model, faults)
+A booster tail far too low was tried in the bias block's references (the drawn core's own
+devices are extraction, so a slip there is a bias slip), each a dev copy of the project
+with one line changed, at slow (`signoff sim ... model sh`, `signoff sim signoff/core.toml
+core_gain`, extracted core):
+- vbbp reference (boost_p's tail and followers) 4 times wide: transistor settling 0.0103%
+  (0.0091% without it), the model followed it (agreement 0.0008% with the final fits);
+  no row missed.
+- vbbp reference at the tail's full width (6 times): settling 0.0249%, output CM off by
+  95 mV (cm_sh), core_dc_gain 83.75 dB at slow only.
+- vbbp reference 10 times wide: output CM off by 147 mV, the core's gain figure 0 dB (its
+  CM check); vbbn reference 10 times wide (the tail's own width): the loop rings (65 mV
+  overshoot), function 5.0 LSB.
+- vbbn reference 5 times wide (the vgr copy's five fingers): the end of slew overshoots by
+  9 mV at slow, the 40 ns error stays at 0.0029%, cm_sh 6.8 mV, core_dc_gain 71.1 to 80.2 dB
+  at the four corners. Kept as the planted fault `boost_n_ref_five_fingers`
+  (tests/faults/). The model's agreement does not catch it reliably: with the first fits
+  (1.6 Vppd steps) the model predicted 0.35% at 40 ns at slow, but with the final ones
+  (1.8 Vppd, timed by the data where the output overshoots) it follows the slowed stage
+  within 0.0006 to 0.0024% at three corners and 0.0054% at slow_cold. What the slip moves
+  in the model is its static gain error, fitted to the held levels: 133 to 341 ppm against
+  25 to 48 ppm without it (the loop gain falls by 14 dB). The model row model_gain_error
+  holds that figure to what the 84 dB DC gain row allows (80 ppm at beta 0.79), and the
+  fault is planted against it (signoff/spolt.toml) and against core_dc_gain
+  (signoff/core.toml: 0.2 run-minutes for its four runs, where the same check through
+  `dc_gain` would take 40 runs).
+
+## The characterisation step's size (model)
+Seen: with 1.6 Vppd characterisation steps the agreement was 0.002078% (41.6 uV) at
+slow_cold (`signoff sim signoff/spolt.toml model`, the four corners, extracted core),
+within the row's 0.005% but over the plan's 30 uV budget (D13): the model extrapolates
+its slew from 1.6 to 2 V. With 1.8 Vppd steps (a dev copy of the bench, the four corners):
+0.001514% (30.3 uV) at slow_cold, 0.000763% at slow, 0.000138% at tt, 0.000100% at fast.
+What is left at slow_cold is mostly the transistors' own asymmetry: their rising and
+falling 2 Vppd steps read -0.006896% and +0.008362% at 40 ns, and the model, symmetric,
+reads 0.006848% for both; fitting each direction on its own (dev check on the same
+waveforms) predicted -0.005248% and +0.008787%, no closer. The bench uses 1.8 Vppd steps,
+still not the 2 Vppd steps it is compared on.

@@ -50,13 +50,13 @@ All are given in the parameter file, in SI units; `run_model.PARAM_NAMES` lists 
 | `T_K` | s | kick duration |
 | `KAPPA` | 1 (0 to 1) | kick: v_K = KAPPA * v_l, charge shared with the load that starts at v_l |
 | `SR` | V/s | slew rate |
-| `V_L` | V | error at which slewing ends |
+| `V_L` | V | error at which slewing ends (negative: the slew ends past v_T, an overshoot) |
 | `TAU1` | s | dominant closed-loop time constant, 1/(2*pi*beta*f_u) |
 | `A_D` | 1 | share of the linear-settling error in the booster doublet (either sign) |
 | `TAU_D` | s | time constant of the booster doublet |
 
 A parameter that is missing, unknown, given twice, not a finite number or out of its range
-(CS_F, SR, TAU1, TAU_D above 0; R_SRC_OHM, R_SW_OHM, NOISE_EXCESS, T_K, V_L at least 0;
+(CS_F, SR, TAU1, TAU_D above 0; R_SRC_OHM, R_SW_OHM, NOISE_EXCESS, T_K at least 0;
 KAPPA 0 to 1; NOISE_ON 0 or 1; TEMP_C above -273.15) stops the run with `$fatal`.
 
 ## Testbench and files
