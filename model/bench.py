@@ -33,8 +33,9 @@ seeded) for sndr_db and sfdr_db.
 
 Figures: settle_agreement_pct (|model - transistors| of the signed settling error at 40 ns,
 worst of the two steps, share of 2 V; nominal runs), model_settle_pct and tr_settle_pct
-(each one's worst), sndr_db and sfdr_db of the model's record, and the fitted parameters
-in readable units. model_params.txt, the waveforms and the model's records stay in
+(each one's worst), sndr_db and sfdr_db of the model's record, sfdr_quiet_db and
+thd_quiet_db of the same record with the noise off, and the fitted parameters in readable
+units. model_params.txt, the waveforms and the model's records stay in
 $SIGNOFF_DIR. Any failed simulation, fit or model run exits non-zero.
 """
 import math
@@ -323,6 +324,15 @@ def symmetric(fits):
     return out
 
 
+def model_record(params, fin, workdir, seed):
+    """The model's NREC held samples of a 2 Vppd sine at fin (the last NREC periods)."""
+    recs, _ = run_model.run(params, [f"sine 1.0 {fin:.9g} {NREC}"], workdir, seed=seed, wave=False)
+    held = np.asarray(recs.vout)[-NREC:]
+    if held.size != NREC:
+        raise BenchError(f"the model's record has {held.size} samples, not {NREC}")
+    return held
+
+
 def main():
     d = env("SIGNOFF_DIR")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -423,15 +433,18 @@ def main():
         print(f"model_settle_pct = {worst_m:.6f}")
         print(f"settle_agreement_pct = {agree:.6f}")
 
-    params_n = dict(params, NOISE_ON=1)
     fin = KBIN * FS / NREC
-    recs, _ = run_model.run(params_n, [f"sine 1.0 {fin:.9g} {NREC}"], mdir_rec, seed=nseed + 1, wave=False)
-    held_m = np.asarray(recs.vout)[-NREC:]
-    if held_m.size != NREC:
-        raise BenchError(f"the model's record has {held_m.size} samples, not {NREC}")
+    held_m = model_record(dict(params, NOISE_ON=1), fin, mdir_rec, nseed + 1)
     np.savetxt(os.path.join(d, "model_record.txt"), held_m, header="model/bench.py: the model's held samples, 497/1024 fs")
     print(f"sndr_db = {spectrum.sndr_db(held_m, KBIN):.3f}")
     print(f"sfdr_db = {spectrum.sfdr_dbc(held_m, KBIN):.3f}")
+    # the same record with the noise off: the distortion alone, to compare with the
+    # transistors' transient (whose devices are silent: `make sfdr1024`)
+    quiet = model_record(dict(params, NOISE_ON=0), fin, mdir_rec + "_quiet", nseed + 1)
+    np.savetxt(os.path.join(d, "model_record_quiet.txt"), quiet,
+               header="model/bench.py: the model's held samples, 497/1024 fs, noise off")
+    print(f"sfdr_quiet_db = {spectrum.sfdr_dbc(quiet, KBIN):.3f}")
+    print(f"thd_quiet_db = {spectrum.thd_db(quiet, KBIN):.3f}")
 
 
 if __name__ == "__main__":

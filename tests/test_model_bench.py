@@ -173,3 +173,20 @@ def test_symmetric_means_the_two_directions():
     assert bench.symmetric([dn, up]) == m
     with pytest.raises(bench.BenchError):
         bench.symmetric([up])
+
+
+def test_model_record_keeps_the_last_nrec_periods_and_fails_short(monkeypatch, tmp_path):
+    from model import run_model
+
+    def fake_run(params, stim, workdir, seed, wave=False):
+        n = int(stim[0].split()[3])
+        return run_model.Records(np.arange(n + 3), np.arange(n + 3) * 1e-7, np.arange(n + 3, dtype=float)), None
+    monkeypatch.setattr(run_model, "run", fake_run)
+    h = bench.model_record({}, 1e6, str(tmp_path), 1)
+    assert h.size == bench.NREC and h[0] == 3.0 and h[-1] == bench.NREC + 2
+
+    def short_run(params, stim, workdir, seed, wave=False):
+        return run_model.Records(np.arange(10), np.arange(10) * 1e-7, np.zeros(10)), None
+    monkeypatch.setattr(run_model, "run", short_run)
+    with pytest.raises(bench.BenchError):
+        bench.model_record({}, 1e6, str(tmp_path), 1)
