@@ -31,19 +31,25 @@ high-impedance nodes or adds its pole-zero doublets.
 benches).
 
 ## Results
-From `.ci/run` on a clean clone of commit 8f1c748 (2026-12-25, 14:31:21 to 14:52:55 UTC, an
-otherwise idle machine, 8 cores; its `signoff run signoff/spolt.toml`, verdict SIGNOFF
-OPEN: all that failed is on `signoff/pending`), copied from its
-`build/signoff/spolt/spec/table.md`. View: the core (`spolt_core`) is the drawn one,
-Magic's capacitance-only extraction with its fingers joined (`make extract`); the other
-leaves (bias_casc, sampler, cmfb_sc) are schematics, which is why signoff writes "on the
-schematic". "Where" names the worst corner or mismatch sample. The same run's `signoff run
-signoff/core.toml` passed (SIGNOFF PASS): DRC clean, LVS match, capacitance-only
-extraction of the core (23318 um2), its own DC gain row and the planted layout fault.
-Model rows wait for the real-number model. Outside this table, at corners the locked file
-does not hold (`make headroom`, docs/review.md "Recorded runs"), the DC gain is 82.99 dB at
-sf, 3.0 V, 85 C and the bias current 28.4 uA at ss, 3.6 V, 85 C with passives bcs: both on
-`signoff/pending`, with boost_n's input margin (67 mV at slow against the plan's 100 mV).
+From `.ci/run` on a clean clone of commit a907e3a (2026-12-25, 16:53:46 to 17:20:53 UTC, an
+otherwise idle machine, 8 cores; exit 0), copied from its
+`build/signoff/spolt/spec/table.md`. Both configurations signed off: `signoff run
+signoff/spolt.toml` and `signoff run signoff/core.toml` each ended SIGNOFF PASS. View: the
+core (`spolt_core`) is the drawn one, Magic's capacitance-only extraction with its fingers
+joined (`make extract`); the other leaves (bias_casc, sampler, cmfb_sc) are schematics,
+which is why signoff writes "on the schematic". The rows whose text begins "Model" and the
+SNDR stretch row are figures of the real-number model (`model/spolt.sv`) with the
+parameters fitted in the same run; model_agreement compares it with the transistors.
+"Where" names the worst corner or mismatch sample. The core's own run: DRC clean, LVS
+match, capacitance-only extraction (23318 um2), its DC gain row (90.30 dB worst) and both
+planted faults caught. The planted circuit faults of spolt.toml are caught too
+(boost_n_loads_swapped by booster_n_latch; boost_n_ref_five_fingers by model_gain_error,
+and in core.toml by core_dc_gain). What is not met stands in `signoff/pending` as the
+project's own rows: at corners the locked file does not hold (`make headroom`,
+docs/review.md "Recorded runs"), the DC gain is 82.99 dB at sf, 3.0 V, 85 C and the bias
+current 28.4 uA at ss, 3.6 V, 85 C with passives bcs; boost_n's input margin is 67 mV at
+slow against the plan's 100 mV; and the model's agreement at slow_cold, 30.3 uV, is 0.3 uV
+over the plan's 30 uV budget (the row's 100 uV is met).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,14 +61,14 @@ sf, 3.0 V, 85 C and the bias current 28.4 uA at ss, 3.6 V, 85 C with passives bc
 | SFDR at 2 Vppd, coherent input at 31/64 of the sample rate, 64-sample record, transistors | at least 70 | 95.378 | dBc | slow | 95.378 | 106.29 | met on the schematic |
 | Total differential output noise at 85 C, rms: estimate from .noise in hold plus sampled kT/C | at most 180 | 168.6 | uV | fast temp=85 | 156.41 | 168.6 | met on the schematic |
 | Supply power at typical, averaged over whole clock periods | at most 8 | 6.6441 | mW | tt | 6.6441 | 6.6441 | met on the schematic |
-| Model against transistors: difference of hold settling errors at 40 ns, share of the 2 Vppd step | at most 0.005 |  | % |  |  |  | not measured |
+| Model against transistors: difference of hold settling errors at 40 ns, share of the 2 Vppd step | at most 0.005 | 0.001514 | % | slow_cold | 0.0001 | 0.001514 | met on the schematic |
 | Bias start-up: from the supply reaching 90% until the bias current is within 2% of its final value | at most 2 | 0.82474 | us | slow_cold | 0.21341 | 0.82474 | met on the schematic |
 | Phase margin of the main common-mode loop (switched-capacitor CMFB) in the hold configuration | at least 45 | 82.89 | deg | slow | 82.89 | 85.51 | met on the schematic |
 | N-side booster common-mode gain below one, with no common-mode loop | at most 0 | -19.046 | dB | slow | -21.46 | -19.046 | met on the schematic |
 | P-side booster common-mode gain below one, with no common-mode loop | at most 0 | -16.544 | dB | slow | -31.976 | -16.544 | met on the schematic |
 | Differential output offset from mismatch, untrimmed (correlated double sampling removes it): sigma of 30 samples | no limit | 3.0484 | mV | tt, sigma of 30 samples | 3.0484 | 3.0484 | measured on the schematic (stretch) |
 | Stretch: DC differential gain at typical | at least 95 | 98.399 | dB | tt | 98.399 | 98.399 | met on the schematic (stretch) |
-| Stretch: SNDR of the model with mismatch, 1024-point record | at least 72 |  | dB |  |  |  | not measured (stretch) |
+| Stretch: SNDR of the model with mismatch, 1024-point record | at least 72 | 73.715 | dB | tt sample 2 | 73.715 | 74.207 | met on the schematic (stretch) |
 | D9: output CM against vocm at the first record of the sh bench | at most 5 | 0.1906 | mV | fast | 0.0328 | 0.1906 | met on the schematic |
 | D9: output CM against vocm at the first record of the settle bench, every corner with the settling row's mismatch samples | at most 5 | 3.2271 | mV | slow sample 1 | 0.0301 | 3.2271 | met on the schematic |
 | D9: output CM against vocm at the first record of the sfdr bench | at most 5 | 0.4695 | mV | slow_cold | 0.0082 | 0.4695 | met on the schematic |
@@ -72,8 +78,10 @@ sf, 3.0 V, 85 C and the bias current 28.4 uA at ss, 3.6 V, 85 C with passives bc
 | Second review, case 3: start-up from the forced zero-current state with the supply steady (a slow supply ramp must not be what starts the bias) | at most 2 | 0.82474 | us | slow_cold | 0.21341 | 0.82474 | met on the schematic |
 | Second review, case 4: what the next stage captures at ph2's fall against the held output at the end of hold, worst of 16 records | at most 1 | 0.3074 | LSB | fast | 0.1363 | 0.3074 | met on the schematic |
 | Whole-stage power-up: from the supply reaching 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV of vocm | at most 2 | 1.1979 | us | slow | 0.7979 | 1.1979 | met on the schematic |
+| Model: static gain error of the fitted transfer (finite loop gain and other static gain errors), within what 84 dB of DC gain allows at beta 0.79 | at most 80 | 48.06 | ppm | slow | 24.67 | 48.06 | met on the schematic |
 
-The core's layout (`make layout-png`): `docs/layout_core.png`.
+The datasheet, with its curves and the model's use: `docs/datasheet.md`. The core's layout
+(`make layout-png`): `docs/layout_core.png`.
 
 ## Use
 - `make sim`: the main job, the `sh` bench at the typical corner: the whole stage samples

@@ -29,7 +29,7 @@ result. Every result names its run and its view. The kinds of run:
 | D10 | slew too slow for a true 2 Vppd step | `settle` (waveform read) | signoff sim, tt, schematic core (before the drawn core): after the charge-sharing kick the output moves from -0.35 V to +0.89 V differential between 52 and 65 ns; within 0.01% of the final value 32 ns after ph2 rises |
 | D11 | start-up figure passes a dead bias | `startup`: 99 unless ibmon is within 30% of 20 uA and the start-up leg is below 1 uA; plus the forced zero-current run (case R3); `make startup-long` | CI run: startup_us 0.213 to 0.825 us (worst slow_cold), ibmon 15.3 to 20.4 uA, leg 0.11 to 0.40 uA. Recorded run (`make startup-long`, 2026-12-25): the 1 ms ramp and dips to 1.0, 0.5 and 0 V start the bias at all four locked corners within 2% before the supply is back at 90% |
 | D12 | noise undercounted | `noise` prints ota_uv, ktc_uv with beta and Cs measured in the deck (an estimate) | CI run, 85 C: total 156.4 to 168.6 uV (worst fast: OTA 120.9, kT/C 117.5 uV, beta 0.793, Cs 0.903 pF), against 180 (E3) |
-| D13 | model agreement below transient noise | `settle` states reltol 1e-5, vntol 1e-7, maxstep 50 ps; a recorded run 10 times tighter | recorded run, 2026-12-25, tt, on the circuits before the core's resizing (signoff sim of a copy of `settle` with reltol 1e-6, vntol 1e-8, abstol 1e-14, maxstep 5 ps; 32 min on one thread): step errors 0.001088% / 0.001115% against 0.001088% / 0.001116% with the bench's own tolerances: 0.02 uV apart, far inside 10 uV. Not re-run on the drawn core |
+| D13 | model agreement below transient noise | `settle` and the `model` bench's compared steps state reltol 1e-5, vntol 1e-7, maxstep 50 ps; recorded runs 10 times tighter; the `model` bench (row model_agreement) | CI run: settle_agreement_pct 0.000100% (fast) to 0.001514% (slow_cold), 2 to 30.3 uV against the row's 100 uV and the plan's error budget of 30 uV, which slow_cold misses by 0.3 uV (on `signoff/pending`; docs/notes.md, "The characterisation step's size"). Recorded run (section "Recorded runs"), on the drawn core at slow: the model bench's run 2 restarted from the same saved state with reltol 1e-6, vntol 1e-8, abstol 1e-14, maxstep 5 ps moves the two 2 Vppd steps' errors at 40 ns by 0.04 uV and the finals by at most 0.16 uV. Earlier, on the circuits before the core's resizing: `settle` tightened so at tt, 0.02 uV apart |
 | D14 | fixtures on floating nodes | `gain`, `loop`, `noise`: one 1 GH fixture on each of xp, xn, cmfb and (`loop`, `noise`) on each S5 gate of the replica; op printed beside the transient's value | CI run: every gain run's op within 10 mV (op_diff_mv); `loop`: cmfb's op equals the transient's end within 10 uV in hold and in sample at every corner (0.939 to 1.041 V); the solver is KLU since the sparse solver failed these transients' first step with the extracted core (docs/notes.md) |
 | R1 | plain CMOS S1 cannot reach 70 dBc near Nyquist | S1 is a bootstrapped NMOS; `sfdr` at every corner | CI run: 95.38 dBc worst (slow); see D2 |
 | R2 | CM loop never checked in ph1 | `loop` measures the CM loop in the sample configuration too; own row cm_phase_margin_sample | CI run: cm_pm hold 82.89 to 85.68 deg, sample 84.99 to 85.51 deg |
@@ -42,25 +42,56 @@ result. Every result names its run and its view. The kinds of run:
 | E5 | the stage's own power-up unmeasured (bias and CMFB wake-up about 1.7 to 1.9 us by hand at slow_cold) | `powerup`: the whole stage from the all-zero state through a 1 us supply ramp with the clocks running; own row powerup (2 us): from the supply at 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV | CI run: 0.80 us (fast) to 1.20 us (slow, slow_cold) |
 
 ## The CI run
-`.ci/run` on a clean clone of commit 8f1c748 with an empty HOME, 2026-12-25, 14:31:21 to
-14:52:55 UTC: 21.6 minutes of wall time on 8 cores, the machine otherwise idle; exit 0.
+`.ci/run` on a clean clone of commit a907e3a with an empty HOME, 2026-12-25, 16:53:46 to
+17:20:53 UTC: 27.1 minutes of wall time on 8 cores, the machine otherwise idle; exit 0
+(231 tests passed first).
 - `signoff run signoff/core.toml`: SIGNOFF PASS. DRC clean, LVS match, pex (capacitance
-  only, 1322 fF of wiring), core area 23318 um2; row core_dc_gain (the drawn core alone with
-  the bias block, 84 dB) 90.30 dB (slow) to 99.56 dB; the planted layout fault
-  cmfb_sink_drain_net is caught (LVS).
-- `signoff run signoff/spolt.toml`: SIGNOFF OPEN; 21 of 22 items of spec pass, the one open
-  is model_agreement (no model yet); the planted circuit fault boost_n_loads_swapped is
-  caught (booster_n_latch).
+  only), core area 23318 um2 (77.6 x 300.6 um); row core_dc_gain (the drawn core alone with
+  the bias block, 84 dB) 90.30 dB (slow) to 99.56 dB; both planted faults caught: the
+  layout fault cmfb_sink_drain_net (LVS) and the circuit fault boost_n_ref_five_fingers
+  (core_dc_gain 71.15 to 80.16 dB).
+- `signoff run signoff/spolt.toml`: SIGNOFF PASS; 23 of 23 items of spec pass (every locked
+  and project row met; the stretch rows printed); both planted circuit faults caught:
+  boost_n_loads_swapped (booster_n_latch) and boost_n_ref_five_fingers (model_gain_error,
+  133.0 to 340.6 ppm against 80 at the four corners).
 - Summed time of the simulations (from each run folder's first and last file times):
-  159.6 run-minutes: settle 57.6 (20 runs), gain 34.8 (41), offset 25.4 (30), sfdr 18.6
-  (4), powerup 8.1 (4), sh 7.3 (4), loop 3.5 (4), noise 3.0 (4), startup 0.3 (4), boost
-  0.3 (4), the circuit fault's runs 0.4 (5), core_gain 0.2 (4). The clean-clone run of
-  9a8d808 before the settle stimulus's fix (13:56:45 to 14:19:40 UTC) took 22.9 minutes and
-  170.1 run-minutes, with the same values but for the settling row's.
-- What made it fit: the stage's benches simulate the extracted core with its 386 fingers
-  joined into 33 devices (a `settle` run 167 s against 513 s, docs/notes.md), every bench
-  solves with KLU, and `settle` holds for 400 ns instead of 1 us (D4). No tolerance, sample
-  count or gate was changed.
+  192.3 run-minutes: settle 59.7 (20 runs), gain 33.9 (41), offset 22.6 (30), model 21.0
+  (9), sfdr 18.3 (4), powerup 7.7 (4), sh 6.9 (4), loop 3.6 (4), noise 3.2 (4), boost 0.3
+  (4), startup 0.3 (4); the planted faults' runs 14.2 (10: the model bench's four corners
+  13.8); signoff/core.toml 0.5. At 2 cores this is about 96 minutes of simulation, inside
+  CI's 120-minute limit with little room: the `model` bench's two runs (about 2.3 minutes
+  a corner) and its fault are what this run adds to the last one's 159.6 run-minutes.
+- The run before it, of commit 9efe20d (16:19:51 to 16:50:25 UTC, 30.6 minutes, with a
+  recorded run sharing the machine), gave the same row values; a907e3a only adds the
+  model's noise-free record (sfdr_quiet_db, thd_quiet_db).
+
+## The model against the transistors (CI run)
+The `model` bench (docs/benches.md) ran at the four corners and, for the SNDR stretch row,
+at tt with 5 mismatch samples; the view is the extracted core with the other blocks'
+schematics for its transistor runs, and the real-number model (model/spolt.sv, Icarus) with
+the parameters fitted in the same run.
+
+| Corner | transistors' settling at 40 ns (worst step) | model's | agreement (row 0.005%) | static gain error (row 80 ppm) | slew, model's slew | TAU1, f_cl | timed by the data | SNDR / SFDR of the model's 1024 points |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.000152% | 0.000014% | 0.000138% | 27.5 ppm | 109.2 V/us | 2.76 ns, 57.7 MHz | no | 73.85 / 92.11 dB |
+| slow | 0.009088% | 0.008620% | 0.000763% | 48.1 ppm | 108.4 V/us | 3.82 ns, 41.7 MHz | no | 73.48 / 91.76 dB |
+| fast | 0.000120% | 0.000191% | 0.000100% | 25.0 ppm | 108.1, 83.7 V/us | 1.97 ns, 81.0 MHz | yes | 74.49 / 92.75 dB |
+| slow_cold | 0.008362% | 0.006848% | 0.001514% | 24.7 ppm | 78.8 V/us | 3.21 ns, 49.7 MHz | no | 75.35 / 93.62 dB |
+
+With mismatch at tt (5 samples): SNDR 73.72 to 74.21 dB (row model_sndr_stretch, 72 dB,
+met), offsets -3.03 to +4.33 mV, static gain errors 27.6 to 31.8 ppm. The transistors'
+steps here are the settle bench's, restarted from a saved state (a check against the
+settle deck run whole: 0.01 uV apart, docs/notes.md), and the model's figures come from
+fits of other steps (1.8 Vppd), never of the 2 Vppd steps. The model's SNDR is set
+by its noise (kT/C of the measured Cs times 1.6, the excess of the noise bench's estimate);
+its distortion alone (the same record with the noise off) is compared with the transistors'
+1024-point record in "Recorded runs" below.
+
+Planted circuit fault boost_n_ref_five_fingers (tests/faults/): in the CI run it fails
+model_gain_error at the four corners (133.0 to 340.6 ppm against 80) and, in the run of
+signoff/core.toml, core_dc_gain at the four corners (71.1 to 80.2 dB against 84). Its
+choice and the variants tried are in docs/notes.md ("Choosing the circuit fault that moves
+the model").
 
 ## Operating points and waveforms read (2026-12-25, the landed stage before the corners work, schematic)
 - Operating points in hold, every corner without mismatch: a dev copy of `gain` (not
@@ -84,13 +115,14 @@ result. Every result names its run and its view. The kinds of run:
   (period 0) by about 0.5 a period to 3.7 mV at period 14, against the 3.1 mV static
   offset of the plain SC CMFB at tt.
 
-## Recorded runs: headroom and long start-up
+## Recorded runs
 Recorded make targets outside CI (`make check` does not run them; their configurations are
 in `benches/extra/`, not in `signoff/`). Each runs one `signoff sim` a case on 2 cores with
 `--samples 0` (no mismatch) and writes a summary: every row's value and signoff's status
 for that case, then everything each bench printed. A figure that misses its limit is
 recorded there; the target fails only when a run could not be made. The runs below are of
-commit 9985cea's circuits and benches with KLU (the circuits of the CI run), 2026-12-25.
+commit 9985cea's circuits and benches with KLU (the circuits of the CI run), 2026-12-25,
+but for the last two, which name their own.
 
 ### `make headroom` (D7, D8)
 `make headroom` ran `signoff sim benches/extra/headroom.toml boost startup gain loop
@@ -149,6 +181,39 @@ node itself (n_fn_v of `boost`, a branch copy) is at 0.562 to 0.949 V in the ten
 
 Not run at these cases: mismatch samples, and the sh, settle, sfdr, noise, offset and
 powerup benches.
+
+### `make sfdr1024`: the transistors' 1024-point spectrum at tt
+`make sfdr1024` ran `signoff sim benches/extra/sfdr1024.toml sfdr1024 --corner tt -j 2
+--samples 0` once (commit 7a36a52's deck with the circuits of the CI run), 2026-12-25
+15:29 to 16:28 UTC, 58.9 min on one core while other runs shared the machine; exit 0, 3 row
+values, none missed (build/sfdr1024/summary.md). View: the extracted core with the other
+leaves' schematics; no mismatch; the devices are silent in a transient, so this is the
+distortion alone. 2 Vppd at 497/1024 fs, 15 warm-up periods, then 1024 held samples:
+
+| Figure | transistors (this run) | model at tt, noise off (CI run, same fitted parameters) | model at tt, noise on (CI run) |
+|---|---|---|---|
+| SFDR | 108.43 dBc | 125.52 dBc | 92.11 dBc |
+| THD (harmonics 2 to 9) | -108.12 dB | -123.96 dB | |
+| SNDR | 103.69 dB | | 73.85 dB |
+| output CM at the first record | 0.0052 mV | | |
+
+The model's quiet SFDR of 125.5 dBc is its own floor at its 50 ps time step (the same figure
+at tt, slow_cold and two mismatch samples; model/README.md); at slow, where its fitted
+cubic is larger (H3 23.8 ppm), it reads 102.5 dBc. The model's distortion is its static
+cubic, fitted to held DC levels; near Nyquist the
+transistors distort about 16 dB more (the sampling network's signal-dependent time
+constant and the hold's dynamics, which the model does not carry). Both lie far below the
+noise (the model's SNDR with noise is set by kT/C), so the SNDR stretch row does not depend
+on it; a user who needs the distortion near Nyquist takes it from this run, not from the
+model.
+
+### The model bench's compared steps at 10 times the tolerances (D13)
+Run 2 of the `model` bench at slow (a run folder of the bench at commit 9efe20d's circuits,
+the extracted core), restarted from the same saved state (state.ic) with reltol 1e-6,
+vntol 1e-8, abstol 1e-14 and a 5 ps maximum step in place of 1e-5, 1e-7, 1e-13 and 50 ps:
+16:31 to 16:43 UTC, 11.3 min on one core. The two 2 Vppd steps' errors at 40 ns
+(-0.007857% / +0.009088%) moved by 0.04 uV, the 1.8 Vppd characterisation steps' by
+0.04 uV, and the finals by 0.10 to 0.16 uV: far inside the 30 uV budget.
 
 ### `make startup-long` (D11)
 `make startup-long` ran `signoff sim benches/extra/startup_long.toml startup_ramp_1ms

@@ -1,0 +1,194 @@
+# Spolt: 10 MS/s fully differential sample-and-hold, IHP SG13G2 (datasheet)
+
+Spolt is a fully differential switched-capacitor sample-and-hold for the shared 12-bit
+column-group ADC of a CMOS image sensor, in IHP SG13G2 with the 3.3 V `sg13_hv` MOS. It
+samples a 2 Vppd input at 10 MS/s onto 1 pF a side and settles to 0.025% of a 2 Vppd step
+within 40 ns while it drives a 2 pF next stage a side. It is transistor-level IP: the
+circuits are hand-written SPICE in `cir/`, the core amplifier is drawn (`layout/core.py`),
+and a real-number SystemVerilog model (`model/spolt.sv`) stands in for it in system
+benches.
+
+Every figure below names its run and its view: "extracted core" means the core amplifier
+(`spolt_core`: main OTA and both boosters) is Magic's capacitance-only extraction of its
+layout with the other blocks (bias, sampling network, CMFB) as schematics; "model" means
+the real-number model with the parameters fitted at that corner. The tables and curves come
+from `.ci/run` on a clean clone of commit a907e3a (2026-12-25, 16:53:46 to 17:20:53 UTC; its
+`signoff run signoff/spolt.toml` and `signoff run signoff/core.toml` both ended SIGNOFF
+PASS), called "the CI run" below.
+
+## Features
+- Flip-around sampling: one capacitor a side both samples and feeds back, so the hold
+  configuration's feedback factor is high (0.79 to 0.83 with the OTA's input capacitance)
+  and the closed-loop gain is one by construction.
+- Folded-cascode OTA, gain-boosted on both cascodes by differential-only boosters: modified
+  Lu-Wu stages with cross-coupled loads, whose common-mode gain is below one with no
+  common-mode loop of their own, so that no booster CMFB loads the high-impedance nodes.
+- Switched-capacitor CMFB of the main output with its reference from a replica of one half
+  of the OTA (the output CM is off vocm only by the replica's mismatch).
+- Bootstrapped input switches (constant on-resistance over the signal range).
+- Cascode bias from a constant-gm cell with start-up; every bias reference is one unit
+  finger of the devices it biases.
+- No logic: the user's clock supplies both phases.
+
+## Block diagram
+```
+            ph1, ph2 (from the user's clock: vdd levels)
+               |
+ inp ──── S1 (bootstrapped NMOS, ph1 delayed) ─┬─ Cs 1 pF ─┬─ xp ─┐         ┌─ outp ── next stage
+ inn ──── (same, n side)                       |           |      |         |
+                   S3 (CMOS, ph2 delayed) to outp   S2 (NMOS, ph1)  ota_fc  S4 (ph1) outp–outn
+                                                   to vcm_in ┌─────┴─────────┴──┐
+                                                             │ PMOS pair, fold  │
+                                       boost_n ── gcn / fn ──┤ N cascodes       │
+                                       boost_p ── gcp / fp ──┤ P cascodes       │
+                                       cmfb_sc ── cmfb ──────┤ N sinks (55%)    │
+                                       bias_casc ─ vb* ─────▶ all blocks, vcm_in, vocm
+```
+`spolt` (cir/spolt.sp) = `spolt_core` (drawn: `ota_fc` + `boost_n` + `boost_p`) + `cmfb_sc` +
+`bias_casc` + `sampler`. The interfaces between the blocks are in docs/blocks.md.
+
+## Pins
+The subcircuit `spolt vdd vss inp inn outp outn ph1 ph2`.
+
+| Pin | Direction | Level | Connects to |
+|---|---|---|---|
+| `vdd` | supply | 3.0 to 3.6 V | the analog supply; the stage draws about 2 mA (power below) |
+| `vss` | supply | 0 V | analog ground and substrate |
+| `inp`, `inn` | analog input | vdd/2 -+ 0.5 V a side (2 Vppd differential), common mode vdd/2 | the column buffer's outputs, up to 1 kohm a side (the benches use 1 kohm); sampled on Cs in ph1 through the bootstrapped S1 |
+| `outp`, `outn` | analog output | vdd/2 -+ 0.5 V a side in hold, common mode vocm = vdd/2 (made inside); shorted to each other in ph1 | the next stage's sampling capacitor, 2 pF a side through its own switch; the held value is valid at the end of ph2 |
+| `ph1` | digital input | 0 / vdd | sample phase: high 47 ns of the 100 ns period |
+| `ph2` | digital input | 0 / vdd | hold phase: high 47 ns, not overlapping ph1, 3 ns gaps |
+
+The bias, vocm (vdd/2) and the top-plate reference vcm_in (vdd/3) are made inside; there
+is no bias or reference pin.
+
+## Operating conditions
+| Condition | Range | Notes |
+|---|---|---|
+| Supply vdd | 3.0 to 3.6 V | corners at 3.0 V (slow, slow_cold) and 3.6 V (fast) |
+| Temperature | -40 to 85 C | |
+| Process | tt, ss, ff with resistors, capacitors and HBTs at their typical, wcs and bcs corners | the locked corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), fast (ff, 3.6 V, -40 C, bcs), slow_cold (ss, 3.0 V, -40 C, wcs) |
+| Sample rate | 10 MS/s | 100 ns period |
+| Phases | ph1 1 to 48 ns, ph2 51 to 98 ns of each period; 3 ns non-overlap; 0.2 ns edges through 100 ohm (as the benches drive them) | ph1 must not overlap ph2; the benches start with ph1 high and the supply up |
+| Source impedance | 1 kohm a side | the sampling time constant is about 1 ns against 47 ns of ph1 |
+| Load | 2 pF a side, sampled on its bottom plate at ph2's fall (the benches' replica, benches/inc/nextstage.sp) | reset to any level in ph1; a load reset to the opposite full scale is the worst 2 Vppd step |
+
+## Figures
+Every row of the specification and of the project, copied from the CI run's
+`build/signoff/spolt/spec/table.md`, with the view each figure comes from. signoff writes
+"on the schematic" for every row because the bias, sampling and CMFB blocks are schematics
+beside the extracted core. "Where" is the worst corner or mismatch sample; the corners are
+those of "Operating conditions".
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| Main function at typical: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1061 | LSB | tt | 0.1061 | 0.1061 | met on the schematic | extracted core, other blocks schematic |
+| Main function at every corner: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.2585 | LSB | slow | 0.0908 | 0.2585 | met on the schematic | extracted core, other blocks schematic |
+| DC differential gain, hold configuration, every corner with mismatch | at least 84 | 87.613 | dB | slow sample 4 | 87.613 | 116.05 | met on the schematic | extracted core, other blocks schematic |
+| Hold settling error at 40 ns, share of a 2 Vppd step, every corner with mismatch | at most 0.025 | 0.009125 | % | slow sample 1 | 1.5e-05 | 0.009125 | met on the schematic | extracted core, other blocks schematic |
+| Closed-loop phase margin of the differential loop in the hold configuration | at least 55 | 90.67 | deg | fast | 90.67 | 93.15 | met on the schematic | extracted core, other blocks schematic |
+| SFDR at 2 Vppd, coherent input at 31/64 of the sample rate, 64-sample record, transistors | at least 70 | 95.378 | dBc | slow | 95.378 | 106.29 | met on the schematic | extracted core, other blocks schematic |
+| Total differential output noise at 85 C, rms: estimate from .noise in hold plus sampled kT/C | at most 180 | 168.6 | uV | fast temp=85 | 156.41 | 168.6 | met on the schematic | extracted core, other blocks schematic |
+| Supply power at typical, averaged over whole clock periods | at most 8 | 6.6441 | mW | tt | 6.6441 | 6.6441 | met on the schematic | extracted core, other blocks schematic |
+| Model against transistors: difference of hold settling errors at 40 ns, share of the 2 Vppd step | at most 0.005 | 0.001514 | % | slow_cold | 0.0001 | 0.001514 | met on the schematic | model against the extracted core |
+| Bias start-up: from the supply reaching 90% until the bias current is within 2% of its final value | at most 2 | 0.82474 | us | slow_cold | 0.21341 | 0.82474 | met on the schematic | extracted core, other blocks schematic |
+| Phase margin of the main common-mode loop (switched-capacitor CMFB) in the hold configuration | at least 45 | 82.89 | deg | slow | 82.89 | 85.51 | met on the schematic | extracted core, other blocks schematic |
+| N-side booster common-mode gain below one, with no common-mode loop | at most 0 | -19.046 | dB | slow | -21.46 | -19.046 | met on the schematic | extracted core, other blocks schematic |
+| P-side booster common-mode gain below one, with no common-mode loop | at most 0 | -16.544 | dB | slow | -31.976 | -16.544 | met on the schematic | extracted core, other blocks schematic |
+| Differential output offset from mismatch, untrimmed (correlated double sampling removes it): sigma of 30 samples | no limit | 3.0484 | mV | tt, sigma of 30 samples | 3.0484 | 3.0484 | measured on the schematic (stretch) | extracted core, other blocks schematic |
+| Stretch: DC differential gain at typical | at least 95 | 98.399 | dB | tt | 98.399 | 98.399 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| Stretch: SNDR of the model with mismatch, 1024-point record | at least 72 | 73.715 | dB | tt sample 2 | 73.715 | 74.207 | met on the schematic (stretch) | model |
+| D9: output CM against vocm at the first record of the sh bench | at most 5 | 0.1906 | mV | fast | 0.0328 | 0.1906 | met on the schematic | extracted core, other blocks schematic |
+| D9: output CM against vocm at the first record of the settle bench, every corner with the settling row's mismatch samples | at most 5 | 3.2271 | mV | slow sample 1 | 0.0301 | 3.2271 | met on the schematic | extracted core, other blocks schematic |
+| D9: output CM against vocm at the first record of the sfdr bench | at most 5 | 0.4695 | mV | slow_cold | 0.0082 | 0.4695 | met on the schematic | extracted core, other blocks schematic |
+| D6: boost_n returns from a kick with a 3 sigma load skew (1 = no latch) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted core, other blocks schematic |
+| D6: boost_p returns from a kick with a 3 sigma load skew (1 = no latch) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted core, other blocks schematic |
+| Second review, case 2: CM loop phase margin in the sample configuration (S4 closed, S3 and S5 open), where the output load is over six times lighter | at least 45 | 84.99 | deg | slow_cold | 84.99 | 85.51 | met on the schematic | extracted core, other blocks schematic |
+| Second review, case 3: start-up from the forced zero-current state with the supply steady (a slow supply ramp must not be what starts the bias) | at most 2 | 0.82474 | us | slow_cold | 0.21341 | 0.82474 | met on the schematic | extracted core, other blocks schematic |
+| Second review, case 4: what the next stage captures at ph2's fall against the held output at the end of hold, worst of 16 records | at most 1 | 0.3074 | LSB | fast | 0.1363 | 0.3074 | met on the schematic | extracted core, other blocks schematic |
+| Whole-stage power-up: from the supply reaching 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV of vocm | at most 2 | 1.1979 | us | slow | 0.7979 | 1.1979 | met on the schematic | extracted core, other blocks schematic |
+| Model: static gain error of the fitted transfer (finite loop gain and other static gain errors), within what 84 dB of DC gain allows at beta 0.79 | at most 80 | 48.06 | ppm | slow | 24.67 | 48.06 | met on the schematic | model |
+
+The drawn core alone (signoff/core.toml, the CI run): DRC clean, LVS match, 77.6 x 300.6 um
+(23318 um2), capacitance-only extraction; open-loop DC gain with the bias block 90.30 dB
+(slow) to 99.56 dB (fast) against 84 dB.
+
+Main figures at a glance (CI run): hold settling error at 40 ns 0.009125% of a 2 Vppd step
+at worst (slow, mismatch sample 1) against 0.025%; DC gain 87.6 dB at worst (slow, with
+mismatch); SFDR 95.4 dBc at worst (slow, 64 points at 31/64 fs); output noise 168.6 uV rms
+at worst (fast corner at 85 C, an estimate, below); supply power 6.64 mW at tt (2.0 mA from
+3.3 V); power-up 1.20 us at worst; untrimmed output offset sigma 3.05 mV (30 mismatch
+samples at tt).
+
+## Curves
+Drawn by `docs/plots.py` from the folders of the CI run (the `make sfdr1024` curve from its
+own run, named on it); each names its run, corners and view.
+
+Hold settling of the two 2 Vppd steps at the corner where the transistors' error at 40 ns
+is worst (slow), transistors (extracted core) and model, against the 0.025% band:
+
+![Settling of the 2 Vppd steps](settle_steps.png)
+
+Spectra of held samples: the transistors' 64-point record of the `sfdr` bench at the
+corner with the lowest SFDR (slow), and the model's 1024-point record at tt with its noise
+beside the transistors' 1024-point record at tt (`make sfdr1024`: devices are silent in a
+transient, so that curve is the distortion alone):
+
+![Spectra](spectrum.png)
+
+Loop gains of the differential loop and of the CMFB loop (hold and sample configurations)
+at the four corners, from the `loop` bench (Middlebrook's double injection):
+
+![Loop gains](loops.png)
+
+Whole-stage power-up (bias start-up and CMFB wake-up together) through a 1 us supply ramp
+with the clocks running, at the four corners (`powerup` bench):
+
+![Power-up](powerup.png)
+
+The noise figure in the table is an estimate: ngspice has no periodic noise analysis and
+its devices are silent in a transient, so the `noise` bench adds the hold phase's .noise
+(integrated to 10 GHz, at 85 C) to the sampled kT/C of Cs with the feedback factor and Cs
+measured in its deck.
+
+## The real-number model
+`model/spolt.sv` (module `spolt_model`, Icarus `iverilog -g2012`) behaves as the stage does
+at one corner and mismatch sample, with the parameters that the `model` bench fits there
+(each run folder's `model_params.txt`): sampling through the source and switch resistance
+onto Cs with seeded kT/C noise (times a fixed excess of 1.6 for the hold-phase noise), the
+static transfer as a cubic (offset, gain error, even and odd order), the hold step as a
+kick from the load's charge, a slew, then the dominant closed-loop pole and the booster
+doublet. Its equations and parameters are in model/README.md; the bench that fits it is
+model/bench.py (docs/benches.md, `model`). What it leaves out: the output common mode, the
+supply, and any ringing at the end of the slew (where the transistors ring, as at the fast
+corner, the model is timed by the data and skips the ring).
+
+## Layout
+The core amplifier (`spolt_core`: main OTA and both boosters) is drawn by one KLayout
+script from the kit's PCells (`make layout`): a common-centroid interdigitated input pair
+with dummies, interdigitated sink, source, cascode and booster pairs, guard rings. The
+other blocks are schematics (their wiring is estimated in cir/spolt.sp).
+
+![Layout of spolt_core](layout_core.png)
+
+## Not met
+What stands in `signoff/pending` (none of it is a row of the locked specification: every
+locked row is met in the CI run):
+- boost_n's input V_DS - V_DSsat is 67 mV at slow (CI run) and -3.1 mV at sf, 3.0 V, 85 C
+  (`make headroom`) against the plan's 100 mV; its differential gain is 25.9 dB at slow
+  against the plan's 30 dB. Three attempts are recorded in docs/notes.md; the level shift
+  that the analysis points to is not built.
+- At sf, 3.0 V, 85 C, a corner outside the locked ones, the DC gain is 82.99 dB against
+  84 dB (`make headroom`, no mismatch), from the same booster margin.
+- At ss, 3.6 V, 85 C with resistors and capacitors at bcs (outside the locked corners), the
+  bias current ends at 28.4 uA, outside 20 uA +-30%, so the start-up figure reads its
+  sentinel (`make headroom`).
+- The model's agreement with the transistors at slow_cold is 30.3 uV (0.001514% of the
+  step), within the row's 100 uV but 0.3 uV over the plan's 30 uV error budget.
+
+Known limits of the model (model/README.md): no output common mode, no supply; its
+distortion is the static cubic of held DC levels, while near Nyquist the transistors
+distort more (1024 points at 497/1024 fs at tt: THD -108.1 dB for the transistors against
+-124.0 dB for the model with its noise off; both far below the noise, docs/review.md
+"Recorded runs"); at the fast corner, where the transistors' slew ends in a ring, the
+model is timed by the data and skips the ring.
