@@ -36,7 +36,7 @@ review of the landed stage, each a row of `docs/review.md`.
 | `powerup` | the whole stage from the all-zero state with a 1 us supply ramp and the clocks running (E5) | `powerup_us` (powerup) |
 | `boost` | each booster (its schematic, `cir/boost_n.sp` and `cir/boost_p.sp`: the drawn core's extraction holds the boosters wired into the OTA, so this bench cannot take them from it) around copies of the branch it boosts: diff and CM gain, input V_DS - V_DSsat margins (D1, D7), the local loop, and a kick-and-release test with a 3 sigma load skew made in the bench (D6) | `n_cm_gain_db`, `p_cm_gain_db` (booster CM gains), `n_kick_ok`, `p_kick_ok` (booster latch rows) |
 | `offset` | zero input held; 30 mismatch samples | `offset_mv` (output_offset, reported) |
-| `model` | a `command` bench (`model/bench.py`) over the four leaves: run 1 (the sh/sfdr tolerances) warms the stage up for 12 periods, holds 7 static levels (-1 to +1 V, 100 ns holds) and a copy of Cs under a ramp, and saves every node's voltage 90 ns into its last period; run 2 (the settle tolerances) restarts from that state with `.ic` and applies two 1.8 Vppd characterisation steps (rising and falling), a 50 mV step, and, at nominal runs only, the settle bench's two 2 Vppd steps (400 ns holds). The fits (`meas/modelfit.py`) give the static cubic (offset, gain error, H2, H3) from the levels and the kick, slew, dominant pole and doublet from the 1.8 Vppd steps (never from the 2 Vppd steps they are compared with); the model (`model/spolt.sv`, Icarus) then runs the same period list and a 1024-point record at 497/1024 fs (2 Vppd, kT/C noise seeded from the run's sample) | `settle_agreement_pct`: worst over the two 2 Vppd steps of \|e_model - e_transistors\|, each e the signed settle error at 40 ns, share of 2 V (model_agreement; nominal runs); `tr_settle_pct`, `model_settle_pct`; `sndr_db`, `sfdr_db` of the model's record (model_sndr_stretch, with its 5 mismatch samples); the fitted parameters in readable units |
+| `model` | a `command` bench (`model/bench.py`) over the four leaves: run 1 (the sh/sfdr tolerances) warms the stage up for 12 periods, holds 7 static levels (-1 to +1 V, 100 ns holds) and a copy of Cs under a ramp, and saves every node's voltage 90 ns into its last period; run 2 (the settle tolerances) restarts from that state with `.ic` and applies two 1.8 Vppd characterisation steps (rising and falling), a 50 mV step, and, at nominal runs only, the settle bench's two 2 Vppd steps (400 ns holds). The fits (`meas/modelfit.py`) give the static cubic (offset, gain error, H2, H3) from the levels and the kick, slew, dominant pole and doublet from the 1.8 Vppd steps (never from the 2 Vppd steps they are compared with); the model (`model/spolt.sv`, Icarus) then runs the same period list and a 1024-point record at 497/1024 fs (2 Vppd, kT/C noise seeded from the run's sample) | `settle_agreement_pct`: worst over the two 2 Vppd steps of \|e_model - e_transistors\|, each e the signed settle error at 40 ns, share of 2 V (model_agreement; nominal runs); `tr_settle_pct`, `model_settle_pct`; `sndr_db`, `sfdr_db` of the model's record (model_sndr_stretch, with its 5 mismatch samples at tt), `sfdr_quiet_db`, `thd_quiet_db` of the same record with the noise off; `static_gain_err_ppm`, the fitted static gain error (model_gain_error); the fitted parameters in readable units |
 
 ## Budgets the benches are read against
 From "Spolt: architecture and budgets", section "Budgets", with this design's values

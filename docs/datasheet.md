@@ -28,7 +28,9 @@ PASS), called "the CI run" below.
 - Bootstrapped input switches (constant on-resistance over the signal range).
 - Cascode bias from a constant-gm cell with start-up; every bias reference is one unit
   finger of the devices it biases.
-- No logic: the user's clock supplies both phases.
+- No logic: the user's clock supplies both phases. There is therefore no digital flow: the
+  kit's OpenROAD flow has nothing to synthesise, place or route, and no logic bench or
+  logic fault applies.
 
 ## Block diagram
 ```

@@ -23,6 +23,7 @@ Ports: `ph1`, `ph2` (the user's phases), `vin` (differential input source voltag
   - kick, `0 <= t < T_K`: `v = v_K * t / T_K`, `v_K = KAPPA * v_l`
   - slew, `T_K <= t < t_L`: `v = v_K + sign(v_T - v_K) * SR * (t - T_K)`, with
     `t_L = T_K + (|v_T - v_K| - V_L) / SR` when `|v_T - v_K| > V_L`, else `t_L = T_K`
+    (V_L < 0: the slew ends |V_L| past v_T, an overshoot that then decays)
   - linear settling, `t >= t_L`:
     `v = v_T - e_L*((1 - A_D)*exp(-(t - t_L)/TAU1) + A_D*exp(-(t - t_L)/TAU_D))`,
     `e_L = v_T - v(t_L)`
@@ -81,7 +82,10 @@ TAU_S = 1.1 ns and H3 = 4e-3: 4.4 s at 50 ps, 23.9 s at 10 ps
 5.5 uV, a linear effect of the input's staircase (a shift of about 0.2 ps of the sampling
 instant), and SFDR and SNDR agree to 1e-5 dB (59.98 dB both). Step inputs and the hold
 waveform do not depend on the step. The waveform step must be a multiple of the time step
-(the testbench stops otherwise).
+(the testbench stops otherwise). With the parameters the `model` bench fits, the
+noise-free 1024-point record reads an SFDR of 125.5 dBc wherever the fitted cubic is
+smaller than that (tt, slow_cold and two mismatch samples in the CI run of docs/review.md):
+that is the floor of the 50 ps staircase, not a figure of the stage.
 
 ## Running it
 From the repository root:
@@ -122,6 +126,13 @@ not simulated with Verilator.
   so the model makes no sampling distortion from the switches.
 - Noise other than the sampled noise of Cs, scaled by NOISE_EXCESS (the OTA's noise in hold
   is in that factor only as a total); clock jitter.
-- One slew rate for both directions; the kick depends on the load's level only; the hold
-  starts from vout = 0 (S4's reset), with no memory of the last hold.
+- One slew rate for both directions (the bench takes the mean of the rising and falling
+  steps' fits); the kick depends on the load's level only; the hold starts from vout = 0
+  (S4's reset), with no memory of the last hold.
+- A ring at the end of the slew: where the transistors' output passes its final value after
+  the slew (the fast corner), the bench times the model by the data (its SR is then the
+  mean rate to the last lobe's peak, and V_L may be negative: the slew ends past v_T and
+  the overshoot decays), so the model meets the transistors after the ring, not in it.
+- Sampling distortion: near Nyquist the transistors distort more than the fitted static
+  cubic says (docs/review.md, "Recorded runs", `make sfdr1024`).
 - The next stage is not modelled: the testbench reads vout at ph2's fall.
