@@ -56,8 +56,8 @@ The subcircuit `spolt vdd vss inp inn outp outn ph1 ph2`.
 |---|---|---|---|
 | `vdd` | supply | 3.0 to 3.6 V | the analog supply; the stage draws about 2 mA (power below) |
 | `vss` | supply | 0 V | analog ground and substrate |
-| `inp`, `inn` | analog input | vdd/2 -+ 0.5 V a side (2 Vppd differential), common mode vdd/2 | the column buffer's outputs, up to 1 kohm a side (the benches use 1 kohm); sampled on Cs in ph1 through the bootstrapped S1 |
-| `outp`, `outn` | analog output | vdd/2 -+ 0.5 V a side in hold, common mode vocm = vdd/2 (made inside); shorted to each other in ph1 | the next stage's sampling capacitor, 2 pF a side through its own switch; the held value is valid at the end of ph2 |
+| `inp`, `inn` | analog input | vdd/2 -+ 0.5 V a side (2 Vppd differential), common mode vdd/2 | the column buffer's outputs, 1 kohm a side (the source impedance of the specification and of every bench; others are not characterised); sampled on Cs in ph1 through the bootstrapped S1 |
+| `outp`, `outn` | analog output | vdd/2 -+ 0.5 V a side in hold, common mode vocm = vdd/2 (made inside); shorted to each other in ph1 | the next stage's sampling capacitor, 2 pF a side through its own switch; the held value is within 0.025% of a 2 Vppd step 40 ns after ph2 rises, and the next stage captures it at ph2's fall |
 | `ph1` | digital input | 0 / vdd | sample phase: high 47 ns of the 100 ns period |
 | `ph2` | digital input | 0 / vdd | hold phase: high 47 ns, not overlapping ph1, 3 ns gaps |
 
