@@ -105,6 +105,9 @@ The datasheet, with its curves and the model's use: `docs/datasheet.md`. The cor
   SFDR, SNDR and THD in `build/sfdr1024/summary.md`, the held samples in the run folder's
   `held_1024.txt`.
 - `make stim`: regenerates the benches' generated stimulus (`benches/gen_stim.py`).
+- `python3 docs/plots.py --spec build/signoff/spolt/spec --run "LABEL" [--rec1024
+  build/sfdr1024/tt/spec/sfdr1024/tt/held_1024.txt --rec1024-run "LABEL"] --out docs/`:
+  redraws the datasheet's curves from a whole `signoff run` (each curve names the run).
 
 ## Tools
 - `signoff`, the project's sign-off command (installed on the machine; `signoff help`),
