@@ -13,9 +13,7 @@ Four PNG files of 700 x 450 px are written into the --out folder:
   error at 40 ns is the worst of the nominal `model` runs (step_up_tr_pct and
   step_down_tr_pct of their command.log; --model-corners narrows the corners, and the
   figure lists those it compared), with the 0.025% band of a 2 V step and the 40 ns read
-  instant. A run made before the bench kept model_steps/ has no model waveform: its model
-  curve is then the model's equations (meas/modelfit.py model_waveform) with the run's
-  model_params.txt, and the figure says so.
+  instant.
 - spectrum.png: the transistors' 64-point spectrum of the `sfdr` bench at the corner of
   lowest SFDR, and the model's 1024-point spectrum of the `model` bench at tt
   (model_record.txt); with --rec1024, also the transistors' 1024-point spectrum of a
@@ -55,7 +53,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from meas import loop_post, loopgain, modelfit, powerup_post, sfdr1024_post, sfdr_post, spectrum  # noqa: E402
+from meas import loop_post, loopgain, powerup_post, sfdr1024_post, sfdr_post, spectrum  # noqa: E402
 from meas.sinefit import LSB_V  # noqa: E402
 from meas.wave import MeasError, read_wrdata, sample_at  # noqa: E402
 from model import bench, run_model, timeline  # noqa: E402
@@ -179,63 +177,21 @@ def worst_settle_corner(spec, names):
 
 
 def model_step_waves(d, per, idx):
-    """The model's hold waveforms {global period index: (t, v)} of the two steps, read as
-    model/run_model.py's run_files reads them, from model_steps/ (stim.txt, wave.txt); None
-    when the run has no model_steps folder (runs made before the bench kept it)."""
-    md = os.path.join(d, "model_steps")
-    if not os.path.isdir(md):
-        return None
+    """The model's hold waveforms {global period index: (t, v)} of the two steps, read from
+    model_steps/ (stim.txt, wave.txt) by model/run_model.py's own readers."""
+    md = need_dir(os.path.join(d, "model_steps"), "the model's step run")
     stim = need_file(os.path.join(md, "stim.txt"), "the model's period list")
     wave = need_file(os.path.join(md, "wave.txt"), "the model's hold waveforms")
     first = idx["levels"][0]
-    holds = run_model._stim_holds(stim)
+    holds = run_model.stim_holds(stim)
     want = [p.hold * 1e9 for p in per[first:]]
     if len(holds) != len(want) or not np.allclose(holds, want, rtol=0, atol=1e-6):
         raise PlotError(f"{stim}: not the period list of model/bench.py from its first level")
-    rows = run_model._read_rows(wave, 3, "waveform")
-    out = {}
-    for k in idx["steps"]:
-        sel = np.array([r[1:] for r in rows if r[0] == k - first])
-        if sel.size == 0:
-            raise PlotError(f"{wave}: no waveform for period {k - first} (a 2 Vppd step)")
-        if np.any(np.diff(sel[:, 0]) <= 0):
-            raise PlotError(f"{wave}: period {k - first}: time not increasing")
-        out[k] = (sel[:, 0], sel[:, 1])
-    return out
-
-
-def read_params(path):
-    """The model's parameters from model_params.txt (NAME = value lines, # comments)."""
-    need_file(path, "the model's fitted parameters")
-    p = {}
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            s = line.split("#", 1)[0].strip()
-            if not s:
-                continue
-            m = re.match(r"^(\w+)\s*=\s*(\S+)$", s)
-            try:
-                p[m.group(1)] = float(m.group(2))
-            except (AttributeError, ValueError):
-                raise PlotError(f"{path}:{n}: unparsed line: {line.strip()!r}")
-    missing = [k for k in modelfit.PARAM_NAMES if k not in p]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
-    return p
-
-
-def model_equation_waves(d, per, idx, step=50e-12):
-    """Fallback for runs without model_steps/: the model's hold of each step from its
-    equations (meas/modelfit.py model_waveform) and the run's fitted parameters, on the
-    testbench's 50 ps step. The sampled input is the period's vin (the sampling RC settles
-    for 40 time constants in ph1) and the load's level its vrst, as model/bench.py feeds
-    the testbench; the noise is off, as in the bench's step run."""
-    p = read_params(os.path.join(d, "model_params.txt"))
-    out = {}
-    for k in idx["steps"]:
-        t = np.arange(0.0, per[k].hold + step / 2, step)
-        out[k] = (t, modelfit.model_waveform(t, p, per[k].vin, per[k].vrst))
-    return out
+    try:
+        waves = run_model.read_waves(wave, holds)
+    except run_model.ModelError as e:
+        raise PlotError(str(e))
+    return {k: waves[k - first] for k in idx["steps"]}
 
 
 def load_settle(spec, names, table):
@@ -247,9 +203,6 @@ def load_settle(spec, names, table):
     t_end = timeline.starts(per)[0][idx["save"]] + bench.T_SAVE    # run 2's time 0
     t2, (op, on, _) = read_wrdata(need_file(os.path.join(d, "run2_wave.txt"), "run 2's waveforms"), 3)
     waves = model_step_waves(d, per, idx)
-    from_equations = waves is None
-    if from_equations:
-        waves = model_equation_waves(d, per, idx)
     steps = []
     for k, s in zip(idx["steps"], STEP_NAMES):
         tt, vt, _ = bench.hold_record(t2, op - on, per, k, t_end)
@@ -258,27 +211,21 @@ def load_settle(spec, names, table):
         if abs(e_t - log[f"step_{s}_tr_pct"]) > LOG_TOL_PCT:
             raise PlotError(f"{d}: the transistors' step {s} reads {e_t:.6f}% from run2_wave.txt, "
                             f"the run logged {log[f'step_{s}_tr_pct']:.6f}%")
-        if not from_equations and abs(e_m - log[f"step_{s}_model_pct"]) > LOG_TOL_PCT:
+        if abs(e_m - log[f"step_{s}_model_pct"]) > LOG_TOL_PCT:
             raise PlotError(f"{d}: the model's step {s} reads {e_m:.6f}% from model_steps/wave.txt, "
                             f"the run logged {log[f'step_{s}_model_pct']:.6f}%")
         steps.append({"name": s, "vin": per[k].vin, "vload": per[k].vrst,
                       "tr": (tt, np.abs(vt - vt[-1]), e_t),
                       "model": (tm, np.abs(vm - vm[-1]), e_m)})
-    if from_equations:
-        diffs = ", ".join("{} {:+.2e}%".format(st["name"], st["model"][2] - log[f"step_{st['name']}_model_pct"])
-                          for st in steps)
-        print(f"plots: note: {d} has no model_steps/: the model's curves are its equations "
-              f"(meas/modelfit.py) with model_params.txt; at 40 ns they differ from the logged "
-              f"model errors by {diffs}", file=sys.stderr)
     return {"corner": corner, "worst": worst, "names": list(names), "steps": steps,
-            "view": view_of(d), "from_equations": from_equations, "table": table}
+            "view": view_of(d), "table": table}
 
 
 # ---------------------------------------------------------------- spectra
 def dbc(x, k):
     """(f/fs, power of each bin of the one-sided spectrum over the tone's, dB), DC left out;
     the record's checks and powers are meas/spectrum.py's."""
-    p = spectrum._bins(x, k)
+    p = spectrum.bin_powers(x, k)
     n = np.asarray(x).size
     floor = p[k] * 1e-25
     return np.arange(1, p.size) / n, 10 * np.log10(np.maximum(p[1:], floor) / p[k])
@@ -424,7 +371,7 @@ def _save(fig, plt, path):
 def draw_settle(plt, s, label):
     fig, ax = plt.subplots(figsize=SIZE_IN)
     table = s["table"]
-    mlabel = "model (its equations with model_params.txt)" if s["from_equations"] else "model"
+    mlabel = "model"
     for st, col in zip(s["steps"], COLORS):
         name = f"to {st['vin']:+g} V, load at {st['vload']:+g} V"
         for key, ls, who in (("tr", "-", "transistors"), ("model", "--", mlabel)):
@@ -445,9 +392,7 @@ def draw_settle(plt, s, label):
     ax.grid(True, which="major", lw=0.3)
     ax.legend(loc="upper right", bbox_to_anchor=(1.0, 0.92))
     worst = ", ".join(f"{c} {s['worst'][c]:.5f}%" for c in s["names"])
-    model = ("the real-number model with the parameters fitted in this run, its curves from the "
-             "model's equations (meas/modelfit.py): this run kept no model waveform"
-             if s["from_equations"] else "the real-number model with the parameters fitted in this run")
+    model = "the real-number model with the parameters fitted in this run"
     n = _title(fig, "Hold settling of the model bench's two 2 Vppd steps (400 ns holds): transistors solid, "
                     "model dashed",
                label, f"Corner {corner_text(s['corner'], table)}: the worst transistor settling error at 40 ns "

@@ -23,6 +23,7 @@ import math
 
 import numpy as np
 
+from . import settle
 from .wave import MeasError, sample_at
 
 PARAM_NAMES = ("VOS", "E_LIN", "H2", "H3", "T_K", "KAPPA", "SR", "V_L", "TAU1", "A_D", "TAU_D")
@@ -559,8 +560,9 @@ def fit_small_step(t, v, v_final, t_rise, offset=SMALL_STEP_OFFSET, floor=TAIL_F
 
 
 def settling_error_pct(t, v, t_rise, v_final, step_v=2.0, t_read=40e-9):
-    """|v(t_rise + t_read) - v_final| / step_v * 100: the hold settling error in percent of
-    the step (2 Vppd), v linearly interpolated. The figure the bench compares between the
+    """|v(t_rise + t_read) - v_final| / step_v * 100 (meas/settle.py, the settle bench's
+    formula): the hold settling error in percent of the step (2 Vppd), v linearly
+    interpolated. The figure the bench compares between the
     model and the transistors. Raises MeasError on a read time outside the record, a
     garbled record, or a step_v that is not positive."""
     t, v = _record(t, v)
@@ -569,4 +571,4 @@ def settling_error_pct(t, v, t_rise, v_final, step_v=2.0, t_read=40e-9):
     if step_v <= 0:
         raise MeasError("step_v must be positive")
     v_r = sample_at(t, v, [t_rise + t_read])[0]
-    return abs(v_r - v_final) / step_v * 100.0
+    return settle.step_error_pct(v_r, v_final, step_v)

@@ -14,8 +14,9 @@ STEP_V = 2.0
 SENTINEL = 100.0
 
 
-def step_error_pct(v40, vfinal):
-    return abs(v40 - vfinal) / STEP_V * 100.0
+def step_error_pct(v40, vfinal, step_v=STEP_V):
+    """|v(40 ns) - v(final)| in percent of the step (2 Vppd)."""
+    return abs(v40 - vfinal) / step_v * 100.0
 
 
 def settle_figure(steps, out_min=0.9, out_max=2.1, final_tol=1e-3):

@@ -13,7 +13,9 @@ import numpy as np
 from .wave import MeasError
 
 
-def _bins(x, k):
+def bin_powers(x, k):
+    """Power of each bin of the one-sided spectrum of a checked coherent record (MeasError
+    on a short, non-finite or non-coherent record, or no tone)."""
     x = np.asarray(x, dtype=float)
     n = x.size
     if n < 8:
@@ -32,7 +34,7 @@ def _bins(x, k):
 
 def sfdr_dbc(x, k):
     """Tone power over the largest spur (any bin but DC and the tone), in dBc."""
-    p = _bins(x, k)
+    p = bin_powers(x, k)
     spur = np.delete(p, [0, k])
     worst = float(np.max(spur))
     if worst <= 0:
@@ -42,7 +44,7 @@ def sfdr_dbc(x, k):
 
 def sndr_db(x, k):
     """Tone power over all other power (DC excluded), in dB."""
-    p = _bins(x, k)
+    p = bin_powers(x, k)
     rest = float(np.sum(np.delete(p, [0, k])))
     if rest <= 0:
         rest = p[k] * 1e-30
@@ -71,7 +73,7 @@ def thd_db(x, k, hmax=9):
     """Power of harmonics 2..hmax over the tone's, in dB (negative: below the tone).
 
     Each bin is counted once where two harmonics alias to the same bin."""
-    p = _bins(x, k)
+    p = bin_powers(x, k)
     bins = sorted(set(harmonic_bins(np.asarray(x).size, k, hmax).values()))
     harm = float(np.sum(p[bins]))
     if harm <= 0:

@@ -102,7 +102,9 @@ def format_params(params):
     return "\n".join(lines) + "\n"
 
 
-def _read_rows(path, ncol, what):
+def read_rows(path, ncol, what):
+    """Rows `index value ...` of a file the testbench wrote (ncol columns); ModelError on a
+    missing file, a row of another width, an unparsed or non-finite value."""
     if not os.path.isfile(path):
         raise ModelError(f"the run wrote no {what} file {path}")
     rows = []
@@ -124,7 +126,7 @@ def _read_rows(path, ncol, what):
     return rows
 
 
-def _stim_holds(stim_path):
+def stim_holds(stim_path):
     """Hold [ns] of each period of a stimulus file, as tb_spolt.sv reads it."""
     holds = []
     with open(stim_path) as f:
@@ -162,8 +164,8 @@ def run_files(params_path, stim_path, workdir, seed, wave=False):
         cmd.append(f"+wave={wave_path}")
     _call(cmd, "vvp (spolt_model)")
 
-    holds = _stim_holds(stim_path)   # the run has read it: it exists and parses
-    rows = _read_rows(out_path, 3, "output")
+    holds = stim_holds(stim_path)   # the run has read it: it exists and parses
+    rows = read_rows(out_path, 3, "output")
     if not rows:
         raise ModelError(f"{out_path}: empty")
     if [r[0] for r in rows] != list(range(len(holds))):
@@ -172,23 +174,30 @@ def run_files(params_path, stim_path, workdir, seed, wave=False):
     arr = np.array([r[1:] for r in rows])
     records = Records(np.arange(len(rows)), arr[:, 0], arr[:, 1])
 
-    waves = None
-    if wave:
-        long_holds = [i for i, h in enumerate(holds) if h > WAVE_MIN_HOLD_NS]
-        wrows = _read_rows(wave_path, 3, "waveform")
-        waves = {}
-        for i in long_holds:
-            sel = np.array([r[1:] for r in wrows if r[0] == i])
-            if sel.size == 0:
-                raise ModelError(f"{wave_path}: no waveform for period {i} (hold "
-                                 f"{holds[i]} ns)")
-            if np.any(np.diff(sel[:, 0]) <= 0):
-                raise ModelError(f"{wave_path}: period {i}: time not increasing")
-            waves[i] = (sel[:, 0], sel[:, 1])
-        extra = {r[0] for r in wrows} - set(long_holds)
-        if extra:
-            raise ModelError(f"{wave_path}: waveform of periods {sorted(extra)} not asked for")
+    waves = read_waves(wave_path, holds) if wave else None
     return records, waves
+
+
+def read_waves(wave_path, holds):
+    """{period index: (t since ph2's rise [s], vout [V])} from the testbench's waveform file,
+    for every period whose hold (holds, ns, as stim_holds reads them) is longer than 100 ns;
+    ModelError when one is missing, its time does not increase, or a period is there that
+    was not asked for."""
+    long_holds = [i for i, h in enumerate(holds) if h > WAVE_MIN_HOLD_NS]
+    wrows = read_rows(wave_path, 3, "waveform")
+    waves = {}
+    for i in long_holds:
+        sel = np.array([r[1:] for r in wrows if r[0] == i])
+        if sel.size == 0:
+            raise ModelError(f"{wave_path}: no waveform for period {i} (hold "
+                             f"{holds[i]} ns)")
+        if np.any(np.diff(sel[:, 0]) <= 0):
+            raise ModelError(f"{wave_path}: period {i}: time not increasing")
+        waves[i] = (sel[:, 0], sel[:, 1])
+    extra = {r[0] for r in wrows} - set(long_holds)
+    if extra:
+        raise ModelError(f"{wave_path}: waveform of periods {sorted(extra)} not asked for")
+    return waves
 
 
 def run(params, stim_lines, workdir, seed, wave=False):

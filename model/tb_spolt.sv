@@ -85,8 +85,25 @@ module tb_spolt;
     if (s != "") ok = $sscanf(s, "%f%s", v, rest) == 1 && v == v && v - v == 0.0;
   endtask
 
+  // The next line of a file that holds something: trimmed, blank lines and # comments
+  // skipped, lineno counting every line read; more is 0 at the end of the file.
+  // (a task: Icarus takes only inputs in a function)
+  task automatic next_line(input int fd, inout int lineno, output string line, output bit more);
+    int n;
+    more = 1'b0;
+    while (!more) begin
+      line = "";
+      n = $fgets(line, fd);
+      if (n == 0) return;
+      lineno++;
+      line = trim(line);
+      more = !(line == "" || line[0] == "#");
+    end
+  endtask
+
   task automatic read_params(input string path);
-    int fd, n, lineno, eq;
+    int fd, lineno, eq;
+    bit more;
     string line, name, val, msg;
     real v;
     bit ok;
@@ -94,12 +111,8 @@ module tb_spolt;
     if (fd == 0) $fatal(1, "params: cannot open %s", path);
     lineno = 0;
     while (1) begin
-      line = "";
-      n = $fgets(line, fd);
-      if (n == 0) break;
-      lineno++;
-      line = trim(line);
-      if (line == "" || line[0] == "#") continue;
+      next_line(fd, lineno, line, more);
+      if (!more) break;
       eq = -1;
       for (int i = 0; i < line.len(); i++) if (line[i] == "=" && eq < 0) eq = i;
       if (eq <= 0 || eq == line.len() - 1)
@@ -120,7 +133,8 @@ module tb_spolt;
   endtask
 
   task automatic read_stim(input string path);
-    int fd, n, lineno, c, np;
+    int fd, lineno, c, np;
+    bit more;
     string line, word;
     /* verilator lint_off UNUSEDSIGNAL */
     string rest;  // trailing text: $sscanf's count of it is what is read
@@ -132,12 +146,8 @@ module tb_spolt;
     is_sine = 1'b0;
     nperiods = 0;
     while (1) begin
-      line = "";
-      n = $fgets(line, fd);
-      if (n == 0) break;
-      lineno++;
-      line = trim(line);
-      if (line == "" || line[0] == "#") continue;
+      next_line(fd, lineno, line, more);
+      if (!more) break;
       if (is_sine) $fatal(1, "%s:%0d: a line after the sine line: %s", path, lineno, line);
       word = "";
       c = $sscanf(line, "%s", word);

@@ -190,3 +190,36 @@ def test_model_record_keeps_the_last_nrec_periods_and_fails_short(monkeypatch, t
     monkeypatch.setattr(run_model, "run", short_run)
     with pytest.raises(bench.BenchError):
         bench.model_record({}, 1e6, str(tmp_path), 1)
+
+
+def test_the_compared_steps_are_the_settle_benchs():
+    # The model bench's clock (model/timeline.py) and the settle bench's generated stimulus
+    # (benches/inc/settle_stim.sp, benches/gen_stim.py) are two writings of one clock: the
+    # settle bench's periods, put through the timeline, give its PWL breakpoints exactly.
+    import re as _re
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+    text = open(os.path.join(root, "benches", "inc", "settle_stim.sp")).read()
+    wins = _re.search(r"windows \(start ns, sample sign, hold ns\): (\[.*\])", text).group(1)
+    per = [P(float(sg), -float(sg), h * 1e-9) for _, sg, h in eval(wins)]
+    w = tl.waveforms(per)
+
+    def pwl_of(name):
+        body = _re.search(rf"^{name} \S+ 0 (?:dc 0 )?pwl\((.*)\)$", text, _re.M).group(1).split()
+        pts = []
+        for t, v in zip(body[::2], body[1::2]):
+            v = v.replace("{vdd}", "1").replace("{vdd/2+0.5*(", "(").replace("{vdd/2-0.5*(", "-(").rstrip("}")
+            pts.append((float(t.rstrip("n")) * 1e-9, float(eval(v))))
+        return pts
+    grid = np.linspace(0, 2.4e-6, 48001)
+    for name, key in (("vph1", "ph1"), ("vph2", "ph2"), ("vinp", "vin"), ("vrstp", "vrst")):
+        theirs, ours = pwl_of(name), w[key]
+        a = np.array([tl.value_at(theirs, t) for t in grid])
+        b = np.array([tl.value_at(ours, t) for t in grid])
+        assert np.max(np.abs(a - b)) < 1e-9, name
+    # and the bench's own compared steps are these windows' last two
+    per_b, idx = bench.periods(True)
+    for k, p in zip(idx["steps"], per[-2:]):
+        assert (per_b[k].vin, per_b[k].vrst) == (p.vin, p.vrst)
+        assert per_b[k].hold == pytest.approx(p.hold, rel=1e-12)
+    before = per_b[idx["steps"][0] - 1]
+    assert before.vin == per[-3].vin and before.hold == pytest.approx(per[-3].hold, rel=1e-12)

@@ -106,17 +106,22 @@ def synthetic_settle(spec, amp_tr, amp_model, tau=10e-9):
     md.mkdir()
     first = idx["levels"][0]
     (md / "stim.txt").write_text("".join(f"{p.vin:.9g} {p.vrst:.9g} {p.hold * 1e9:.6g}\n" for p in per[first:]))
+    # as the testbench writes it: every hold longer than 100 ns (the characterisation steps
+    # too), here flat but for the two 2 Vppd steps
+    amp = dict(zip(idx["steps"], amp_model))
     with open(md / "wave.txt", "w") as f:
-        for k, a_m in zip(idx["steps"], amp_model):
+        for k in range(first, len(per)):
+            if per[k].hold * 1e9 <= 100:
+                continue
             for x in np.arange(0.0, per[k].hold + 1e-12, 50e-12):
-                f.write(f"{k - first} {x:.6e} {per[k].vin + a_m * np.exp(-x / tau):.12e}\n")
+                f.write(f"{k - first} {x:.6e} {per[k].vin + amp.get(k, 0.0) * np.exp(-x / tau):.12e}\n")
     return per, idx
 
 
 def test_settle_curves_known_answer(tmp_path):
     per, idx = synthetic_settle(tmp_path, (0.1, -0.04), (0.05, -0.02))
     s = plots.load_settle(str(tmp_path), ["slow"], plots.corners())
-    assert s["corner"] == "slow" and not s["from_equations"]
+    assert s["corner"] == "slow"
     assert s["view"] == "extracted core, other blocks schematic"
     for st, vin, a_tr, a_m in zip(s["steps"], (1.0, -1.0), (0.1, -0.04), (0.05, -0.02)):
         assert st["vin"] == vin
