@@ -87,6 +87,18 @@ by its noise (kT/C of the measured Cs times 1.6, the excess of the noise bench's
 its distortion alone (the same record with the noise off) is compared with the transistors'
 1024-point record in "Recorded runs" below.
 
+Waveforms of the model bench read (the clean-clone run of 3f783bc, the same figures; tt, slow,
+fast, slow_cold and tt sample 4): run 1's held static levels lie within 0.08 mV of their
+inputs (plus the sample's offset, 4.3 mV for sample 4), with the output CM within 0.6 mV
+of vocm at every level but slow_cold's first two (1.9 and 1.4 mV: the CM is still settling
+after the 12 warm-up periods, inside the 5 mV of D9); the outputs stay within 0.85 to 2.63
+V. Run 2 starts from run 1's last point with the same differential output and CM (to the
+printed digits), and over its first 2 ns moves by at most 23 uV (slow), which is the hold
+still settling at the saved instant, 39 ns into it. In run 2 the output CM swings up to
+0.31 V at the start of a hold (the replica's charge sharing, as in `settle`, D3) and is
+back before the 40 ns read. Cs reads 0.903 (fast), 1.003 (tt) and 1.103 pF (slow,
+slow_cold), the cap corners' -10% and +10%.
+
 Planted circuit fault boost_n_ref_five_fingers (tests/faults/): in the CI run it fails
 model_gain_error at the four corners (133.0 to 340.6 ppm against 80) and, in the run of
 signoff/core.toml, core_dc_gain at the four corners (71.1 to 80.2 dB against 84). Its
