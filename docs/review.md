@@ -94,9 +94,9 @@ of vocm at every level but slow_cold's first two (1.9 and 1.4 mV: the CM is stil
 after the 12 warm-up periods, inside the 5 mV of D9); the outputs stay within 0.85 to 2.63
 V. Run 2 starts from run 1's last point with the same differential output and CM (to the
 printed digits), and over its first 2 ns moves by at most 23 uV (slow), which is the hold
-still settling at the saved instant, 39 ns into it. In run 2 the output CM swings up to
-0.31 V at the start of a hold (the replica's charge sharing, as in `settle`, D3) and is
-back before the 40 ns read. Cs reads 0.903 (fast), 1.003 (tt) and 1.103 pF (slow,
+still settling at the saved instant, 39 ns into it. In run 2 the output CM dips by 0.27 to
+0.32 V about 0.8 ns after ph2 rises (the replica's charge sharing, as in `settle`, D3) and
+is within 1.3 mV of vocm at the 40 ns read of every step (worst slow). Cs reads 0.903 (fast), 1.003 (tt) and 1.103 pF (slow,
 slow_cold), the cap corners' -10% and +10%.
 
 Planted circuit fault boost_n_ref_five_fingers (tests/faults/): in the CI run it fails
