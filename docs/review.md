@@ -64,6 +64,10 @@ result. Every result names its run and its view. The kinds of run:
 - The run before it, of commit 9efe20d (16:19:51 to 16:50:25 UTC, 30.6 minutes, with a
   recorded run sharing the machine), gave the same row values; a907e3a only adds the
   model's noise-free record (sfdr_quiet_db, thd_quiet_db).
+- Clean-clone runs of the later commits gave the same row values and SIGNOFF PASS for both
+  configurations: 3f783bc (docs only after a907e3a; 17:23:58 to 17:51:39 UTC, 27.7 min) and
+  8e3c17d (one settling formula, shared model readers, one testbench line reader; 17:56:07
+  to 18:23:47 UTC, 27.7 min, 232 tests, about 198 run-minutes).
 
 ## The model against the transistors (CI run)
 The `model` bench (docs/benches.md) ran at the four corners and, for the SNDR stretch row,
