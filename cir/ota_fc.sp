@@ -36,7 +36,8 @@ xm2   fn_p inn    tail tail sg13_hv_pmos w=180u l=0.4u ng=18
 * per uA half the gate area of N3 and 1.4 times its gm, so the CM loop is fast and its gate
 * load on cmfb (about 0.3 pF a side) lets the CMFB wake up at ~0.6 a period (cmfb_sc); its
 * noise share is the price (docs/notes.md, noise breakdown). The two parts are interdigitated
-* in the layout.
+* in the layout island by island (each row one island of each kind, an L apiece), each in
+* a b b a order, balanced p/n over the rows.
 xmsp  fn_p vbn    vss  vss sg13_hv_nmos w=50u l=3u ng=25
 xmcp  fn_p cmfb   vss  vss sg13_hv_nmos w=60u l=1.5u ng=30
 xmsn  fn_n vbn    vss  vss sg13_hv_nmos w=50u l=3u ng=25

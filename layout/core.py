@@ -62,11 +62,29 @@ DEV = {
 PORTS = 'vdd vss inp inn outp outn cmfb vbtail vbtc vbn vbp vbbn vbbp'.split()
 
 # Columns: (left, right) pairs of the two halves, mirrored; then the nets of both halves.
+# A net that neither list names gets columns by its name (NAMEp left and NAMEn right, as
+# for a half net, else one on each side).
 HALVES = [('outp', 'outn'), ('fn_p', 'fn_n'), ('fp_p', 'fp_n'), ('gcn_p', 'gcn_n'),
           ('gcp_p', 'gcp_n'), ('inn', 'inp'), ('bp_lsp', 'bp_lsn')]
 COMMON = ['tail', 'ts', 'bn_tl', 'bp_tl', 'cmfb', 'vbtail', 'vbtc', 'vbn', 'vbp',
           'vbbn', 'vbbp', 'vss', 'vdd']
 
+
+
+def sides():
+    """Each half net's side ('p': the left half, 'n': the right) and its other half: the
+    pairs of HALVES, then NAMEp/NAMEn pairs of the device table that no list names."""
+    side, other = {}, {}
+    nets = {n for d in DEV.values() for n in d[4:8]}
+    pairs_ = list(HALVES) + sorted((n, n[:-1] + 'n') for n in nets
+                                   if n[-1] == 'p' and n[:-1] + 'n' in nets
+                                   and n not in COMMON and all(n not in h for h in HALVES))
+    for a, b in pairs_:
+        side[a], side[b], other[a], other[b] = 'p', 'n', b, a
+    return pairs_, side, other
+
+
+PAIRS, SIDE, OTHER = sides()
 
 def nf(name):
     return DEV[name][3]
@@ -108,41 +126,103 @@ def split(name, rows):
     return [[[name] * (nf(name) // rows + (i < nf(name) % rows))] for i in range(rows)]
 
 
+def centre(fingers, name):
+    return sum(i for i, f in enumerate(fingers) if f == name) / fingers.count(name)
+
+
+def pair_units(a, b, order, dummies=True):
+    """One island of a and b two fingers at a time, each two around its own drain strip and
+    joined by source strips, so that the island ends on source strips (and each device has
+    as many drain strips, all shared), with a dummy at each end: order lists the units left
+    to right ('a', 'b', or '-' for two dummies, which keep the gate pitch where a unit is
+    left out). Both devices' centroids must coincide."""
+    end = ['dum'] if dummies else []
+    fingers = list(end)
+    for u in order:
+        fingers += {'a': [a, a], 'b': [b, b], '-': ['dum', 'dum']}[u]
+    fingers += end
+    assert fingers.count(a) == nf(a) and fingers.count(b) == nf(b), 'units of %s %s' % (a, b)
+    assert abs(centre(fingers, a) - centre(fingers, b)) < 1e-9, 'centroids of %s %s' % (a, b)
+    return [fingers]
+
+
+def cross_quad(dp, xp, dn, xn):
+    """The four single-finger devices of a Lu-Wu load pair in two rows, the diodes in one
+    and the cross devices in the other, each row's two sharing their source strip: the
+    diode and cross device of one side diagonal neighbours, the two sides crossed about
+    one centre."""
+    return [[[dp, dn]], [[xn, xp]]]
+
+
+def turned(row, swap):
+    """A row turned by 180 degrees in the plane (left to right), each device exchanged for
+    its other half by swap."""
+    return [[swap.get(f, f) for f in reversed(isl)] for isl in reversed(row)]
+
+
+def interleaved(first, second, starts):
+    """Two kinds of matched pairs in rows of two islands, one of each kind: the kinds'
+    order alternates from row to row (interdigitated island by island), each island in
+    a b b a order starting with the half that starts says (0: the first half, 1: the
+    other). starts lists the first half of the rows; the second half is the first turned
+    by 180 degrees with the halves exchanged, so that both halves of each kind are
+    balanced about one centre."""
+    (fa, fb), (sa, sb) = first, second
+    rows = 2 * len(starts)
+    nfst, nsnd = (nf(fa) + nf(fb)) // rows, (nf(sa) + nf(sb)) // rows
+    out = []
+    for k, (s1, s2) in enumerate(starts):
+        one = abba(fb, fa, nfst) if s1 else abba(fa, fb, nfst)
+        two = abba(sb, sa, nsnd) if s2 else abba(sa, sb, nsnd)
+        out.append([one, two] if k % 2 == 0 else [two, one])
+    swap = {fa: fb, fb: fa, sa: sb, sb: sa}
+    out += [turned(r, swap) for r in reversed(out)]
+    count = [f for r in out for isl in r for f in isl]
+    for d in (fa, fb, sa, sb):
+        assert count.count(d) == nf(d), 'interleaved rows of %s: %d' % (d, count.count(d))
+    return out
+
+
 # Blocks, bottom to top: (name, ring, rows). The ring: ('p', 'vss') substrate ties, or
 # ('n', NET) well ties in the block's own n-well at NET; a third entry adds a substrate guard
 # ring on that net around the well.
 # A row is a list of islands (one PCell each, one active); an island lists its fingers
-# left to right; 'dum' is a dummy finger, its gate, source and drain on the outer strip.
-# Finger counts come from the device table. The order keeps each high-impedance net's
-# column short: fp and gcp within the first five blocks, outp/outn across the p_cascodes
-# and fold blocks, fn and gcn from fold to pair.
+# left to right; 'dum' is a dummy finger, its gate, source and drain on a strip beside it
+# (the outer strip at a row's end, the strip between two dummies inside a row).
+# Finger counts come from the device table. The order puts each booster beside the
+# cascodes it drives, so that gcp and gcn (and fp, fn to the booster inputs) stay within
+# a few rows, and outp/outn, loaded by the next stage anyway, take the long way from the
+# P cascodes past the sources to the N cascodes:
+#   boost_p (pair, followers, sinks) | boost_p's loads, P cascodes | P sources |
+#   boost_n (tail, pair) | boost_n's loads, N cascodes, sinks | input pair | tail
+# A new device of a booster is a line of the device table and a row or block here (a
+# device in its own n-well: a block ('n', its body net)).
 BLOCKS = [
     ('boost_p_n', ('p', 'vss'), [
         [abba('bp_sp', 'bp_sn')],
         [['bp_mt'] * nf('bp_mt')],
         shared('bp_fp', 'bp_fn'),
-        [abba('bp_m1', 'bp_m2')],
+        # one drain strip each between source strips: equal drain junctions on gcp_p and
+        # gcp_n (a b b a would put both end strips on one side)
+        [['bp_m1'] * nf('bp_m1') + ['bp_m2'] * nf('bp_m2')],
     ]),
-    ('boost_p_load', ('n', 'vdd'), [
-        [['bp_mdp'] * nf('bp_mdp'), ['bp_mxp'] * nf('bp_mxp'), ['bp_mxn'] * nf('bp_mxn'), ['bp_mdn'] * nf('bp_mdn')],
+    ('p_cascodes', ('n', 'vdd'), cross_quad('bp_mdp', 'bp_mxp', 'bp_mdn', 'bp_mxn') + [
+        pairs('mpcp', 'mpcn'),
     ]),
     # P sources: six rows in two rings (each P+ active within 20 um of a well tie, LU.a)
     ('sources_1', ('n', 'vdd'), rows_abba('mpsp', 'mpsn', 6)[:3]),
     ('sources_2', ('n', 'vdd'), rows_abba('mpsp', 'mpsn', 6)[3:]),
-    ('p_cascodes', ('n', 'vdd'), [
-        pairs('mpcp', 'mpcn'),
-    ]),
-    ('fold', ('p', 'vss'), [pairs('mncp', 'mncn')] + rows_abba('mcp', 'mcn', 4) + rows_abba('msp', 'msn', 5)),
-    ('boost_n_load', ('p', 'vss'), [
-        [['bn_mdp'] * nf('bn_mdp'), ['bn_mxp'] * nf('bn_mxp'), ['bn_mxn'] * nf('bn_mxn'), ['bn_mdn'] * nf('bn_mdn')],
-    ]),
     ('boost_n_p', ('n', 'vdd'), [
-        [abba('bn_m1', 'bn_m2')],
         [['bn_mt'] * nf('bn_mt')],
+        pair_units('bn_m1', 'bn_m2', 'abba', dummies=False),
     ]),
-    ('pair', ('n', 'tail', 'vss'), [
-        [['dum'] + abba('m1', 'm2') + ['dum']],
+    ('n_cascodes', ('p', 'vss'), cross_quad('bn_mdp', 'bn_mxp', 'bn_mdn', 'bn_mxn') + [
+        pairs('mncp', 'mncn'),
     ]),
+    # the sinks: ten rows of one island of each kind (vbn and cmfb), interdigitated
+    ('sinks', ('p', 'vss'), interleaved(('msp', 'msn'), ('mcp', 'mcn'),
+                                        [(0, 0), (1, 0), (1, 0), (0, 1), (0, 1)])),
+    ('pair', ('n', 'tail', 'vss'), [pair_units('m1', 'm2', 'abbaababb-ababaabab')]),
     ('tail_cascode', ('n', 'vdd'), split('mtc', 2)),
     ('tail', ('n', 'vdd'), split('mt', 3)),
 ]
@@ -287,23 +367,31 @@ def draw_row(dr, row, y0, x_center):
             if f != 'dum' and DEV[f][5] not in gates:
                 gates.append(DEV[f][5])
     assert len(gates) <= 2, 'a row has at most two gate nets: %s' % gates
+    # the first gate's bar above the row, the second's below; of two halves, the left (p)
+    # half below and the right (n) half above, as the row's p tracks below its n tracks:
+    # then in a block of such rows each half faces the same neighbours as the other, turned
+    gates.sort(key=lambda g: SIDE.get(g) == 'p')
     top_y = snap(y0 + w_max)
     bar_y = {gates[0]: (top_y + BAR_IN, top_y + BAR_OUT)}
     if len(gates) == 2:
         bar_y[gates[1]] = (y0 - BAR_OUT, y0 - BAR_IN)
     contacts = {g: [] for g in gates}
+    dummies = []
     for isl, wf, strips, polys, nets in placed:
         for k, (f, p) in enumerate(zip(isl, polys)):
             if f == 'dum':
-                # dummy: gate up to a contact, tied by Metal1 to its outer strip
+                # dummy: gate up to a contact, tied by Metal1 to the strip on its outer side
+                # (at a row's end) or to the strip it shares with another dummy
                 lo, hi = top_y + BAR_IN, top_y + BAR_OUT
                 dr.box(L_POLY, p.left, y0 + wf, p.right, hi)
                 cx, cy = p.center().x, snap((lo + hi) / 2)
                 dr.square(L_CONT, cx, cy, CONT)
-                outer = strips[k] if k == 0 else strips[k + 1]
+                inner = k > 0 and isl[k - 1] == 'dum'
+                outer = strips[k] if k == 0 or inner else strips[k + 1]
                 dr.box(L_M1, cx, cy - CONT / 2 - 0.05, outer.center().x, cy + CONT / 2 + 0.05)
                 dr.box(L_M1, outer.left, outer.top - 0.1, outer.right, cy + CONT / 2 + 0.05)
                 dr.box(L_M1, cx - CONT / 2 - 0.05, cy - CONT / 2 - 0.05, cx + CONT / 2 + 0.05, cy + CONT / 2 + 0.05)
+                dummies.append(cx)
                 continue
             g = DEV[f][5]
             lo, hi = bar_y[g]
@@ -315,13 +403,22 @@ def draw_row(dr, row, y0, x_center):
     for g, spans in contacts.items():
         lo, hi = bar_y[g]
         cy = snap((lo + hi) / 2)
-        x0, x1 = min(s[0] for s in spans), max(s[1] for s in spans)
-        dr.box(L_POLY, x0, lo, x1, hi)
+        # the bar in pieces between dummies (a dummy's gate contact sits where a bar would
+        # pass); the Metal2 track joins the pieces
+        spans.sort()
+        runs = [[spans[0]]]
+        for a, b in zip(spans, spans[1:]):
+            if any(a[1] < d < b[0] for d in dummies):
+                runs.append([])
+            runs[-1].append(b)
+        for run in runs:
+            cxs = [(a + b) / 2 for a, b in run]
+            dr.box(L_POLY, run[0][0], lo, run[-1][1], hi)
+            for cx in cxs:
+                dr.square(L_CONT, cx, cy, CONT)
+                dr.square(L_V1, cx, cy, VIA)
+            dr.box(L_M1, min(cxs) - CONT / 2 - 0.15, cy - CONT / 2 - 0.05, max(cxs) + CONT / 2 + 0.15, cy + CONT / 2 + 0.05)
         cxs = [(a + b) / 2 for a, b in spans]
-        for cx in cxs:
-            dr.square(L_CONT, cx, cy, CONT)
-            dr.square(L_V1, cx, cy, VIA)
-        dr.box(L_M1, min(cxs) - CONT / 2 - 0.15, cy - CONT / 2 - 0.05, max(cxs) + CONT / 2 + 0.15, cy + CONT / 2 + 0.05)
         dr.tracks.append((g, cy, min(cxs) - 0.2, max(cxs) + 0.2))
     # source/drain tracks, evenly inside the narrowest active of the row
     sd = []
@@ -329,6 +426,11 @@ def draw_row(dr, row, y0, x_center):
         for n in nets:
             if n not in sd:
                 sd.append(n)
+    # the p halves from the bottom up, their n halves from the top down, the rest between
+    low = [n for n in sd if SIDE.get(n) == 'p']
+    high = [OTHER[n] for n in reversed(low) if OTHER[n] in sd]
+    sd = low + [n for n in sd if n not in low and n not in high and SIDE.get(n) != 'n'] + high + [
+        n for n in sd if SIDE.get(n) == 'n' and n not in high]
     pitch = w_min / (len(sd) + 1)
     assert pitch >= 0.45, 'row %s: %d tracks do not fit in %.2f um' % (row, len(sd), w_min)
     for j, n in enumerate(sd):
@@ -362,10 +464,26 @@ def draw_block(dr, block, y_base):
         y = t + ROW_GAP
     ib = y_base + RING_W
     it = max(b[1] for b in boxes) + RING_MARGIN
+    # the ring a little taller where its side taps' contacts would come within the
+    # contact space of the across taps' at a corner (the PCell spreads them by length)
+    g = 2 * (RING_W + GUARD_GAP)
+    while not (corners_clear(dr, tie, it - ib) and (not guard or corners_clear(dr, 'p', it - ib + g))):
+        it = snap(it + 0.05)
     il = min(b[2] for b in boxes) - RING_MARGIN
     ir = max(b[3] for b in boxes) + RING_MARGIN
     assert {b[4] for b in boxes} == {'n' if tie == 'p' else 'p'}, 'block %s: NMOS in p rings, PMOS in n rings' % name
     return name, tie, tie_net, guard, (il, ib, ir, it)
+
+
+def corners_clear(dr, tie, height):
+    """Whether a tap ring of this inner height keeps its corners' contacts 0.18 um apart
+    (Cnt.b): the side taps' first and last contact against the across taps' row."""
+    cellname = 'ptap1' if tie == 'p' else 'ntap1'
+    side = dr.shapes_of(dr.pcell(cellname, {'w': '%.3fu' % RING_W, 'l': '%.3fu' % height}), L_CONT)
+    across = dr.shapes_of(dr.pcell(cellname, {'w': '10.000u', 'l': '%.3fu' % RING_W}), L_CONT)
+    low, high = min(b.bottom for b in side), max(b.top for b in side)
+    a_low, a_high = min(b.bottom for b in across), max(b.top for b in across)
+    return low + RING_W - a_high >= 0.18 + 1e-6 and height - high + a_low >= 0.18 + 1e-6
 
 
 def tap_ring(dr, tie, net, il, ib, ir, it):
@@ -423,14 +541,13 @@ def main(out):
     # columns: p half left, n half right, common nets on both sides
     edge = half + RING_W + CHANNEL_GAP + (guarded if any(p[2] for p in placed) else 0)
     column = {}
-    order = HALVES + [(n, n) for n in COMMON]
+    nets_used = {t[0] for t in dr.tracks}
+    order = [p for p in PAIRS if p[0] in nets_used or p[1] in nets_used] + [(n, n) for n in COMMON]
+    order += [(n, n) for n in sorted(nets_used - {n for p in order for n in p})]
     for i, (a, b) in enumerate(order):
         x = edge + COL_W / 2 + i * COL_PITCH
         column.setdefault(a, []).append(-x)
         column.setdefault(b, []).append(x)
-    nets_used = {t[0] for t in dr.tracks}
-    missing = nets_used - set(column)
-    assert not missing, 'nets with no column: %s' % missing
     ys = {}
     for net, ty, x0, x1 in dr.tracks:
         xs = column[net]
