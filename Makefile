@@ -15,10 +15,14 @@
 #                       tt (benches/extra/sfdr1024.toml; about an hour of one core): SFDR,
 #                       SNDR, THD in build/sfdr1024/summary.md, the 1024 held samples in the
 #                       run folder's held_1024.txt (build/sfdr1024/tt/spec/sfdr1024/tt/)
+#   make margins        V_DS - V_DSsat of every MOS of spolt_core (schematic) at 0 and +-1 V
+#                       differential output, at the four locked corners and the headroom
+#                       cases (benches/extra/margins.toml): build/margins/summary.md, and
+#                       each block's least margin with its device in build/margins/devices.md
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff stim bench headroom startup-long sfdr1024 layout layout-png extract
+.PHONY: sim check test signoff stim bench headroom startup-long sfdr1024 margins layout layout-png extract
 
 sim: extract
 	signoff sim signoff/spolt.toml sh --corner tt --samples 0
@@ -61,6 +65,16 @@ sfdr1024: extract
 	$(RECORD) benches/extra/sfdr1024.toml --out build/sfdr1024 --cases tt --benches sfdr1024 \
 	  --summary build/sfdr1024/summary.md \
 	  --title "Spectrum on a 1024-point record: 2 Vppd at 497/1024 fs, typical, extracted core, other leaves schematic"
+
+# The core's device margins: a DC fixture on the core's schematic (whose device names
+# `show` prints; at DC the capacitance-only extraction has the same operating point).
+MARGIN_CASES := tt,slow,fast,slow_cold,$(HEADROOM_CASES)
+
+margins:
+	$(RECORD) benches/extra/margins.toml --out build/margins --cases $(MARGIN_CASES) \
+	  --benches margins --summary build/margins/summary.md \
+	  --title "Device margins of spolt_core (D8): V_DS - V_DSsat at 0 and +-1 V differential output, schematic"
+	$(PYTHON) meas/margins_post.py --table build/margins build/margins/devices.md
 
 # The core's layout: KLayout's Python module ($$PYTHON_EXE) with the kit's PCell library
 # (tool notes: KLayout PCells), or else the klayout application in batch mode.

@@ -511,3 +511,115 @@ falling 2 Vppd steps read -0.006896% and +0.008362% at 40 ns, and the model, sym
 reads 0.006848% for both; fitting each direction on its own (dev check on the same
 waveforms) predicted -0.005248% and +0.008787%, no closer. The bench uses 1.8 Vppd steps,
 still not the 2 Vppd steps it is compared on.
+
+## The input pair's dummies loaded fn_n (layout/core.py; design review F2)
+Seen: the extraction held two devices `fn_n fn_n fn_n xota_tail` (one with 37.6 um2 of
+source junction and 469 um of perimeter): 52 fF of zero-bias junction on fn_n alone, so
+fn_n carried 256 fF against fn_p's 197 fF (wiring and junctions, `layout/netcheck.py`), and
+every slow and slow_cold settling run showed the falling step worse. LVS passed: it drops a
+device whose drain, gate and source are one net. Cause: the pair's row, a b b a from end to
+end, began and ended on m1's drain strips, and each end dummy was tied to its outer strip.
+Fix: the pair is drawn two fingers at a time around each drain strip (`pair_units`), so the
+row ends on tail strips and every drain strip is shared; the end dummies sit on tail, whose
+well is tail too, so they load nothing. With nine units a side no one-row order puts both
+centroids together (their sums of positions would be half-integers), so a pair of dummies
+(on tail, tied to the strip between them; the gate bars are drawn in pieces around them)
+takes the row's centre slot: a b b a a b a b b - a b a b a a b a b, both centroids at the
+centre. Checked on the extraction: fn_p 209.1 fF, fn_n 206.4 fF; no shorted device on a
+signal net; the four tail dummies merge into one all-tail device.
+The same check keeps it: the rows `core_pair_cap_match` (the two nets of each pair within
+5%) and `core_shorted_devices` (none) in signoff/core.toml, on a command bench that reads
+the extracted netlist (0 s of simulation), and the slip planted again as
+`tests/faults/pair_dummies_on_fn_n.patch` (27.1% and 2 devices: caught by both rows).
+
+## The Lu-Wu loads and the two sink kinds, interdigitated (layout/core.py; F2)
+The loads of each booster are a cross-quad: the diodes in one row sharing their source
+strip, the cross devices in the row above, so that each side's diode and cross device are
+diagonal neighbours and both sides share one centre. The vbn (L = 3 um) and cmfb (L =
+1.5 um) sinks can't share an active (one L an island): each of ten rows holds one island
+of each kind, the kinds' order alternating from row to row, each island a b b a; the upper
+five rows are the lower five turned by 180 degrees with p and n exchanged. The centroids
+of the p and n halves (from finger positions): vbn sinks 0.04 um apart across the rows and
+0.04 row pitches apart, cmfb sinks 0.12 um. The 25 fingers a side of the vbn sinks (odd)
+leave that much.
+
+## Each booster beside the cascodes it drives (layout/core.py; design review F3)
+Blocks, bottom to top: boost_p (sinks, tail, followers, pair) | boost_p's loads and the P
+cascodes | P sources (two rings) | boost_n (tail, pair) | boost_n's loads and the N
+cascodes | sinks | input pair | tail cascode | tail. gcp and gcn now span three rows each
+instead of the source and sink rows; outp/outn take the long way from the P to the N
+cascodes. Capacitance of each net in Magic's extraction (`make extract`,
+build/extracted/spolt_core.spice, read by `python3 layout/netcheck.py`): wiring (all
+capacitors on the net), zero-bias junctions of the drains and sources on it (kit's typical
+coefficients), total, in fF, before (commit fe81d16) and after:
+
+| Net | Wiring before | Wiring after | Junctions before | Junctions after | Total before | Total after |
+|---|---|---|---|---|---|---|
+| fn_p | 126.9 | 136.3 | 70.3 | 72.9 | 197.2 | 209.1 |
+| fn_n | 129.9 | 133.6 | 126.4 | 72.9 | 256.4 | 206.4 |
+| fp_p | 58.2 | 58.9 | 71.4 | 71.4 | 129.7 | 130.3 |
+| fp_n | 58.9 | 58.6 | 71.4 | 71.4 | 130.3 | 130.0 |
+| gcn_p | 45.1 | 38.1 | 13.6 | 10.3 | 58.7 | 48.4 |
+| gcn_n | 45.6 | 38.1 | 10.3 | 10.3 | 55.9 | 48.5 |
+| gcp_p | 46.3 | 36.8 | 10.7 | 7.6 | 57.0 | 44.4 |
+| gcp_n | 43.3 | 36.2 | 7.6 | 7.6 | 50.9 | 43.8 |
+| outp | 24.2 | 34.6 | 49.7 | 49.7 | 73.9 | 84.3 |
+| outn | 23.8 | 33.5 | 49.7 | 49.7 | 73.5 | 83.2 |
+
+The junctions are those of every device on the net (the boosters' own and the OTA's); a
+bench that simulates the devices adds only the wiring. What is left of gcn's and gcp's
+wiring is mostly to vss and vdd (24 and 22 fF): the Metal2 tracks that run from each row
+to the columns at the block's side. Area 24126 um2 (75.6 x 319.3 um), 3.5% more.
+
+## gcn and gcp unequal by 10 to 14% after the boosters moved (layout/core.py)
+Seen: the first placement beside the cascodes gave gcn_p/gcn_n 54.6/47.5 fF and gcp_p/gcp_n
+50.4/42.3 fF (wiring and junctions), over the 5% row. Causes: each row put its first gate's
+bar on top, so one half's bar faced the next row's cmfb bar (1.6 fF) or the ring (2.4 fF
+more to vdd) and the other's did not; and the booster pairs in a b b a order put both end
+drain strips, the PCell's wider ones, on one half (3.3 fF of junction). Fix: in a row with
+a gate of each half, the p half's bar below and the n half's above, and its source/drain
+tracks in the same order (p halves from the bottom, n halves from the top), so that in a
+block of such rows each half meets its own neighbours turned over; the boosters' loads and
+cascodes in one ring and the sinks in another; boost_n's pair drawn two fingers at a time
+(a a b b b b a a: source strips at the ends, two shared drain strips a side) and boost_p's
+(two fingers a side) as a a b b, one shared drain strip each, which gives up its common
+centroid (one unit a side can't have one). Worst pair then 1.45% (gcp).
+
+## Tap-ring contacts 0.165 um apart at the corners (DRC Cnt.b)
+Seen: 12 Cnt.b errors at the corners of one ring (the N cascodes' block). Cause: the ptap1
+PCell spreads its contacts over its length, so for some ring heights the side strip's end
+contact comes within 0.165 um of the across strip's row. Fix: `corners_clear` measures both
+PCells' contacts and the ring grows in 5 nm steps until 0.18 um is kept (the guard ring of
+the pair's well too).
+
+## Device margins of the core (make margins; D8)
+A DC fixture (benches/extra/margins.sp: the core's schematic with the bias block, cmfb from
+the CMFB's steady state, the differential output closed onto 0 and +-1 V) writes vds and
+vdss of every device with `show`; meas/margins_post.py takes V_DS - V_DSsat of every MOS
+under the core, grouped by block. Run: `make margins` (2026-12-25, 21 s for 14 cases,
+schematic, no mismatch); least margin a block, its device and the differential output where
+it is least (both signs give the same figure; the device named is the one of +1 V):
+
+| Corner | OTA (mV) | device | boost_n (mV) | device | boost_p (mV) | device |
+|---|---|---|---|---|---|---|
+| tt | 190.7 | xmt, 0 V | 235.2 | xm2, +-1 V | 381.2 | xmt, 0 V |
+| slow | -16.8 | xmncn, +-1 V | 44.3 | xm2, +-1 V | 31.5 | xmt, 0 V |
+| fast | 176.9 | xmt, 0 V | 400.2 | xm2, +-1 V | 765.4 | xmt, 0 V |
+| slow_cold | 155.8 | xmpsp, +-1 V | 252.5 | xm2, +-1 V | 237.2 | xmt, 0 V |
+| sf_3v0_m40 | 174.3 | xmpsp, +-1 V | 189.3 | xm2, +-1 V | 235.3 | xmt, 0 V |
+| sf_3v0_85 | -80.6 | xmncn, +-1 V | -35.0 | xm2, +-1 V | 12.4 | xmt, 0 V |
+| sf_3v6_m40 | 179.0 | xmt, 0 V | 337.4 | xm2, +-1 V | 657.8 | xmt, 0 V |
+| sf_3v6_85 | 210.4 | xmncn, +-1 V | 134.1 | xm2, +-1 V | 406.8 | xmt, 0 V |
+| fs_3v0_m40 | 164.7 | xmt, 0 V | 318.6 | xm2, +-1 V | 341.2 | xmt, 0 V |
+| fs_3v0_85 | -57.8 | xmncn, +-1 V | 102.8 | xm2, +-1 V | 110.9 | xmt, 0 V |
+| fs_3v6_m40 | 167.4 | xmt, 0 V | 471.3 | xm2, +-1 V | 765.9 | xm1, +-1 V |
+| fs_3v6_85 | 212.2 | xmt, 0 V | 274.1 | xm2, +-1 V | 521.2 | xmt, 0 V |
+| ss_3v6_85_rc_bcs | 105.4 | xmncn, +-1 V | 115.0 | xm2, +-1 V | 249.2 | xmt, 0 V |
+| ff_3v0_m40_rc_wcs | 157.6 | xmt, 0 V | 305.4 | xm2, +-1 V | 445.6 | xmt, 0 V |
+
+Seen: the N cascode (xmncn at outn = 1.0 V) is in triode at slow and at sf and fs, 3.0 V,
+85 C (design review F4); boost_n's input below the plan's 0.1 V at slow and sf, 3.0 V,
+85 C (F1); and boost_p's tail (xbp.xmt, 6 N1 fingers on vbbp) 31.5 mV at slow and
+12.4 mV at sf, 3.0 V, 85 C, which the `boost` bench does not print (it prints the inputs
+and followers). Not fixed here: the circuits change with F1 and F4 (boost_n's
+followers, the loads); the target prints the new devices with no edit.
