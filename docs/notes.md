@@ -531,6 +531,12 @@ The same check keeps it: the rows `core_pair_cap_match` (the two nets of each pa
 5%) and `core_shorted_devices` (none) in signoff/core.toml, on a command bench that reads
 the extracted netlist (0 s of simulation), and the slip planted again as
 `tests/faults/pair_dummies_on_fn_n.patch` (27.1% and 2 devices: caught by both rows).
+Settling, `signoff sim signoff/spolt.toml settle --corner C --samples 0` on the extracted
+core (other leaves schematic), the extraction of commit fe81d16 against this layout's:
+slow, rising/falling step 0.007846/0.009083% before, 0.008290/0.008216% after; slow_cold
+0.006884/0.008363% before, 0.007299/0.007252% after. The falling step no longer sets the
+worst value (0.0008 and 0.0011% less); the rising one lost 0.0004% to the longer fold and
+output wiring (fn_p 209 fF against 197).
 
 ## The Lu-Wu loads and the two sink kinds, interdigitated (layout/core.py; F2)
 The loads of each booster are a cross-quad: the diodes in one row sharing their source
@@ -583,7 +589,10 @@ block of such rows each half meets its own neighbours turned over; the boosters'
 cascodes in one ring and the sinks in another; boost_n's pair drawn two fingers at a time
 (a a b b b b a a: source strips at the ends, two shared drain strips a side) and boost_p's
 (two fingers a side) as a a b b, one shared drain strip each, which gives up its common
-centroid (one unit a side can't have one). Worst pair then 1.45% (gcp).
+centroid (one unit a side can't have one). Worst pair then 1.45% (gcp). Tried for boost_p's
+pair: a b | b a in two islands (common centroid, every drain an end strip): gcp_p/gcp_n
+48.8/47.5 fF, 4 fF more a side in the end strips' junctions; the booster's offset moves
+only fp (the P sources' V_DS), its speed is what gcp's load sets, so a a b b stays.
 
 ## Tap-ring contacts 0.165 um apart at the corners (DRC Cnt.b)
 Seen: 12 Cnt.b errors at the corners of one ring (the N cascodes' block). Cause: the ptap1
