@@ -15,10 +15,14 @@
 #                       tt (benches/extra/sfdr1024.toml; about an hour of one core): SFDR,
 #                       SNDR, THD in build/sfdr1024/summary.md, the 1024 held samples in the
 #                       run folder's held_1024.txt (build/sfdr1024/tt/spec/sfdr1024/tt/)
+#   make gain-curve     the gain bench at tt and slow with the output at -1 to +1 V in steps
+#                       of 0.25 V (gain_curve = 1), no mismatch, and docs/gain_swing.png
+#                       from it (GAIN_CURVE_RUN names the run on the figure; VIEW=--schematic
+#                       for the core's schematic); about 1.5 run-minutes
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff stim bench headroom startup-long sfdr1024 layout layout-png extract
+.PHONY: sim check test signoff stim bench headroom startup-long sfdr1024 gain-curve layout layout-png extract
 
 sim: extract
 	signoff sim signoff/spolt.toml sh --corner tt --samples 0
@@ -61,6 +65,14 @@ sfdr1024: extract
 	$(RECORD) benches/extra/sfdr1024.toml --out build/sfdr1024 --cases tt --benches sfdr1024 \
 	  --summary build/sfdr1024/summary.md \
 	  --title "Spectrum on a 1024-point record: 2 Vppd at 497/1024 fs, typical, extracted core, other leaves schematic"
+
+GAIN_CURVE_RUN ?= make gain-curve, $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date -u +%Y-%m-%d)
+VIEW ?=
+gain-curve: extract
+	signoff sim signoff/spolt.toml gain --corner tt,slow --samples 0 --at gain_curve=1 -j 2 \
+	  $(VIEW) --out build/gain_curve
+	$(PYTHON) docs/plots.py --gain-curve build/gain_curve/spec \
+	  --gain-curve-run "$(GAIN_CURVE_RUN)" --out docs
 
 # The core's layout: KLayout's Python module ($$PYTHON_EXE) with the kit's PCell library
 # (tool notes: KLayout PCells), or else the klayout application in batch mode.

@@ -1,10 +1,12 @@
-spolt boost: the two differential-only boosters with copies of their real loads (D1, D6, D7)
+spolt boost: the two differential-only boosters with copies of their real loads (D1, D6, D7, F1, F3)
 * Each booster is closed at DC around copies of the ota_fc branch it boosts (booster ->
 * cascode gate, cascode source -> booster input through 1 Gohm, which carries no DC
 * current), so its sense nodes sit at their operating points; in AC (above 1 kHz) and in
 * the 3 us transient the booster inputs take only the bench signal through 1 uF (RC 1000 s;
-* one fixture per input, no inductor: a 1 GH / 1 F fixture stalled the transient). Copies:
-*   A: differential AC drive: n/p_diff_gain_db at 1 kHz, input margins at the operating
+* one fixture per input, no inductor: a 1 GH / 1 F fixture stalled the transient). The
+* branch copies (benches/inc/boost_branches.sp) carry the drawn core's extracted wiring on
+* fn, gcn, fp and gcp (design review F3). Copies:
+*   A: differential AC drive: n/p_diff_gain_db at 1 kHz, the margins at the operating
 *      point, and the local loop gain (return at the cascode source over the injection)
 *   B: common-mode AC drive: n/p_cm_gain_db, the largest CM gain over 1 kHz..10 GHz
 *   C: a 3 sigma load skew (3% of the cross/diode ratio k, three times the 1% sigma(dk)
@@ -13,7 +15,17 @@ spolt boost: the two differential-only boosters with copies of their real loads 
 *      cross device's; then two opposite current kicks at the outputs, released;
 *      n/p_kick_ok = 1 if the differential output returns within 10 mV of its value before
 *      the kick (no latch)
-* Biases from bias_casc. The cascode drains sit at vdd/2, the main output CM.
+*   D: the ends of the output swing (design review F4): one branch with its cascode drain
+*      at vdd/2 - 0.5 V and the other at vdd/2 + 0.5 V (+-1 V differential output), where a
+*      cascode is nearest triode and the booster's outputs are furthest apart
+* Margins, V_DS - V_DSsat in mV, the least over copies A and D (D7, F1, F4):
+*   n_in_margin_mv    boost_n's input pair           p_in_margin_mv   boost_p's pair and followers
+*   n_tail_margin_mv  boost_n's tail                 p_tail_margin_mv boost_p's tail and follower sinks
+*   n_fol_margin_mv   boost_n's followers and feeds
+*   n_casc_margin_mv  the N cascode at vdd/2 - 0.5 V p_casc_margin_mv the P cascode at vdd/2 + 0.5 V
+*   n_sink_margin_mv  fn over the sinks' V_DSsat (both kinds; the plan's 150 mV)
+*   p_src_margin_mv   vdd - fp over the sources' V_DSsat (the plan's 150 mV)
+* Biases from bias_casc. The cascode drains sit at vdd/2, the main output CM (copies A to C).
 .include ../cir/core.sp
 .include ../cir/bias.sp
 
@@ -21,29 +33,17 @@ vdd vdd 0 {vdd}
 xb vdd 0 vbtail vbtc vbn vbp vbbn vbbp vbcm vcm_in vocm vdd bias_casc
 vo vo 0 {vdd/2}
 
-* one N fold branch of ota_fc (copy of its devices: keep in step with cir/ota_fc.sp):
-* half of the tail stack, one input device at vcm_in, the sinks (vbn, and cmfb at its
-* nominal vbcm), the N cascode whose gate the booster drives
-.subckt nbranch vdd vss fn gcn vo vbtail vbtc vbn vbcm vcm_in
-xmt  ts   vbtail vdd vdd sg13_hv_pmos w=200u l=1.5u ng=25
-xmtc tl   vbtc   ts  vdd sg13_hv_pmos w=125u l=0.5u ng=25
-xmi  fn   vcm_in tl  tl  sg13_hv_pmos w=180u l=0.4u ng=18
-xms  fn   vbn    vss vss sg13_hv_nmos w=50u l=3u ng=25
-xmc  fn   vbcm   vss vss sg13_hv_nmos w=60u l=1.5u ng=30
-xmnc vo   gcn    fn  vss sg13_hv_nmos w=60u l=0.45u ng=10
-xw1  fn vss cparasitic c=10f
-.ends nbranch
-* one P branch of ota_fc: the PMOS source on vbp and the P cascode
-.subckt pbranch vdd vss fp gcp vo vbp
-xps  fp   vbp    vdd vdd sg13_hv_pmos w=240u l=3u ng=30
-xpc  vo   gcp    fp  vdd sg13_hv_pmos w=80u l=0.5u ng=8
-xw1  fp vss cparasitic c=10f
-.ends pbranch
+.include inc/boost_branches.sp
+* the drawn core's wiring on each net (benches/inc/boost_branches.sp)
+.param c_fnp=126.9f c_fnn=130.0f c_gcnp=45.1f c_gcnn=45.6f
+.param c_fpp=58.2f c_fpn=58.9f c_gcpp=46.3f c_gcpn=43.3f
+vlo vlo 0 {vdd/2-0.5}
+vhi vhi 0 {vdd/2+0.5}
 
 *--- N side ---------------------------------------------------------------------------
 * A: differential drive. Wiring as in spolt_core: out_n -> gate over in_p's branch.
-xnap vdd 0 fnap gnap vo vbtail vbtc vbn vbcm vcm_in nbranch
-xnan vdd 0 fnan gnan vo vbtail vbtc vbn vbcm vcm_in nbranch
+xnap vdd 0 fnap gnap vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
+xnan vdd 0 fnan gnan vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
 xbna vdd 0 inap inan gnan gnap vbbn boost_n
 rnap fnap inap 1G
 rnan fnan inan 1G
@@ -52,8 +52,8 @@ cnan inan snan 1u
 vnap snap 0 dc 0 ac 0.5
 vnan snan 0 dc 0 ac -0.5
 * B: common-mode drive
-xnbp vdd 0 fnbp gnbp vo vbtail vbtc vbn vbcm vcm_in nbranch
-xnbn vdd 0 fnbn gnbn vo vbtail vbtc vbn vbcm vcm_in nbranch
+xnbp vdd 0 fnbp gnbp vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
+xnbn vdd 0 fnbn gnbn vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
 xbnb vdd 0 inbp inbn gnbn gnbp vbbn boost_n
 rnbp fnbp inbp 1G
 rnbn fnbn inbn 1G
@@ -62,12 +62,12 @@ cnbn inbn snbn 1u
 vnbp snbp 0 dc 0 ac 1
 vnbn snbn 0 dc 0 ac 1
 * C: 3-sigma load skew, kicks of 20 uA pulled from out_p (gncn), then from out_n (gncp)
-xncp vdd 0 fncp gncp vo vbtail vbtc vbn vbcm vcm_in nbranch
-xncn vdd 0 fncn gncn vo vbtail vbtc vbn vbcm vcm_in nbranch
+xncp vdd 0 fncp gncp vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
+xncn vdd 0 fncn gncn vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
 xbnc vdd 0 incp incn gncn gncp vbbn boost_n
-* the skew: 3% of the cross device (3.33u/7.6u) in parallel with it at out_p (= gncp);
-* W/L = 0.03 * 3.33/7.6 = 0.01314 -> 0.3u / 22.8u
-xkn gncp gncn 0 0 sg13_hv_nmos w=0.3u l=22.8u
+* the skew: 3% of the cross device (3.42u/6.4u) in parallel with it at out_p (= gncp);
+* W/L = 0.03 * 3.42/6.4 = 0.01603 -> 0.3u / 18.7u
+xkn gncp gncn 0 0 sg13_hv_nmos w=0.3u l=18.7u
 rncp fncp incp 1G
 rncn fncn incn 1G
 cncp incp sncc 1u
@@ -75,10 +75,19 @@ cncn incn sncc 1u
 vncc sncc 0 dc 0
 ikn1 gncn 0 pulse(0 20u 50n 1n 1n 100n 10)
 ikn2 gncp 0 pulse(0 20u 1550n 1n 1n 100n 10)
+* D: the ends of the swing: in_p's cascode drain low (vdd/2 - 0.5 V), in_n's high
+xndp vdd 0 fndp gndp vlo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
+xndn vdd 0 fndn gndn vhi vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
+xbnd vdd 0 indp indn gndn gndp vbbn boost_n
+rndp fndp indp 1G
+rndn fndn indn 1G
+cndp indp sndd 1u
+cndn indn sndd 1u
+vndd sndd 0 dc 0
 
 *--- P side ---------------------------------------------------------------------------
-xpap vdd 0 fpap gpap vo vbp pbranch
-xpan vdd 0 fpan gpan vo vbp pbranch
+xpap vdd 0 fpap gpap vo vbp pbranch cfp=c_fpp cgp=c_gcpp
+xpan vdd 0 fpan gpan vo vbp pbranch cfp=c_fpn cgp=c_gcpn
 xbpa vdd 0 ipap ipan gpan gpap vbbp boost_p
 rpap fpap ipap 1G
 rpan fpan ipan 1G
@@ -86,8 +95,8 @@ cpap ipap spap 1u
 cpan ipan span 1u
 vpap spap 0 dc 0 ac 0.5
 vpan span 0 dc 0 ac -0.5
-xpbp vdd 0 fpbp gpbp vo vbp pbranch
-xpbn vdd 0 fpbn gpbn vo vbp pbranch
+xpbp vdd 0 fpbp gpbp vo vbp pbranch cfp=c_fpp cgp=c_gcpp
+xpbn vdd 0 fpbn gpbn vo vbp pbranch cfp=c_fpn cgp=c_gcpn
 xbpb vdd 0 ipbp ipbn gpbn gpbp vbbp boost_p
 rpbp fpbp ipbp 1G
 rpbn fpbn ipbn 1G
@@ -95,8 +104,8 @@ cpbp ipbp spbp 1u
 cpbn ipbn spbn 1u
 vpbp spbp 0 dc 0 ac 1
 vpbn spbn 0 dc 0 ac 1
-xpcp vdd 0 fpcp gpcp vo vbp pbranch
-xpcn vdd 0 fpcn gpcn vo vbp pbranch
+xpcp vdd 0 fpcp gpcp vo vbp pbranch cfp=c_fpp cgp=c_gcpp
+xpcn vdd 0 fpcn gpcn vo vbp pbranch cfp=c_fpn cgp=c_gcpn
 xbpc vdd 0 ipcp ipcn gpcn gpcp vbbp boost_p
 * the skew: 3% of the cross device (5.05u/5.4u) in parallel with it at out_p (= gpcp);
 * W/L = 0.03 * 5.05/5.4 = 0.02806 -> 0.3u / 10.7u
@@ -109,26 +118,112 @@ vpcc spcc 0 dc 0
 * PMOS loads: kicks push current into an output (pull it up)
 ikp1 0 gpcn pulse(0 20u 50n 1n 1n 100n 10)
 ikp2 0 gpcp pulse(0 20u 1550n 1n 1n 100n 10)
+* D: the ends of the swing: in_p's cascode drain high (vdd/2 + 0.5 V), in_n's low
+xpdp vdd 0 fpdp gpdp vhi vbp pbranch cfp=c_fpp cgp=c_gcpp
+xpdn vdd 0 fpdn gpdn vlo vbp pbranch cfp=c_fpn cgp=c_gcpn
+xbpd vdd 0 ipdp ipdn gpdn gpdp vbbp boost_p
+rpdp fpdp ipdp 1G
+rpdn fpdn ipdn 1G
+cpdp ipdp spdd 1u
+cpdn ipdn spdd 1u
+vpdd spdd 0 dc 0
 
 .option klu method=gear reltol=1e-4
 .control
 op
-* worst input V_DS - V_DSsat of each booster at its operating point (copy A), in mV
-let mn1=abs(@n.xbna.xm1.nsg13_hv_pmos[vds])-abs(@n.xbna.xm1.nsg13_hv_pmos[vdss])
-let mn2=abs(@n.xbna.xm2.nsg13_hv_pmos[vds])-abs(@n.xbna.xm2.nsg13_hv_pmos[vdss])
-let n_in_margin_mv=1000*min(mn1,mn2)
-let mp1=abs(@n.xbpa.xm1.nsg13_hv_nmos[vds])-abs(@n.xbpa.xm1.nsg13_hv_nmos[vdss])
-let mp2=abs(@n.xbpa.xm2.nsg13_hv_nmos[vds])-abs(@n.xbpa.xm2.nsg13_hv_nmos[vdss])
-let mp3=abs(@n.xbpa.xfp.nsg13_hv_nmos[vds])-abs(@n.xbpa.xfp.nsg13_hv_nmos[vdss])
-let mp4=abs(@n.xbpa.xfn.nsg13_hv_nmos[vds])-abs(@n.xbpa.xfn.nsg13_hv_nmos[vdss])
-let p_in_margin_mv=1000*min(min(mp1,mp2),min(mp3,mp4))
-let n_supply_ua=1e6*abs(@n.xbna.xmt.nsg13_hv_pmos[ids])
+* margins: V_DS - V_DSsat in mV, the least over copy A (operating point) and copy D (swing ends)
+let n_in_margin_mv=1e9
+let mm=abs(@n.xbna.xm1.nsg13_hv_pmos[vds])-abs(@n.xbna.xm1.nsg13_hv_pmos[vdss])
+let n_in_margin_mv=min(n_in_margin_mv,1000*mm)
+let mm=abs(@n.xbna.xm2.nsg13_hv_pmos[vds])-abs(@n.xbna.xm2.nsg13_hv_pmos[vdss])
+let n_in_margin_mv=min(n_in_margin_mv,1000*mm)
+let mm=abs(@n.xbnd.xm1.nsg13_hv_pmos[vds])-abs(@n.xbnd.xm1.nsg13_hv_pmos[vdss])
+let n_in_margin_mv=min(n_in_margin_mv,1000*mm)
+let mm=abs(@n.xbnd.xm2.nsg13_hv_pmos[vds])-abs(@n.xbnd.xm2.nsg13_hv_pmos[vdss])
+let n_in_margin_mv=min(n_in_margin_mv,1000*mm)
+let n_tail_margin_mv=1e9
+let mm=abs(@n.xbna.xmt.nsg13_hv_pmos[vds])-abs(@n.xbna.xmt.nsg13_hv_pmos[vdss])
+let n_tail_margin_mv=min(n_tail_margin_mv,1000*mm)
+let mm=abs(@n.xbnd.xmt.nsg13_hv_pmos[vds])-abs(@n.xbnd.xmt.nsg13_hv_pmos[vdss])
+let n_tail_margin_mv=min(n_tail_margin_mv,1000*mm)
+let n_fol_margin_mv=1e9
+let mm=abs(@n.xbna.xfp.nsg13_hv_pmos[vds])-abs(@n.xbna.xfp.nsg13_hv_pmos[vdss])
+let n_fol_margin_mv=min(n_fol_margin_mv,1000*mm)
+let mm=abs(@n.xbna.xfn.nsg13_hv_pmos[vds])-abs(@n.xbna.xfn.nsg13_hv_pmos[vdss])
+let n_fol_margin_mv=min(n_fol_margin_mv,1000*mm)
+let mm=abs(@n.xbna.xsp.nsg13_hv_pmos[vds])-abs(@n.xbna.xsp.nsg13_hv_pmos[vdss])
+let n_fol_margin_mv=min(n_fol_margin_mv,1000*mm)
+let mm=abs(@n.xbna.xsn.nsg13_hv_pmos[vds])-abs(@n.xbna.xsn.nsg13_hv_pmos[vdss])
+let n_fol_margin_mv=min(n_fol_margin_mv,1000*mm)
+let mm=abs(@n.xbnd.xfp.nsg13_hv_pmos[vds])-abs(@n.xbnd.xfp.nsg13_hv_pmos[vdss])
+let n_fol_margin_mv=min(n_fol_margin_mv,1000*mm)
+let mm=abs(@n.xbnd.xfn.nsg13_hv_pmos[vds])-abs(@n.xbnd.xfn.nsg13_hv_pmos[vdss])
+let n_fol_margin_mv=min(n_fol_margin_mv,1000*mm)
+let mm=abs(@n.xbnd.xsp.nsg13_hv_pmos[vds])-abs(@n.xbnd.xsp.nsg13_hv_pmos[vdss])
+let n_fol_margin_mv=min(n_fol_margin_mv,1000*mm)
+let mm=abs(@n.xbnd.xsn.nsg13_hv_pmos[vds])-abs(@n.xbnd.xsn.nsg13_hv_pmos[vdss])
+let n_fol_margin_mv=min(n_fol_margin_mv,1000*mm)
+let p_in_margin_mv=1e9
+let mm=abs(@n.xbpa.xm1.nsg13_hv_nmos[vds])-abs(@n.xbpa.xm1.nsg13_hv_nmos[vdss])
+let p_in_margin_mv=min(p_in_margin_mv,1000*mm)
+let mm=abs(@n.xbpa.xm2.nsg13_hv_nmos[vds])-abs(@n.xbpa.xm2.nsg13_hv_nmos[vdss])
+let p_in_margin_mv=min(p_in_margin_mv,1000*mm)
+let mm=abs(@n.xbpa.xfp.nsg13_hv_nmos[vds])-abs(@n.xbpa.xfp.nsg13_hv_nmos[vdss])
+let p_in_margin_mv=min(p_in_margin_mv,1000*mm)
+let mm=abs(@n.xbpa.xfn.nsg13_hv_nmos[vds])-abs(@n.xbpa.xfn.nsg13_hv_nmos[vdss])
+let p_in_margin_mv=min(p_in_margin_mv,1000*mm)
+let mm=abs(@n.xbpd.xm1.nsg13_hv_nmos[vds])-abs(@n.xbpd.xm1.nsg13_hv_nmos[vdss])
+let p_in_margin_mv=min(p_in_margin_mv,1000*mm)
+let mm=abs(@n.xbpd.xm2.nsg13_hv_nmos[vds])-abs(@n.xbpd.xm2.nsg13_hv_nmos[vdss])
+let p_in_margin_mv=min(p_in_margin_mv,1000*mm)
+let mm=abs(@n.xbpd.xfp.nsg13_hv_nmos[vds])-abs(@n.xbpd.xfp.nsg13_hv_nmos[vdss])
+let p_in_margin_mv=min(p_in_margin_mv,1000*mm)
+let mm=abs(@n.xbpd.xfn.nsg13_hv_nmos[vds])-abs(@n.xbpd.xfn.nsg13_hv_nmos[vdss])
+let p_in_margin_mv=min(p_in_margin_mv,1000*mm)
+let p_tail_margin_mv=1e9
+let mm=abs(@n.xbpa.xmt.nsg13_hv_nmos[vds])-abs(@n.xbpa.xmt.nsg13_hv_nmos[vdss])
+let p_tail_margin_mv=min(p_tail_margin_mv,1000*mm)
+let mm=abs(@n.xbpa.xsp.nsg13_hv_nmos[vds])-abs(@n.xbpa.xsp.nsg13_hv_nmos[vdss])
+let p_tail_margin_mv=min(p_tail_margin_mv,1000*mm)
+let mm=abs(@n.xbpa.xsn.nsg13_hv_nmos[vds])-abs(@n.xbpa.xsn.nsg13_hv_nmos[vdss])
+let p_tail_margin_mv=min(p_tail_margin_mv,1000*mm)
+let mm=abs(@n.xbpd.xmt.nsg13_hv_nmos[vds])-abs(@n.xbpd.xmt.nsg13_hv_nmos[vdss])
+let p_tail_margin_mv=min(p_tail_margin_mv,1000*mm)
+let mm=abs(@n.xbpd.xsp.nsg13_hv_nmos[vds])-abs(@n.xbpd.xsp.nsg13_hv_nmos[vdss])
+let p_tail_margin_mv=min(p_tail_margin_mv,1000*mm)
+let mm=abs(@n.xbpd.xsn.nsg13_hv_nmos[vds])-abs(@n.xbpd.xsn.nsg13_hv_nmos[vdss])
+let p_tail_margin_mv=min(p_tail_margin_mv,1000*mm)
+* the cascodes at the swing ends (copy D), the plan's 50 mV at the low (N) or high (P) end
+let n_casc_margin_mv=1e9
+let mm=abs(@n.xndp.xmnc.nsg13_hv_nmos[vds])-abs(@n.xndp.xmnc.nsg13_hv_nmos[vdss])
+let n_casc_margin_mv=min(n_casc_margin_mv,1000*mm)
+let p_casc_margin_mv=1e9
+let mm=abs(@n.xpdp.xpc.nsg13_hv_pmos[vds])-abs(@n.xpdp.xpc.nsg13_hv_pmos[vdss])
+let p_casc_margin_mv=min(p_casc_margin_mv,1000*mm)
+* the sinks and sources under the fold and source nodes (copy A), the plan's 150 mV
+let n_sink_margin_mv=1e9
+let mm=abs(@n.xnap.xms.nsg13_hv_nmos[vds])-abs(@n.xnap.xms.nsg13_hv_nmos[vdss])
+let n_sink_margin_mv=min(n_sink_margin_mv,1000*mm)
+let mm=abs(@n.xnap.xmc.nsg13_hv_nmos[vds])-abs(@n.xnap.xmc.nsg13_hv_nmos[vdss])
+let n_sink_margin_mv=min(n_sink_margin_mv,1000*mm)
+let mm=abs(@n.xnan.xms.nsg13_hv_nmos[vds])-abs(@n.xnan.xms.nsg13_hv_nmos[vdss])
+let n_sink_margin_mv=min(n_sink_margin_mv,1000*mm)
+let mm=abs(@n.xnan.xmc.nsg13_hv_nmos[vds])-abs(@n.xnan.xmc.nsg13_hv_nmos[vdss])
+let n_sink_margin_mv=min(n_sink_margin_mv,1000*mm)
+let p_src_margin_mv=1e9
+let mm=abs(@n.xpap.xps.nsg13_hv_pmos[vds])-abs(@n.xpap.xps.nsg13_hv_pmos[vdss])
+let p_src_margin_mv=min(p_src_margin_mv,1000*mm)
+let mm=abs(@n.xpan.xps.nsg13_hv_pmos[vds])-abs(@n.xpan.xps.nsg13_hv_pmos[vdss])
+let p_src_margin_mv=min(p_src_margin_mv,1000*mm)
+let n_supply_ua=1e6*(abs(@n.xbna.xmt.nsg13_hv_pmos[ids])+abs(@n.xbna.xsp.nsg13_hv_pmos[ids])+abs(@n.xbna.xsn.nsg13_hv_pmos[ids]))
 let p_supply_ua=1e6*(abs(@n.xbpa.xmt.nsg13_hv_nmos[ids])+abs(@n.xbpa.xsp.nsg13_hv_nmos[ids])+abs(@n.xbpa.xsn.nsg13_hv_nmos[ids]))
 let n_fn_v=v(fnap)
 let n_gcn_v=v(gnap)
 let p_fp_v=v(fpap)
 let p_gcp_v=v(gpap)
-print n_in_margin_mv p_in_margin_mv n_supply_ua p_supply_ua n_fn_v n_gcn_v p_fp_v p_gcp_v
+print n_in_margin_mv n_tail_margin_mv n_fol_margin_mv p_in_margin_mv p_tail_margin_mv
+print n_casc_margin_mv p_casc_margin_mv n_sink_margin_mv p_src_margin_mv
+print n_supply_ua p_supply_ua n_fn_v n_gcn_v p_fp_v p_gcp_v
 
 ac dec 20 1k 10G
 * differential gain (out_p - out_n over in_p - in_n = 1)

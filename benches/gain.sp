@@ -47,6 +47,11 @@ vfcm fcm0 0 dc {vdd/3}
 vcmref cmref 0 dc {vdd/2}
 bfcm fcm fcm0 v = 0.1 * (0.5 * (v(outp) + v(outn)) - v(cmref))
 
+* the swing levels' list (see the control section): 0 in CI, 1 for the gain-curve runs
+.param gain_curve = 0
+vgcurve gcurve 0 dc {gain_curve}
+.save v(gcurve)
+
 * KLU: with the sparse solver the first step of this transient failed ("timestep too small")
 * in most mismatch samples once the core was extracted (docs/notes.md)
 .option klu method=gear reltol=1e-4 rshunt=1e12
@@ -77,6 +82,8 @@ let e12 = v(xcore.xbn.tl)[n_end]
 let e13 = v(xcore.xbp.tl)[n_end]
 let e14 = v(xcore.xbp.lsp)[n_end]
 let e15 = v(xcore.xbp.lsn)[n_end]
+let e16 = v(xcore.xbn.lsp)[n_end]
+let e17 = v(xcore.xbn.lsn)[n_end]
 * the operating point in the hold configuration, seeded by the fixtures
 let vdd_v = v(vdd)[0]
 set vddv = "$&vdd_v"
@@ -161,9 +168,28 @@ let d = abs(v(xcore.xbp.lsn) - tran1.e15)
 if d gt dmax
   let dmax = d
 end
+let d = abs(v(xcore.xbn.lsp) - tran1.e16)
+if d gt dmax
+  let dmax = d
+end
+let d = abs(v(xcore.xbn.lsn) - tran1.e17)
+if d gt dmax
+  let dmax = d
+end
 let op_diff_mv = dmax * 1e3
 echo "op_diff_mv = $&op_diff_mv"
 set op_diff = "$&op_diff_mv"
+* the zero-output operating point's held nodes, for the swing levels below
+let z_fnp = v(xcore.fn_p)
+let z_fnn = v(xcore.fn_n)
+let z_fpp = v(xcore.fp_p)
+let z_fpn = v(xcore.fp_n)
+let z_ocm = 0.5 * (v(outp) + v(outn))
+set z_fnp = "$&z_fnp"
+set z_fnn = "$&z_fnn"
+set z_fpp = "$&z_fpp"
+set z_fpn = "$&z_fpn"
+set z_ocm = "$&z_ocm"
 alter @vfxp[acmag] = 0.5
 alter @vfxn[acmag] = 0.5
 ac lin 1 1m 1m
@@ -176,5 +202,84 @@ if od gt 10
 end
 let gg = g
 echo "dc_gain_db = $&gg"
+* ---- DC gain over the swing (F4 of the design review): the xn trim above places the
+* differential output at v(dref); dref is moved to each level and the .op re-solved, then
+* the same AC. The transient is at zero output, so the 10 mV check above is made at the
+* zero-output point only. At each other level the deck compares with the zero-output .op
+* the nodes that the boosters hold and that no output level should move (the fold nodes
+* fn_p, fn_n and source nodes fp_p, fp_n, with the output CM): a booster that latched or
+* lost its loop moves them by tens of mV or more; and it checks that the output reached
+* its level. swing_op_diff_mv is the largest of those differences over the levels; above
+* 10 mV (or with the zero-output point's check failed), dc_gain_swing_db is the sentinel 0.
+* dc_gain_swing_db is the worse of +1 V and -1 V. Levels: -1 and +1 V; with the parameter
+* gain_curve = 1 (`make gain-curve`: --at gain_curve=1), also -0.75 to +0.75 V in steps of
+* 0.25 V for the datasheet's curve of gain against output level (each level adds an .op
+* and an AC, about 1.8 s: kept out of the CI runs).
+setplot tran1
+let gcurve = v(gcurve)[0]
+set gcurve = "$&gcurve"
+if $gcurve gt 0.5
+  set sw_levels = ( -1 -0.75 -0.5 -0.25 0.25 0.5 0.75 1 )
+  set sw_names = ( m100 m075 m050 m025 p025 p050 p075 p100 )
+  set sw_k = ( 1 2 3 4 5 6 7 8 )
+else
+  set sw_levels = ( -1 1 )
+  set sw_names = ( m100 p100 )
+  set sw_k = ( 1 2 )
+end
+set sw_dmax = 0
+set sw_gend = 1000
+foreach k $sw_k
+  alter @vdref[dc] = $sw_levels[$k]
+  op
+  let dd = abs(v(outp) - v(outn) - $sw_levels[$k])
+  let d = abs(v(xcore.fn_p) - $z_fnp)
+  if d gt dd
+    let dd = d
+  end
+  let d = abs(v(xcore.fn_n) - $z_fnn)
+  if d gt dd
+    let dd = d
+  end
+  let d = abs(v(xcore.fp_p) - $z_fpp)
+  if d gt dd
+    let dd = d
+  end
+  let d = abs(v(xcore.fp_n) - $z_fpn)
+  if d gt dd
+    let dd = d
+  end
+  let d = abs(0.5 * (v(outp) + v(outn)) - $z_ocm)
+  if d gt dd
+    let dd = d
+  end
+  let ddm = dd * 1e3
+  let sdm = $sw_dmax
+  if ddm gt sdm
+    set sw_dmax = "$&ddm"
+  end
+  ac lin 1 1m 1m
+  let a = mag(v(outp) - v(outn)) / mag(v(xp) - v(xn))
+  let g = db(a)
+  echo "dc_gain_at_$sw_names[$k]_db = $&g"
+  if abs($sw_levels[$k]) gt 0.99
+    let gworst = $sw_gend
+    if g lt gworst
+      set sw_gend = "$&g"
+    end
+  end
+end
+let swd = $sw_dmax
+echo "swing_op_diff_mv = $&swd"
+let gs = $sw_gend
+if swd gt 10
+  echo "note: at an output level the held nodes moved more than 10 mV from the zero-output operating point: dc_gain_swing_db is the sentinel"
+  let gs = 0
+end
+let od = $op_diff
+if od gt 10
+  let gs = 0
+end
+echo "dc_gain_swing_db = $&gs"
 .endc
 .end

@@ -37,6 +37,39 @@ vfgn fgn 0 dc 0
 lfcm cmfb fcm 1G
 vfcm fcm 0 dc {vdd/3}
 
+* The boosters' local loops (design review F3, D4), beside the stage: each booster (its
+* schematic, as in the boost bench) closed at DC around copies of the two branches it
+* drives, with the drawn core's wiring on fn, gcn, fp and gcp (benches/inc/boost_branches.sp),
+* on the stage's own bias nets; its inputs take the AC drive through 1 uF (1 Gohm from the
+* cascode sources: no DC current). The local loop gain is the return at the cascode sources
+* over the drive: T = -(v(f_p) - v(f_n)), measured in its own AC run at the hold operating
+* point, so that meas/loop_post.py reads each booster's crossing against the main loop's
+* crossing of the same run. The copies' cascode drains sit at vdd/2, the output CM, on a
+* bench source of their own (they carry 300 uA each).
+.include inc/boost_branches.sp
+vlvo lvo 0 {vdd/2}
+.param c_fnp=126.9f c_fnn=130.0f c_gcnp=45.1f c_gcnn=45.6f
+.param c_fpp=58.2f c_fpn=58.9f c_gcpp=46.3f c_gcpn=43.3f
+xlnp vdd 0 lfnp lgnp lvo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
+xlnn vdd 0 lfnn lgnn lvo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
+xlbn vdd 0 linp linn lgnn lgnp vbbn boost_n
+rlnp lfnp linp 1G
+rlnn lfnn linn 1G
+clnp linp lsnp 1u
+clnn linn lsnn 1u
+vlnp lsnp 0 dc 0 ac 0
+vlnn lsnn 0 dc 0 ac 0 180
+xlpp vdd 0 lfpp lgpp lvo vbp pbranch cfp=c_fpp cgp=c_gcpp
+xlpn vdd 0 lfpn lgpn lvo vbp pbranch cfp=c_fpn cgp=c_gcpn
+xlbp vdd 0 lipp lipn lgpn lgpp vbbp boost_p
+rlpp lfpp lipp 1G
+rlpn lfpn lipn 1G
+clpp lipp lspp 1u
+clpn lipn lspn 1u
+vlpp lspp 0 dc 0 ac 0
+vlpn lspn 0 dc 0 ac 0 180
+.save v(lfnp) v(lfnn) v(lfpp) v(lfpn)
+
 * KLU: with the sparse solver the first step of this transient failed ("timestep too small")
 * at three of the four corners once the core was extracted (docs/notes.md)
 .option klu method=gear reltol=1e-4 rshunt=1e12
@@ -110,6 +143,19 @@ ac dec 20 1k 10G
 let ib = -i(vinjc)
 wrdata loop_cmh_i.txt real(ib) imag(ib)
 alter @iinjc[acmag] = 0
+* the boosters' local loops (1 differential: 0.5 on each input, opposite)
+alter @vlnp[acmag] = 0.5
+alter @vlnn[acmag] = 0.5
+alter @vlpp[acmag] = 0.5
+alter @vlpn[acmag] = 0.5
+ac dec 20 1k 10G
+let tbn = -(v(lfnp) - v(lfnn))
+let tbp = -(v(lfpp) - v(lfpn))
+wrdata loop_boost.txt real(tbn) imag(tbn) real(tbp) imag(tbp)
+alter @vlnp[acmag] = 0
+alter @vlnn[acmag] = 0
+alter @vlpp[acmag] = 0
+alter @vlpn[acmag] = 0
 * ---- sample configuration (ph1)
 alter @vph1[dc] = $vddv
 alter @vph2[dc] = 0

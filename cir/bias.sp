@@ -92,8 +92,8 @@ xmrtc vbtail vbtc rt  vdd sg13_hv_pmos w=5u l=0.5u
 * that its V_SD is near the core's vdd - fp (about 0.6 V)
 xmrp  rp   vbp  vdd  vdd sg13_hv_pmos w=8u l=3u
 xmrpc vbp  vbtc rp   vdd sg13_hv_pmos w=10u l=0.5u ng=2
-* vbbn: P1 finger of boost_n's tail (V_SD about 0.5 V)
-xmrb  rb   vbbn vdd  vdd sg13_hv_pmos w=8u l=1.5u
+* vbbn: P1s finger (8u x 0.5u) of boost_n's tail and its followers' feeds (V_SD about 0.5 V)
+xmrb  rb   vbbn vdd  vdd sg13_hv_pmos w=8u l=0.5u
 xmrbc vbbn vbtc rb   vdd sg13_hv_pmos w=7u l=0.5u
 
 *--- NMOS references: each one unit finger of the devices it biases (E1), 10 uA ------------
@@ -127,11 +127,14 @@ xrnc  vbcm vgr    rf  vss sg13_hv_nmos w=36u l=0.45u ng=6
 * fixed sink copy (150 uA, N3) and the CMFB sink copy (180 uA, N1), diode through the cascode
 xrs   rf   vbn    vss vss sg13_hv_nmos w=30u l=3u ng=15
 xrc   rf   vbcm   vss vss sg13_hv_nmos w=36u l=1.5u ng=18
-* vgr: copy of boost_n's output CM (its half tail, 5 P1 fingers, into one Lu-Wu load whose
-* diode and cross devices both see the CM level)
-xrg1  vgr  vbbn   vdd vdd sg13_hv_pmos w=40u l=1.5u ng=5
-xrg2  vgr  vgr    vss vss sg13_hv_nmos w=3.6u l=7.6u
-xrg3  vgr  vgr    vss vss sg13_hv_nmos w=3.33u l=7.6u
+* vgr: copy of boost_n's output CM (its half tail, 5 P1s fingers, into one Lu-Wu load whose
+* diode and cross devices both see the CM level; boost_n's followers carry none of the
+* loads' current). The copy's V_SD is about 1.5 V against the tail's 0.4 to 1.2 V: with the
+* short-L finger vgr sits 12 to 18 mV above gcn, rf within 10 mV of fn (boost bench, four
+* corners, schematic)
+xrg1  vgr  vbbn   vdd vdd sg13_hv_pmos w=40u l=0.5u ng=5
+xrg2  vgr  vgr    vss vss sg13_hv_nmos w=3.7u l=6.4u
+xrg3  vgr  vgr    vss vss sg13_hv_nmos w=3.42u l=6.4u
 
 *--- decoupling: 1 pF on each bias port, to the rail of the devices it drives -----------
 xcd1  vdd  vbtail cap_cmim w=25.8u l=25.8u

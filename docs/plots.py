@@ -3,6 +3,7 @@ signoff/spolt.toml.
 
     python3 docs/plots.py --spec DIR --run "LABEL" [--rec1024 FILE [--rec1024-run "LABEL"]]
                           [--model-corners tt,slow,...] --out docs/
+    python3 docs/plots.py --gain-curve DIR --gain-curve-run "LABEL" --out docs/
 
 DIR is the run's `spec` folder (build/signoff/spolt/spec of the run: BENCH/CORNER/ below it),
 LABEL names the run on every figure (for example "CI run of commit abc1234, 2026-12-25").
@@ -24,6 +25,16 @@ Four PNG files of 700 x 450 px are written into the --out folder:
   corner, each unity crossing marked.
 - powerup.png: the `powerup` bench at every corner: the supply, the output CM against vocm
   and the held differential sample at each end of hold.
+
+With --gain-curve DIR (the spec folder of a `make gain-curve` run: the `gain` bench at tt
+and slow with gain_curve = 1) only one figure is drawn, and --spec is not needed:
+- gain_swing.png: the DC gain in the hold configuration against the differential output
+  level, -1 to +1 V in steps of 0.25 V (dc_gain_at_*_db, and dc_gain_db at zero), at tt
+  and slow (as Bult and Geelen, "A fast-settling CMOS op amp for SC circuits with 90-dB DC
+  gain", draw theirs), with the 84 dB limit of the dc_gain and dc_gain_swing rows;
+  --gain-curve-run names that run on the figure. Each run's dc_gain_swing_db must be the
+  worse of its +-1 V points, and its operating-point checks (op_diff_mv, swing_op_diff_mv)
+  within 10 mV.
 
 The figures are the benches' own measurements, taken through their code: model/bench.py
 (periods, hold_record, signed_error_pct), model/run_model.py (the model's file reader),
@@ -71,6 +82,13 @@ T_PLOT = 100e-9                         # the settling plot's span
 LOG_TOL_PCT = 2e-6
 COLORS = ("tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange", "tab:brown")
 FIGURES = ("settle_steps.png", "spectrum.png", "loops.png", "powerup.png")
+# the gain-curve figure (--gain-curve): its corners and output levels (the gain deck's
+# level names with gain_curve = 1), and the checks its runs must have passed
+GAIN_CURVE_CORNERS = ("tt", "slow")
+GAIN_LEVELS = (("m100", -1.0), ("m075", -0.75), ("m050", -0.5), ("m025", -0.25), (None, 0.0),
+               ("p025", 0.25), ("p050", 0.5), ("p075", 0.75), ("p100", 1.0))
+GAIN_LIMIT_DB = 84.0
+OP_CHECK_MV = 10.0
 
 
 class PlotError(Exception):
@@ -334,6 +352,42 @@ def load_powerup(spec, names, table):
     return {"table": table, "names": list(names), "view": one_view(folders), "data": data}
 
 
+# ---------------------------------------------------------------- DC gain over the swing
+def gain_curve_folder(spec, corner):
+    """The gain bench's run folder of one corner in a gain-curve run: signoff names it
+    CORNER_gain_curve_1.0 (the --at parameter); a run without the parameter has no curve."""
+    d = os.path.join(spec, "gain")
+    need_dir(d, "the gain bench's runs")
+    want = f"{corner}_gain_curve_1.0"
+    if not os.path.isdir(os.path.join(d, want)):
+        raise PlotError(f"missing folder {os.path.join(d, want)} (the gain bench at {corner} "
+                        f"with gain_curve = 1: make gain-curve)")
+    return os.path.join(d, want)
+
+
+def gain_curve(folder):
+    """(levels in V, gains in dB) of one gain run, checked against its own figures."""
+    names = [f"dc_gain_at_{n}_db" for n, _ in GAIN_LEVELS if n] + [
+        "dc_gain_db", "dc_gain_swing_db", "op_diff_mv", "swing_op_diff_mv"]
+    log = read_log(os.path.join(folder, "run.log"), names)
+    for k in ("op_diff_mv", "swing_op_diff_mv"):
+        if log[k] > OP_CHECK_MV:
+            raise PlotError(f"{folder}: {k} = {log[k]:g} mV, over the {OP_CHECK_MV:g} mV check")
+    lv = np.array([v for _, v in GAIN_LEVELS])
+    g = np.array([log[f"dc_gain_at_{n}_db"] if n else log["dc_gain_db"] for n, _ in GAIN_LEVELS])
+    worst = min(log["dc_gain_at_m100_db"], log["dc_gain_at_p100_db"])
+    if abs(worst - log["dc_gain_swing_db"]) > 1e-3:
+        raise PlotError(f"{folder}: dc_gain_swing_db {log['dc_gain_swing_db']:g} is not the worse "
+                        f"of the +-1 V points ({worst:g})")
+    return lv, g
+
+
+def load_gain_curve(spec, table):
+    folders = [gain_curve_folder(spec, c) for c in GAIN_CURVE_CORNERS]
+    data = {c: gain_curve(d) for c, d in zip(GAIN_CURVE_CORNERS, folders)}
+    return {"table": table, "names": list(GAIN_CURVE_CORNERS), "view": one_view(folders), "data": data}
+
+
 # ---------------------------------------------------------------- drawing
 def _mpl():
     try:
@@ -519,6 +573,28 @@ def draw_powerup(plt, s, label):
     return fig
 
 
+def draw_gain_curve(plt, s, label):
+    fig, ax = plt.subplots(figsize=SIZE_IN)
+    table = s["table"]
+    for c, col in zip(s["names"], COLORS):
+        lv, g = s["data"][c]
+        ax.plot(lv, g, "o-", color=col, lw=1, ms=3,
+                label=f"{corner_text(c, table)}: {g[lv == 0][0]:.1f} dB at 0 V, "
+                      f"{min(g[0], g[-1]):.1f} dB at +-1 V")
+    ax.axhline(GAIN_LIMIT_DB, color="k", lw=0.8, ls="--")
+    ax.text(-1.0, GAIN_LIMIT_DB + 0.3, f"{GAIN_LIMIT_DB:g} dB (dc_gain, dc_gain_swing rows)", va="bottom")
+    ax.set_xlim(-1.05, 1.05)
+    ax.set_xlabel("differential output v(outp) - v(outn) (V)")
+    ax.set_ylabel("DC differential gain (dB)")
+    ax.grid(True, lw=0.3)
+    ax.legend(loc="center")
+    n = _title(fig, "DC gain against the differential output level, hold configuration (gain bench: "
+                    "operating points seeded from the transient, the output moved by the fixture's trim)",
+               label, f"Corners {', '.join(s['names'])}; {s['view']}.")
+    _layout(fig, n)
+    return fig
+
+
 # ---------------------------------------------------------------- main
 def load_all(a):
     if not os.path.isdir(a.spec):
@@ -546,26 +622,43 @@ def load_all(a):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--spec", required=True, help="the run's spec folder (build/signoff/spolt/spec)")
-    ap.add_argument("--run", required=True, help="the run's name on every figure")
+    ap.add_argument("--spec", help="the run's spec folder (build/signoff/spolt/spec)")
+    ap.add_argument("--run", help="the run's name on every figure")
     ap.add_argument("--rec1024", help="held_1024.txt of a `make sfdr1024` run")
     ap.add_argument("--rec1024-run", default="make sfdr1024",
                     help="the name of the run that wrote --rec1024")
     ap.add_argument("--model-corners", help="comma-separated corners whose nominal model runs the "
                     "settling plot is chosen from (default: every corner of the specification)")
+    ap.add_argument("--gain-curve", help="the spec folder of a `make gain-curve` run: draw "
+                    "gain_swing.png only")
+    ap.add_argument("--gain-curve-run", help="the name of the run that --gain-curve holds")
     ap.add_argument("--out", required=True, help="folder the PNG files are written to")
     a = ap.parse_args(argv)
-    if not a.run.strip():
-        raise PlotError("--run: the run's name is empty")
-    loaded = load_all(a)
+    if a.gain_curve is not None:
+        if a.spec is not None:
+            raise PlotError("--gain-curve draws its figure alone: no --spec with it")
+        if not (a.gain_curve_run or "").strip():
+            raise PlotError("--gain-curve-run: the gain-curve run's name is empty")
+        if not os.path.isdir(a.gain_curve):
+            raise PlotError(f"no spec folder {a.gain_curve}")
+        try:
+            loaded = {"gain_swing.png": (draw_gain_curve, load_gain_curve(a.gain_curve, corners()))}
+        except (PlotError, MeasError) as e:
+            raise PlotError(f"gain_swing.png: {e}")
+        label = a.gain_curve_run
+    else:
+        if a.spec is None or a.run is None:
+            raise PlotError("--spec and --run are needed (or --gain-curve)")
+        if not a.run.strip():
+            raise PlotError("--run: the run's name is empty")
+        loaded = load_all(a)
+        label = a.run
     plt = _mpl()
     os.makedirs(a.out, exist_ok=True)
-    for name in FIGURES:
-        draw, data = loaded[name]
+    for name, (draw, data) in loaded.items():
         path = os.path.join(a.out, name)
-        _save(draw(plt, data, a.run), plt, path)
+        _save(draw(plt, data, label), plt, path)
         print(f"wrote {path} ({os.path.getsize(path) / 1024:.0f} kB)")
-
 
 if __name__ == "__main__":
     try:

@@ -5,7 +5,9 @@ on one frequency axis per file): loop_dm_v/i (differential, hold), loop_cmh_v/i 
 hold), loop_cms_v/i (CM loop, sample configuration: second review, case 2). The loop gain
 of each is Middlebrook's combination (meas/loopgain.py); the differential injection is
 1 (0.5 on each side, opposite), the CM injection 1. Beta is not printed here: the noise bench measures beta with the OTA's input.
-Also prints the crossing frequencies.
+Also prints the crossing frequencies, and from loop_boost (the boosters' local loops with
+their branch copies, same run): each booster's phase margin, crossing, and crossing over the
+differential loop's crossing (boost_n_ugf_ratio, boost_p_ugf_ratio; design review F3).
 """
 import os
 import sys
@@ -30,6 +32,13 @@ def loop(d, stem, nv):
     return fv, t, cv
 
 
+def boosters(d):
+    """The boosters' local loop gains (loop_boost.txt: T of boost_n, then of boost_p, each
+    the return at the cascode sources over a differential drive of 1)."""
+    f, c = read_wrdata(os.path.join(d, "loop_boost.txt"), 4)
+    return f, (cplx(c, 0), cplx(c, 1))
+
+
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
     f, t, cv = loop(d, "loop_dm", 6)
@@ -45,6 +54,12 @@ def main():
         print(f"cm_crossing_{name}_mhz = {fc2 / 1e6:.2f}")
         cms.append(p2)
     print(f"cm_pm_deg = {min(cms):.2f}")
+    fb, tb = boosters(d)
+    for name, t in zip(("boost_n", "boost_p"), tb):
+        pmb, fcb = loopgain.worst_pm(fb, t)
+        print(f"{name}_pm_deg = {pmb:.2f}")
+        print(f"{name}_crossing_mhz = {fcb / 1e6:.2f}")
+        print(f"{name}_ugf_ratio = {fcb / fc:.3f}")
 
 
 if __name__ == "__main__":

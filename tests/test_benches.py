@@ -4,6 +4,8 @@ import re
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 
@@ -103,3 +105,38 @@ def test_sfdr1024_deck_post_and_config_agree():
     ci = open(os.path.join(ROOT, "benches", "sfdr.sp")).read()
     body = lambda s: [l for l in s.splitlines() if l and l[0] in "vrx." and not l.startswith((".include", ".param", ".control", ".endc", ".end"))]
     assert body(deck) == body(ci)
+
+
+def _params(toks):
+    """(type, {w, l, ng}) of an x-instance line's tokens (nodes, model, key=value)."""
+    kv = dict(t.split("=", 1) for t in toks if "=" in t)
+    model = [t for t in toks if "=" not in t][-1]
+    return model, kv
+
+
+def _um(x):
+    return float(x.rstrip("u"))
+
+
+def test_boost_branches_copy_ota_fc():
+    # the boosters' branch copies (benches boost and loop) hold ota_fc's devices: the same
+    # type, L and finger width, the full device or (tail and tail cascode) half its fingers
+    ota = instances(os.path.join(ROOT, "cir", "ota_fc.sp"), inside="ota_fc")
+    inc = os.path.join(ROOT, "benches", "inc", "boost_branches.sp")
+    nb = instances(inc, inside="nbranch")
+    pb = instances(inc, inside="pbranch")
+    pairs = {("n", "xmt"): ("xmt", 0.5), ("n", "xmtc"): ("xmtc", 0.5), ("n", "xmi"): ("xm2", 1),
+             ("n", "xms"): ("xmsp", 1), ("n", "xmc"): ("xmcp", 1), ("n", "xmnc"): ("xmncp", 1),
+             ("p", "xps"): ("xmpsp", 1), ("p", "xpc"): ("xmpcp", 1)}
+    mos = {k: v for k, v in nb.items() if "sg13_hv" in " ".join(v)}
+    mos_p = {k: v for k, v in pb.items() if "sg13_hv" in " ".join(v)}
+    assert set(mos) == {k for s, k in pairs if s == "n"}
+    assert set(mos_p) == {k for s, k in pairs if s == "p"}
+    for (side, name), (oname, share) in pairs.items():
+        copy = (nb if side == "n" else pb)[name]
+        mc, kc = _params(copy)
+        mo, ko = _params(ota[oname])
+        assert mc == mo, name
+        assert kc["l"] == ko["l"], name
+        assert _um(kc["w"]) / int(kc["ng"]) == pytest.approx(_um(ko["w"]) / int(ko["ng"])), name
+        assert int(kc["ng"]) == pytest.approx(share * int(ko["ng"])), name

@@ -153,3 +153,77 @@ def test_spectrum_dbc_known_answer():
     assert p[k - 1] == pytest.approx(0.0, abs=1e-9)
     assert p[2] == pytest.approx(-80.0, abs=0.01)                         # the spur in bin 3
     assert np.all(np.delete(p, [2, k - 1]) < -150)
+
+
+# ---------------------------------------------------------------- gain over the swing
+def gain_run(spec, corner, g0, slope, tilt=0.0, swing=None, op_diff=0.03, swing_diff=1.0):
+    """A gain-curve run folder: gain g0 - slope v^2 + tilt v at each level v (dB)."""
+    d = spec / "gain" / f"{corner}_gain_curve_1.0"
+    d.mkdir(parents=True)
+    (d / "cells.spice").write_text(CELLS)
+    lines = [f"op_diff_mv = {op_diff}", f"dc_gain_db = {g0:.4f}"]
+    for name, v in plots.GAIN_LEVELS:
+        if name:
+            lines.append(f"dc_gain_at_{name}_db = {g0 - slope * v * v + tilt * v:.4f}")
+    worst = min(g0 - slope - tilt, g0 - slope + tilt)
+    lines += [f"swing_op_diff_mv = {swing_diff}",
+              f"dc_gain_swing_db = {worst if swing is None else swing:.4f}"]
+    (d / "run.log").write_text("\n".join(lines) + "\n")
+    return d
+
+
+def gain_spec(tmp_path, **kw):
+    spec = tmp_path / "spec"
+    gain_run(spec, "tt", 96.0, 1.0, **kw)
+    gain_run(spec, "slow", 94.0, 4.0, tilt=0.5)
+    return spec
+
+
+def test_gain_curve_known_answer(tmp_path):
+    s = plots.load_gain_curve(str(gain_spec(tmp_path)), plots.corners())
+    lv, g = s["data"]["slow"]
+    assert list(lv) == [-1, -0.75, -0.5, -0.25, 0, 0.25, 0.5, 0.75, 1]
+    assert g[4] == pytest.approx(94.0)
+    assert g[0] == pytest.approx(89.5, abs=1e-3)    # 94 - 4 - 0.5 at -1 V
+    assert g[-1] == pytest.approx(90.5, abs=1e-3)   # the other end: the tilt's sign kept
+    assert s["data"]["tt"][1][0] == pytest.approx(95.0, abs=1e-3)
+    assert s["view"] == "extracted core, other blocks schematic"
+
+
+@pytest.mark.parametrize("bad", ["swing_not_worst", "op_check", "swing_check", "missing_level",
+                                 "missing_corner", "garbled"])
+def test_gain_curve_bad_input_fails(tmp_path, bad):
+    spec = tmp_path / "spec"
+    kw = {}
+    if bad == "swing_not_worst":
+        kw = {"swing": 95.5}
+    elif bad == "op_check":
+        kw = {"op_diff": 12.0}
+    elif bad == "swing_check":
+        kw = {"swing_diff": 11.0}
+    d = gain_run(spec, "tt", 96.0, 1.0, **kw)
+    if bad != "missing_corner":
+        gain_run(spec, "slow", 94.0, 4.0)
+    if bad == "missing_level":
+        (d / "run.log").write_text("\n".join(l for l in (d / "run.log").read_text().splitlines()
+                                             if "m075" not in l) + "\n")
+    elif bad == "garbled":
+        (d / "run.log").write_text((d / "run.log").read_text().replace("dc_gain_at_p050_db = ",
+                                                                        "dc_gain_at_p050_db = x"))
+    out = tmp_path / "out"
+    r = subprocess.run([sys.executable, SCRIPT, "--gain-curve", str(spec), "--gain-curve-run", "t",
+                        "--out", str(out)], capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "gain_swing.png" in r.stderr
+    assert pngs(out) == []
+
+
+def test_gain_curve_alone(tmp_path):
+    # --gain-curve with --spec, or without the run's name, is refused before any figure
+    spec = gain_spec(tmp_path)
+    out = tmp_path / "out"
+    for extra in (["--spec", str(spec), "--gain-curve-run", "t"], []):
+        r = subprocess.run([sys.executable, SCRIPT, "--gain-curve", str(spec), "--out", str(out)]
+                           + extra, capture_output=True, text=True)
+        assert r.returncode != 0
+    assert pngs(out) == []

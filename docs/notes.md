@@ -511,3 +511,80 @@ falling 2 Vppd steps read -0.006896% and +0.008362% at 40 ns, and the model, sym
 reads 0.006848% for both; fitting each direction on its own (dev check on the same
 waveforms) predicted -0.005248% and +0.008787%, no closer. The bench uses 1.8 Vppd steps,
 still not the 2 Vppd steps it is compared on.
+
+## boost_n's level shift and its tail (boost, gain; design review F1, G1)
+Seen: boost_n's inputs at -3.1 mV of V_DS - V_DSsat at sf, 3.0 V, 85 C (section "boost_n's
+inputs lose their margin" above). Cause: V_SD(in) = V_SG(in) - V_GS(N cascode). Fix, in
+steps (dev deck: boost_n variants around copies of its branches with the drawn core's
+wiring, the 14 cases of the four corners and `make headroom`, schematic, no mismatch):
+1. PMOS source followers 40u x 0.5u in their own n-wells on 20 uA each, the pair 20u x 1u in
+   an n-well at its tail, the tail still on 8u x 1.5u fingers: input margin >= 319 mV
+   (sf, 3.0 V, 85 C), but the tail only 99 mV out of triode at fs, 3.0 V, 85 C and 120 mV at
+   slow. The tail's worst cases are the hot ones at 3.0 V, where fn is highest (0.79 to
+   0.85 V), not the cold ones that the review's hand estimate named (G1): the constant-gm
+   bias gives boost_n 77 uA at slow_cold against 102 uA at slow, and fn is 0.57 V there, so
+   the tail had 340 mV at slow_cold and 337 mV at fs, 3.0 V, -40 C.
+2. The tail on a short-L unit finger, P1s = 8u x 0.5u (V_DSsat 0.14 to 0.21 V against 0.20
+   to 0.33 V), with the vbbn reference on the same finger: tail >= 199 mV, input >= 322 mV.
+3. fn lower for the N cascode at the swing's low end (F4): Lu-Wu loads at W/L 0.617 (3.7u,
+   3.42u x 6u): fn 0.1 V lower at every corner, but the sinks' margin at slow_cold 134 mV
+   against the plan's 150 mV. The window is narrow: fn rises by 0.19 V from slow_cold to
+   slow (load V_GS at a constant-gm current) and by another 0.05 V at sf, 3.0 V, 85 C,
+   where the N cascode's V_DSsat is highest. L = 6.4u (W/L 0.58): sinks >= 152 mV at every
+   corner and case; the N cascode at outn = vdd/2 - 0.5 V keeps 82 mV at slow but 21 mV at
+   sf, 3.0 V, 85 C and 42 mV at fs, 3.0 V, 85 C (the plan's 50 mV missed there; the gain at
+   +-1 V is 86.2 and 88.5 dB there). N cascodes 1.5 times wider (15 fingers) widened the
+   window by only 11 mV (fn rose 24 to 35 mV, the cascode's V_DSsat fell about as much):
+   not kept.
+4. Followers on one P1s finger (10 uA) instead of two: boost_n 124 uA at tt instead of 145;
+   the local loop's phase margin 68 deg instead of 72, its crossing 6% lower. Kept.
+Result (signoff sim boost, the four corners with 10 mismatch samples, and `make headroom`'s
+ten cases, schematic boosters): input margin >= 263 mV (sf, 3.0 V, 85 C; 395 mV worst
+sample at slow), tail >= 325 mV (slow, worst sample); booster gain 31.5 dB in the worst
+sample (fast; 30.75 dB nominal at sf, 3.0 V, 85 C), CM gain <= -23 dB, no latch. The
+operating point starts with "singular matrix: check node xbna.tl" (the pair's tail and
+n-well are one node, with every device off in the first guess) and solves by gmin stepping.
+
+## The DC gain over the swing (gain; design review F4)
+Seen: 79.7 dB at +-1 V differential output at slow against 90.3 dB at zero (signoff sim
+gain, slow, schematic core, the drawn design of fe81d16): at outn = 1.0 V the N cascode is
+near triode. Fix: boost_n's level shift and lower fn (section above), and boost_p's changes
+(section below). signoff sim gain, schematic core: +-1 V gain 90.2 dB at slow, 95.6 dB at
+tt nominal; with 10 mismatch samples a corner 87.39 dB worst (slow sample 4; dc_gain 91.39
+dB worst, slow sample 7); `make headroom` cases (no mismatch) 86.17 dB worst (sf, 3.0 V,
+85 C).
+Deck notes: each output level costs an .op and an AC of the whole stage (about 1.8 s, each
+solved with dynamic gmin stepping); the eight levels of the datasheet's curve would add
+about 11 s to each of the 44 gain runs (8 run-minutes), so CI runs -1 and +1 V only and
+`make gain-curve` the rest (parameter gain_curve). Two control-language slips on the way:
+the zero-output node values read after the first AC were its small-signal values (read
+them in the .op's plot), and `ge` is an operator (>=): `if g lt ge` is a syntax error that
+left the worse-of-two figure at its start value.
+
+## boost_p too slow with the drawn wiring (boost, loop; design review F3)
+Seen: with the extracted wiring on fn, fp, gcn, gcp (benches/inc/boost_branches.sp) boost_p
+crosses at 77 MHz at slow and 92 MHz at tt (boost bench), 1.37 to 1.52 times the main
+loop's crossing (loop, schematic core: 55 to 72 MHz), under the plan's 1.5. Cause: gcp
+carries the Lu-Wu loads' gates (57 um2), the P cascode's gate and 45 fF of wire. Fix, in
+steps (boost bench, the 14 cases): loads at L = 4.7u (same W/L, each device just over
+20 um2): +16%; pair 30u x 1u (from 20u): +10%, phase margin 75 to 68 deg; followers 12u x
+0.5u (from 4u): +3%, phase margin back to 72 to 74 deg, and the pair's tail, which the new
+print p_tail_margin_mv showed at 12 mV (sf, 3.0 V, 85 C) and 33 mV (slow), now >= 113 mV.
+Current unchanged (100 uA). Result (signoff sim loop, schematic core, the four corners):
+boost_p at 1.83 (slow) to 2.01 times the main loop's crossing, boost_n at 1.76 (slow) to
+2.00; booster phase margins 67.7 to 74.0 deg; `make headroom` cases 1.66 to 2.13. Left
+open: the P cascode at the swing's high end (outp = vdd/2 + 0.5 V) keeps 85 mV at slow but
+34 mV at sf and fs, 3.0 V, 85 C (the plan's 50 mV); fp's window is the N side's
+(p_src_margin_mv 156 mV at slow_cold against the plan's 150).
+
+## The model's agreement at slow moved with the boosters (model, schematic core)
+Seen: with the new boosters (sections above) `signoff sim signoff/spolt.toml model
+--schematic`, four corners: agreement 0.001949% (39.0 uV) at slow, 0.000437% at slow_cold,
+0.000139% at tt, 0.000007% at fast (row 0.005%, met); the static gain error 24.5 to 40.8 ppm
+(row 80). The same bench on the schematic of commit fe81d16 at slow: 0.001597% (31.9 uV)
+and 70.5 ppm. The plan's 30 uV budget (D13, on `signoff/pending`) is missed by more at slow
+on the schematic; the extracted core's figure waits for the redrawn core. The planted
+fault boost_n_ref_five_fingers (tests/faults/, patch updated to the P1s finger) reads 213.5
+to 616.2 ppm there (model_gain_error missed at every corner) and 66.5 to 76.9 dB of
+core_dc_gain (signoff/core.toml, schematic); boost_n_loads_swapped fails booster_n_latch at
+every corner.

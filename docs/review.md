@@ -40,6 +40,9 @@ result. Every result names its run and its view. The kinds of run:
 | E3 | noise 183.5 uV at fast, 85 C, against 180 | sinks and sources at L = 3u (gm/Id 3.7), S3 twice as wide, 0.2 pF across the outputs (Cd); a .noise device breakdown in docs/notes.md ("Noise over its row at fast") | CI run, 85 C: 156.4 to 168.6 uV (worst fast), all under 180 |
 | E4 | capture 1.28 LSB at slow_cold against 1 | the next-stage replica's S5 is an NMOS with a bootstrapped gate and a charge-compensation device on ctop; `meas/sh_post.py` reads the capture in the charge form that benches/inc/nextstage.sp prescribes | CI run: capture 0.136 to 0.307 LSB (worst fast; 0.170 at slow_cold) |
 | E5 | the stage's own power-up unmeasured (bias and CMFB wake-up about 1.7 to 1.9 us by hand at slow_cold) | `powerup`: the whole stage from the all-zero state through a 1 us supply ramp with the clocks running; own row powerup (2 us): from the supply at 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV | CI run: 0.80 us (fast) to 1.20 us (slow, slow_cold) |
+| F1 | boost_n's input margin -3.1 mV at sf, 3.0 V, 85 C, 67 mV at slow (G1: its tail shares the window) | PMOS source followers (own n-wells, one P1s finger each from vbbn) and the pair in an n-well at its tail; the tail and the vbbn reference on a short-L unit finger (P1s, 8u x 0.5u); `boost` prints the pair's, the tail's and the followers' margins at the operating point and at the ends of a +-1 V swing; rows booster_n_input_margin, booster_n_tail_margin, booster_n_diff_gain, booster_p_diff_gain (10 samples, four corners); `make headroom` rows | signoff sim boost, four corners with 10 samples, schematic boosters: input 395 mV worst (slow sample 7), tail 325 mV (slow sample 2), booster gains 31.5 dB (boost_n, fast sample 5) and 33.6 dB (boost_p); `make headroom` cases (schematic core, no mismatch): input >= 263 mV, tail >= 343 mV (docs/notes.md, "boost_n's level shift and its tail") |
+| F3 | booster speed judged without wiring: boost_p's local loop 1.29 to 1.43 times the main loop's crossing | the boosters' branch copies (benches/inc/boost_branches.sp) carry the drawn core's extracted wiring on fn, gcn, fp, gcp; `loop` runs them beside the stage and prints each booster's crossing over the main loop's (rows booster_n_speed, booster_p_speed, 1.5) and their margins (booster_n_loop_pm, booster_p_loop_pm, 60 deg); boost_p's loads at L = 4.7u, pair 30u, followers 12u | signoff sim loop, four corners, schematic core: boost_n 1.76 (slow) to 2.00, boost_p 1.83 (slow) to 2.01, PM 67.7 to 74.0 deg; `make headroom` cases 1.66 to 2.13 (docs/notes.md, "boost_p too slow with the drawn wiring") |
+| F4 | DC gain 79.6 dB at +-1 V output at slow; the row read at zero output only | fn about 0.1 V lower (boost_n's loads at W/L 0.58) with F1's level shift; the `gain` deck re-solves its seeded .op at -1 and +1 V output (row dc_gain_swing, 10 samples, four corners; `make headroom` row); `make gain-curve` for the curve from -1 to +1 V | signoff sim gain, four corners with 10 samples, schematic core: dc_gain_swing 87.39 dB worst (slow sample 4), dc_gain 91.39 dB worst; `make headroom` cases 86.17 dB worst (sf, 3.0 V, 85 C); the N cascode 21 mV out of triode at outn = 1.0 V there, against the plan's 50 mV (82 mV at slow) (docs/notes.md, "The DC gain over the swing") |
 
 ## The CI run
 `.ci/run` on a clean clone of commit a907e3a with an empty HOME, 2026-12-25, 16:53:46 to
