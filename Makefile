@@ -19,10 +19,14 @@
 #                       differential output, at the four locked corners and the headroom
 #                       cases (benches/extra/margins.toml): build/margins/summary.md, and
 #                       each block's least margin with its device in build/margins/devices.md
+#   make gain-curve     the gain bench at tt and slow with the output at -1 to +1 V in steps
+#                       of 0.25 V (gain_curve = 1), no mismatch, and docs/gain_swing.png
+#                       from it (GAIN_CURVE_RUN names the run on the figure; VIEW=--schematic
+#                       for the core's schematic); about 1.5 run-minutes
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff stim bench headroom startup-long sfdr1024 margins layout layout-png extract
+.PHONY: sim check test signoff stim bench headroom startup-long sfdr1024 margins gain-curve layout layout-png extract
 
 sim: extract
 	signoff sim signoff/spolt.toml sh --corner tt --samples 0
@@ -75,6 +79,14 @@ margins:
 	  --benches margins --summary build/margins/summary.md \
 	  --title "Device margins of spolt_core (D8): V_DS - V_DSsat at 0 and +-1 V differential output, schematic"
 	$(PYTHON) meas/margins_post.py --table build/margins build/margins/devices.md
+
+GAIN_CURVE_RUN ?= make gain-curve, $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date -u +%Y-%m-%d)
+VIEW ?=
+gain-curve: extract
+	signoff sim signoff/spolt.toml gain --corner tt,slow --samples 0 --at gain_curve=1 -j 2 \
+	  $(VIEW) --out build/gain_curve
+	$(PYTHON) docs/plots.py --gain-curve build/gain_curve/spec \
+	  --gain-curve-run "$(GAIN_CURVE_RUN)" --out docs
 
 # The core's layout: KLayout's Python module ($$PYTHON_EXE) with the kit's PCell library
 # (tool notes: KLayout PCells), or else the klayout application in batch mode.
