@@ -37,25 +37,29 @@ DEV = {
     'mpcp':  ('p', 10.0, 0.5, 8, 'outp', 'gcp_p', 'fp_p', 'vdd'),    # P cascodes
     'mpcn':  ('p', 10.0, 0.5, 8, 'outn', 'gcp_n', 'fp_n', 'vdd'),
     # boost_n (xbn: in_p fn_p, in_n fn_n, out_p gcn_n, out_n gcn_p, vbias vbbn)
-    'bn_mt':  ('p', 8.0, 1.5, 10, 'bn_tl', 'vbbn', 'vdd', 'vdd'),
-    'bn_m1':  ('p', 10.0, 1.5, 4, 'gcn_p', 'fn_p', 'bn_tl', 'vdd'),
-    'bn_m2':  ('p', 10.0, 1.5, 4, 'gcn_n', 'fn_n', 'bn_tl', 'vdd'),
-    'bn_mdp': ('n', 3.6, 7.6, 1, 'gcn_n', 'gcn_n', 'vss', 'vss'),    # Lu-Wu load of out_p
-    'bn_mxp': ('n', 3.33, 7.6, 1, 'gcn_n', 'gcn_p', 'vss', 'vss'),
-    'bn_mdn': ('n', 3.6, 7.6, 1, 'gcn_p', 'gcn_p', 'vss', 'vss'),    # Lu-Wu load of out_n
-    'bn_mxn': ('n', 3.33, 7.6, 1, 'gcn_p', 'gcn_n', 'vss', 'vss'),
+    'bn_mt':  ('p', 8.0, 0.5, 10, 'bn_tl', 'vbbn', 'vdd', 'vdd'),     # tail, short P1s finger
+    'bn_sp':  ('p', 8.0, 0.5, 1, 'bn_lsp', 'vbbn', 'vdd', 'vdd'),    # the followers' sources
+    'bn_sn':  ('p', 8.0, 0.5, 1, 'bn_lsn', 'vbbn', 'vdd', 'vdd'),
+    'bn_fp':  ('p', 10.0, 0.5, 4, 'vss', 'fn_p', 'bn_lsp', 'bn_lsp'),  # followers, own n-wells
+    'bn_fn':  ('p', 10.0, 0.5, 4, 'vss', 'fn_n', 'bn_lsn', 'bn_lsn'),
+    'bn_m1':  ('p', 10.0, 1.0, 2, 'gcn_p', 'bn_lsp', 'bn_tl', 'bn_tl'),  # pair, n-well at its tail
+    'bn_m2':  ('p', 10.0, 1.0, 2, 'gcn_n', 'bn_lsn', 'bn_tl', 'bn_tl'),
+    'bn_mdp': ('n', 3.7, 6.4, 1, 'gcn_n', 'gcn_n', 'vss', 'vss'),    # Lu-Wu load of out_p
+    'bn_mxp': ('n', 3.42, 6.4, 1, 'gcn_n', 'gcn_p', 'vss', 'vss'),
+    'bn_mdn': ('n', 3.7, 6.4, 1, 'gcn_p', 'gcn_p', 'vss', 'vss'),    # Lu-Wu load of out_n
+    'bn_mxn': ('n', 3.42, 6.4, 1, 'gcn_p', 'gcn_n', 'vss', 'vss'),
     # boost_p (xbp: in_p fp_p, in_n fp_n, out_p gcp_n, out_n gcp_p, vbias vbbp)
-    'bp_fp':  ('n', 4.0, 0.5, 1, 'vdd', 'fp_p', 'bp_lsp', 'vss'),    # level-shift followers
-    'bp_fn':  ('n', 4.0, 0.5, 1, 'vdd', 'fp_n', 'bp_lsn', 'vss'),
+    'bp_fp':  ('n', 4.0, 0.5, 3, 'vdd', 'fp_p', 'bp_lsp', 'vss'),    # level-shift followers
+    'bp_fn':  ('n', 4.0, 0.5, 3, 'vdd', 'fp_n', 'bp_lsn', 'vss'),
     'bp_sp':  ('n', 2.0, 1.5, 2, 'bp_lsp', 'vbbp', 'vss', 'vss'),    # their sinks
     'bp_sn':  ('n', 2.0, 1.5, 2, 'bp_lsn', 'vbbp', 'vss', 'vss'),
     'bp_mt':  ('n', 2.0, 1.5, 6, 'bp_tl', 'vbbp', 'vss', 'vss'),     # pair tail
-    'bp_m1':  ('n', 10.0, 1.0, 2, 'gcp_p', 'bp_lsp', 'bp_tl', 'vss'),
-    'bp_m2':  ('n', 10.0, 1.0, 2, 'gcp_n', 'bp_lsn', 'bp_tl', 'vss'),
-    'bp_mdp': ('p', 5.46, 5.4, 1, 'gcp_n', 'gcp_n', 'vdd', 'vdd'),   # Lu-Wu load of out_p
-    'bp_mxp': ('p', 5.05, 5.4, 1, 'gcp_n', 'gcp_p', 'vdd', 'vdd'),
-    'bp_mdn': ('p', 5.46, 5.4, 1, 'gcp_p', 'gcp_p', 'vdd', 'vdd'),   # Lu-Wu load of out_n
-    'bp_mxn': ('p', 5.05, 5.4, 1, 'gcp_p', 'gcp_n', 'vdd', 'vdd'),
+    'bp_m1':  ('n', 15.0, 1.0, 2, 'gcp_p', 'bp_lsp', 'bp_tl', 'vss'),
+    'bp_m2':  ('n', 15.0, 1.0, 2, 'gcp_n', 'bp_lsn', 'bp_tl', 'vss'),
+    'bp_mdp': ('p', 4.75, 4.7, 1, 'gcp_n', 'gcp_n', 'vdd', 'vdd'),   # Lu-Wu load of out_p
+    'bp_mxp': ('p', 4.4, 4.7, 1, 'gcp_n', 'gcp_p', 'vdd', 'vdd'),
+    'bp_mdn': ('p', 4.75, 4.7, 1, 'gcp_p', 'gcp_p', 'vdd', 'vdd'),   # Lu-Wu load of out_n
+    'bp_mxn': ('p', 4.4, 4.7, 1, 'gcp_p', 'gcp_n', 'vdd', 'vdd'),
 }
 
 # Ports of spolt_core, in the order of its .subckt line (cir/core.sp).
@@ -214,8 +218,16 @@ BLOCKS = [
     ('sources_2', ('n', 'vdd'), rows_abba('mpsp', 'mpsn', 6)[3:]),
     ('boost_n_p', ('n', 'vdd'), [
         [['bn_mt'] * nf('bn_mt')],
-        pair_units('bn_m1', 'bn_m2', 'abba', dummies=False),
+        shared('bn_sp', 'bn_sn'),
     ]),
+    # boost_n's pair in its n-well at its tail; one drain strip each between source strips
+    # (equal drain junctions on gcn_p and gcn_n, as boost_p's pair)
+    ('boost_n_pair', ('n', 'bn_tl'), [
+        [['bn_m1'] * nf('bn_m1') + ['bn_m2'] * nf('bn_m2')],
+    ]),
+    # the level-shift followers, each in its n-well at its source
+    ('boost_n_fp', ('n', 'bn_lsp'), [[['bn_fp'] * nf('bn_fp')]]),
+    ('boost_n_fn', ('n', 'bn_lsn'), [[['bn_fn'] * nf('bn_fn')]]),
     ('n_cascodes', ('p', 'vss'), cross_quad('bn_mdp', 'bn_mxp', 'bn_mdn', 'bn_mxn') + [
         pairs('mncp', 'mncn'),
     ]),
