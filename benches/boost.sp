@@ -35,8 +35,6 @@ vo vo 0 {vdd/2}
 
 .include inc/boost_branches.sp
 * the drawn core's wiring on each net (benches/inc/boost_branches.sp)
-.param c_fnp=126.9f c_fnn=130.0f c_gcnp=45.1f c_gcnn=45.6f
-.param c_fpp=58.2f c_fpn=58.9f c_gcpp=46.3f c_gcpn=43.3f
 vlo vlo 0 {vdd/2-0.5}
 vhi vhi 0 {vdd/2+0.5}
 

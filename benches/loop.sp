@@ -48,8 +48,6 @@ vfcm fcm 0 dc {vdd/3}
 * bench source of their own (they carry 300 uA each).
 .include inc/boost_branches.sp
 vlvo lvo 0 {vdd/2}
-.param c_fnp=126.9f c_fnn=130.0f c_gcnp=45.1f c_gcnn=45.6f
-.param c_fpp=58.2f c_fpn=58.9f c_gcpp=46.3f c_gcpn=43.3f
 xlnp vdd 0 lfnp lgnp lvo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
 xlnn vdd 0 lfnn lgnn lvo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
 xlbn vdd 0 linp linn lgnn lgnp vbbn boost_n

@@ -5,12 +5,17 @@
 * the layout's capacitance (design review F3).
 *
 * Wiring capacitance: the total of every capacitor on the net (to ground and to other nets)
-* in the capacitance-only extraction of the drawn core of commit fe81d16
-* (build/extracted/spolt_core.spice of `make extract`), per net:
-*   fn_p 126.9 fF, fn_n 130.0 fF, gcn_p 45.1 fF, gcn_n 45.6 fF,
-*   fp_p  58.2 fF, fp_n  58.9 fF, gcp_p 46.3 fF, gcp_n 43.3 fF.
-* The copies take them as parameters (cfn, cgc; cfp, cgp), set by the deck that places them.
-* These figures are to be read again from the extraction once the core is redrawn.
+* in the capacitance-only extraction of the drawn core of commit 8acd527
+* (build/extracted/spolt_core.spice of `make extract`, read by layout/netcheck.py), per net:
+*   fn_p 128.9 fF, fn_n 127.2 fF, gcn_p 37.1 fF, gcn_n 37.3 fF,
+*   fp_p  60.2 fF, fp_n  60.0 fF, gcp_p 35.8 fF, gcp_n 35.0 fF.
+* (The drawn core of fe81d16, before the boosters were placed beside their cascodes, had
+* 126.9, 130.0, 45.1, 45.6, 58.2, 58.9, 46.3 and 43.3 fF.) The devices' own junctions and
+* gates are in the copies' devices. The copies take the figures as parameters (cfn, cgc;
+* cfp, cgp), set from these by the decks that place them; read them again from the
+* extraction when the core is redrawn.
+.param c_fnp=128.9f c_fnn=127.2f c_gcnp=37.1f c_gcnn=37.3f
+.param c_fpp=60.2f c_fpn=60.0f c_gcpp=35.8f c_gcpn=35.0f
 
 * One N fold branch: half of the tail stack, one input device at vcm_in, the sinks (vbn,
 * and cmfb at its nominal vbcm), the N cascode whose gate the booster drives, its drain at vo.
