@@ -632,6 +632,7 @@ Seen: the N cascode (xmncn at outn = 1.0 V) is in triode at slow and at sf and f
 12.4 mV at sf, 3.0 V, 85 C, which the `boost` bench does not print (it prints the inputs
 and followers). Not fixed here: the circuits change with F1 and F4 (boost_n's
 followers, the loads); the target prints the new devices with no edit.
+
 ## boost_n's level shift and its tail (boost, gain; design review F1, G1)
 Seen: boost_n's inputs at -3.1 mV of V_DS - V_DSsat at sf, 3.0 V, 85 C (section "boost_n's
 inputs lose their margin" above). Cause: V_SD(in) = V_SG(in) - V_GS(N cascode). Fix, in
