@@ -14,14 +14,17 @@ spolt loop: differential and common-mode loop gain by double injection (docs/ben
 .include inc/stage_open.sp
 
 vdd vdd 0 {vdd}
+* the bench's next-stage replica and its drivers on a supply of their own: vdd carries
+* the stage alone (its current is the power row's)
+vddn vddn 0 {vdd}
 rph1 ph1s ph1 100
 rph2 ph2s ph2 100
 vin ic 0 {vdd/2}
 rsp ic inp 1k
 rsn ic inn 1k
 vrst vrst 0 {vdd/2}
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
+xnsp vddn 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 * charge fixtures (D14)
 lfxp xp fxp 1G
 vfxp fxp 0 dc {vdd/3}

@@ -1,12 +1,17 @@
 spolt offset: zero input held; differential output offset (docs/benches.md, "offset")
 * Both inputs at vdd/2 through 1 kohm; 15 warm-up periods, then the held differential
 * output at the end of the next 2 holds, averaged. offset_mv is reported (30 mismatch
-* samples, sigma; untrimmed: the sensor's correlated double sampling removes it).
+* samples, sigma; untrimmed: the sensor's correlated double sampling removes it); the
+* sentinel 99 when the stage is not in its normal state at the end of the warm-up
+* (warm_xp_mv, warm_cm_mv: meas/warm.py).
 .include ../cir/spolt.sp
 .include inc/nextstage.sp
+* the normal clock after a first ph2 (benches/gen_stim.py): vph1, vph2
+.include inc/clock_stim.sp
 vdd vdd 0 {vdd}
-vph1 ph1s 0 pulse({vdd} 0 48n 0.2n 0.2n 52.8n 100n)
-vph2 ph2s 0 pulse(0 {vdd} 51n 0.2n 0.2n 46.8n 100n)
+* the bench's next-stage replica and its drivers on a supply of their own: vdd carries
+* the stage alone (its current is the power row's)
+vddn vddn 0 {vdd}
 rph1 ph1s ph1 100
 rph2 ph2s ph2 100
 vin ic 0 {vdd/2}
@@ -14,16 +19,43 @@ rsp ic inp 1k
 rsn ic inn 1k
 x1 vdd 0 inp inn outp outn ph1 ph2 spolt
 vrst vrst 0 {vdd/2}
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
+xnsp vddn 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 .option klu method=gear reltol=1e-4 rshunt=1e12
-.save v(outp) v(outn)
+* start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
+* hold state: top plates at vcm_in, outputs at vocm, the CMFB node at vbcm (the CMFB's
+* balance: cmfb - vbcm = out_cm - vocm), each at the references' operating values (st_*,
+* set by the control section from a first operating point), held by .ic (no uic) for the
+* transient's operating point only; these nodes float in ph2 and would otherwise start
+* wherever the operating point leaves them (the CMFB node near 0 V, the outputs railed)
+.param st_ci=0 st_co=0 st_cm=0
+.ic v(x1.xp)={st_ci} v(x1.xn)={st_ci} v(outp)={st_co} v(outn)={st_co} v(x1.cmfb)={st_cm}
+.save v(outp) v(outn) v(x1.xp) v(x1.xn) v(x1.vcm_in) v(x1.vocm) v(x1.vbcm)
 .control
+* the references' operating values for the start (.ic above), then the circuit re-read
+op
+let st_ci = v(x1.vcm_in)
+let st_co = v(x1.vocm)
+let st_cm = v(x1.vbcm)
+alterparam st_ci = $&st_ci
+alterparam st_co = $&st_co
+alterparam st_cm = $&st_cm
+reset
 tran 0.1n 1.7u 0 0.5n
+let warm_ci = v(x1.vcm_in)
+let warm_x1 = v(x1.xp)
+let warm_x2 = v(x1.xn)
+let warm_o1 = v(outp)
+let warm_o2 = v(outn)
+let warm_cmr = v(x1.vocm)
+.include inc/warm_check.sp
 let vd = v(outp) - v(outn)
 meas tran vo15 find vd at=1.5979u
 meas tran vo16 find vd at=1.6979u
 let offset_mv = (vo15 + vo16) / 2 * 1e3
+if warm_bad gt 0
+  let offset_mv = 99
+end
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -20,6 +20,8 @@ spolt powerup: the whole stage from an all-zero state through a 1 us supply ramp
 .param tramp=1u
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
+* the bench's next-stage replica and its drivers on a supply of their own, with the same ramp
+vddn vddn 0 pwl(0 0 {tramp} {vdd})
 * the user's clock: unit-level phase patterns (0 or 1 V) scaled by the supply in the
 * bench's behavioural sources, as a clock buffer on the same supply would give them; ph1
 * high from t = 0. They drive the stage through 100 ohm, as in every bench
@@ -38,8 +40,8 @@ rsn in inn 1k
 x1 vdd 0 inp inn outp outn ph1 ph2 spolt
 * next-stage replica on each output, reset to v(vdd)/2 in ph1
 brst vrst 0 v = v(vdd) / 2
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
+xnsp vddn 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 
 * 45 periods: the ramp (10), then 35 more; maxstep 0.5 ns and reltol 1e-4 keep a run at
 * one corner to a few minutes (the held samples are read against a 1 LSB bound, 488 uV)

@@ -5,15 +5,18 @@ spolt sh: the whole stage samples and holds a sine (docs/benches.md, "sh")
 * capture_err_lsb (what the next stage captures at ph2's fall against the held output).
 .include ../cir/spolt.sp
 .include inc/nextstage.sp
+* the normal clock after a first ph2 (benches/gen_stim.py): vph1, vph2
+.include inc/clock_stim.sp
 .param fs=10e6 fin={3*fs/64} ain=0.5 tstop={31/fs}
 
 vdd vdd 0 {vdd}
-* phases at vdd levels, 0.2 ns edges, through 100 ohm: ph1 1-48 ns (high from t = 0:
-* the run starts in ph1 with the supply up), ph2 51-98 ns. rshunt (1e12 ohm from every
-* node) gives the switched-capacitor nodes a DC path for the first operating point; it
-* moves a 0.2 pF node by about 10 uV over the run.
-vph1 ph1s 0 pulse({vdd} 0 48n 0.2n 0.2n 52.8n 100n)
-vph2 ph2s 0 pulse(0 {vdd} 51n 0.2n 0.2n 46.8n 100n)
+* the bench's next-stage replica and its drivers on a supply of their own: vdd carries
+* the stage alone (its current is the power row's)
+vddn vddn 0 {vdd}
+* phases at vdd levels, 0.2 ns edges, through 100 ohm: ph1 1-48 ns, ph2 51-98 ns (the run
+* starts in a first ph2 with the supply up, benches/gen_stim.py). rshunt (1e12 ohm from
+* every node) gives the switched-capacitor nodes a DC path for the first operating point;
+* it moves a 0.2 pF node by about 10 uV over the run.
 rph1 ph1s ph1 100
 rph2 ph2s ph2 100
 * input: +-0.5 V a side around vdd/2, each side through the column buffer's 1 kohm
@@ -24,17 +27,44 @@ rsn in inn 1k
 x1 vdd 0 inp inn outp outn ph1 ph2 spolt
 * next-stage replica on each output, reset to vdd/2 in ph1
 vrst vrst 0 {vdd/2}
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
+xnsp vddn 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 
 .option klu method=gear reltol=1e-4 rshunt=1e12
-.save v(vdd) v(outp) v(outn) v(x1.vocm) v(capp_t) v(capp_b) v(capn_t) v(capn_b) v(xnsp.c2) v(xnsn.c2) i(vdd)
+* start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
+* hold state: top plates at vcm_in, outputs at vocm, the CMFB node at vbcm (the CMFB's
+* balance: cmfb - vbcm = out_cm - vocm), each at the references' operating values (st_*,
+* set by the control section from a first operating point), held by .ic (no uic) for the
+* transient's operating point only; these nodes float in ph2 and would otherwise start
+* wherever the operating point leaves them (the CMFB node near 0 V, the outputs railed)
+.param st_ci=0 st_co=0 st_cm=0
+.ic v(x1.xp)={st_ci} v(x1.xn)={st_ci} v(outp)={st_co} v(outn)={st_co} v(x1.cmfb)={st_cm}
+.save v(vdd) v(outp) v(outn) v(x1.vocm) v(capp_t) v(capp_b) v(capn_t) v(capn_b) v(xnsp.c2) v(xnsn.c2) i(vdd) v(x1.xp) v(x1.xn) v(x1.vcm_in) v(x1.vbcm)
 .control
+* the references' operating values for the start (.ic above), then the circuit re-read
+op
+let st_ci = v(x1.vcm_in)
+let st_co = v(x1.vocm)
+let st_cm = v(x1.vbcm)
+alterparam st_ci = $&st_ci
+alterparam st_co = $&st_co
+alterparam st_cm = $&st_cm
+reset
 tran 0.05n 3.11u 0 0.2n
+let warm_ci = v(x1.vcm_in)
+let warm_x1 = v(x1.xp)
+let warm_x2 = v(x1.xn)
+let warm_o1 = v(outp)
+let warm_o2 = v(outn)
+let warm_cmr = v(x1.vocm)
+.include inc/warm_check.sp
 * power: vdd times the mean supply current over the last 4 whole periods
 let vdd_v = v(vdd)[0]
 meas tran isup avg i(vdd) from=2.7u to=3.1u
 let power_mw = -isup*vdd_v*1e3
+if warm_bad gt 0
+  let power_mw = 99
+end
 echo "power_mw = $&power_mw"
 wrdata sh_wave.txt v(outp) v(outn) v(x1.vocm) v(capp_t) v(capp_b) v(capn_t) v(capn_b) v(xnsp.c2) v(xnsn.c2)
 .endc

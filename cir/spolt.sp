@@ -8,8 +8,10 @@
 
 .subckt spolt vdd vss inp inn outp outn ph1 ph2
 * bias and references: vcm_in (top plates), vocm (output CM), cascode biases
-* (the monitor copy of I_ref, ibmon, has no user in the stage: its drain goes to vdd)
-xbias vdd vss vbtail vbtc vbn vbp vbbn vbbp vbcm vcm_in vocm vdd bias_casc
+* ibmon, bias_casc's monitor copy of I_ref, has no user in the stage: it is tied to vss,
+* where its cascoded mirror (xmk5, xmkc5) has no drain-source voltage and carries no
+* current (20 uA when its drain went to vdd); the `startup` benches keep their own copy
+xbias vdd vss vbtail vbtc vbn vbp vbbn vbbp vbcm vcm_in vocm vss bias_casc
 * flip-around network: Cs, S1..S4 and their drivers; xp/xn are the top plates
 xsamp vdd vss inp inn xp xn outp outn vcm_in ph1 ph2 sampler
 * main OTA with both boosters. Flip-around sign (docs/blocks.md): the p-side plate xp

@@ -19,6 +19,8 @@ vocm, and the two next-stage replica caps' plates). The stimulus below must matc
   v(ctop) - v(cbot) = capture_i + k v(cbot) with a capture for each record and one k for
   the side. It fails when cbot does not move enough to fit k, when k is not a plausible
   parasitic ratio, or when the charge is not constant in the interval (fit residual).
+- Each figure is the sentinel 99 when the deck's warm-up check (benches/inc/warm_check.sp,
+  warm_check.txt) found the stage away from its normal state (meas/warm.py).
 """
 import os
 import sys
@@ -26,7 +28,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from meas import sinefit  # noqa: E402
+from meas import sinefit, warm  # noqa: E402
 from meas.wave import MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
 T = 100e-9          # clock period (fs = 10 MHz)
@@ -103,6 +105,9 @@ def main():
     cap_p, k_p, rms_p = capture_side(t, cpt, cpb, gp, t0s)
     cap_n, k_n, rms_n = capture_side(t, cnt, cnb, gn, t0s)
     capture_err = float(np.max(np.abs(cap_p - cap_n - held))) / sinefit.LSB_V
+    if not warm.deck_state_ok(d):
+        # not the stage's normal state at the end of the warm-up: sentinels (meas/warm.py)
+        cm_err, capture_err, err = 99.0, 99.0, 99.0
     print(f"cm_err_mv = {cm_err:.4f}")
     print(f"fit_delay_ns = {delay * 1e9:.4f}")
     print(f"fit_offset_mv = {offset * 1e3:.4f}")

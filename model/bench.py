@@ -41,14 +41,13 @@ $SIGNOFF_DIR. Any failed simulation, fit or model run exits non-zero.
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))   # the project (or the copy a fault patched)
 sys.path.insert(0, ROOT)
-from meas import modelfit, spectrum  # noqa: E402
+from meas import modelfit, restart, spectrum  # noqa: E402
 from meas.wave import MeasError, read_wrdata, sample_at  # noqa: E402
 from model import run_model, timeline as tl  # noqa: E402
 
@@ -137,6 +136,8 @@ def stim_lines(per, t0):
     c = (lambda p: tl.cut(p, t0)) if t0 > 0 else (lambda p: p)
     return [
         "vdd vdd 0 {vdd}",
+        # the next-stage replica on a supply of its own, as in the benches
+        "vddn vddn 0 {vdd}",
         f"vph1 ph1s 0 pwl({tl.pwl(c(w['ph1']), 'vdd')})",
         f"vph2 ph2s 0 pwl({tl.pwl(c(w['ph2']), 'vdd')})",
         f"vinp ip 0 pwl({tl.pwl(c(w['vin']), '0.5', 'vdd/2')})",
@@ -145,8 +146,8 @@ def stim_lines(per, t0):
         f"vrstn vrstn 0 pwl({tl.pwl(c(w['vrst']), '-0.5', 'vdd/2')})",
         "rph1 ph1s ph1 100", "rph2 ph2s ph2 100", "rsp ip inp 1k", "rsn in inn 1k",
         "x1 vdd 0 inp inn outp outn ph1 ph2 spolt",
-        "xnsp vdd 0 outp ph1 ph2 vrstp capp_t capp_b gs5p nextstage",
-        "xnsn vdd 0 outn ph1 ph2 vrstn capn_t capn_b gs5n nextstage",
+        "xnsp vddn 0 outp ph1 ph2 vrstp capp_t capp_b gs5p nextstage",
+        "xnsn vddn 0 outn ph1 ph2 vrstn capn_t capn_b gs5n nextstage",
     ]
 
 
@@ -195,52 +196,13 @@ def write_run2(d, per, t0, header, netlist):
 
 
 def ngspice(d, deck):
-    log = os.path.join(d, deck.replace(".sp", ".log"))
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", deck], cwd=d, stdout=f, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if r.returncode != 0 or re.search(r"^\s*(Error|error:)|timestep too small|simulation\(s\) aborted", text, re.M):
-        raise BenchError(f"ngspice {deck} failed (exit {r.returncode}); see {log}")
-
-
-def raw_last_point(path):
-    """Names and values of the last point of a binary ngspice raw file."""
-    if not os.path.isfile(path):
-        raise BenchError(f"missing {path}")
-    with open(path, "rb") as f:
-        data = f.read()
-    i = data.find(b"Binary:\n")
-    if i < 0:
-        raise BenchError(f"{path}: not a binary raw file")
-    head = data[:i].decode(errors="replace").splitlines()
-    try:
-        nv = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
-        npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
-        k = head.index("Variables:")
-        names = [head[k + 1 + j].split()[1:3] for j in range(nv)]
-    except (StopIteration, ValueError, IndexError):
-        raise BenchError(f"{path}: unparsed header")
-    arr = np.frombuffer(data[i + 8:], dtype="<f8")
-    if arr.size != nv * npts or npts < 1:
-        raise BenchError(f"{path}: {arr.size} values for {nv} x {npts}")
-    return names, arr.reshape(npts, nv)[-1]
+    restart.ngspice(d, deck)
 
 
 def write_state(d, t_end):
-    names, last = raw_last_point(os.path.join(d, "state.raw"))
-    if abs(last[0] - t_end) > 1e-12:
-        raise BenchError(f"run 1 ended at {last[0]} s, not {t_end} s")
-    n = 0
-    with open(os.path.join(d, "state.ic"), "w") as f:
-        f.write(f"* every node's voltage at the end of run 1 ({t_end * 1e9:.3f} ns), model/bench.py\n")
-        for (nm, kind), v in zip(names, last):
-            # device-internal nodes (name#...) are left to the operating point
-            if kind == "voltage" and "#" not in nm and math.isfinite(v):
-                f.write(f".ic {nm}={v:.12g}\n")
-                n += 1
-    if n < 50:
-        raise BenchError(f"only {n} node voltages in run 1's state")
-    os.remove(os.path.join(d, "state.raw"))     # about 0.1 GB; the .ic file keeps the state
+    """run 1's saved state (state.raw) as the .ic lines of run 2 (state.ic): meas/restart.py."""
+    return restart.write_state(os.path.join(d, "state.raw"), os.path.join(d, "state.ic"), t_end,
+                               "model/bench.py")
 
 
 # ---------------------------------------------------------------- figures

@@ -4,17 +4,20 @@ transistor decks (as PWL sources) and the real-number model (as its stimulus fil
 A period is (vin, vrst, hold): the differential input sampled in its ph1, the differential
 level the next-stage replica is reset to in its ph1 (the load's level when the hold starts),
 and the hold length. The clock is the normal one of the benches (benches/gen_stim.py):
-ph1 from 1 ns to 48 ns of the period (high from t = 0 in the first), ph2 from 51 ns for
+ph1 from 1 ns to 48 ns of the period, ph2 from 51 ns for
 `hold`, and the next period starts 2 ns after ph2 falls (its ph1 rises 3 ns after it), so a
 47 ns hold makes the 100 ns period. Phases switch at vdd levels with 0.2 ns edges. The input
 and the replica reset for a period move in the previous period's hold: 23.5 ns into a short
-hold, or 0.5 ns after a long one (over 100 ns) has ended, with 1 ns edges.
+hold, or 0.5 ns after a long one (over 100 ns) has ended, with 1 ns edges. The run starts
+in a ph2 (high from t = 0 to FIRST_PH2), and the first ph1 rises 3 ns after it, at 23 ns,
+as in the benches (benches/gen_stim.py, "First period").
 """
 from dataclasses import dataclass
 
 EDGE = 0.2e-9
 IN_EDGE = 1e-9
 PH1_ON, PH1_OFF, PH2_ON = 1e-9, 48e-9, 51e-9
+FIRST_PH2 = 20e-9       # the run starts in a ph2 (benches/gen_stim.py, "First period")
 
 
 class TimelineError(Exception):
@@ -64,8 +67,9 @@ def _input_changes(periods, s):
 def waveforms(periods):
     """Breakpoints (t, value) of ph1, ph2 (0 or 1, times vdd), vin and vrst (differential)."""
     s, _ = starts(periods)
-    ph1 = [(0.0, 1.0), (PH1_OFF, 1.0), (PH1_OFF + EDGE, 0.0)]
-    ph2 = [(0.0, 0.0)]
+    r0 = FIRST_PH2 + 3e-9
+    ph1 = [(0.0, 0.0), (r0, 0.0), (r0 + EDGE, 1.0), (PH1_OFF, 1.0), (PH1_OFF + EDGE, 0.0)]
+    ph2 = [(0.0, 1.0), (FIRST_PH2, 1.0), (FIRST_PH2 + EDGE, 0.0)]
     for k, p in enumerate(periods):
         if k > 0:
             r = s[k] + PH1_ON

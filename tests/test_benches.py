@@ -48,7 +48,8 @@ def test_stage_open_matches_spolt():
 def test_generated_stimulus_is_current(tmp_path):
     # the committed includes equal what the generator writes now
     inc = os.path.join(ROOT, "benches", "inc")
-    names = ["settle_stim.sp", "hold_stim.sp", "holdsample_stim.sp"]
+    names = ["settle_stim.sp", "settle_steps_stim.sp", "hold_stim.sp", "holdsample_stim.sp",
+             "clock_stim.sp", "clock_long_stim.sp"]
     before = {n: open(os.path.join(inc, n)).read() for n in names}
     subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gen_stim.py")], check=True)
     for n in names:

@@ -368,7 +368,9 @@ def write_sh_wave(path, err_sample=None, err_v=0.0, cm_off=0.0, capt_err=None):
 def run_sh_post(tmp_path, **kw):
     import subprocess
     import sys
+    warm = kw.pop("warm", (1.9, 0.1))
     write_sh_wave(str(tmp_path / "sh_wave.txt"), **kw)
+    (tmp_path / "warm_check.txt").write_text(f"warm_xp_mv = {warm[0]}\nwarm_cm_mv = {warm[1]}\n")
     root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
     r = subprocess.run([sys.executable, os.path.join(root, "meas", "sh_post.py")],
                        env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
@@ -436,3 +438,8 @@ def test_cm_err_outside_the_record_fails():
     t, op, on, vocm = cm_record(6e-3)
     with pytest.raises(MeasError):
         cm_err_mv(t, op, on, vocm, 200e-9)
+
+
+def test_sh_post_sentinels_away_from_the_normal_state(tmp_path):
+    f = run_sh_post(tmp_path, warm=(12.0, 0.1))
+    assert f["error_lsb"] == 99 and f["capture_err_lsb"] == 99 and f["cm_err_mv"] == 99

@@ -23,8 +23,10 @@ def test_normal_periods_are_100_ns_and_a_long_hold_stretches_its_own():
 def test_phase_edges_follow_the_clock():
     per = [P(1, 0, 47e-9), P(-1, 0, 400e-9)]
     w = tl.waveforms(per)
-    # ph1 high from 0, falls at 48 ns; rises again at 101 ns
-    assert tl.value_at(w["ph1"], 10e-9) == 1 and tl.value_at(w["ph1"], 60e-9) == 0
+    # the run starts in ph2 (0 to 20 ns); ph1 from 23 ns, falls at 48 ns; rises again at 101 ns
+    assert tl.value_at(w["ph2"], 10e-9) == 1 and tl.value_at(w["ph1"], 10e-9) == 0
+    assert tl.value_at(w["ph2"], 21e-9) == 0 and tl.value_at(w["ph1"], 22e-9) == 0
+    assert tl.value_at(w["ph1"], 30e-9) == 1 and tl.value_at(w["ph1"], 60e-9) == 0
     assert tl.value_at(w["ph1"], 102e-9) == 1
     # ph2 of the second period: 151 ns to 551 ns
     assert tl.value_at(w["ph2"], 150e-9) == 0 and tl.value_at(w["ph2"], 300e-9) == 1
@@ -90,46 +92,6 @@ def test_nominal_runs_carry_the_settle_steps_and_samples_do_not():
 
 
 # ---------------------------------------------------------------- raw file and Cs
-def _raw(path, names, rows):
-    head = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    head += [f"\t{i}\t{n}\t{k}" for i, (n, k) in enumerate(names)]
-    with open(path, "wb") as f:
-        f.write(("\n".join(head) + "\nBinary:\n").encode())
-        f.write(np.asarray(rows, dtype="<f8").tobytes())
-
-
-def test_raw_last_point_and_state(tmp_path):
-    names = [("time", "time"), ("v(a)", "voltage"), ("v(x1.n.m1#bi)", "voltage"),
-             ("i(vdd)", "current")] + [(f"v(n{i})", "voltage") for i in range(60)]
-    rows = [[0.0] + [0.0] * (len(names) - 1), [2e-9, 1.25, 0.7, -1e-3] + [0.5 + i for i in range(60)]]
-    _raw(tmp_path / "state.raw", names, rows)
-    n, last = bench.raw_last_point(str(tmp_path / "state.raw"))
-    assert last[0] == 2e-9 and last[1] == 1.25
-    bench.write_state(str(tmp_path), 2e-9)
-    ic = (tmp_path / "state.ic").read_text()
-    assert ".ic v(a)=1.25" in ic and ".ic v(n59)=59.5" in ic
-    assert "#" not in ic.split("\n", 1)[1] and "i(vdd)" not in ic
-    assert not (tmp_path / "state.raw").exists()
-
-
-def test_state_at_the_wrong_time_fails(tmp_path):
-    names = [("time", "time")] + [(f"v(n{i})", "voltage") for i in range(60)]
-    _raw(tmp_path / "state.raw", names, [[1e-9] + [0.0] * 60])
-    with pytest.raises(bench.BenchError):
-        bench.write_state(str(tmp_path), 2e-9)
-
-
-def test_garbled_raw_fails(tmp_path):
-    p = tmp_path / "state.raw"
-    p.write_bytes(b"Title: x\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
-                  b"\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\nBinary:\n" + b"\0" * 40)
-    with pytest.raises(bench.BenchError):
-        bench.raw_last_point(str(p))
-    with pytest.raises(bench.BenchError):
-        bench.raw_last_point(str(tmp_path / "missing.raw"))
-
-
 def test_cs_size_reads_the_sampler_netlist(tmp_path):
     p = tmp_path / "cells.spice"
     p.write_text(".subckt sampler a b\nxcsp xp bpp cap_cmim w=25.8u l=25.8u\n.ends\n")

@@ -96,6 +96,13 @@ def sfdr_wave(path, spur_dbc=-75.0, cm_off=0.0):
     vd = np.sin(2 * math.pi * f * ts) + 10 ** (spur_dbc / 20) * np.sin(2 * math.pi * 3 * f * ts)
     cm = 1.65 + cm_off
     write(path, t, [cm + vd / 2, cm - vd / 2, np.full(t.size, 1.65)])
+    warm_file(os.path.dirname(path))
+
+
+def warm_file(d, xp_mv=1.9, cm_mv=0.1):
+    """The warm-up check's file that the decks write (benches/inc/warm_check.sp)."""
+    with open(os.path.join(d, "warm_check.txt"), "w") as f:
+        f.write(f"warm_xp_mv = {xp_mv}\nwarm_cm_mv = {cm_mv}\n")
 
 
 def test_sfdr_post_known_spur(tmp_path):
@@ -112,6 +119,24 @@ def test_sfdr_post_cm_error_printed_and_missing(tmp_path):
     assert rc == 0 and abs(f["cm_err_mv"] - 6.0) < 0.01
     assert abs(f["sfdr_dbc"] - 75.0) < 0.05
     os.remove(tmp_path / "sfdr_wave.txt")
+    rc, _ = run_post("sfdr_post.py", tmp_path)
+    assert rc != 0
+
+
+@pytest.mark.parametrize("xp_mv,cm_mv", [(10.5, 0.1), (1.0, 5.2)])
+def test_sfdr_post_sentinels_away_from_the_normal_state(tmp_path, xp_mv, cm_mv):
+    sfdr_wave(str(tmp_path / "sfdr_wave.txt"), spur_dbc=-75.0)
+    warm_file(str(tmp_path), xp_mv, cm_mv)
+    rc, f = run_post("sfdr_post.py", tmp_path)
+    assert rc == 0 and f["sfdr_dbc"] == 0 and f["sndr_db"] == 0 and f["cm_err_mv"] == 99
+
+
+def test_sfdr_post_fails_without_the_warm_check(tmp_path):
+    sfdr_wave(str(tmp_path / "sfdr_wave.txt"), spur_dbc=-75.0)
+    os.remove(tmp_path / "warm_check.txt")
+    rc, _ = run_post("sfdr_post.py", tmp_path)
+    assert rc != 0
+    (tmp_path / "warm_check.txt").write_text("warm_xp_mv = 1.0\n")
     rc, _ = run_post("sfdr_post.py", tmp_path)
     assert rc != 0
 

@@ -22,11 +22,14 @@ spolt sfdr1024: 2 Vppd coherent sine at 497/1024 fs, 1024 held samples (make sfd
 * cm_err_mv 0.0082).
 .include ../../cir/spolt.sp
 .include ../inc/nextstage.sp
+* the normal clock after a first ph2 (benches/gen_stim.py): vph1, vph2
+.include ../inc/clock_long_stim.sp
 .param fs=10e6 fin={497*fs/1024} ain=0.5 tstop={1039/fs}
 
 vdd vdd 0 {vdd}
-vph1 ph1s 0 pulse({vdd} 0 48n 0.2n 0.2n 52.8n 100n)
-vph2 ph2s 0 pulse(0 {vdd} 51n 0.2n 0.2n 46.8n 100n)
+* the bench's next-stage replica and its drivers on a supply of their own: vdd carries
+* the stage alone (its current is the power row's)
+vddn vddn 0 {vdd}
 rph1 ph1s ph1 100
 rph2 ph2s ph2 100
 vinp ip 0 sin({vdd/2} {ain} {fin} 0 0 0)
@@ -35,13 +38,37 @@ rsp ip inp 1k
 rsn in inn 1k
 x1 vdd 0 inp inn outp outn ph1 ph2 spolt
 vrst vrst 0 {vdd/2}
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
+xnsp vddn 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 
 .option klu method=gear reltol=1e-4 rshunt=1e12
-.save v(outp) v(outn) v(x1.vocm)
+* start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
+* hold state: top plates at vcm_in, outputs at vocm, the CMFB node at vbcm (the CMFB's
+* balance: cmfb - vbcm = out_cm - vocm), each at the references' operating values (st_*,
+* set by the control section from a first operating point), held by .ic (no uic) for the
+* transient's operating point only; these nodes float in ph2 and would otherwise start
+* wherever the operating point leaves them (the CMFB node near 0 V, the outputs railed)
+.param st_ci=0 st_co=0 st_cm=0
+.ic v(x1.xp)={st_ci} v(x1.xn)={st_ci} v(outp)={st_co} v(outn)={st_co} v(x1.cmfb)={st_cm}
+.save v(outp) v(outn) v(x1.vocm) v(x1.xp) v(x1.xn) v(x1.vcm_in) v(x1.vbcm)
 .control
+* the references' operating values for the start (.ic above), then the circuit re-read
+op
+let st_ci = v(x1.vcm_in)
+let st_co = v(x1.vocm)
+let st_cm = v(x1.vbcm)
+alterparam st_ci = $&st_ci
+alterparam st_co = $&st_co
+alterparam st_cm = $&st_cm
+reset
 tran 0.05n 103.9u 0 0.2n
+let warm_ci = v(x1.vcm_in)
+let warm_x1 = v(x1.xp)
+let warm_x2 = v(x1.xn)
+let warm_o1 = v(outp)
+let warm_o2 = v(outn)
+let warm_cmr = v(x1.vocm)
+.include ../inc/warm_check.sp
 * copies on the transient's plot under plain names, so that the new plot can name them
 let op = v(outp)
 let on = v(outn)

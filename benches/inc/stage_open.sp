@@ -6,7 +6,7 @@
 *                      vinjn from xn to the core's inp (cinp); iinjp/iinjn into xp/xn
 *   common-mode loop:  vinjc from cmfb_sc's output (cmfb) to the core's cmfb gate (cmfbc);
 *                      iinjc into cmfb
-xbias vdd 0 vbtail vbtc vbn vbp vbbn vbbp vbcm vcm_in vocm vdd bias_casc
+xbias vdd 0 vbtail vbtc vbn vbp vbbn vbbp vbcm vcm_in vocm 0 bias_casc
 xsamp vdd 0 inp inn xp xn outp outn vcm_in ph1 ph2 sampler
 vinjp cinn xp dc 0 ac 0
 vinjn cinp xn dc 0 ac 0 180

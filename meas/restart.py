@@ -1,0 +1,80 @@
+"""A transient restarted from a saved state: run 1 at loose tolerances writes every node's
+voltage at its last point as a binary raw file; the state is written as `.ic` lines; run 2
+includes them without `uic`, so that its operating point holds every node and solves only
+the devices' inner nodes, and goes on at its own (tight) tolerances from that instant
+(docs/notes.md, "The model bench's restart from a saved state"). Used by the `model` bench
+(model/bench.py) and the `settle` bench (benches/settle_run.py).
+
+ngspice 45 has no command that writes the circuit's state, so run 1 ends with
+    set filetype=binary
+    write state.raw
+after a `tran` whose start time keeps only the points it needs, and the state is read here.
+"""
+import math
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from meas.wave import MeasError
+
+# ngspice's own words for a run that did not finish
+FAILED = re.compile(r"^\s*(Error|error:)|timestep too small|simulation\(s\) aborted", re.M)
+
+
+def ngspice(d, deck):
+    """Run `ngspice -b deck` in folder d (one thread: signoff's .spiceinit); its log is
+    deck.log. A non-zero exit or an error line in the log raises MeasError."""
+    log = os.path.join(d, deck.replace(".sp", ".log"))
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", deck], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+    with open(log) as f:
+        text = f.read()
+    if r.returncode != 0 or FAILED.search(text):
+        raise MeasError(f"ngspice {deck} failed (exit {r.returncode}); see {log}")
+    return text
+
+
+def raw_last_point(path):
+    """Names ([name, kind] pairs) and values of the last point of a binary ngspice raw file."""
+    if not os.path.isfile(path):
+        raise MeasError(f"missing {path}")
+    with open(path, "rb") as f:
+        data = f.read()
+    i = data.find(b"Binary:\n")
+    if i < 0:
+        raise MeasError(f"{path}: not a binary raw file")
+    head = data[:i].decode(errors="replace").splitlines()
+    try:
+        nv = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
+        k = head.index("Variables:")
+        names = [head[k + 1 + j].split()[1:3] for j in range(nv)]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasError(f"{path}: unparsed header")
+    arr = np.frombuffer(data[i + 8:], dtype="<f8")
+    if arr.size != nv * npts or npts < 1:
+        raise MeasError(f"{path}: {arr.size} values for {nv} x {npts}")
+    return names, arr.reshape(npts, nv)[-1]
+
+
+def write_state(raw, ic, t_end, who, min_nodes=50):
+    """Write the `.ic` lines of every node voltage at the last point of `raw` (which must be
+    at t_end) to `ic`, and remove the raw file (about 0.1 GB). Device-internal nodes
+    (name#...) are left to run 2's operating point. Returns the state as {node: volts}."""
+    names, last = raw_last_point(raw)
+    if abs(last[0] - t_end) > 1e-12:
+        raise MeasError(f"run 1 ended at {last[0]} s, not {t_end} s")
+    state = {}
+    for (nm, kind), v in zip(names, last):
+        if kind == "voltage" and "#" not in nm and math.isfinite(v):
+            state[nm] = float(v)
+    if len(state) < min_nodes:
+        raise MeasError(f"only {len(state)} node voltages in run 1's state")
+    with open(ic, "w") as f:
+        f.write(f"* every node's voltage at the end of run 1 ({t_end * 1e9:.3f} ns), {who}\n")
+        for nm, v in state.items():
+            f.write(f".ic {nm}={v:.12g}\n")
+    os.remove(raw)
+    return state
