@@ -15,6 +15,8 @@ spolt gain: DC differential gain in the hold configuration (docs/benches.md, "ga
 * and CM output. They place only the two outputs; every other node of the core (booster
 * gates and internals, fold and source nodes, tail) is still compared with the
 * transient, and the AC ratio v(outp,outn) / v(xp,xn) is still the OTA's gain.
+* dc_gain_db is also the sentinel 0 when the stage is not in its normal state at the end of
+* the warm-up (benches/inc/warm_check.sp: warm_xp_mv, warm_cm_mv).
 * dc_gain_db: |v(outp,outn)| / |v(xp,xn)| at 1 mHz, where the fixtures drive the top plates
 * (1 GH is 6 Mohm there, the 1 pF plates 1.6e14 ohm), i.e. the OTA's gain with its real
 * hold-phase loading at zero differential output.
@@ -53,9 +55,33 @@ bfcm fcm fcm0 v = 0.1 * (0.5 * (v(outp) + v(outn)) - v(cmref))
 * KLU: with the sparse solver the first step of this transient failed ("timestep too small")
 * in most mismatch samples once the core was extracted (docs/notes.md)
 .option klu method=gear reltol=1e-4 rshunt=1e12
+* start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
+* hold state: the top plates at vcm_in and the CMFB node at vbcm (the CMFB's balance:
+* cmfb - vbcm = out_cm - vocm) through their charge fixtures, whose sources the control
+* section sets to the references' operating values before the transient, and the outputs
+* at vocm (st_co, .ic without uic: for the transient's operating point only)
+.param st_co=0
+.ic v(outp)={st_co} v(outn)={st_co}
 .save all
 .control
+* the references' operating values for the start (fixtures and .ic above)
+op
+let st_ci = v(vcm_in)
+let st_co = v(vocm)
+let st_cm = v(vbcm)
+alterparam st_co = $&st_co
+reset
+alter @vfxp[dc] = $&st_ci
+alter @vfxn[dc] = $&st_ci
+alter @vfcm[dc] = $&st_cm
 tran 0.1n 1951n 0 0.5n
+let warm_ci = v(vcm_in)
+let warm_x1 = v(xp)
+let warm_x2 = v(xn)
+let warm_o1 = v(outp)
+let warm_o2 = v(outn)
+let warm_cmr = v(vocm)
+.include inc/warm_check.sp
 * the transient's end state
 let n_end = length(time) - 1
 let e_xp = v(xp)[n_end]
@@ -175,6 +201,11 @@ let g = db(a)
 let od = $op_diff
 if od gt 10
   echo "note: the operating point is more than 10 mV from the transient's end state: dc_gain_db is the sentinel"
+  let g = 0
+end
+let wb = $warm_bad_v
+if wb gt 0
+  echo "note: the stage is not in its normal state at the end of the warm-up: dc_gain_db is the sentinel"
   let g = 0
 end
 let gg = g

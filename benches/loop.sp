@@ -31,8 +31,9 @@ vfxp fxp 0 dc {vdd/3}
 lfxn xn fxn 1G
 vfxn fxn 0 dc {vdd/3}
 * the replica's S5 gates (bootstrapped: a floating island at DC) held at their transient
-* values, one fixture each (benches/inc/nextstage.sp, port gs5); 0 V at the start, where
-* the gates sit in ph1, so that the fixture carries no current into the transient
+* values, one fixture each (benches/inc/nextstage.sp, port gs5); 0 V at the start: in the
+* first ph2 the gate then has no DC path but the fixture (the replica's boost capacitor is
+* charged only in ph1), so that the fixture carries no current into the transient
 lfgp gs5p fgp 1G
 vfgp fgp 0 dc 0
 lfgn gs5n fgn 1G
@@ -43,9 +44,33 @@ vfcm fcm 0 dc {vdd/3}
 * KLU: with the sparse solver the first step of this transient failed ("timestep too small")
 * at three of the four corners once the core was extracted (docs/notes.md)
 .option klu method=gear reltol=1e-4 rshunt=1e12
-.save v(vdd) v(xp) v(xn) v(cmfb) v(gs5p) v(gs5n) v(outp) v(outn) v(vocm) v(cinn) v(cinp) v(cmfbc) i(vinjp) i(vinjn) i(vinjc)
+* start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
+* hold state: the top plates at vcm_in and the CMFB node at vbcm (the CMFB's balance:
+* cmfb - vbcm = out_cm - vocm) through their charge fixtures, whose sources the control
+* section sets to the references' operating values before the transient, and the outputs
+* at vocm (st_co, .ic without uic: for the transient's operating point only)
+.param st_co=0
+.ic v(outp)={st_co} v(outn)={st_co}
+.save v(vdd) v(xp) v(xn) v(cmfb) v(gs5p) v(gs5n) v(outp) v(outn) v(vocm) v(cinn) v(cinp) v(cmfbc) i(vinjp) i(vinjn) i(vinjc) v(vcm_in) v(vbcm)
 .control
+* the references' operating values for the start (fixtures and .ic above)
+op
+let st_ci = v(vcm_in)
+let st_co = v(vocm)
+let st_cm = v(vbcm)
+alterparam st_co = $&st_co
+reset
+alter @vfxp[dc] = $&st_ci
+alter @vfxn[dc] = $&st_ci
+alter @vfcm[dc] = $&st_cm
 tran 0.1n 2354n 0 0.5n
+let warm_ci = v(vcm_in)
+let warm_x1 = v(xp)
+let warm_x2 = v(xn)
+let warm_o1 = v(outp)
+let warm_o2 = v(outn)
+let warm_cmr = v(vocm)
+.include inc/warm_check.sp
 meas tran h_xp find v(xp) at=1950.5n
 meas tran h_xn find v(xn) at=1950.5n
 meas tran h_cm find v(cmfb) at=1950.5n

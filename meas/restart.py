@@ -23,6 +23,46 @@ from meas.wave import MeasError
 FAILED = re.compile(r"^\s*(Error|error:)|timestep too small|simulation\(s\) aborted", re.M)
 
 
+# The start of every whole-stage bench (benches/gen_stim.py, "First period"), for the decks
+# that a `command` bench writes: the run starts in ph2 with the stage in its hold state, top
+# plates at vcm_in, outputs at vocm and the CMFB node at vbcm, each at the references'
+# operating values, by .ic (no uic) for the transient's operating point only. START_CTL
+# opens the control section: a first operating point gives the values (vcm_in's is written
+# to start.txt for the warm-up check, meas/warm.py), and the circuit is re-read with them.
+START_NET = [
+    ".param st_ci=0 st_co=0 st_cm=0",
+    ".ic v(x1.xp)={st_ci} v(x1.xn)={st_ci} v(outp)={st_co} v(outn)={st_co} v(x1.cmfb)={st_cm}",
+]
+START_CTL = [
+    "op",
+    "let st_ci = v(x1.vcm_in)", "let st_co = v(x1.vocm)", "let st_cm = v(x1.vbcm)",
+    'echo "vcm_in_op = $&st_ci" > start.txt',
+    "alterparam st_ci = $&st_ci", "alterparam st_co = $&st_co", "alterparam st_cm = $&st_cm",
+    "reset",
+]
+
+
+def vcm_in_op(d):
+    """vcm_in's operating value that START_CTL wrote to d/start.txt."""
+    from meas.wave import read_figures
+    f = read_figures(os.path.join(d, "start.txt"))
+    if "vcm_in_op" not in f:
+        raise MeasError(f"{d}/start.txt: no vcm_in_op")
+    return f["vcm_in_op"]
+
+
+def stage_lines(root):
+    """The stage's wiring and the next-stage replica for a deck that a `command` bench writes:
+    cir/spolt.sp without its leaf includes (the leaves come from $SIGNOFF_NETLIST), the
+    schematic core's own sub-blocks (used only when the core is not the extracted one), and
+    benches/inc/nextstage.sp."""
+    lines = [f".include {os.path.join(root, 'cir', f)}" for f in ("ota_fc.sp", "boost_n.sp", "boost_p.sp")]
+    with open(os.path.join(root, "cir", "spolt.sp")) as f:
+        lines += [l.rstrip("\n") for l in f if not l.lower().startswith(".include")]
+    lines.append(f".include {os.path.join(root, 'benches', 'inc', 'nextstage.sp')}")
+    return lines
+
+
 def ngspice(d, deck):
     """Run `ngspice -b deck` in folder d (one thread: signoff's .spiceinit); its log is
     deck.log. A non-zero exit or an error line in the log raises MeasError."""

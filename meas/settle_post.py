@@ -1,9 +1,10 @@
-"""Post script of the `settle` bench: prints error_pct and cm_err_mv.
+"""Figures of the `settle` bench (benches/settle_run.py calls figures()): error_pct and
+cm_err_mv. Run as a script, it reads $SIGNOFF_DIR/settle_wave.txt (outp, outn, vocm on the
+stimulus' time axis) and prints the same figures.
 
 cm_err_mv (D9) is |output CM - vocm| at the first record, held to 5 mV by a row of its own
 (signoff/spolt.toml); error_pct is what the steps do, whatever the CM does.
 
-Reads $SIGNOFF_DIR/settle_wave.txt (benches/settle.sp: outp, outn, the bias block's vocm).
 The times are those of the generated stimulus (benches/inc/settle_stim.sp, written by
 benches/gen_stim.py): step A (+1 V) from period start t_step_a, step B (-1 V) from t_step_b;
 in each, ph2 rises at 51 ns (0.2 ns edge) and holds t_hold.
@@ -42,16 +43,13 @@ def stim_times(path=STIM):
     raise MeasError(f"{path}: no .param line")
 
 
-def main():
-    d = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise MeasError("SIGNOFF_VDD is missing or not a number")
+def figures(t, op, on, vocm, vdd, normal=True):
+    """Print the bench's figures from its outputs on the stimulus' time axis. With
+    normal=False (the stage away from its normal state at the end of the warm-up,
+    meas/warm.py) error_pct and cm_err_mv are the sentinels 100 and 99."""
     t_a, t_b, t_hold = stim_times()
     STEPS = [(t_a, +1.0), (t_b, -1.0)]
     T_FINAL = 51e-9 + t_hold - 0.1e-9
-    t, (op, on, vocm) = read_wrdata(os.path.join(d, "settle_wave.txt"), 3)
     vd = op - on
     finals = [sample_at(t, vd, [t0 + T_FINAL])[0] for t0, _ in STEPS]
     offset = sum(finals) / len(finals)
@@ -69,10 +67,21 @@ def main():
     fig, why = settle.settle_figure(steps, out_min=vdd / 2 - 0.6, out_max=vdd / 2 + 0.6)
     for w in why:
         print(f"note: {w}")
+    if not normal:
+        fig, cm_err = 100.0, 99.0
     print(f"offset_mv = {offset * 1e3:.4f}")
     print(f"cm_err_mv = {cm_err:.4f}")
     print(f"error_pct = {fig:.6f}")
 
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasError("SIGNOFF_VDD is missing or not a number")
+    t, (op, on, vocm) = read_wrdata(os.path.join(d, "settle_wave.txt"), 3)
+    figures(t, op, on, vocm, vdd)
 
 if __name__ == "__main__":
     run_post(main, "settle_post")

@@ -13,7 +13,11 @@ Transistor runs (ngspice, one thread; model/timeline.py makes their clock and in
     WARM periods of the normal clock, then the static levels LEVELS, each sampled and held
     for 100 ns with the replica reset to 0 (as in sh and sfdr), read 0.1 ns before ph2
     falls; it ends 90 ns into one more period (a still instant: timeline.quiet), and saves
-    every node's voltage there. A 0..1 V ramp across a copy of the sampler's Cs (its w and
+    every node's voltage there. It starts, as every whole-stage bench does, in a first ph2
+    with the stage in its hold state (meas/restart.py START_NET), and the warm-up check
+    (meas/warm.py: warm_xp_mv, warm_cm_mv at the end of the last warm-up hold) must find the
+    normal state, or the rows' figures are sentinels (static_gain_err_ppm 1e6,
+    settle_agreement_pct 100) and nothing is fitted. A 0..1 V ramp across a copy of the sampler's Cs (its w and
     l read from the netlist) gives Cs at the corner, for kT/C.
   run 2, the settle bench's tolerances (reltol 1e-5, vntol 1e-7, abstol 1e-13, 50 ps max
     step), restarted from run 1's saved state (.ic on every node, no uic: the operating
@@ -47,7 +51,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))   # the project (or the copy a fault patched)
 sys.path.insert(0, ROOT)
-from meas import modelfit, restart, spectrum  # noqa: E402
+from meas import modelfit, restart, spectrum, warm  # noqa: E402
 from meas.wave import MeasError, read_wrdata, sample_at  # noqa: E402
 from model import run_model, timeline as tl  # noqa: E402
 
@@ -59,6 +63,7 @@ CHAR_V = 0.9                                # large characterisation steps: 1.8 
 SMALL_V = 0.05                              # small step: no slewing
 STEP_HOLD = 400e-9                          # the settle bench's hold (benches/gen_stim.py)
 T_SAVE = 90e-9                              # run 1 ends, and saves its state, 90 ns into a period
+T_KEEP = 5e-9                               # run 1 keeps its points from 5 ns before the levels
 RISE_MID = 0.1e-9                           # ph2's rising edge is 0.2 ns: read from its middle
 FS, NREC, KBIN = 10e6, 1024, 497            # the model's record: 497/1024 of fs, coherent
 R_SRC_OHM = 1000.0                          # the benches' source resistance, a side
@@ -106,14 +111,8 @@ def periods(nominal):
 
 # ---------------------------------------------------------------- decks
 def cell_lines():
-    """The stage's wiring and the replica: cir/spolt.sp without its leaf includes (the
-    leaves come from $SIGNOFF_NETLIST), the schematic core's own sub-blocks (used only when
-    the core is not the extracted one), and benches/inc/nextstage.sp."""
-    lines = [f".include {os.path.join(ROOT, 'cir', f)}" for f in ("ota_fc.sp", "boost_n.sp", "boost_p.sp")]
-    with open(os.path.join(ROOT, "cir", "spolt.sp")) as f:
-        lines += [l.rstrip("\n") for l in f if not l.lower().startswith(".include")]
-    lines.append(f".include {os.path.join(ROOT, 'benches', 'inc', 'nextstage.sp')}")
-    return lines
+    """The stage's wiring and the replica (meas/restart.py stage_lines)."""
+    return restart.stage_lines(ROOT)
 
 
 def cs_size(netlist):
@@ -163,14 +162,15 @@ def write_run1(d, per, idx, header, netlist):
         "* Cs at the corner: a copy of the sampler's cap_cmim under a 0..1 V ramp, i = C dv/dt",
         f"xcsm csm 0 cap_cmim w={w} l={l}",
         f"vcsm csm 0 pwl(0 0 {t_store * 1e9:.4f}n 0 {t_end * 1e9:.4f}n 1)",
-        ".option klu method=gear reltol=1e-4 rshunt=1e12",
-        ".control",
-        # tstart: only the levels and the end are kept (every node, for the saved state)
-        f"tran 0.05n {t_end * 1e9:.4f}n {t_store * 1e9:.4f}n 0.2n",
+        ".option klu method=gear reltol=1e-4 rshunt=1e12"] + restart.START_NET + [
+        ".control"] + restart.START_CTL + [
+        # tstart: only the end of the warm-up, the levels and the end are kept (every node,
+        # for the saved state)
+        f"tran 0.05n {t_end * 1e9:.4f}n {(t_store - T_KEEP) * 1e9:.4f}n 0.2n",
         f"meas tran ics avg i(vcsm) from={(t_store + 10e-9) * 1e9:.4f}n to={(t_end - 10e-9) * 1e9:.4f}n",
         f"let cs_f = abs(ics) * {t_end - t_store:.6e}",
         'echo "cs_f = $&cs_f" > cs.txt',
-        "wrdata run1_wave.txt v(outp) v(outn) v(x1.vocm)",
+        "wrdata run1_wave.txt v(outp) v(outn) v(x1.vocm) v(x1.xp) v(x1.xn)",
         "set filetype=binary",
         "write state.raw",
         ".endc", ".end"]
@@ -308,8 +308,20 @@ def main():
     ngspice(d, "run1.sp")
     write_state(d, t_end)
     cs = read_cs(d)
-    t1, (op1, on1, _) = read_wrdata(os.path.join(d, "run1_wave.txt"), 3)
+    t1, (op1, on1, vocm1, xp1, xn1) = read_wrdata(os.path.join(d, "run1_wave.txt"), 5)
     s, _ = tl.starts(per)
+    # the stage's normal state at the end of the warm-up (meas/warm.py): the last warm-up
+    # hold ends 2 ns before the first level's period; away from it, the rows' figures are
+    # sentinels and nothing else is fitted
+    xp_mv, cm_mv = warm.deviations(t1, xp1, xn1, restart.vcm_in_op(d), op1, on1, vocm1,
+                                   t_warm=s[idx["levels"][0]] - 2.1e-9)
+    for line in warm.report(xp_mv, cm_mv):
+        print(line)
+    if not warm.normal(xp_mv, cm_mv):
+        print("static_gain_err_ppm = 1000000")
+        if nominal:
+            print("settle_agreement_pct = 100")
+        return
     t_lev = [s[k] + tl.PH2_ON + per[k].hold - 0.1e-9 for k in idx["levels"]]
     held = sample_at(t1, op1 - on1, t_lev)
     static = modelfit.fit_static(LEVELS, held)

@@ -33,3 +33,5 @@ if warm_xp_mv le 10
     let warm_bad = 0
   end
 end
+* as a string variable, which later plots (op, ac, noise) can read
+set warm_bad_v = "$&warm_bad"

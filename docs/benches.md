@@ -12,10 +12,24 @@ review of the landed stage, each a row of `docs/review.md`.
   100 ns period), feeds each input through 1 kohm (the column buffer) and loads each output
   with the next-stage replica (`benches/inc/nextstage.sp`: 2 pF through a switch closed in
   ph2, sampled on its bottom plate at ph2's fall).
-- Transients start in ph1 with the supply up and run 15 warm-up periods before any record.
-  Each prints `cm_err_mv` = |out_cm - vocm| at its first record (D9), held to 5 mV by a row of
+- The next-stage replica and its drivers are fed from a supply of their own (`vddn`): the
+  stage's supply `vdd` carries the stage alone, and `power_mw` is the stage's power.
+- Transients start in a first ph2 (0 to 20 ns; the first ph1 from 23 to 48 ns, every later
+  period the normal one: `benches/gen_stim.py`, "First period") with the supply up and the
+  stage in its hold state: the top plates at vcm_in, the outputs at vocm and the CMFB node at
+  vbcm, each at the references' operating values (a first `op`, then `.ic` without uic for
+  the transient's operating point, or the charge fixtures in the AC benches). In ph2 the
+  sampler's bootstrap capacitors have a DC path, so S1 samples in the first ph1. Each runs
+  15 warm-up periods before any record.
+- Warm-up check (`meas/warm.py`, `benches/inc/warm_check.sp`), in every whole-stage bench
+  but `powerup` (whose figure is the wake-up itself): at the end of the last warm-up hold
+  (1497.9 ns) `warm_xp_mv` = the worse top plate's distance from vcm_in's operating value and
+  `warm_cm_mv` = |out_cm - vocm|; unless they are within 10 mV and 5 mV, the bench's figures
+  are sentinels (error and CM figures 99 or 100, margins and gains 0, noise 999,
+  `static_gain_err_ppm` 1e6), so that no figure is read away from the stage's normal state.
+- Each prints `cm_err_mv` = |out_cm - vocm| at its first record (D9), held to 5 mV by a row of
   its own (`cm_sh`, `cm_settle`, `cm_sfdr`); the other figures are measured whatever the CM
-  does. A figure is a sentinel only where its record can't be read.
+  does. A figure is a sentinel only where its record can't be read or the warm-up check fails.
 - Currents are taken from a transient (an operating point can hide a latch).
 - In `signoff run` and `signoff sim` the core (`spolt_core`) is the drawn one: Magic's
   capacitance-only extraction of build/layout/spolt_core.gds with each device's parallel
@@ -27,7 +41,7 @@ review of the landed stage, each a row of `docs/review.md`.
 | bench | what it does | figures (rows) |
 |---|---|---|
 | `sh` | 16 held samples of a 2 Vppd coherent sine at 3/64 fs | `error_lsb`: worst \|held - input\| at the end of hold after one fitted delay (0 to 5 ns) and the offset, amplitude not fitted, LSB = 2 V/4096 (function, function_tt); `power_mw`: vdd times the mean supply current over the last 4 whole periods (power); `capture_err_lsb`: what the next stage captures against the held output (capture); `cm_err_mv` (cm_sh) |
-| `settle` | true 2 Vppd steps, -1 V to +1 V and back, the replica driven in ph1 to the opposite full scale (D3); holds of 400 ns | `error_pct`: worst over both signs of \|v(40 ns) - v(final)\| / 2 V * 100, v(final) at the end of the hold; 100 when a final is more than 1 mV from the sampled input (after the offset common to both signs) or an output leaves vdd/2 -+ 0.6 V (D6) (settling); `cm_err_mv` (cm_settle). Tolerances reltol 1e-5, vntol 1e-7, maxstep 50 ps (D13) |
+| `settle` | true 2 Vppd steps, -1 V to +1 V and back, the replica driven in ph1 to the opposite full scale (D3); holds of 400 ns | `error_pct`: worst over both signs of \|v(40 ns) - v(final)\| / 2 V * 100, v(final) at the end of the hold; 100 when a final is more than 1 mV from the sampled input (after the offset common to both signs) or an output leaves vdd/2 -+ 0.6 V (D6) (settling); `cm_err_mv` (cm_settle). Tolerances reltol 1e-5, vntol 1e-7, maxstep 50 ps (D13) for the measured steps: a `command` bench (`benches/settle_run.py`) runs the warm-up at the `sh` tolerances to 1490 ns, saves every node's voltage (`meas/restart.py`) and restarts from it at these tolerances before the first measured ph1; `benches/settle.sp` is the same bench in one run, the reference of that restart |
 | `gain` | hold configuration at zero input; .op seeded from the transient's end state, compared with it at every core node (more than 10 mV apart: sentinel 0, D6) | `dc_gain_db` (dc_gain, dc_gain_stretch) |
 | `loop` | double injection (Middlebrook) in hold, and the CM loop in the sample configuration too | `pm_deg` (phase_margin), `cm_pm_deg` (cm_phase_margin), `cm_pm_sample_deg` (cm_phase_margin_sample) |
 | `noise` | .noise in hold from 1 kHz to 10 GHz at 85 C, plus the sampled kT/C 2kT/(beta Cs) with beta and Cs measured in the deck: an estimate | `ota_uv`, `ktc_uv`, `total_uv` (noise) |
