@@ -41,7 +41,7 @@ IN_EDGE = 1e-9
 WARM = 15
 HOLD = 400e-9
 FIRST_PH2 = 20e-9       # the run's first ph2: from t = 0 to 20 ns; the first ph1 from 23 ns
-T_SAVE = 1490e-9        # settle: run 1 (warm-up) ends 90 ns into the last warm-up period
+T_SAVE = 990e-9         # settle: run 1 (warm-up) ends 90 ns into warm-up period 9 (docs/notes.md)
 NCLOCK = 80             # clock_stim.sp: enough periods for sfdr (79)
 INC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "inc")
 

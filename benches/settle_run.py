@@ -7,12 +7,17 @@ sampled and held 400 ns, then -1 V sampled and held 400 ns; in each ph1 the next
 replica is driven to the opposite full scale of the coming sample.
   run 1, the warm-up, at the loose tolerances of `sh` and `sfdr` (reltol 1e-4, 0.2 ns
     maximum step), from the stage's hold state (as every whole-stage bench starts) to
-    T_SAVE (1490 ns: 90 ns into the last warm-up period, in its hold, no edge within 2 ns),
-    where it saves every node's voltage (meas/restart.py);
+    T_SAVE (990 ns: 90 ns into warm-up period 9, in its hold, no edge within 2 ns), where
+    it saves every node's voltage (meas/restart.py);
   run 2, the measured steps, at the settle tolerances (D13: reltol 1e-5, vntol 1e-7,
     abstol 1e-13, 50 ps maximum step), restarted from that state (.ic on every node, no
     uic) with the same sources from T_SAVE on (benches/inc/settle_steps_stim.sp): the last
-    8 ns of the warm-up hold, the first measured ph1 (1501 ns) and everything after it.
+    five warm-up periods, the first measured ph1 (1501 ns) and everything after it. The
+    output CM carries the warm-up's loose tolerance in the state of the CMFB's capacitors
+    and loses it by about half a period: restarted 8 ns before the last warm-up hold's end,
+    cm_err_mv was 16 uV off the one-run deck's (benches/settle.sp) at tt; six periods
+    before the first record, 0.6 uV (docs/notes.md, "The settle bench restarted from a saved
+    warm-up").
 The figures are meas/settle_post.py's (error_pct, the steps' errors, offset_mv, cm_err_mv)
 from run 2's waveform on the stimulus' own time axis, and the warm-up check (meas/warm.py):
 warm_xp_mv and warm_cm_mv at the end of the last warm-up hold (1497.9 ns, in run 2) against

@@ -44,7 +44,7 @@ def test_run2_sources_are_run1s_from_t_save():
         b = value(cut[k], grid)
         assert np.max(np.abs(a - b)) < 1e-9, k
     # the restart comes before the first measured ph1 (1501 ns), in a hold, away from edges
-    assert p["t_save"] < 1501e-9 and value(full["vph2"], [p["t_save"]])[0] == pytest.approx(3.3)
+    assert p["t_save"] < 1001e-9 and value(full["vph2"], [p["t_save"]])[0] == pytest.approx(3.3)
 
 
 def test_cut_refuses_an_edge_or_a_ramp():
@@ -57,14 +57,14 @@ def test_cut_refuses_an_edge_or_a_ramp():
 
 
 def test_decks_carry_their_tolerances_and_the_restart(tmp_path):
-    settle_run.decks(str(tmp_path), "/h.spice", "/n.spice", 1490e-9, 919e-9)
+    settle_run.decks(str(tmp_path), "/h.spice", "/n.spice", 990e-9, 1419e-9)
     r1 = (tmp_path / "run1.sp").read_text()
     r2 = (tmp_path / "run2.sp").read_text()
     assert "reltol=1e-4" in r1 and "write state.raw" in r1 and ".ic v(x1.xp)={st_ci}" in r1
-    assert re.search(r"^tran 0\.05n 1490\.0000n 1489\.0000n 0\.2n$", r1, re.M)
+    assert re.search(r"^tran 0\.05n 990\.0000n 989\.0000n 0\.2n$", r1, re.M)
     # run 2: the settle tolerances (D13), the saved state, no uic, no start .ic
     assert "reltol=1e-5 vntol=1e-7 abstol=1e-13" in r2 and ".include state.ic" in r2
-    assert re.search(r"^tran 0\.05n 919\.0000n 0 0\.05n$", r2, re.M)
+    assert re.search(r"^tran 0\.05n 1419\.0000n 0 0\.05n$", r2, re.M)
     assert "uic" not in r2 and "st_ci" not in r2
     for r in (r1, r2):
         assert "xnsp vddn 0" in r and "x1 vdd 0" in r
@@ -72,7 +72,7 @@ def test_decks_carry_their_tolerances_and_the_restart(tmp_path):
 
 def steps_wave(vdd=3.3):
     t_a, t_b, t_hold = settle_post.stim_times()
-    t = np.arange(1490e-9, t_b + 51e-9 + t_hold + 5e-9, 0.1e-9)
+    t = np.arange(990e-9, t_b + 51e-9 + t_hold + 5e-9, 0.1e-9)
     vd = np.full(t.size, -1.0)
     for t0, s in ((t_a, 1.0), (t_b, -1.0)):
         m = t >= t0 + 51e-9

@@ -41,7 +41,7 @@ review of the landed stage, each a row of `docs/review.md`.
 | bench | what it does | figures (rows) |
 |---|---|---|
 | `sh` | 16 held samples of a 2 Vppd coherent sine at 3/64 fs | `error_lsb`: worst \|held - input\| at the end of hold after one fitted delay (0 to 5 ns) and the offset, amplitude not fitted, LSB = 2 V/4096 (function, function_tt); `power_mw`: vdd times the mean supply current over the last 4 whole periods (power); `capture_err_lsb`: what the next stage captures against the held output (capture); `cm_err_mv` (cm_sh) |
-| `settle` | true 2 Vppd steps, -1 V to +1 V and back, the replica driven in ph1 to the opposite full scale (D3); holds of 400 ns | `error_pct`: worst over both signs of \|v(40 ns) - v(final)\| / 2 V * 100, v(final) at the end of the hold; 100 when a final is more than 1 mV from the sampled input (after the offset common to both signs) or an output leaves vdd/2 -+ 0.6 V (D6) (settling); `cm_err_mv` (cm_settle). Tolerances reltol 1e-5, vntol 1e-7, maxstep 50 ps (D13) for the measured steps: a `command` bench (`benches/settle_run.py`) runs the warm-up at the `sh` tolerances to 1490 ns, saves every node's voltage (`meas/restart.py`) and restarts from it at these tolerances before the first measured ph1; `benches/settle.sp` is the same bench in one run, the reference of that restart |
+| `settle` | true 2 Vppd steps, -1 V to +1 V and back, the replica driven in ph1 to the opposite full scale (D3); holds of 400 ns | `error_pct`: worst over both signs of \|v(40 ns) - v(final)\| / 2 V * 100, v(final) at the end of the hold; 100 when a final is more than 1 mV from the sampled input (after the offset common to both signs) or an output leaves vdd/2 -+ 0.6 V (D6) (settling); `cm_err_mv` (cm_settle). Tolerances reltol 1e-5, vntol 1e-7, maxstep 50 ps (D13) for the measured steps: a `command` bench (`benches/settle_run.py`) runs the first 9.9 warm-up periods at the `sh` tolerances (to 990 ns), saves every node's voltage (`meas/restart.py`) and restarts from it at these tolerances, five periods before the first measured ph1; `benches/settle.sp` is the same bench in one run, the reference of that restart |
 | `gain` | hold configuration at zero input; .op seeded from the transient's end state, compared with it at every core node (more than 10 mV apart: sentinel 0, D6) | `dc_gain_db` (dc_gain, dc_gain_stretch) |
 | `loop` | double injection (Middlebrook) in hold, and the CM loop in the sample configuration too | `pm_deg` (phase_margin), `cm_pm_deg` (cm_phase_margin), `cm_pm_sample_deg` (cm_phase_margin_sample) |
 | `noise` | .noise in hold from 1 kHz to 10 GHz at 85 C, plus the sampled kT/C 2kT/(beta Cs) with beta and Cs measured in the deck: an estimate | `ota_uv`, `ktc_uv`, `total_uv` (noise) |
