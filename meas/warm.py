@@ -1,12 +1,18 @@
 """The stage's normal state at the end of a bench's warm-up (docs/benches.md, "Warm-up
-check"): a whole-stage bench reads its figures only when, at the end of the last of its 15
-warm-up holds (T_WARM, 0.1 ns before ph2 falls at 1498 ns),
-  - the top plates (xp, xn: the OTA's inputs in hold) are within XP_MAX_MV of vcm_in's
-    operating value (vcm_in at the run's operating point, t = 0, where nothing loads it);
-  - the output CM is within CM_MAX_MV of vocm.
+check"): a whole-stage bench reads its figures only when, at the end of its 15 warm-up
+periods of the normal clock,
+  - the top plates (xp, xn) are within XP_MAX_MV of vcm_in's operating value (vcm_in at the
+    run's operating point, t = 0, where nothing loads it), read at the end of the last
+    warm-up sample phase (T_XP, 1447.9 ns, 0.1 ns before ph1 falls, S2 closed): there they
+    show vcm_in as the next hold starts from it;
+  - the output CM is within CM_MAX_MV of vocm at the end of the last warm-up hold (T_CM,
+    1497.9 ns, 0.1 ns before ph2 falls).
 Otherwise the bench prints its figures as sentinels: a stage read away from its normal
-state (top plates still carrying the charge of a first hold with the input pair cut off,
-a vcm_in or an output CM still recovering) gives figures that belong to no real operation.
+state (a vcm_in still carrying the charge of a first hold with the input pair cut off, an
+output CM still recovering) gives figures that belong to no real operation.
+The top plates are not read in hold: there they sit at vcm_in plus 0.8 times the bottom
+plates' CM step from the input CM to vocm, and vocm's own mismatch (its rhigh divider)
+moved them by up to 13 mV over the mismatch samples (docs/notes.md).
 The decks run the same check in ngspice's control language (benches/inc/warm_check.sp).
 """
 import numpy as np
@@ -15,18 +21,19 @@ from meas.wave import MeasError, read_figures, sample_at
 
 XP_MAX_MV = 10.0
 CM_MAX_MV = 5.0
-T_WARM = 15 * 100e-9 - 2e-9 - 0.1e-9      # 1497.9 ns: end of the last warm-up hold
+T_CM = 15 * 100e-9 - 2e-9 - 0.1e-9        # 1497.9 ns: end of the last warm-up hold
+T_XP = T_CM - 50e-9                        # 1447.9 ns: end of the last warm-up sample phase
 NAMES = ("warm_xp_mv", "warm_cm_mv")
 
 
-def deviations(t, xp, xn, vci0, outp, outn, vocm, t_warm=T_WARM):
-    """(warm_xp_mv, warm_cm_mv) at t_warm: the worse top plate's distance from vci0
-    (vcm_in's operating value), and |output CM - vocm|, in mV."""
+def deviations(t, xp, xn, vci0, outp, outn, vocm, t_xp=T_XP, t_cm=T_CM):
+    """(warm_xp_mv, warm_cm_mv): the worse top plate's distance from vci0 (vcm_in's
+    operating value) at t_xp, and |output CM - vocm| at t_cm, in mV."""
     if not np.isfinite(vci0):
         raise MeasError("vcm_in's operating value is not a number")
-    p, n = sample_at(t, xp, [t_warm])[0], sample_at(t, xn, [t_warm])[0]
+    p, n = sample_at(t, xp, [t_xp])[0], sample_at(t, xn, [t_xp])[0]
     xp_mv = max(abs(p - vci0), abs(n - vci0)) * 1e3
-    cm = sample_at(t, (np.asarray(outp) + np.asarray(outn)) / 2 - np.asarray(vocm), [t_warm])[0]
+    cm = sample_at(t, (np.asarray(outp) + np.asarray(outn)) / 2 - np.asarray(vocm), [t_cm])[0]
     return float(xp_mv), float(abs(cm) * 1e3)
 
 

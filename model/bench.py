@@ -63,7 +63,7 @@ CHAR_V = 0.9                                # large characterisation steps: 1.8 
 SMALL_V = 0.05                              # small step: no slewing
 STEP_HOLD = 400e-9                          # the settle bench's hold (benches/gen_stim.py)
 T_SAVE = 90e-9                              # run 1 ends, and saves its state, 90 ns into a period
-T_KEEP = 5e-9                               # run 1 keeps its points from 5 ns before the levels
+T_KEEP = 60e-9                              # run 1 keeps its points from the last warm-up ph1 on
 RISE_MID = 0.1e-9                           # ph2's rising edge is 0.2 ns: read from its middle
 FS, NREC, KBIN = 10e6, 1024, 497            # the model's record: 497/1024 of fs, coherent
 R_SRC_OHM = 1000.0                          # the benches' source resistance, a side
@@ -311,10 +311,11 @@ def main():
     t1, (op1, on1, vocm1, xp1, xn1) = read_wrdata(os.path.join(d, "run1_wave.txt"), 5)
     s, _ = tl.starts(per)
     # the stage's normal state at the end of the warm-up (meas/warm.py): the last warm-up
-    # hold ends 2 ns before the first level's period; away from it, the rows' figures are
-    # sentinels and nothing else is fitted
+    # hold ends 2 ns before the first level's period, its sample phase 50 ns earlier; away
+    # from it, the rows' figures are sentinels and nothing else is fitted
+    t_cm = s[idx["levels"][0]] - 2.1e-9
     xp_mv, cm_mv = warm.deviations(t1, xp1, xn1, restart.vcm_in_op(d), op1, on1, vocm1,
-                                   t_warm=s[idx["levels"][0]] - 2.1e-9)
+                                   t_xp=t_cm - 50e-9, t_cm=t_cm)
     for line in warm.report(xp_mv, cm_mv):
         print(line)
     if not warm.normal(xp_mv, cm_mv):

@@ -16,12 +16,14 @@ from meas.wave import MeasError  # noqa: E402
 
 def record(xp_off=0.0, xn_off=0.0, cm_off=0.0, vci0=1.1):
     t = np.arange(0, 1600e-9, 0.5e-9)
-    late = t > warm.T_WARM - 5e-9       # the deviations hold at the end of the warm-up only
-    xp = np.full(t.size, vci0) + np.where(late, xp_off, 0.3)
-    xn = np.full(t.size, vci0) + np.where(late, xn_off, -0.3)
+    # each deviation holds only around its own instant
+    at_xp = np.abs(t - warm.T_XP) < 5e-9
+    at_cm = np.abs(t - warm.T_CM) < 5e-9
+    xp = np.full(t.size, vci0) + np.where(at_xp, xp_off, 0.3)
+    xn = np.full(t.size, vci0) + np.where(at_xp, xn_off, -0.3)
     vocm = np.full(t.size, 1.65)
-    op = vocm + 0.2 + np.where(late, cm_off, 1.0)
-    on = vocm - 0.2 + np.where(late, cm_off, 1.0)
+    op = vocm + 0.2 + np.where(at_cm, cm_off, 1.0)
+    on = vocm - 0.2 + np.where(at_cm, cm_off, 1.0)
     return t, xp, xn, vci0, op, on, vocm
 
 
@@ -37,7 +39,7 @@ def test_bounds():
     assert not warm.normal(10.01, 0.0)
     assert not warm.normal(0.0, 5.01)
     assert not warm.normal(float("nan"), 0.0)
-    assert warm.T_WARM == pytest.approx(1497.9e-9)
+    assert warm.T_CM == pytest.approx(1497.9e-9) and warm.T_XP == pytest.approx(1447.9e-9)
 
 
 def test_read_check_and_missing(tmp_path):
@@ -56,8 +58,8 @@ def test_read_check_and_missing(tmp_path):
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_the_control_block_agrees_with_the_python_check(tmp_path):
     # benches/inc/warm_check.sp on PWL sources standing for the stage's nodes
-    pts = {"ci": [(0, 1.1), (1e-6, 1.097), (2e-6, 1.097)], "x1": [(0, 1.1), (1.4979e-6, 1.1085), (2e-6, 1.1085)],
-           "x2": [(0, 1.1), (1.4979e-6, 1.0962), (2e-6, 1.0962)], "o1": [(0, 3.0), (1e-6, 1.9), (2e-6, 1.9)],
+    pts = {"ci": [(0, 1.1), (1e-6, 1.097), (2e-6, 1.097)], "x1": [(0, 1.1), (1.4479e-6, 1.1085), (1.46e-6, 1.3), (2e-6, 1.3)],
+           "x2": [(0, 1.1), (1.4479e-6, 1.0962), (1.46e-6, 0.9), (2e-6, 0.9)], "o1": [(0, 3.0), (1e-6, 1.9), (2e-6, 1.9)],
            "o2": [(0, 3.0), (1e-6, 1.406), (2e-6, 1.406)], "cmr": [(0, 1.65), (2e-6, 1.65)]}
     lines = ["warm check test"]
     for k, p in pts.items():

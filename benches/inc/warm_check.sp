@@ -4,16 +4,17 @@
 * The deck first sets, in the transient's plot:
 *   warm_ci  v(vcm_in)   warm_x1 v(xp)    warm_x2 v(xn)
 *   warm_o1  v(outp)     warm_o2 v(outn)  warm_cmr v(vocm)
-* At the end of the last of the 15 warm-up holds (1497.9 ns, 0.1 ns before ph2 falls):
 *   warm_xp_mv = the worse top plate's distance from vcm_in's operating value (vcm_in at
-*                t = 0, where nothing loads it), at most 10 mV;
-*   warm_cm_mv = |output CM - vocm|, at most 5 mV.
+*                t = 0, where nothing loads it) at the end of the last warm-up sample phase
+*                (1447.9 ns, 0.1 ns before ph1 falls, S2 closed), at most 10 mV;
+*   warm_cm_mv = |output CM - vocm| at the end of the last warm-up hold (1497.9 ns, 0.1 ns
+*                before ph2 falls), at most 5 mV.
 * warm_bad = 1 when either is over its bound (or not a number): the deck then prints its
 * figures as sentinels. Both figures are printed, and written to warm_check.txt for a post
 * script (meas/warm.py read_check).
 let warm_ci0 = warm_ci[0]
-meas tran warm_x1e find warm_x1 at=1497.9n
-meas tran warm_x2e find warm_x2 at=1497.9n
+meas tran warm_x1e find warm_x1 at=1447.9n
+meas tran warm_x2e find warm_x2 at=1447.9n
 meas tran warm_o1e find warm_o1 at=1497.9n
 meas tran warm_o2e find warm_o2 at=1497.9n
 meas tran warm_cmre find warm_cmr at=1497.9n

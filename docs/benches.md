@@ -22,9 +22,10 @@ review of the landed stage, each a row of `docs/review.md`.
   sampler's bootstrap capacitors have a DC path, so S1 samples in the first ph1. Each runs
   15 warm-up periods before any record.
 - Warm-up check (`meas/warm.py`, `benches/inc/warm_check.sp`), in every whole-stage bench
-  but `powerup` (whose figure is the wake-up itself): at the end of the last warm-up hold
-  (1497.9 ns) `warm_xp_mv` = the worse top plate's distance from vcm_in's operating value and
-  `warm_cm_mv` = |out_cm - vocm|; unless they are within 10 mV and 5 mV, the bench's figures
+  but `powerup` (whose figure is the wake-up itself): `warm_xp_mv` = the worse top plate's
+  distance from vcm_in's operating value at the end of the last warm-up sample phase
+  (1447.9 ns, S2 closed) and `warm_cm_mv` = |out_cm - vocm| at the end of the last warm-up
+  hold (1497.9 ns); unless they are within 10 mV and 5 mV, the bench's figures
   are sentinels (error and CM figures 99 or 100, margins and gains 0, noise 999,
   `static_gain_err_ppm` 1e6), so that no figure is read away from the stage's normal state.
 - Each prints `cm_err_mv` = |out_cm - vocm| at its first record (D9), held to 5 mV by a row of

@@ -511,3 +511,66 @@ falling 2 Vppd steps read -0.006896% and +0.008362% at 40 ns, and the model, sym
 reads 0.006848% for both; fitting each direction on its own (dev check on the same
 waveforms) predicted -0.005248% and +0.008787%, no closer. The bench uses 1.8 Vppd steps,
 still not the 2 Vppd steps it is compared on.
+
+## The power row billed a bench fixture and a monitor with no user (sh, power)
+Seen: power_mw 6.644 mW at tt (`signoff sim signoff/spolt.toml sh --corner tt`, extracted
+core). Cause: the bench's next-stage replica and its drivers (benches/inc/nextstage.sp)
+were fed from the stage's own supply source, and bias_casc's monitor copy of I_ref (ibmon,
+20 uA) had its drain on vdd in cir/spolt.sp with nothing reading it. Fix: every bench feeds
+the replica from a supply of its own (`vddn`), and the stage ties ibmon to vss, where its
+cascoded mirror has no drain-source voltage and carries no current (the `startup` benches
+keep their own copy and still read I_ref there). Same run after the change: 6.380 mW
+(1.933 mA); error_lsb, cm_err_mv and capture_err_lsb unchanged (0.1053 LSB, 0.097 mV,
+0.211 LSB).
+
+## The benches started from a state no stage reaches (every whole-stage bench)
+Seen: the benches started in ph1 from an operating point that leaves every floating node
+where the solver puts it. Read in a dev copy of `sh` at tt (extracted core, 1.6 us): S1's
+gate sat at 3.15 V (its bootstrap capacitor has no DC path in ph1; at slow_cold mismatch
+draws were reported with it at 0 V, S1 off for the whole first ph1), the CMFB node at
+0.06 V and both outputs at 3.296 V; the first hold lifted the top plates to 2.07..2.34 V,
+the output CM was still 45 mV off at 0.5 us, and vcm_in ended the warm-up 6.9 mV under its
+operating value. Two starts in ph2 were tried (dev decks, tt): with the floating nodes
+left to the operating point, the top plates sat at 0.02 V and the first ph1 pulled vcm_in
+to -0.14 V (0.54 V at 1.6 us); with only the top plates put at vcm_in, the outputs were
+still railed, and the first ph1 (S2 closing before S1) moved the bottom plates' CM from
+3.68 to 1.70 V and pulled vcm_in to 0.36 V (0.77 V at 1.6 us).
+Cause: the top plates, the CMFB node and the outputs have no DC level of their own in
+either phase (the tool notes: a capacitor with no DC path takes whatever charge the
+operating point picks), and an output CM at a rail reaches vcm_in through Cs at the next
+sample.
+Fix: every whole-stage bench starts in a first ph2 (0 to 20 ns, the first ph1 from 23 ns;
+benches/gen_stim.py, "First period"), where the bootstrap capacitors charge, with the
+stage in its hold state: top plates at vcm_in, outputs at vocm, the CMFB node at vbcm, at
+the references' operating values from a first `op` (`.ic` without uic, or the AC benches'
+charge fixtures). Dev decks: the output CM within 0.3 mV of vocm from the first hold on at
+tt. And each bench now checks the state its warm-up ends in (meas/warm.py,
+benches/inc/warm_check.sp): the top plates within 10 mV of vcm_in's operating value and the
+output CM within 5 mV of vocm at the end of the last warm-up hold, or its figures are
+sentinels. The top plates are read at the end of the last warm-up sample phase (S2
+closed), where they sit 5.3 (slow_cold), 6.4 (tt) and 8.1 mV (fast) above vcm_in's
+operating value (dev decks, no mismatch: vcm_in's own level in ph1). Read first at the end
+of the hold (1.2 to 2.9 mV there without mismatch), the check turned normal mismatch
+samples into sentinels (`offset`, 5 samples at tt, slow and fast: up to 13.1 mV): in hold
+the top plates sit at vcm_in plus 0.8 times the bottom plates' CM step from the input's CM
+to vocm, and vocm's rhigh divider moved vocm by -2.6 to +16.3 mV over those samples.
+
+## The settle bench restarted from a saved warm-up (settle)
+Need: 20 `settle` runs were about 60 of the CI's 198 run-minutes, most of it the 15 warm-up
+periods at the settle tolerances (D13), which only the measured steps need. Fix: `settle`
+is a `command` bench (benches/settle_run.py) with the model bench's scheme, the restart
+code now shared (meas/restart.py): run 1 runs the warm-up at the tolerances of `sh` and
+`sfdr` to 990 ns (90 ns into warm-up period 9, in its hold, no edge within 2 ns) and saves
+every node's voltage; run 2 includes them as `.ic` (no uic) and runs the rest at the settle
+tolerances from the same instant, with the same sources cut there
+(benches/inc/settle_steps_stim.sp, benches/gen_stim.py). benches/settle.sp keeps the same
+bench in one run, as the reference. Check at tt (extracted core, no mismatch; the one-run
+deck through a dev configuration, the command bench through `signoff sim ... settle`):
+the two steps' errors at 40 ns -1.7156 / 3.0554 uV in both, apart by 0.0000 / 0.0001 uV,
+their finals by 0.0012 / 0.0015 uV, the output CM at the first record (cm_err_mv 0.1721
+mV) by 0.60 uV. Restarted 8 ns before the last warm-up hold's end instead (1490 ns), the
+steps agreed as well but cm_err_mv was 16.3 uV off: the CMFB's capacitors carry the loose
+warm-up's error in the output CM, which loses about half of it a period; five tight
+periods before the first measured ph1 bring it under a microvolt. Time on this machine
+(one core a run, other work beside it): 3.6 minutes for the one-run deck, 2.5 for the
+restart (0.7 + 1.7); with the restart at 1490 ns, 2.0.
