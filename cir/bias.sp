@@ -104,29 +104,31 @@ xmrnc vbn  vcn  rn   vss sg13_hv_nmos w=4u l=0.5u
 xmrbp rbp  vbbp vss  vss sg13_hv_nmos w=2u l=1.5u
 xmrbpc vbbp vcn rbp  vss sg13_hv_nmos w=8u l=0.5u ng=2
 
-*--- vbcm: replica of one half of ota_fc at 3/5 scale (E1, E2) ------------------------------
+*--- vbcm: replica of one half of ota_fc at 1/5 scale (E1, E2) ------------------------------
 * In steady state the SC CMFB holds cmfb - vbcm = out_cm - vocm, so the output CM is off vocm
 * by whatever the core's CMFB sinks need on cmfb minus vbcm. vbcm is therefore made by the
 * same balance as the core's fold node: unit-finger copies, on the same gate voltages, of
-* half the tail (15 of 25 P1 fingers), a source (18 of 30 P3 fingers) through a copy of its
-* N cascode path, and the fixed sinks (15 of 25 N3 fingers) take their currents from rf, a
-* copy of fn; the rest flows in a diode copy of the CMFB sinks (18 of 30 N1 fingers) whose
+* half the tail (5 of 25 P1 fingers), a source (6 of 30 P3 fingers) through a copy of its
+* N cascode path, and the fixed sinks (5 of 25 N3 fingers) take their currents from rf, a
+* copy of fn; the rest flows in a diode copy of the CMFB sinks (6 of 30 N1 fingers) whose
 * gate is vbcm. A reference or feed that is off (mismatch, corners) moves the core and the replica
 * alike, and vbcm follows; what is left is the replica's own mismatch with the core, mostly
-* the diode copy's threshold, which goes straight to the output CM: hence 3/5 scale (330 uA;
-* at 2/5 the output CM's sigma was 1.4 to 1.5 mV over the mismatch samples).
-* tail copy (150 uA) with its cascode, into rf
-xrt1  rt1  vbtail vdd vdd sg13_hv_pmos w=120u l=1.5u ng=15
-xrt2  rf   vbtc   rt1 vdd sg13_hv_pmos w=75u l=0.5u ng=15
-* source copy (180 uA); its cascode on vbtc holds V_SD near the core's (as xmrpc does)
-xrp1  rp1  vbp    vdd vdd sg13_hv_pmos w=144u l=3u ng=18
-xrp2  vbcm vbtc   rp1 vdd sg13_hv_pmos w=180u l=0.5u ng=36
-* N cascode copy: 6 fingers of the core's 6u x 0.45u N cascode finger at its density
+* the diode copy's threshold, which goes straight to the output CM. Scale against power
+* (docs/notes.md, "Spending the power margin"): 1/5 (110 uA) holds the output CM within
+* 2.86 mV of vocm over 5 mismatch samples at the four corners (offset bench, end of the
+* warm-up), 2/5 within 1.94 mV (tt, slow); 3/5 drew 330 uA.
+* tail copy (50 uA) with its cascode, into rf
+xrt1  rt1  vbtail vdd vdd sg13_hv_pmos w=40u l=1.5u ng=5
+xrt2  rf   vbtc   rt1 vdd sg13_hv_pmos w=25u l=0.5u ng=5
+* source copy (60 uA); its cascode on vbtc holds V_SD near the core's (as xmrpc does)
+xrp1  rp1  vbp    vdd vdd sg13_hv_pmos w=48u l=3u ng=6
+xrp2  vbcm vbtc   rp1 vdd sg13_hv_pmos w=60u l=0.5u ng=12
+* N cascode copy: 2 fingers of the core's 6u x 0.45u N cascode finger at its density
 * (30 uA a finger), gate at vgr (a copy of gcn's CM), so that rf sits at fn
-xrnc  vbcm vgr    rf  vss sg13_hv_nmos w=36u l=0.45u ng=6
-* fixed sink copy (150 uA, N3) and the CMFB sink copy (180 uA, N1), diode through the cascode
-xrs   rf   vbn    vss vss sg13_hv_nmos w=30u l=3u ng=15
-xrc   rf   vbcm   vss vss sg13_hv_nmos w=36u l=1.5u ng=18
+xrnc  vbcm vgr    rf  vss sg13_hv_nmos w=12u l=0.45u ng=2
+* fixed sink copy (50 uA, N3) and the CMFB sink copy (60 uA, N1), diode through the cascode
+xrfs  rf   vbn    vss vss sg13_hv_nmos w=10u l=3u ng=5
+xrc   rf   vbcm   vss vss sg13_hv_nmos w=12u l=1.5u ng=6
 * vgr: copy of boost_n's output CM (its half tail, 5 P1 fingers, into one Lu-Wu load whose
 * diode and cross devices both see the CM level)
 xrg1  vgr  vbbn   vdd vdd sg13_hv_pmos w=40u l=1.5u ng=5

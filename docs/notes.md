@@ -574,3 +574,17 @@ warm-up's error in the output CM, which loses about half of it a period; five ti
 periods before the first measured ph1 bring it under a microvolt. Time on this machine
 (one core a run, other work beside it): 3.6 minutes for the one-run deck, 2.5 for the
 restart (0.7 + 1.7); with the restart at 1490 ns, 2.0.
+
+## Spending the power margin (bias_casc; sh, offset, settle, powerup)
+Need: "Spolt: architecture and budgets", revision 3, "Power": 5.5 mW at tt, aim 5 mW, every
+row met; the OTA (tail 501 uA, sources 608 uA) and the boosters stay as they are. Start:
+6.380 mW (1.933 mA) once the bench's replica and ibmon were off the stage's supply (above).
+Attempts (`signoff sim signoff/spolt.toml BENCH`, extracted core):
+1. The vbcm replica at 1/5 of one OTA half instead of 3/5 (5 tail, 6 source, 2 N cascode,
+   5 fixed-sink and 6 CMFB-sink unit fingers; 110 uA instead of 330 uA). The output CM at
+   the end of the warm-up (`offset`, warm_cm_mv, 5 mismatch samples at each of the four
+   corners, dev copy of the project): 0.32 to 2.86 mV (worst tt sample 1; 2.82 mV at slow
+   and slow_cold, 2.81 at fast). At 2/5 scale, tt and slow (10 samples): 0.18 to 1.94 mV,
+   the same samples worst, in the ratio 1.47 (sqrt(2) if the replica's own mismatch ruled).
+   `sh` at tt: power_mw 5.653 mW (1.713 mA), error_lsb 0.1055, cm_err_mv 0.048,
+   capture_err_lsb 0.2107. Kept.
