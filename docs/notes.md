@@ -554,6 +554,10 @@ of the hold (1.2 to 2.9 mV there without mismatch), the check turned normal mism
 samples into sentinels (`offset`, 5 samples at tt, slow and fast: up to 13.1 mV): in hold
 the top plates sit at vcm_in plus 0.8 times the bottom plates' CM step from the input's CM
 to vocm, and vocm's rhigh divider moved vocm by -2.6 to +16.3 mV over those samples.
+Read at the end of the sample phase, the same mismatch samples (`offset`, 1/5 replica, dev
+copy with both instants printed) gave 5.17 to 8.90 mV at fast (in hold: 2.49 to 13.12 mV)
+and 1.31 to 4.62 mV at slow_cold (in hold: 2.61 to 11.22 mV); the margin to 10 mV is
+smallest at fast.
 
 ## The settle bench restarted from a saved warm-up (settle)
 Need: 20 `settle` runs were about 60 of the CI's 198 run-minutes, most of it the 15 warm-up
@@ -588,3 +592,21 @@ Attempts (`signoff sim signoff/spolt.toml BENCH`, extracted core):
    the same samples worst, in the ratio 1.47 (sqrt(2) if the replica's own mismatch ruled).
    `sh` at tt: power_mw 5.653 mW (1.713 mA), error_lsb 0.1055, cm_err_mv 0.048,
    capture_err_lsb 0.2107. Kept.
+2. vocm's divider at 4 x 100 kohm (rhigh l = 73 um; 8 uA instead of 33 uA). `powerup` at
+   the four corners (dev copy of the project with attempt 1): 1.80 us (fast), 2.00 (tt),
+   2.20 (slow) and the sentinel 99 at slow_cold (the output CM 2.0 mV off vocm at the end),
+   against 0.50 to 1.10 us with 4 x 25 kohm (`signoff sim ... powerup`, attempt 1): while
+   the CMFB wakes up from the all-zero state its refresh capacitors draw on vocm, and the
+   weaker divider lags (the note "vocm too weak for the CMFB's refresh charge" above).
+   Not kept.
+
+## A gain run read its figure off the operating point (gain, slow_cold, another draw)
+Seen: `signoff sim signoff/spolt.toml gain --corner slow_cold --seed N -j 2` on the benches
+as they started in ph1 (extracted core, 3/5 replica): seeds 1 to 4 (40 samples) ended with
+the top plates at 0.971 to 1.011 V; seed 5, sample 50006 ended with them at 1.2001 V
+instead of about 0.99 V, and printed dc_gain_db 96.90 read there (op_diff_mv 0.11: the
+operating point and the transient agreed, both off). Cause: the start ("The benches
+started from a state no stage reaches", above). Fix: the same draws on the new start and
+check (dev copy of the project before attempt 1 above): all ten samples in the normal
+state, top plates at 0.9917 to 1.0058 V, warm_xp_mv 3.53 to 8.41, warm_cm_mv 0.67 to 2.09;
+sample 50006 at 0.9929 V, warm_xp_mv 8.41, warm_cm_mv 1.39, dc_gain_db 96.83.
