@@ -610,3 +610,17 @@ started from a state no stage reaches", above). Fix: the same draws on the new s
 check (dev copy of the project before attempt 1 above): all ten samples in the normal
 state, top plates at 0.9917 to 1.0058 V, warm_xp_mv 3.53 to 8.41, warm_cm_mv 0.67 to 2.09;
 sample 50006 at 0.9929 V, warm_xp_mv 8.41, warm_cm_mv 1.39, dc_gain_db 96.83.
+
+## Where the power stands (sh, tt)
+5.653 mW at tt (1.713 mA; `signoff sim signoff/spolt.toml sh --corner tt`, extracted
+core), from 6.644 mW: the bench's replica off the stage's supply (60 uA), ibmon tied off
+(20 uA), the vbcm replica at 1/5 (222 uA). Split (uA; the review's split with these
+changes, which add up to 1720 against the 1713 measured): OTA tail 501, OTA sources 608,
+boost_n 101, boost_p 103, vbcm replica 110, vgr copy 51, constant-gm cell 40, feeds 60,
+vocm and vcm_in dividers 32, sampler drivers 112, CMFB 2. Not met: the 5.5 mW budget
+(1.667 mA) is 46 uA away. The levers left: vocm's divider can't go weaker while the CMFB
+wakes up from it (attempt 2: powerup 99 at slow_cold); the sampler drivers (112 uA,
+about 68 uA of it S3 and S4 gate charge) are sized for S3's 0.5 to 1 ns window, and b4
+is driven from S3's slowly rising PMOS gate node (its crowbar current, not measured here);
+the vgr copy (51 uA, 5 P1 fingers) could be 1 finger with its Lu-Wu load scaled alike.
+With two followers in boost_n (about 40 uA) the stage would draw 1.753 mA (5.79 mW).
