@@ -578,6 +578,16 @@ warm-up's error in the output CM, which loses about half of it a period; five ti
 periods before the first measured ph1 bring it under a microvolt. Time on this machine
 (one core a run, other work beside it): 3.6 minutes for the one-run deck, 2.5 for the
 restart (0.7 + 1.7); with the restart at 1490 ns, 2.0.
+With the 1/5 replica, slow samples 1 and 2 (`signoff sim ... settle --corner tt,slow`
+against the one-run deck in a dev configuration, `--corner slow --samples 2`): the steps'
+errors at 40 ns -140.8193 / 182.6952 uV (sample 1) apart by 0.0002 uV, finals by 0.0001
+uV, cm_err_mv 4.0622 against 4.0620 (0.22 uV); sample 2 0.0001 / 0.0000 uV, cm_err_mv
+1.3346 against 1.3344 (0.12 uV); error_pct 0.009135 and 0.008404 in both. 3.2 minutes a
+run for the one-run deck, 2.3 for the restart. The one-run deck's first operating point
+(ph2, top plates and CMFB node floating, before the hold state is set) did not converge
+at the settle tolerances at slow sample 1; it is now solved at the sh tolerances.
+CI ledger (the last clean run's 59.7 run-minutes for 20 settle runs, about 3.0 a run):
+about 2.1 a run, some 42 run-minutes, 18 saved.
 
 ## Spending the power margin (bias_casc; sh, offset, settle, powerup)
 Need: "Spolt: architecture and budgets", revision 3, "Power": 5.5 mW at tt, aim 5 mW, every
