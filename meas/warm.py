@@ -10,6 +10,11 @@ periods of the normal clock,
 Otherwise the bench prints its figures as sentinels: a stage read away from its normal
 state (a vcm_in still carrying the charge of a first hold with the input pair cut off, an
 output CM still recovering) gives figures that belong to no real operation.
+The bound on the top plates is 30 mV, not 10: vcm_in's level in the sample phase moves
+with the signal (the switches' charge each period against its 367 kohm divider), and the
+sfdr bench's near-Nyquist full-scale tone put the top plates 13.0 to 18.9 mV from vcm_in's
+operating value at three corners in the normal state; the start the check guards against
+left vcm_in hundreds of mV off (docs/notes.md).
 The top plates are not read in hold: there they sit at vcm_in plus 0.8 times the bottom
 plates' CM step from the input CM to vocm, and vocm's own mismatch (its rhigh divider)
 moved them by up to 13 mV over the mismatch samples (docs/notes.md).
@@ -19,7 +24,7 @@ import numpy as np
 
 from meas.wave import MeasError, read_figures, sample_at
 
-XP_MAX_MV = 10.0
+XP_MAX_MV = 30.0
 CM_MAX_MV = 5.0
 T_CM = 15 * 100e-9 - 2e-9 - 0.1e-9        # 1497.9 ns: end of the last warm-up hold
 T_XP = T_CM - 50e-9                        # 1447.9 ns: end of the last warm-up sample phase

@@ -441,5 +441,5 @@ def test_cm_err_outside_the_record_fails():
 
 
 def test_sh_post_sentinels_away_from_the_normal_state(tmp_path):
-    f = run_sh_post(tmp_path, warm=(12.0, 0.1))
+    f = run_sh_post(tmp_path, warm=(31.0, 0.1))
     assert f["error_lsb"] == 99 and f["capture_err_lsb"] == 99 and f["cm_err_mv"] == 99

@@ -123,7 +123,7 @@ def test_sfdr_post_cm_error_printed_and_missing(tmp_path):
     assert rc != 0
 
 
-@pytest.mark.parametrize("xp_mv,cm_mv", [(10.5, 0.1), (1.0, 5.2)])
+@pytest.mark.parametrize("xp_mv,cm_mv", [(30.5, 0.1), (1.0, 5.2)])
 def test_sfdr_post_sentinels_away_from_the_normal_state(tmp_path, xp_mv, cm_mv):
     sfdr_wave(str(tmp_path / "sfdr_wave.txt"), spur_dbc=-75.0)
     warm_file(str(tmp_path), xp_mv, cm_mv)

@@ -35,8 +35,8 @@ def test_known_deviations_either_plate():
 
 
 def test_bounds():
-    assert warm.normal(9.99, 4.99)
-    assert not warm.normal(10.01, 0.0)
+    assert warm.normal(29.99, 4.99)
+    assert not warm.normal(30.01, 0.0)
     assert not warm.normal(0.0, 5.01)
     assert not warm.normal(float("nan"), 0.0)
     assert warm.T_CM == pytest.approx(1497.9e-9) and warm.T_XP == pytest.approx(1447.9e-9)

@@ -6,7 +6,7 @@
 *   warm_o1  v(outp)     warm_o2 v(outn)  warm_cmr v(vocm)
 *   warm_xp_mv = the worse top plate's distance from vcm_in's operating value (vcm_in at
 *                t = 0, where nothing loads it) at the end of the last warm-up sample phase
-*                (1447.9 ns, 0.1 ns before ph1 falls, S2 closed), at most 10 mV;
+*                (1447.9 ns, 0.1 ns before ph1 falls, S2 closed), at most 30 mV;
 *   warm_cm_mv = |output CM - vocm| at the end of the last warm-up hold (1497.9 ns, 0.1 ns
 *                before ph2 falls), at most 5 mV.
 * warm_bad = 1 when either is over its bound (or not a number): the deck then prints its
@@ -29,7 +29,7 @@ echo "warm_cm_mv = $&warm_cm_mv"
 echo "warm_xp_mv = $&warm_xp_mv" > warm_check.txt
 echo "warm_cm_mv = $&warm_cm_mv" >> warm_check.txt
 let warm_bad = 1
-if warm_xp_mv le 10
+if warm_xp_mv le 30
   if warm_cm_mv le 5
     let warm_bad = 0
   end

@@ -25,7 +25,7 @@ review of the landed stage, each a row of `docs/review.md`.
   but `powerup` (whose figure is the wake-up itself): `warm_xp_mv` = the worse top plate's
   distance from vcm_in's operating value at the end of the last warm-up sample phase
   (1447.9 ns, S2 closed) and `warm_cm_mv` = |out_cm - vocm| at the end of the last warm-up
-  hold (1497.9 ns); unless they are within 10 mV and 5 mV, the bench's figures
+  hold (1497.9 ns); unless they are within 30 mV and 5 mV, the bench's figures
   are sentinels (error and CM figures 99 or 100, margins and gains 0, noise 999,
   `static_gain_err_ppm` 1e6), so that no figure is read away from the stage's normal state.
 - Each prints `cm_err_mv` = |out_cm - vocm| at its first record (D9), held to 5 mV by a row of

@@ -634,3 +634,17 @@ about 68 uA of it S3 and S4 gate charge) are sized for S3's 0.5 to 1 ns window, 
 is driven from S3's slowly rising PMOS gate node (its crowbar current, not measured here);
 the vgr copy (51 uA, 5 P1 fingers) could be 1 finger with its Lu-Wu load scaled alike.
 With two followers in boost_n (about 40 uA) the stage would draw 1.753 mA (5.79 mW).
+
+## The top-plate bound of the warm-up check met the sfdr tone (sfdr, four corners)
+Seen: with the top plates held to 10 mV of vcm_in's operating value at the end of the last
+warm-up sample phase, `sfdr` (`signoff sim signoff/spolt.toml sh sfdr --corner ...`,
+extracted core, 1/5 replica) printed its sentinels at fast, slow and slow_cold: warm_xp_mv
+13.04, 18.93 and 13.58 mV with the output CM within 0.06 mV of vocm, a stage in its normal
+state (`sh`, a 3/64 fs tone: 5.8 to 8.5 mV). Cause: vcm_in's level in the sample phase is
+not its DC level: each period the switches leave a charge on it that its 367 kohm divider
+turns into a standing offset (6.4 mV at tt with the sh tone, dev deck), and a full-scale
+tone at 31/64 fs, whose samples alternate sign, leaves more. Fix: the bound is 30 mV; the
+start it guards against left vcm_in hundreds of mV off (0.67 V reported, recovering with
+a time constant near 0.8 us). Not tried for lack of time: a stiffer vcm_in divider (a
+quarter of the resistance, 6 uA more) would shrink that offset about fourfold and let the
+bound go back to 10 mV.
