@@ -10,11 +10,10 @@ periods of the normal clock,
 Otherwise the bench prints its figures as sentinels: a stage read away from its normal
 state (a vcm_in still carrying the charge of a first hold with the input pair cut off, an
 output CM still recovering) gives figures that belong to no real operation.
-The bound on the top plates is 30 mV, not 10: vcm_in's level in the sample phase moves
-with the signal (the switches' charge each period against its 367 kohm divider), and the
-sfdr bench's near-Nyquist full-scale tone put the top plates 13.0 to 18.9 mV from vcm_in's
-operating value at three corners in the normal state; the start the check guards against
-left vcm_in hundreds of mV off (docs/notes.md).
+The bound on the top plates is 30 mV, not 10: in the sample phase they follow the input's
+current through S2, and the sfdr bench's full-scale tone at 31/64 fs put them 13.0 to
+18.9 mV from vcm_in's operating value at the four corners in the normal state; the start
+the check guards against left vcm_in hundreds of mV off (docs/notes.md).
 The top plates are not read in hold: there they sit at vcm_in plus 0.8 times the bottom
 plates' CM step from the input CM to vocm, and vocm's own mismatch (its rhigh divider)
 moved them by up to 13 mV over the mismatch samples (docs/notes.md).

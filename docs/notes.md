@@ -640,11 +640,14 @@ Seen: with the top plates held to 10 mV of vcm_in's operating value at the end o
 warm-up sample phase, `sfdr` (`signoff sim signoff/spolt.toml sh sfdr --corner ...`,
 extracted core, 1/5 replica) printed its sentinels at fast, slow and slow_cold: warm_xp_mv
 13.04, 18.93 and 13.58 mV with the output CM within 0.06 mV of vocm, a stage in its normal
-state (`sh`, a 3/64 fs tone: 5.8 to 8.5 mV). Cause: vcm_in's level in the sample phase is
-not its DC level: each period the switches leave a charge on it that its 367 kohm divider
-turns into a standing offset (6.4 mV at tt with the sh tone, dev deck), and a full-scale
-tone at 31/64 fs, whose samples alternate sign, leaves more. Fix: the bound is 30 mV; the
-start it guards against left vcm_in hundreds of mV off (0.67 V reported, recovering with
-a time constant near 0.8 us). Not tried for lack of time: a stiffer vcm_in divider (a
-quarter of the resistance, 6 uA more) would shrink that offset about fourfold and let the
-bound go back to 10 mV.
+state (`sh`, a 3/64 fs tone: 5.8 to 8.5 mV). Cause: in the sample phase the top plates
+follow the input's current through S2: a 2 Vppd tone at 31/64 fs moves each bottom plate
+at up to 15 V/us, 15 uA through 1 pF, and S2's few hundred ohm put the two plates apart
+(1.1148 and 1.0985 V at tt, vcm_in's operating value 1.1000 V; rerun with the new bound,
+`signoff sim signoff/spolt.toml sfdr --corner tt,slow,fast,slow_cold`); on top of that,
+vcm_in's own level in the sample phase sits 5 to 8 mV above its DC level (dev decks,
+sh tone). Fix: the bound is 30 mV; the start it guards against left vcm_in hundreds of mV
+off (0.67 V reported, recovering with a time constant near 0.8 us). Same run: sfdr_dbc
+98.50 (slow) to 107.97 dBc (tt), cm_err_mv 0.006 to 0.050 mV, warm_xp_mv 13.0 to 18.9,
+warm_cm_mv 0.004 to 0.054. Not tried: reading the top plates' mean (their CM), which the
+input's current does not move, against the 10 mV bound.
