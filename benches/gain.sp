@@ -15,6 +15,8 @@ spolt gain: DC differential gain in the hold configuration (docs/benches.md, "ga
 * and CM output. They place only the two outputs; every other node of the core (booster
 * gates and internals, fold and source nodes, tail) is still compared with the
 * transient, and the AC ratio v(outp,outn) / v(xp,xn) is still the OTA's gain.
+* dc_gain_db is also the sentinel 0 when the stage is not in its normal state at the end of
+* the warm-up (benches/inc/warm_check.sp: warm_xp_mv, warm_cm_mv).
 * dc_gain_db: |v(outp,outn)| / |v(xp,xn)| at 1 mHz, where the fixtures drive the top plates
 * (1 GH is 6 Mohm there, the 1 pF plates 1.6e14 ohm), i.e. the OTA's gain with its real
 * hold-phase loading at zero differential output.
@@ -24,14 +26,17 @@ spolt gain: DC differential gain in the hold configuration (docs/benches.md, "ga
 .include inc/stage_open.sp
 
 vdd vdd 0 {vdd}
+* the bench's next-stage replica and its drivers on a supply of their own: vdd carries
+* the stage alone (its current is the power row's)
+vddn vddn 0 {vdd}
 rph1 ph1s ph1 100
 rph2 ph2s ph2 100
 vin ic 0 {vdd/2}
 rsp ic inp 1k
 rsn ic inn 1k
 vrst vrst 0 {vdd/2}
-xnsp vdd 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
-xnsn vdd 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
+xnsp vddn 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
+xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 * charge fixtures (D14): one per floating node of the hold configuration
 lfxp xp fxp 1G
 vfxp fxp 0 dc {vdd/3} ac 0
@@ -55,9 +60,33 @@ vgcurve gcurve 0 dc {gain_curve}
 * KLU: with the sparse solver the first step of this transient failed ("timestep too small")
 * in most mismatch samples once the core was extracted (docs/notes.md)
 .option klu method=gear reltol=1e-4 rshunt=1e12
+* start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
+* hold state: the top plates at vcm_in and the CMFB node at vbcm (the CMFB's balance:
+* cmfb - vbcm = out_cm - vocm) through their charge fixtures, whose sources the control
+* section sets to the references' operating values before the transient, and the outputs
+* at vocm (st_co, .ic without uic: for the transient's operating point only)
+.param st_co=0
+.ic v(outp)={st_co} v(outn)={st_co}
 .save all
 .control
+* the references' operating values for the start (fixtures and .ic above)
+op
+let st_ci = v(vcm_in)
+let st_co = v(vocm)
+let st_cm = v(vbcm)
+alterparam st_co = $&st_co
+reset
+alter @vfxp[dc] = $&st_ci
+alter @vfxn[dc] = $&st_ci
+alter @vfcm[dc] = $&st_cm
 tran 0.1n 1951n 0 0.5n
+let warm_ci = v(vcm_in)
+let warm_x1 = v(xp)
+let warm_x2 = v(xn)
+let warm_o1 = v(outp)
+let warm_o2 = v(outn)
+let warm_cmr = v(vocm)
+.include inc/warm_check.sp
 * the transient's end state
 let n_end = length(time) - 1
 let e_xp = v(xp)[n_end]
@@ -200,6 +229,11 @@ if od gt 10
   echo "note: the operating point is more than 10 mV from the transient's end state: dc_gain_db is the sentinel"
   let g = 0
 end
+let wb = $warm_bad_v
+if wb gt 0
+  echo "note: the stage is not in its normal state at the end of the warm-up: dc_gain_db is the sentinel"
+  let g = 0
+end
 let gg = g
 echo "dc_gain_db = $&gg"
 * ---- DC gain over the swing (F4 of the design review): the xn trim above places the
@@ -210,7 +244,8 @@ echo "dc_gain_db = $&gg"
 * fn_p, fn_n and source nodes fp_p, fp_n, with the output CM): a booster that latched or
 * lost its loop moves them by tens of mV or more; and it checks that the output reached
 * its level. swing_op_diff_mv is the largest of those differences over the levels; above
-* 10 mV (or with the zero-output point's check failed), dc_gain_swing_db is the sentinel 0.
+* 10 mV (or with the zero-output point's check or the warm-up check failed),
+* dc_gain_swing_db is the sentinel 0.
 * dc_gain_swing_db is the worse of +1 V and -1 V. Levels: -1 and +1 V; with the parameter
 * gain_curve = 1 (`make gain-curve`: --at gain_curve=1), also -0.75 to +0.75 V in steps of
 * 0.25 V for the datasheet's curve of gain against output level (each level adds an .op
@@ -278,6 +313,11 @@ if swd gt 10
 end
 let od = $op_diff
 if od gt 10
+  let gs = 0
+end
+let wb = $warm_bad_v
+if wb gt 0
+  echo "note: the stage is not in its normal state at the end of the warm-up: dc_gain_swing_db is the sentinel"
   let gs = 0
 end
 echo "dc_gain_swing_db = $&gs"

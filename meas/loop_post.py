@@ -8,6 +8,8 @@ of each is Middlebrook's combination (meas/loopgain.py); the differential inject
 Also prints the crossing frequencies, and from loop_boost (the boosters' local loops with
 their branch copies, same run): each booster's phase margin, crossing, and crossing over the
 differential loop's crossing (boost_n_ugf_ratio, boost_p_ugf_ratio; design review F3).
+The margins and ratios are the sentinel 0 when the deck's warm-up check (warm_check.txt)
+found the stage away from its normal state (meas/warm.py).
 """
 import os
 import sys
@@ -15,7 +17,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from meas import loopgain  # noqa: E402
+from meas import loopgain, warm  # noqa: E402
 from meas.wave import MeasError, read_wrdata, run_post  # noqa: E402
 
 
@@ -41,15 +43,18 @@ def boosters(d):
 
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
+    # not the stage's normal state at the end of the warm-up: every margin is the sentinel 0
+    ok = warm.deck_state_ok(d)
     f, t, cv = loop(d, "loop_dm", 6)
     pm, fc = loopgain.worst_pm(f, t)
     print(f"dm_dc_loop_gain_db = {20 * np.log10(abs(t[0])):.2f}")
     print(f"dm_crossing_mhz = {fc / 1e6:.2f}")
-    print(f"pm_deg = {pm:.2f}")
+    print(f"pm_deg = {pm if ok else 0.0:.2f}")
     cms = []
     for stem, name in (("loop_cmh", "hold"), ("loop_cms", "sample")):
         f2, t2, _ = loop(d, stem, 4)
         p2, fc2 = loopgain.worst_pm(f2, t2)
+        p2 = p2 if ok else 0.0
         print(f"cm_pm_{name}_deg = {p2:.2f}")
         print(f"cm_crossing_{name}_mhz = {fc2 / 1e6:.2f}")
         cms.append(p2)
@@ -57,10 +62,9 @@ def main():
     fb, tb = boosters(d)
     for name, t in zip(("boost_n", "boost_p"), tb):
         pmb, fcb = loopgain.worst_pm(fb, t)
-        print(f"{name}_pm_deg = {pmb:.2f}")
+        print(f"{name}_pm_deg = {pmb if ok else 0.0:.2f}")
         print(f"{name}_crossing_mhz = {fcb / 1e6:.2f}")
-        print(f"{name}_ugf_ratio = {fcb / fc:.3f}")
-
+        print(f"{name}_ugf_ratio = {fcb / fc if ok else 0.0:.3f}")
 
 if __name__ == "__main__":
     run_post(main, "loop_post")

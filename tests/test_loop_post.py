@@ -46,7 +46,9 @@ def injections(t):
     return va, vb, ib
 
 
-def loop_dir(d, t_main, t_bn, t_bp, boost=True):
+def loop_dir(d, t_main, t_bn, t_bp, boost=True, warm="warm_xp_mv = 2.0\nwarm_cm_mv = 0.5\n"):
+    with open(os.path.join(d, "warm_check.txt"), "w") as f:
+        f.write(warm)
     va, vb, ib = injections(t_main)
     write(os.path.join(d, "loop_dm_v.txt"), [va, vb, vb])
     write(os.path.join(d, "loop_dm_i.txt"), [ib])
@@ -105,6 +107,17 @@ def test_main_loop_twice_as_fast_halves_the_ratio(tmp_path):
     rc, f = run(tmp_path)
     assert rc == 0
     assert abs(f["boost_n_ugf_ratio"] - crossing(*BN) / (2 * crossing(*MAIN))) < 0.01
+
+
+def test_not_the_normal_state_gives_sentinels(tmp_path):
+    # the deck's warm-up check found the top plates 12 mV off: every margin and ratio is 0
+    loop_dir(tmp_path, one_pole(*MAIN), one_pole(*BN), one_pole(*BP),
+             warm="warm_xp_mv = 12.0\nwarm_cm_mv = 0.5\n")
+    rc, f = run(tmp_path)
+    assert rc == 0
+    for k in ("pm_deg", "cm_pm_deg", "boost_n_ugf_ratio", "boost_p_ugf_ratio",
+              "boost_n_pm_deg", "boost_p_pm_deg"):
+        assert f[k] == 0.0
 
 
 @pytest.mark.parametrize("bad", ["missing", "columns", "nocross"])

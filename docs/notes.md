@@ -709,3 +709,143 @@ fault boost_n_ref_five_fingers (tests/faults/, patch updated to the P1s finger) 
 to 616.2 ppm there (model_gain_error missed at every corner) and 66.5 to 76.9 dB of
 core_dc_gain (signoff/core.toml, schematic); boost_n_loads_swapped fails booster_n_latch at
 every corner.
+
+## The power row billed a bench fixture and a monitor with no user (sh, power)
+Seen: power_mw 6.644 mW at tt (`signoff sim signoff/spolt.toml sh --corner tt`, extracted
+core). Cause: the bench's next-stage replica and its drivers (benches/inc/nextstage.sp)
+were fed from the stage's own supply source, and bias_casc's monitor copy of I_ref (ibmon,
+20 uA) had its drain on vdd in cir/spolt.sp with nothing reading it. Fix: every bench feeds
+the replica from a supply of its own (`vddn`), and the stage ties ibmon to vss, where its
+cascoded mirror has no drain-source voltage and carries no current (the `startup` benches
+keep their own copy and still read I_ref there). Same run after the change: 6.380 mW
+(1.933 mA); error_lsb, cm_err_mv and capture_err_lsb unchanged (0.1053 LSB, 0.097 mV,
+0.211 LSB).
+
+## The benches started from a state no stage reaches (every whole-stage bench)
+Seen: the benches started in ph1 from an operating point that leaves every floating node
+where the solver puts it. Read in a dev copy of `sh` at tt (extracted core, 1.6 us): S1's
+gate sat at 3.15 V (its bootstrap capacitor has no DC path in ph1; at slow_cold mismatch
+draws were reported with it at 0 V, S1 off for the whole first ph1), the CMFB node at
+0.06 V and both outputs at 3.296 V; the first hold lifted the top plates to 2.07..2.34 V,
+the output CM was still 45 mV off at 0.5 us, and vcm_in ended the warm-up 6.9 mV under its
+operating value. Two starts in ph2 were tried (dev decks, tt): with the floating nodes
+left to the operating point, the top plates sat at 0.02 V and the first ph1 pulled vcm_in
+to -0.14 V (0.54 V at 1.6 us); with only the top plates put at vcm_in, the outputs were
+still railed, and the first ph1 (S2 closing before S1) moved the bottom plates' CM from
+3.68 to 1.70 V and pulled vcm_in to 0.36 V (0.77 V at 1.6 us).
+Cause: the top plates, the CMFB node and the outputs have no DC level of their own in
+either phase (the tool notes: a capacitor with no DC path takes whatever charge the
+operating point picks), and an output CM at a rail reaches vcm_in through Cs at the next
+sample.
+Fix: every whole-stage bench starts in a first ph2 (0 to 20 ns, the first ph1 from 23 ns;
+benches/gen_stim.py, "First period"), where the bootstrap capacitors charge, with the
+stage in its hold state: top plates at vcm_in, outputs at vocm, the CMFB node at vbcm, at
+the references' operating values from a first `op` (`.ic` without uic, or the AC benches'
+charge fixtures). Dev decks: the output CM within 0.3 mV of vocm from the first hold on at
+tt. And each bench now checks the state its warm-up ends in (meas/warm.py,
+benches/inc/warm_check.sp): the top plates within 10 mV of vcm_in's operating value and the
+output CM within 5 mV of vocm at the end of the last warm-up hold, or its figures are
+sentinels. The top plates are read at the end of the last warm-up sample phase (S2
+closed), where they sit 5.3 (slow_cold), 6.4 (tt) and 8.1 mV (fast) above vcm_in's
+operating value (dev decks, no mismatch: vcm_in's own level in ph1). Read first at the end
+of the hold (1.2 to 2.9 mV there without mismatch), the check turned normal mismatch
+samples into sentinels (`offset`, 5 samples at tt, slow and fast: up to 13.1 mV): in hold
+the top plates sit at vcm_in plus 0.8 times the bottom plates' CM step from the input's CM
+to vocm, and vocm's rhigh divider moved vocm by -2.6 to +16.3 mV over those samples.
+Read at the end of the sample phase, the same mismatch samples (`offset`, 1/5 replica, dev
+copy with both instants printed) gave 5.17 to 8.90 mV at fast (in hold: 2.49 to 13.12 mV)
+and 1.31 to 4.62 mV at slow_cold (in hold: 2.61 to 11.22 mV); the margin to 10 mV is
+smallest at fast.
+
+## The settle bench restarted from a saved warm-up (settle)
+Need: 20 `settle` runs were about 60 of the CI's 198 run-minutes, most of it the 15 warm-up
+periods at the settle tolerances (D13), which only the measured steps need. Fix: `settle`
+is a `command` bench (benches/settle_run.py) with the model bench's scheme, the restart
+code now shared (meas/restart.py): run 1 runs the warm-up at the tolerances of `sh` and
+`sfdr` to 990 ns (90 ns into warm-up period 9, in its hold, no edge within 2 ns) and saves
+every node's voltage; run 2 includes them as `.ic` (no uic) and runs the rest at the settle
+tolerances from the same instant, with the same sources cut there
+(benches/inc/settle_steps_stim.sp, benches/gen_stim.py). benches/settle.sp keeps the same
+bench in one run, as the reference. Check at tt (extracted core, no mismatch; the one-run
+deck through a dev configuration, the command bench through `signoff sim ... settle`):
+the two steps' errors at 40 ns -1.7156 / 3.0554 uV in both, apart by 0.0000 / 0.0001 uV,
+their finals by 0.0012 / 0.0015 uV, the output CM at the first record (cm_err_mv 0.1721
+mV) by 0.60 uV. Restarted 8 ns before the last warm-up hold's end instead (1490 ns), the
+steps agreed as well but cm_err_mv was 16.3 uV off: the CMFB's capacitors carry the loose
+warm-up's error in the output CM, which loses about half of it a period; five tight
+periods before the first measured ph1 bring it under a microvolt. Time on this machine
+(one core a run, other work beside it): 3.6 minutes for the one-run deck, 2.5 for the
+restart (0.7 + 1.7); with the restart at 1490 ns, 2.0.
+With the 1/5 replica, slow samples 1 and 2 (`signoff sim ... settle --corner tt,slow`
+against the one-run deck in a dev configuration, `--corner slow --samples 2`): the steps'
+errors at 40 ns -140.8193 / 182.6952 uV (sample 1) apart by 0.0002 uV, finals by 0.0001
+uV, cm_err_mv 4.0622 against 4.0620 (0.22 uV); sample 2 0.0001 / 0.0000 uV, cm_err_mv
+1.3346 against 1.3344 (0.12 uV); error_pct 0.009135 and 0.008404 in both. 3.2 minutes a
+run for the one-run deck, 2.3 for the restart. The one-run deck's first operating point
+(ph2, top plates and CMFB node floating, before the hold state is set) did not converge
+at the settle tolerances at slow sample 1; it is now solved at the sh tolerances.
+CI ledger (the last clean run's 59.7 run-minutes for 20 settle runs, about 3.0 a run):
+about 2.1 a run, some 42 run-minutes, 18 saved.
+
+## Spending the power margin (bias_casc; sh, offset, settle, powerup)
+Need: "Spolt: architecture and budgets", revision 3, "Power": 5.5 mW at tt, aim 5 mW, every
+row met; the OTA (tail 501 uA, sources 608 uA) and the boosters stay as they are. Start:
+6.380 mW (1.933 mA) once the bench's replica and ibmon were off the stage's supply (above).
+Attempts (`signoff sim signoff/spolt.toml BENCH`, extracted core):
+1. The vbcm replica at 1/5 of one OTA half instead of 3/5 (5 tail, 6 source, 2 N cascode,
+   5 fixed-sink and 6 CMFB-sink unit fingers; 110 uA instead of 330 uA). The output CM at
+   the end of the warm-up (`offset`, warm_cm_mv, 5 mismatch samples at each of the four
+   corners, dev copy of the project): 0.32 to 2.86 mV (worst tt sample 1; 2.82 mV at slow
+   and slow_cold, 2.81 at fast). At 2/5 scale, tt and slow (10 samples): 0.18 to 1.94 mV,
+   the same samples worst, in the ratio 1.47 (sqrt(2) if the replica's own mismatch ruled).
+   `sh` at tt: power_mw 5.653 mW (1.713 mA), error_lsb 0.1055, cm_err_mv 0.048,
+   capture_err_lsb 0.2107. Kept.
+2. vocm's divider at 4 x 100 kohm (rhigh l = 73 um; 8 uA instead of 33 uA). `powerup` at
+   the four corners (dev copy of the project with attempt 1): 1.80 us (fast), 2.00 (tt),
+   2.20 (slow) and the sentinel 99 at slow_cold (the output CM 2.0 mV off vocm at the end),
+   against 0.50 to 1.10 us with 4 x 25 kohm (`signoff sim ... powerup`, attempt 1): while
+   the CMFB wakes up from the all-zero state its refresh capacitors draw on vocm, and the
+   weaker divider lags (the note "vocm too weak for the CMFB's refresh charge" above).
+   Not kept.
+
+## A gain run read its figure off the operating point (gain, slow_cold, another draw)
+Seen: `signoff sim signoff/spolt.toml gain --corner slow_cold --seed N -j 2` on the benches
+as they started in ph1 (extracted core, 3/5 replica): seeds 1 to 4 (40 samples) ended with
+the top plates at 0.971 to 1.011 V; seed 5, sample 50006 ended with them at 1.2001 V
+instead of about 0.99 V, and printed dc_gain_db 96.90 read there (op_diff_mv 0.11: the
+operating point and the transient agreed, both off). Cause: the start ("The benches
+started from a state no stage reaches", above). Fix: the same draws on the new start and
+check (dev copy of the project before attempt 1 above): all ten samples in the normal
+state, top plates at 0.9917 to 1.0058 V, warm_xp_mv 3.53 to 8.41, warm_cm_mv 0.67 to 2.09;
+sample 50006 at 0.9929 V, warm_xp_mv 8.41, warm_cm_mv 1.39, dc_gain_db 96.83.
+
+## Where the power stands (sh, tt)
+5.653 mW at tt (1.713 mA; `signoff sim signoff/spolt.toml sh --corner tt`, extracted
+core), from 6.644 mW: the bench's replica off the stage's supply (60 uA), ibmon tied off
+(20 uA), the vbcm replica at 1/5 (222 uA). Split (uA; the review's split with these
+changes, which add up to 1720 against the 1713 measured): OTA tail 501, OTA sources 608,
+boost_n 101, boost_p 103, vbcm replica 110, vgr copy 51, constant-gm cell 40, feeds 60,
+vocm and vcm_in dividers 32, sampler drivers 112, CMFB 2. Not met: the 5.5 mW budget
+(1.667 mA) is 46 uA away. The levers left: vocm's divider can't go weaker while the CMFB
+wakes up from it (attempt 2: powerup 99 at slow_cold); the sampler drivers (112 uA,
+about 68 uA of it S3 and S4 gate charge) are sized for S3's 0.5 to 1 ns window, and b4
+is driven from S3's slowly rising PMOS gate node (its crowbar current, not measured here);
+the vgr copy (51 uA, 5 P1 fingers) could be 1 finger with its Lu-Wu load scaled alike.
+With two followers in boost_n (about 40 uA) the stage would draw 1.753 mA (5.79 mW).
+
+## The top-plate bound of the warm-up check met the sfdr tone (sfdr, four corners)
+Seen: with the top plates held to 10 mV of vcm_in's operating value at the end of the last
+warm-up sample phase, `sfdr` (`signoff sim signoff/spolt.toml sh sfdr --corner ...`,
+extracted core, 1/5 replica) printed its sentinels at fast, slow and slow_cold: warm_xp_mv
+13.04, 18.93 and 13.58 mV with the output CM within 0.06 mV of vocm, a stage in its normal
+state (`sh`, a 3/64 fs tone: 5.8 to 8.5 mV). Cause: in the sample phase the top plates
+follow the input's current through S2: a 2 Vppd tone at 31/64 fs moves each bottom plate
+at up to 15 V/us, 15 uA through 1 pF, and S2's few hundred ohm put the two plates apart
+(1.1148 and 1.0985 V at tt, vcm_in's operating value 1.1000 V; rerun with the new bound,
+`signoff sim signoff/spolt.toml sfdr --corner tt,slow,fast,slow_cold`); on top of that,
+vcm_in's own level in the sample phase sits 5 to 8 mV above its DC level (dev decks,
+sh tone). Fix: the bound is 30 mV; the start it guards against left vcm_in hundreds of mV
+off (0.67 V reported, recovering with a time constant near 0.8 us). Same run: sfdr_dbc
+98.50 (slow) to 107.97 dBc (tt), cm_err_mv 0.006 to 0.050 mV, warm_xp_mv 13.0 to 18.9,
+warm_cm_mv 0.004 to 0.054. Not tried: reading the top plates' mean (their CM), which the
+input's current does not move, against the 10 mV bound.
