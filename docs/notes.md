@@ -844,8 +844,42 @@ at up to 15 V/us, 15 uA through 1 pF, and S2's few hundred ohm put the two plate
 (1.1148 and 1.0985 V at tt, vcm_in's operating value 1.1000 V; rerun with the new bound,
 `signoff sim signoff/spolt.toml sfdr --corner tt,slow,fast,slow_cold`); on top of that,
 vcm_in's own level in the sample phase sits 5 to 8 mV above its DC level (dev decks,
-sh tone). Fix: the bound is 30 mV; the start it guards against left vcm_in hundreds of mV
-off (0.67 V reported, recovering with a time constant near 0.8 us). Same run: sfdr_dbc
-98.50 (slow) to 107.97 dBc (tt), cm_err_mv 0.006 to 0.050 mV, warm_xp_mv 13.0 to 18.9,
-warm_cm_mv 0.004 to 0.054. Not tried: reading the top plates' mean (their CM), which the
-input's current does not move, against the 10 mV bound.
+sh tone). First fix: a bound of 30 mV on the worse plate. That eased the 10 mV that the
+check was set to hold, and was replaced: the check reads the plates' common mode,
+(v(xp) + v(xn)) / 2, against the 10 mV bound. The input's current through S2 moves the
+two plates in opposite directions (the input is differential) and cancels there, while
+the start the check guards against moves both with vcm_in. The plates' difference is
+printed as warm_xdiff_mv and not bounded. `signoff sim signoff/spolt.toml sh sfdr gain
+settle model --corner tt` and `sfdr --corner slow,fast` (no mismatch, the merged design
+with boost_n's followers, extracted core): warm_xp_mv 6.64 (sh), 6.65 (sfdr, warm_xdiff_mv
+16.3), 6.74 (gain), 6.64 (settle), 7.00 (model) at tt; sfdr 5.24 at slow (warm_xdiff_mv
+27.4) and 8.33 at fast. The common mode sits 5 to 8 mV above vcm_in's DC value in the
+normal state: the top plates' charge returned to vcm_in each ph1 (within the bound, 1.7 mV
+of room at fast).
+
+## The bias current at ss, 3.6 V, 85 C with passives bcs (startup; make headroom)
+Seen: `startup` prints the sentinel 99 at ss, 3.6 V, 85 C with resistors and capacitors
+bcs (`make headroom`): the cell starts, but its current ends at 28.4 uA, 42% over the
+20 uA design value, outside D11's +-30% window (at most 26 uA). Cause: the constant-gm
+reference gives I_ref ~ 1/(mu Rs^2); rppd at bcs (-10%) alone gives +23%, the hot die
+(lower mobility) about +15%. Attempts, each a dev copy of cir/bias.sp with Rs changed,
+`signoff sim signoff/spolt.toml startup --samples 0` at the four corners and `signoff sim
+benches/extra/headroom.toml startup --corner ss_3v6_85_rc_bcs`, the circuits of commit
+fe81d16 (schematic bias cell), 2026-12-25:
+1. Half of Rs in rsil (TC1 +3100 ppm/K against rppd's +170 ppm/K), so that Rs rises with
+   the temperature and cancels the mobility: rppd 1u x 10.65u in series with rsil 0.5u x
+   203u, I_ref 20.05 uA at tt. The headroom case reads 25.84 uA (startup_us 0.291 us, met),
+   but the slow corner (ss, 3.0 V, 85 C, wcs) falls from 20.42 to 17.40 uA, and `settle`
+   there (signoff sim, slow, no mismatch, extracted core) reads 0.019715% against
+   0.0091% today: the plan's settling budget at slow is 0.0125% with mismatch. Fast reads
+   24.16 uA, slow_cold 17.49 uA. Not kept.
+2. 30% of Rs in rsil (rppd 1u x 14.9u, rsil 0.5u x 122u; 20.04 uA at tt): the headroom
+   case reads 26.74 uA, still 99; slow 18.47 uA. Not kept.
+Analysis: at one process and temperature a reference that goes as 1/R^2 spans
+(1.1/0.9)^2 = 1.49 between the resistor corners wcs and bcs. The slow corner (ss, 85 C,
+wcs) needs its 20 uA to settle in 40 ns (the constant-gm cell keeps the OTA's gm there);
+the same process and temperature with bcs then carries about 1.4 times that, over the
+window's 26 uA. To bring it under 26 uA, slow must fall to about 17.4 uA, which doubles
+its settling error (attempt 1). Out of reach for a constant-gm reference; a reference
+that goes as 1/R (a PTAT voltage over a resistor, with the kit's HBTs) would be a new
+bias cell, not attempted. The row stays on `signoff/pending` with its figure.
