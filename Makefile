@@ -94,12 +94,16 @@ KLAYOUT_PY ?= $(PYTHON_EXE)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/layout/spolt_core.gds
 
+# The kit's PCell library writes preprocessed modules under fixed names into the temporary
+# folder and removes them again, so two layout builds at once (signoff's faults run in
+# parallel) took each other's files: each build gets a temporary folder of its own.
 layout:
-	@if [ -n "$(KLAYOUT_PY)" ]; then \
-	  KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PY) layout/core.py $(GDS); \
+	@tmp=$$(mktemp -d) || exit 1; \
+	if [ -n "$(KLAYOUT_PY)" ]; then \
+	  TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PY) layout/core.py $(GDS); \
 	else \
-	  mkdir -p $(dir $(GDS)) && KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd out=$(GDS); \
-	fi
+	  mkdir -p $(dir $(GDS)) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd out=$(GDS); \
+	fi; rc=$$?; rm -rf $$tmp; exit $$rc
 
 layout-png: layout
 	$(or $(KLAYOUT_PY),$(PYTHON)) layout/png.py $(GDS) docs/layout_core.png 300

@@ -883,3 +883,14 @@ window's 26 uA. To bring it under 26 uA, slow must fall to about 17.4 uA, which 
 its settling error (attempt 1). Out of reach for a constant-gm reference; a reference
 that goes as 1/R (a PTAT voltage over a resistor, with the kit's HBTs) would be a new
 bias cell, not attempted. The row stays on `signoff/pending` with its figure.
+
+## Two layout builds at once took each other's files (signoff run signoff/core.toml, faults)
+Seen: in the clean-clone `.ci/run` of 2324d41 the two planted layout faults
+(cmfb_sink_drain_net, pair_dummies_on_fn_n) failed to build: `make layout` stopped in the
+kit's PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'", so
+signoff counted no catch and `signoff/core.toml` ended SIGNOFF FAIL. Cause: signoff builds
+the faults' copies in parallel, and the kit's PCell library (sg13g2_pycell_lib) writes each
+preprocessed module under a fixed name into the temporary folder and removes it after
+loading it: two builds at once removed each other's files. It passed before by timing
+(one layout fault until the second was planted). Fix: `make layout` gives each build a
+temporary folder of its own (TMPDIR); three builds at once then all finished.
