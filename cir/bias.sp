@@ -157,11 +157,15 @@ xro1  vdd  ro1  vss rhigh w=1u l=18.25u
 xro2  ro1  vocm vss rhigh w=1u l=18.25u
 xro3  vocm ro3  vss rhigh w=1u l=18.25u
 xro4  ro3  vss  vss rhigh w=1u l=18.25u
-* vcm_in: 2 units over 1 unit of 550 kohm (2 uA); the sampler's top plates return to about
-* vcm_in each period, so it takes little charge
-xri1  vdd  ri1  vss rhigh w=0.5u l=200u
-xri2  ri1  vcm_in vss rhigh w=0.5u l=200u
-xri3  vcm_in vss vss rhigh w=0.5u l=200u
+* vcm_in: 2 units over 1 unit of 137 kohm (8 uA, 91 kohm Thevenin). The top plates return
+* to about vcm_in each period, so in steady state it takes little charge; but a charge the
+* plates bring once (a first hold from another state, a mismatch-dependent start) decays
+* with the divider's time constant: with 550 kohm units (2 uA) vcm_in was still 12 to 14 mV
+* above its DC value after 15 periods in one mismatch sample at every corner (the benches'
+* warm-up check, 10 mV), 6 mV with these (docs/notes.md)
+xri1  vdd  ri1  vss rhigh w=0.5u l=50u
+xri2  ri1  vcm_in vss rhigh w=0.5u l=50u
+xri3  vcm_in vss vss rhigh w=0.5u l=50u
 * vcm_in: 2.2 pF keeps >= 2 pF at the cap corners (-10%).  vocm: 4 pF, since the lag of
 * the output CM behind a recovering vocm goes as Q/(R*C^2) (dev check, slow_cold)
 xcvo  vocm vss  cap_cmim w=51.6u l=51.6u

@@ -104,6 +104,12 @@ The datasheet, with its curves and the model's use: `docs/datasheet.md`. The cor
   hour of one core), for the real-number model's 1024-point records to be compared with:
   SFDR, SNDR and THD in `build/sfdr1024/summary.md`, the held samples in the run folder's
   `held_1024.txt`.
+- `make margins`: a recorded run outside CI, V_DS - V_DSsat of every MOS of the core at 0
+  and +-1 V differential output, at the four corners and the headroom cases (schematic core:
+  at DC the capacitance-only extraction has the same operating point),
+  `build/margins/devices.md`.
+- `make gain-curve`: the gain bench at tt and slow with the output from -1 to +1 V in steps
+  of 0.25 V, and the datasheet's curve of gain against output level (`docs/gain_swing.png`).
 - `make stim`: regenerates the benches' generated stimulus (`benches/gen_stim.py`).
 - `python3 docs/plots.py --spec build/signoff/spolt/spec --run "LABEL" [--rec1024
   build/sfdr1024/tt/spec/sfdr1024/tt/held_1024.txt --rec1024-run "LABEL"] --out docs/`:
@@ -136,8 +142,10 @@ route, and no logic bench or logic fault applies.
   loop-break copy of the top level, and the generated stimulus (with its generator).
 - `meas/`: the measurements (sine and delay fit, FFT, settling, loop gain) and the benches'
   post scripts; `tests/`: their tests.
-- `layout/`: the core's layout script (`core.py`), its picture's script (`png.py`) and the
-  finger-joining of its extraction (`merge_fingers.py`).
+- `layout/`: the core's layout script (`core.py`), its picture's script (`png.py`), the
+  finger-joining of its extraction (`merge_fingers.py`) and the check of that extraction
+  that LVS does not make (`netcheck.py`: the differential pairs' capacitance, shorted
+  devices on signal nets).
 - `model/`: the real-number SystemVerilog model (`spolt.sv`, its testbench `tb_spolt.sv`,
   `model/README.md`), its Icarus runner, and the `model` bench (`bench.py`: block
   simulations, fits, the model against the transistors); the fits are `meas/modelfit.py`.

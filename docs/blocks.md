@@ -39,21 +39,26 @@ the reference's current per um was seen with 2 um and 4.2 um reference fingers a
 The references are fed from the constant-gm cell (20 uA at tt, rppd) through unit copies of
 its own mirror fingers; currents a finger move with it over the corners.
 
-`vbcm` is made by a replica of one half of `ota_fc` at 3/5 scale, of the same unit fingers
-and on the same gate voltages: 15 tail fingers on vbtail (with 15 cascode fingers on vbtc)
-and 18 source fingers on vbp feed a copy of the fold node (its N cascode copy has the core
-cascode's finger and density, its gate at a copy of boost_n's output CM), from which 15 N3
-fingers on vbn and a diode of 18 N1 fingers take the current; the diode's gate is vbcm. So
-vbcm is the gate voltage at which the core's 25 CMFB fingers a side balance the fold node,
-whatever the references and their feeds do; the output CM is then off vocm only by the
-replica's mismatch with the core.
+`vbcm` is made by a replica of one half of `ota_fc` at 1/5 scale, of the same unit fingers
+and on the same gate voltages: 5 tail fingers on vbtail (with 5 cascode fingers on vbtc)
+and 6 source fingers on vbp feed a copy of the fold node (its N cascode copy, 2 fingers,
+has the core cascode's finger and density, its gate at a copy of boost_n's output CM), from
+which 5 N3 fingers on vbn and a diode of 6 N1 fingers take the current; the diode's gate is
+vbcm. So vbcm is the gate voltage at which the core's 30 CMFB fingers a side balance the
+fold node, whatever the references and their feeds do; the output CM is then off vocm only
+by the replica's mismatch with the core. 1/5 scale (110 uA) against 3/5 (330 uA) is a
+power choice (docs/notes.md, "Spending the power margin"): its own mismatch is larger, and
+cm_settle reads it.
+
+`ibmon`, the monitor copy of I_ref, is a port for the `startup` bench; the stage ties it to
+vss, so that it carries no current.
 
 ## Currents at tt
 Input tail 500 uA; each NMOS sink side 550 uA (250 uA on `vbn`, about 300 uA on `cmfb`: a 55%
-CMFB share); each PMOS source 300 uA (the cascode branch, 0.6 of the tail); each booster
-100 uA; bias about 0.6 mA with the replica (330 uA) and the references (operating point of a dev copy of
-`gain` at tt, schematic, 2026-12-25:
-tail 500.9 uA, sinks 254 + 297 uA, sources 300.8 uA).
+CMFB share); each PMOS source 300 uA (the cascode branch, 0.6 of the tail); boost_n 124 uA
+(its tail 100 uA and two 10 uA level-shift followers), boost_p 100 uA; bias with the
+replica (110 uA) and the references (branch sums of docs/notes.md, "Where the power
+stands"; the stage's whole supply current is the `sh` bench's power_mw over vdd).
 
 ## CMFB
 `cmfb` drives the gates of the CMFB part of the NMOS sinks. A rise of `cmfb` pulls both

@@ -71,7 +71,7 @@ is no bias or reference pin.
 | Temperature | -40 to 85 C | |
 | Process | tt, ss, ff with resistors, capacitors and HBTs at their typical, wcs and bcs corners | the locked corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs), fast (ff, 3.6 V, -40 C, bcs), slow_cold (ss, 3.0 V, -40 C, wcs) |
 | Sample rate | 10 MS/s | 100 ns period |
-| Phases | ph1 1 to 48 ns, ph2 51 to 98 ns of each period; 3 ns non-overlap; 0.2 ns edges through 100 ohm (as the benches drive them) | ph1 must not overlap ph2; the benches start with ph1 high and the supply up |
+| Phases | ph1 1 to 48 ns, ph2 51 to 98 ns of each period; 3 ns non-overlap; 0.2 ns edges through 100 ohm (as the benches drive them) | ph1 must not overlap ph2; the benches start with the supply up in a first ph2 (the stage in its hold state, its bootstrap capacitors charged), and read their figures only when, after 15 warm-up periods, the top plates' common mode is within 10 mV of vcm_in's DC value and the output CM within 5 mV of vocm (docs/benches.md, "Warm-up check") |
 | Source impedance | 1 kohm a side | the sampling time constant is about 1 ns against 47 ns of ph1 |
 | Load | 2 pF a side, sampled on its bottom plate at ph2's fall (the benches' replica, benches/inc/nextstage.sp) | reset to any level in ph1; a load reset to the opposite full scale is the worst 2 Vppd step |
 
@@ -167,9 +167,20 @@ corner, the model is timed by the data and skips the ring).
 
 ## Layout
 The core amplifier (`spolt_core`: main OTA and both boosters) is drawn by one KLayout
-script from the kit's PCells (`make layout`): a common-centroid interdigitated input pair
-with dummies, interdigitated sink, source, cascode and booster pairs, guard rings. The
-other blocks are schematics (their wiring is estimated in cir/spolt.sp).
+script from the kit's PCells (`make layout`). The main input pair is common-centroid and
+interdigitated, its row ending on its common source with dummies on that net (and a dummy
+pair at the centre); the vbn and cmfb sinks are interdigitated island by island and
+balanced about one centre; the P sources and both cascode pairs are interdigitated; each
+booster's Lu-Wu loads are a cross-quad (each side's diode and cross device diagonal
+neighbours, both sides about one centre); each booster's input pair (two fingers a side)
+is drawn a a b b, one drain strip each, for equal junctions on its two outputs rather than
+a common centroid (its offset only moves the fold or source node that the main loop
+corrects). boost_n's level-shift
+followers sit in n-wells of their own at their sources, its pair in an n-well at its tail.
+Each booster sits beside the cascodes it drives. Guard rings around every block. The
+extracted netlist is checked for what LVS does not see (`layout/netcheck.py`: the two nets
+of each differential pair within 5% of each other's capacitance, no device shorted on a
+signal net). The other blocks are schematics (their wiring is estimated in cir/spolt.sp).
 
 ![Layout of spolt_core](layout_core.png)
 

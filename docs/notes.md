@@ -894,3 +894,17 @@ preprocessed module under a fixed name into the temporary folder and removes it 
 loading it: two builds at once removed each other's files. It passed before by timing
 (one layout fault until the second was planted). Fix: `make layout` gives each build a
 temporary folder of its own (TMPDIR); three builds at once then all finished.
+
+## vcm_in still off after the warm-up in one mismatch sample (gain, offset; warm-up check)
+Seen: the clean-clone `.ci/run` of 60b8496 ended SIGNOFF FAIL in `signoff/spolt.toml`:
+dc_gain and dc_gain_swing printed their sentinel 0 in mismatch sample 10 at all four
+corners, and the offset bench 99 in three of its 30 samples at tt (so the stretch row's
+sigma read 30.1 mV), because the warm-up check found the top plates' common mode 10.3 to
+14.5 mV from vcm_in's DC value (bound 10 mV); every other run read 4 to 9 mV. Cause (dev
+copy of that run's gain deck at tt sample 10, vcm_in read at the end of each warm-up ph1):
+vcm_in jumped 22 mV above its DC value (1.0947 V) at the first ph1, the charge the top
+plates brought from the first hold, and decayed by about 0.9 mV a period: 13.6 mV at the
+15th. The divider (3 x 550 kohm, 367 kohm Thevenin, with 2.2 pF and the sampling
+capacitors on it in ph1) recovers in about 2.8 us. Fix: vcm_in's divider units at 137 kohm
+(8 uA, +6 uA): the same deck reads 6.1 mV at the 15th ph1 and dc_gain_db 99.76 dB (sentinel
+before). The start the check guards against (0.67 V) stays far outside the bound.
