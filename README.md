@@ -31,7 +31,7 @@ high-impedance nodes or adds its pole-zero doublets.
 benches).
 
 ## Results
-From `.ci/run` on a clean clone of commit a907e3a (2026-12-25, 16:53:46 to 17:20:53 UTC, an
+From `.ci/run` on a clean clone of commit 7d298e2 (2026-12-26, 00:11:31 to 00:44:57 UTC, an
 otherwise idle machine, 8 cores; exit 0), copied from its
 `build/signoff/spolt/spec/table.md`. Both configurations signed off: `signoff run
 signoff/spolt.toml` and `signoff run signoff/core.toml` each ended SIGNOFF PASS. View: the
@@ -39,46 +39,59 @@ core (`spolt_core`) is the drawn one, Magic's capacitance-only extraction with i
 joined (`make extract`); the other leaves (bias_casc, sampler, cmfb_sc) are schematics,
 which is why signoff writes "on the schematic". The rows whose text begins "Model" and the
 SNDR stretch row are figures of the real-number model (`model/spolt.sv`) with the
-parameters fitted in the same run; model_agreement compares it with the transistors.
-"Where" names the worst corner or mismatch sample. The core's own run: DRC clean, LVS
-match, capacitance-only extraction (23318 um2), its DC gain row (90.30 dB worst) and both
-planted faults caught. The planted circuit faults of spolt.toml are caught too
+parameters fitted in the same run; model_agreement compares it with the transistors. The
+booster rows (F1, D5, F3, D4) read the boosters' schematics around bench copies of the
+branches they boost, loaded with the drawn core's extracted wiring. "Where" names the worst
+corner or mismatch sample. The core's own run: DRC clean, LVS match, capacitance-only
+extraction (28909 um2), its DC gain row (95.11 dB worst), its extracted-netlist rows (the
+differential pairs' capacitance within 1.884%, no device shorted on a signal net) and its
+four planted faults caught. The planted circuit faults of spolt.toml are caught too
 (boost_n_loads_swapped by booster_n_latch; boost_n_ref_five_fingers by model_gain_error,
 and in core.toml by core_dc_gain). What is not met stands in `signoff/pending` as the
-project's own rows: at corners the locked file does not hold (`make headroom`,
-docs/review.md "Recorded runs"), the DC gain is 82.99 dB at sf, 3.0 V, 85 C and the bias
-current 28.4 uA at ss, 3.6 V, 85 C with passives bcs; boost_n's input margin is 67 mV at
-slow against the plan's 100 mV; and the model's agreement at slow_cold, 30.3 uV, is 0.3 uV
-over the plan's 30 uV budget (the row's 100 uV is met).
+project's own rows, none of them a locked row: the plan's 5.5 mW power budget (5.756 mW);
+the plan's 200 run-minutes for CI (232.6); the model's agreement at slow, 47 uV against the
+plan's 30 uV budget (the row's 100 uV is met); the N cascode's 50 mV out of triode at
++-1 V output at sf and fs, 3.0 V, 85 C (21 and 34 mV; the DC gain holds 84 dB there); and
+the bias current at ss, 3.6 V, 85 C with passives bcs (28.4 uA against 20 uA +-30%: two
+attempts and an analysis in docs/notes.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1061 | LSB | tt | 0.1061 | 0.1061 | met on the schematic |
-| Main function at every corner: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.2585 | LSB | slow | 0.0908 | 0.2585 | met on the schematic |
-| DC differential gain, hold configuration, every corner with mismatch | at least 84 | 87.613 | dB | slow sample 4 | 87.613 | 116.05 | met on the schematic |
-| Hold settling error at 40 ns, share of a 2 Vppd step, every corner with mismatch | at most 0.025 | 0.009125 | % | slow sample 1 | 1.5e-05 | 0.009125 | met on the schematic |
-| Closed-loop phase margin of the differential loop in the hold configuration | at least 55 | 90.67 | deg | fast | 90.67 | 93.15 | met on the schematic |
-| SFDR at 2 Vppd, coherent input at 31/64 of the sample rate, 64-sample record, transistors | at least 70 | 95.378 | dBc | slow | 95.378 | 106.29 | met on the schematic |
-| Total differential output noise at 85 C, rms: estimate from .noise in hold plus sampled kT/C | at most 180 | 168.6 | uV | fast temp=85 | 156.41 | 168.6 | met on the schematic |
-| Supply power at typical, averaged over whole clock periods | at most 8 | 6.6441 | mW | tt | 6.6441 | 6.6441 | met on the schematic |
-| Model against transistors: difference of hold settling errors at 40 ns, share of the 2 Vppd step | at most 0.005 | 0.001514 | % | slow_cold | 0.0001 | 0.001514 | met on the schematic |
-| Bias start-up: from the supply reaching 90% until the bias current is within 2% of its final value | at most 2 | 0.82474 | us | slow_cold | 0.21341 | 0.82474 | met on the schematic |
-| Phase margin of the main common-mode loop (switched-capacitor CMFB) in the hold configuration | at least 45 | 82.89 | deg | slow | 82.89 | 85.51 | met on the schematic |
-| N-side booster common-mode gain below one, with no common-mode loop | at most 0 | -19.046 | dB | slow | -21.46 | -19.046 | met on the schematic |
-| P-side booster common-mode gain below one, with no common-mode loop | at most 0 | -16.544 | dB | slow | -31.976 | -16.544 | met on the schematic |
-| Differential output offset from mismatch, untrimmed (correlated double sampling removes it): sigma of 30 samples | no limit | 3.0484 | mV | tt, sigma of 30 samples | 3.0484 | 3.0484 | measured on the schematic (stretch) |
-| Stretch: DC differential gain at typical | at least 95 | 98.399 | dB | tt | 98.399 | 98.399 | met on the schematic (stretch) |
-| Stretch: SNDR of the model with mismatch, 1024-point record | at least 72 | 73.715 | dB | tt sample 2 | 73.715 | 74.207 | met on the schematic (stretch) |
-| D9: output CM against vocm at the first record of the sh bench | at most 5 | 0.1906 | mV | fast | 0.0328 | 0.1906 | met on the schematic |
-| D9: output CM against vocm at the first record of the settle bench, every corner with the settling row's mismatch samples | at most 5 | 3.2271 | mV | slow sample 1 | 0.0301 | 3.2271 | met on the schematic |
-| D9: output CM against vocm at the first record of the sfdr bench | at most 5 | 0.4695 | mV | slow_cold | 0.0082 | 0.4695 | met on the schematic |
+| Main function at typical: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1132 | LSB | tt | 0.1132 | 0.1132 | met on the schematic |
+| Main function at every corner: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1649 | LSB | slow | 0.1025 | 0.1649 | met on the schematic |
+| DC differential gain, hold configuration, every corner with mismatch | at least 84 | 89.229 | dB | slow sample 2 | 89.229 | 119.91 | met on the schematic |
+| Hold settling error at 40 ns, share of a 2 Vppd step, every corner with mismatch | at most 0.025 | 0.008994 | % | slow sample 5 | 0.000103 | 0.008994 | met on the schematic |
+| Closed-loop phase margin of the differential loop in the hold configuration | at least 55 | 91.1 | deg | fast | 91.1 | 93.52 | met on the schematic |
+| SFDR at 2 Vppd, coherent input at 31/64 of the sample rate, 64-sample record, transistors | at least 70 | 104.41 | dBc | slow | 104.41 | 110.45 | met on the schematic |
+| Total differential output noise at 85 C, rms: estimate from .noise in hold plus sampled kT/C | at most 180 | 166.23 | uV | fast temp=85 | 154.4 | 166.23 | met on the schematic |
+| Supply power at typical, averaged over whole clock periods | at most 8 | 5.7559 | mW | tt | 5.7559 | 5.7559 | met on the schematic |
+| Model against transistors: difference of hold settling errors at 40 ns, share of the 2 Vppd step | at most 0.005 | 0.002353 | % | slow | 7.1e-05 | 0.002353 | met on the schematic |
+| Bias start-up: from the supply reaching 90% until the bias current is within 2% of its final value | at most 2 | 0.82428 | us | slow_cold | 0.21331 | 0.82428 | met on the schematic |
+| Phase margin of the main common-mode loop (switched-capacitor CMFB) in the hold configuration | at least 45 | 83.05 | deg | slow | 83.05 | 85.92 | met on the schematic |
+| N-side booster common-mode gain below one, with no common-mode loop | at most 0 | -23.306 | dB | slow | -25.706 | -23.306 | met on the schematic |
+| P-side booster common-mode gain below one, with no common-mode loop | at most 0 | -22.436 | dB | slow | -30.653 | -22.436 | met on the schematic |
+| Differential output offset from mismatch, untrimmed (correlated double sampling removes it): sigma of 30 samples | no limit | 2.931 | mV | tt, sigma of 30 samples | 2.931 | 2.931 | measured on the schematic (stretch) |
+| Stretch: DC differential gain at typical | at least 95 | 96.799 | dB | tt | 96.799 | 96.799 | met on the schematic (stretch) |
+| Stretch: SNDR of the model with mismatch, 1024-point record | at least 72 | 73.716 | dB | tt sample 2 | 73.716 | 74.21 | met on the schematic (stretch) |
+| D9: output CM against vocm at the first record of the sh bench | at most 5 | 0.3514 | mV | slow | 0.0665 | 0.3514 | met on the schematic |
+| D9: output CM against vocm at the first record of the settle bench, every corner with the settling row's mismatch samples | at most 5 | 3.9811 | mV | slow sample 1 | 0.0981 | 3.9811 | met on the schematic |
+| D9: output CM against vocm at the first record of the sfdr bench | at most 5 | 0.3673 | mV | slow | 0.1916 | 0.3673 | met on the schematic |
 | D6: boost_n returns from a kick with a 3 sigma load skew (1 = no latch) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | D6: boost_p returns from a kick with a 3 sigma load skew (1 = no latch) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Second review, case 2: CM loop phase margin in the sample configuration (S4 closed, S3 and S5 open), where the output load is over six times lighter | at least 45 | 84.99 | deg | slow_cold | 84.99 | 85.51 | met on the schematic |
-| Second review, case 3: start-up from the forced zero-current state with the supply steady (a slow supply ramp must not be what starts the bias) | at most 2 | 0.82474 | us | slow_cold | 0.21341 | 0.82474 | met on the schematic |
-| Second review, case 4: what the next stage captures at ph2's fall against the held output at the end of hold, worst of 16 records | at most 1 | 0.3074 | LSB | fast | 0.1363 | 0.3074 | met on the schematic |
-| Whole-stage power-up: from the supply reaching 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV of vocm | at most 2 | 1.1979 | us | slow | 0.7979 | 1.1979 | met on the schematic |
-| Model: static gain error of the fitted transfer (finite loop gain and other static gain errors), within what 84 dB of DC gain allows at beta 0.79 | at most 80 | 48.06 | ppm | slow | 24.67 | 48.06 | met on the schematic |
+| F1, D7: boost_n's input pair, least V_DS - V_DSsat at the operating point and at the ends of a +-1 V differential swing | at least 100 | 394.56 | mV | slow sample 7 | 394.56 | 667.9 | met on the schematic |
+| F1, G1: boost_n's tail, least V_DS - V_DSsat at the operating point and at the ends of a +-1 V differential swing | at least 100 | 324.94 | mV | slow sample 2 | 324.94 | 1228.9 | met on the schematic |
+| D5: boost_n's differential gain at 1 kHz with its branch copies, worst of 10 mismatch samples | at least 30 | 31.496 | dB | fast sample 5 | 31.496 | 33.221 | met on the schematic |
+| D5: boost_p's differential gain at 1 kHz with its branch copies, worst of 10 mismatch samples | at least 30 | 33.592 | dB | slow sample 4 | 33.592 | 34.198 | met on the schematic |
+| F4: DC differential gain at +1 V and -1 V differential output (the worse), hold configuration, every corner with mismatch | at least 84 | 86.296 | dB | slow sample 2 | 86.296 | 106.92 | met on the schematic |
+| F3, D4: boost_n's local-loop unity crossing over the main differential loop's, same run | at least 1.5 | 1.708 |  | slow | 1.708 | 1.938 | met on the schematic |
+| F3, D4: boost_p's local-loop unity crossing over the main differential loop's, same run | at least 1.5 | 1.788 |  | slow | 1.788 | 1.96 | met on the schematic |
+| D4: boost_n's local-loop phase margin with the drawn wiring | at least 60 | 67.16 | deg | fast | 67.16 | 67.69 | met on the schematic |
+| D4: boost_p's local-loop phase margin with the drawn wiring | at least 60 | 71.4 | deg | fast | 71.4 | 73.27 | met on the schematic |
+| Second review, case 2: CM loop phase margin in the sample configuration (S4 closed, S3 and S5 open), where the output load is over six times lighter | at least 45 | 85.91 | deg | slow_cold | 85.91 | 86.36 | met on the schematic |
+| Second review, case 3: start-up from the forced zero-current state with the supply steady (a slow supply ramp must not be what starts the bias) | at most 2 | 0.82428 | us | slow_cold | 0.21331 | 0.82428 | met on the schematic |
+| Second review, case 4: what the next stage captures at ph2's fall against the held output at the end of hold, worst of 16 records | at most 1 | 0.3027 | LSB | fast | 0.1295 | 0.3027 | met on the schematic |
+| Whole-stage power-up: from the supply reaching 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV of vocm | at most 2 | 1.0979 | us | slow | 0.4979 | 1.0979 | met on the schematic |
+| Model: static gain error of the fitted transfer (finite loop gain and other static gain errors), within what 84 dB of DC gain allows at beta 0.79 | at most 80 | 30.49 | ppm | fast | 28.94 | 30.49 | met on the schematic |
 
 The datasheet, with its curves and the model's use: `docs/datasheet.md`. The core's layout
 (`make layout-png`): `docs/layout_core.png`.

@@ -12,7 +12,7 @@ Every figure below names its run and its view: "extracted core" means the core a
 (`spolt_core`: main OTA and both boosters) is Magic's capacitance-only extraction of its
 layout with the other blocks (bias, sampling network, CMFB) as schematics; "model" means
 the real-number model with the parameters fitted at that corner. The tables and curves come
-from `.ci/run` on a clean clone of commit a907e3a (2026-12-25, 16:53:46 to 17:20:53 UTC; its
+from `.ci/run` on a clean clone of commit 7d298e2 (2026-12-26, 00:11:31 to 00:44:57 UTC; its
 `signoff run signoff/spolt.toml` and `signoff run signoff/core.toml` both ended SIGNOFF
 PASS), called "the CI run" below.
 
@@ -54,7 +54,7 @@ The subcircuit `spolt vdd vss inp inn outp outn ph1 ph2`.
 
 | Pin | Direction | Level | Connects to |
 |---|---|---|---|
-| `vdd` | supply | 3.0 to 3.6 V | the analog supply; the stage draws about 2 mA (power below) |
+| `vdd` | supply | 3.0 to 3.6 V | the analog supply; the stage draws about 1.74 mA at tt (power below) |
 | `vss` | supply | 0 V | analog ground and substrate |
 | `inp`, `inn` | analog input | vdd/2 -+ 0.5 V a side (2 Vppd differential), common mode vdd/2 | the column buffer's outputs, 1 kohm a side (the source impedance of the specification and of every bench; others are not characterised); sampled on Cs in ph1 through the bootstrapped S1 |
 | `outp`, `outn` | analog output | vdd/2 -+ 0.5 V a side in hold, common mode vocm = vdd/2 (made inside); shorted to each other in ph1 | the next stage's sampling capacitor, 2 pF a side through its own switch; the held value is within 0.025% of a 2 Vppd step 40 ns after ph2 rises, and the next stage captures it at ph2's fall |
@@ -84,43 +84,53 @@ those of "Operating conditions".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| Main function at typical: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1061 | LSB | tt | 0.1061 | 0.1061 | met on the schematic | extracted core, other blocks schematic |
-| Main function at every corner: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.2585 | LSB | slow | 0.0908 | 0.2585 | met on the schematic | extracted core, other blocks schematic |
-| DC differential gain, hold configuration, every corner with mismatch | at least 84 | 87.613 | dB | slow sample 4 | 87.613 | 116.05 | met on the schematic | extracted core, other blocks schematic |
-| Hold settling error at 40 ns, share of a 2 Vppd step, every corner with mismatch | at most 0.025 | 0.009125 | % | slow sample 1 | 1.5e-05 | 0.009125 | met on the schematic | extracted core, other blocks schematic |
-| Closed-loop phase margin of the differential loop in the hold configuration | at least 55 | 90.67 | deg | fast | 90.67 | 93.15 | met on the schematic | extracted core, other blocks schematic |
-| SFDR at 2 Vppd, coherent input at 31/64 of the sample rate, 64-sample record, transistors | at least 70 | 95.378 | dBc | slow | 95.378 | 106.29 | met on the schematic | extracted core, other blocks schematic |
-| Total differential output noise at 85 C, rms: estimate from .noise in hold plus sampled kT/C | at most 180 | 168.6 | uV | fast temp=85 | 156.41 | 168.6 | met on the schematic | extracted core, other blocks schematic |
-| Supply power at typical, averaged over whole clock periods | at most 8 | 6.6441 | mW | tt | 6.6441 | 6.6441 | met on the schematic | extracted core, other blocks schematic |
-| Model against transistors: difference of hold settling errors at 40 ns, share of the 2 Vppd step | at most 0.005 | 0.001514 | % | slow_cold | 0.0001 | 0.001514 | met on the schematic | model against the extracted core |
-| Bias start-up: from the supply reaching 90% until the bias current is within 2% of its final value | at most 2 | 0.82474 | us | slow_cold | 0.21341 | 0.82474 | met on the schematic | extracted core, other blocks schematic |
-| Phase margin of the main common-mode loop (switched-capacitor CMFB) in the hold configuration | at least 45 | 82.89 | deg | slow | 82.89 | 85.51 | met on the schematic | extracted core, other blocks schematic |
-| N-side booster common-mode gain below one, with no common-mode loop | at most 0 | -19.046 | dB | slow | -21.46 | -19.046 | met on the schematic | extracted core, other blocks schematic |
-| P-side booster common-mode gain below one, with no common-mode loop | at most 0 | -16.544 | dB | slow | -31.976 | -16.544 | met on the schematic | extracted core, other blocks schematic |
-| Differential output offset from mismatch, untrimmed (correlated double sampling removes it): sigma of 30 samples | no limit | 3.0484 | mV | tt, sigma of 30 samples | 3.0484 | 3.0484 | measured on the schematic (stretch) | extracted core, other blocks schematic |
-| Stretch: DC differential gain at typical | at least 95 | 98.399 | dB | tt | 98.399 | 98.399 | met on the schematic (stretch) | extracted core, other blocks schematic |
-| Stretch: SNDR of the model with mismatch, 1024-point record | at least 72 | 73.715 | dB | tt sample 2 | 73.715 | 74.207 | met on the schematic (stretch) | model |
-| D9: output CM against vocm at the first record of the sh bench | at most 5 | 0.1906 | mV | fast | 0.0328 | 0.1906 | met on the schematic | extracted core, other blocks schematic |
-| D9: output CM against vocm at the first record of the settle bench, every corner with the settling row's mismatch samples | at most 5 | 3.2271 | mV | slow sample 1 | 0.0301 | 3.2271 | met on the schematic | extracted core, other blocks schematic |
-| D9: output CM against vocm at the first record of the sfdr bench | at most 5 | 0.4695 | mV | slow_cold | 0.0082 | 0.4695 | met on the schematic | extracted core, other blocks schematic |
-| D6: boost_n returns from a kick with a 3 sigma load skew (1 = no latch) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted core, other blocks schematic |
-| D6: boost_p returns from a kick with a 3 sigma load skew (1 = no latch) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted core, other blocks schematic |
-| Second review, case 2: CM loop phase margin in the sample configuration (S4 closed, S3 and S5 open), where the output load is over six times lighter | at least 45 | 84.99 | deg | slow_cold | 84.99 | 85.51 | met on the schematic | extracted core, other blocks schematic |
-| Second review, case 3: start-up from the forced zero-current state with the supply steady (a slow supply ramp must not be what starts the bias) | at most 2 | 0.82474 | us | slow_cold | 0.21341 | 0.82474 | met on the schematic | extracted core, other blocks schematic |
-| Second review, case 4: what the next stage captures at ph2's fall against the held output at the end of hold, worst of 16 records | at most 1 | 0.3074 | LSB | fast | 0.1363 | 0.3074 | met on the schematic | extracted core, other blocks schematic |
-| Whole-stage power-up: from the supply reaching 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV of vocm | at most 2 | 1.1979 | us | slow | 0.7979 | 1.1979 | met on the schematic | extracted core, other blocks schematic |
-| Model: static gain error of the fitted transfer (finite loop gain and other static gain errors), within what 84 dB of DC gain allows at beta 0.79 | at most 80 | 48.06 | ppm | slow | 24.67 | 48.06 | met on the schematic | model |
+| Main function at typical: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1132 | LSB | tt | 0.1132 | 0.1132 | met on the schematic | extracted core, other blocks schematic |
+| Main function at every corner: worst held sample against the input sine (12-bit LSB of 2 Vppd) | at most 2 | 0.1649 | LSB | slow | 0.1025 | 0.1649 | met on the schematic | extracted core, other blocks schematic |
+| DC differential gain, hold configuration, every corner with mismatch | at least 84 | 89.229 | dB | slow sample 2 | 89.229 | 119.91 | met on the schematic | extracted core, other blocks schematic |
+| Hold settling error at 40 ns, share of a 2 Vppd step, every corner with mismatch | at most 0.025 | 0.008994 | % | slow sample 5 | 0.000103 | 0.008994 | met on the schematic | extracted core, other blocks schematic |
+| Closed-loop phase margin of the differential loop in the hold configuration | at least 55 | 91.1 | deg | fast | 91.1 | 93.52 | met on the schematic | extracted core, other blocks schematic |
+| SFDR at 2 Vppd, coherent input at 31/64 of the sample rate, 64-sample record, transistors | at least 70 | 104.41 | dBc | slow | 104.41 | 110.45 | met on the schematic | extracted core, other blocks schematic |
+| Total differential output noise at 85 C, rms: estimate from .noise in hold plus sampled kT/C | at most 180 | 166.23 | uV | fast temp=85 | 154.4 | 166.23 | met on the schematic | extracted core, other blocks schematic |
+| Supply power at typical, averaged over whole clock periods | at most 8 | 5.7559 | mW | tt | 5.7559 | 5.7559 | met on the schematic | extracted core, other blocks schematic |
+| Model against transistors: difference of hold settling errors at 40 ns, share of the 2 Vppd step | at most 0.005 | 0.002353 | % | slow | 7.1e-05 | 0.002353 | met on the schematic | model against the extracted core |
+| Bias start-up: from the supply reaching 90% until the bias current is within 2% of its final value | at most 2 | 0.82428 | us | slow_cold | 0.21331 | 0.82428 | met on the schematic | bias block schematic |
+| Phase margin of the main common-mode loop (switched-capacitor CMFB) in the hold configuration | at least 45 | 83.05 | deg | slow | 83.05 | 85.92 | met on the schematic | extracted core, other blocks schematic |
+| N-side booster common-mode gain below one, with no common-mode loop | at most 0 | -23.306 | dB | slow | -25.706 | -23.306 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| P-side booster common-mode gain below one, with no common-mode loop | at most 0 | -22.436 | dB | slow | -30.653 | -22.436 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| Differential output offset from mismatch, untrimmed (correlated double sampling removes it): sigma of 30 samples | no limit | 2.931 | mV | tt, sigma of 30 samples | 2.931 | 2.931 | measured on the schematic (stretch) | extracted core, other blocks schematic |
+| Stretch: DC differential gain at typical | at least 95 | 96.799 | dB | tt | 96.799 | 96.799 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| Stretch: SNDR of the model with mismatch, 1024-point record | at least 72 | 73.716 | dB | tt sample 2 | 73.716 | 74.21 | met on the schematic (stretch) | model |
+| D9: output CM against vocm at the first record of the sh bench | at most 5 | 0.3514 | mV | slow | 0.0665 | 0.3514 | met on the schematic | extracted core, other blocks schematic |
+| D9: output CM against vocm at the first record of the settle bench, every corner with the settling row's mismatch samples | at most 5 | 3.9811 | mV | slow sample 1 | 0.0981 | 3.9811 | met on the schematic | extracted core, other blocks schematic |
+| D9: output CM against vocm at the first record of the sfdr bench | at most 5 | 0.3673 | mV | slow | 0.1916 | 0.3673 | met on the schematic | extracted core, other blocks schematic |
+| D6: boost_n returns from a kick with a 3 sigma load skew (1 = no latch) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| D6: boost_p returns from a kick with a 3 sigma load skew (1 = no latch) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| F1, D7: boost_n's input pair, least V_DS - V_DSsat at the operating point and at the ends of a +-1 V differential swing | at least 100 | 394.56 | mV | slow sample 7 | 394.56 | 667.9 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| F1, G1: boost_n's tail, least V_DS - V_DSsat at the operating point and at the ends of a +-1 V differential swing | at least 100 | 324.94 | mV | slow sample 2 | 324.94 | 1228.9 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| D5: boost_n's differential gain at 1 kHz with its branch copies, worst of 10 mismatch samples | at least 30 | 31.496 | dB | fast sample 5 | 31.496 | 33.221 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| D5: boost_p's differential gain at 1 kHz with its branch copies, worst of 10 mismatch samples | at least 30 | 33.592 | dB | slow sample 4 | 33.592 | 34.198 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| F4: DC differential gain at +1 V and -1 V differential output (the worse), hold configuration, every corner with mismatch | at least 84 | 86.296 | dB | slow sample 2 | 86.296 | 106.92 | met on the schematic | extracted core, other blocks schematic |
+| F3, D4: boost_n's local-loop unity crossing over the main differential loop's, same run | at least 1.5 | 1.708 |  | slow | 1.708 | 1.938 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| F3, D4: boost_p's local-loop unity crossing over the main differential loop's, same run | at least 1.5 | 1.788 |  | slow | 1.788 | 1.96 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| D4: boost_n's local-loop phase margin with the drawn wiring | at least 60 | 67.16 | deg | fast | 67.16 | 67.69 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| D4: boost_p's local-loop phase margin with the drawn wiring | at least 60 | 71.4 | deg | fast | 71.4 | 73.27 | met on the schematic | boosters' schematics with bench copies of their branches and the extracted wiring |
+| Second review, case 2: CM loop phase margin in the sample configuration (S4 closed, S3 and S5 open), where the output load is over six times lighter | at least 45 | 85.91 | deg | slow_cold | 85.91 | 86.36 | met on the schematic | extracted core, other blocks schematic |
+| Second review, case 3: start-up from the forced zero-current state with the supply steady (a slow supply ramp must not be what starts the bias) | at most 2 | 0.82428 | us | slow_cold | 0.21331 | 0.82428 | met on the schematic | bias block schematic |
+| Second review, case 4: what the next stage captures at ph2's fall against the held output at the end of hold, worst of 16 records | at most 1 | 0.3027 | LSB | fast | 0.1295 | 0.3027 | met on the schematic | extracted core, other blocks schematic |
+| Whole-stage power-up: from the supply reaching 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV of vocm | at most 2 | 1.0979 | us | slow | 0.4979 | 1.0979 | met on the schematic | extracted core, other blocks schematic |
+| Model: static gain error of the fitted transfer (finite loop gain and other static gain errors), within what 84 dB of DC gain allows at beta 0.79 | at most 80 | 30.49 | ppm | fast | 28.94 | 30.49 | met on the schematic | model |
 
-The drawn core alone (signoff/core.toml, the CI run): DRC clean, LVS match, 77.6 x 300.6 um
-(23318 um2), capacitance-only extraction; open-loop DC gain with the bias block 90.30 dB
-(slow) to 99.56 dB (fast) against 84 dB.
+The drawn core alone (signoff/core.toml, the CI run): DRC clean, LVS match, 77.2 x 374.7 um
+(28909 um2), capacitance-only extraction; open-loop DC gain with the bias block 95.11 dB
+(slow) to 97.81 dB against 84 dB; the two nets of each differential pair within 1.884% of
+each other's capacitance (wiring and junctions), no device shorted on a signal net.
 
-Main figures at a glance (CI run): hold settling error at 40 ns 0.009125% of a 2 Vppd step
-at worst (slow, mismatch sample 1) against 0.025%; DC gain 87.6 dB at worst (slow, with
-mismatch); SFDR 95.4 dBc at worst (slow, 64 points at 31/64 fs); output noise 168.6 uV rms
-at worst (fast corner at 85 C, an estimate, below); supply power 6.64 mW at tt (2.0 mA from
-3.3 V); power-up 1.20 us at worst; untrimmed output offset sigma 3.05 mV (30 mismatch
-samples at tt).
+Main figures at a glance (CI run): hold settling error at 40 ns 0.008994% of a 2 Vppd step
+at worst (slow, mismatch sample 5) against 0.025%; DC gain 89.2 dB at worst at zero output
+and 86.3 dB at +-1 V differential output (slow, with mismatch); SFDR 104.4 dBc at worst
+(slow, 64 points at 31/64 fs); output noise 166.2 uV rms at worst (fast corner at 85 C, an
+estimate, below); supply power 5.76 mW at tt (1.74 mA from 3.3 V); power-up 1.10 us at
+worst; untrimmed output offset sigma 2.93 mV (30 mismatch samples at tt).
 
 ## Curves
 Drawn by `docs/plots.py` from the folders of the CI run (the `make sfdr1024` curve from its
@@ -132,11 +142,20 @@ is worst (slow), transistors (extracted core) and model, against the 0.025% band
 ![Settling of the 2 Vppd steps](settle_steps.png)
 
 Spectra of held samples: the transistors' 64-point record of the `sfdr` bench at the
-corner with the lowest SFDR (slow), and the model's 1024-point record at tt with its noise
-beside the transistors' 1024-point record at tt (`make sfdr1024`: devices are silent in a
-transient, so that curve is the distortion alone):
+corner with the lowest SFDR (slow), and the model's 1024-point record at tt with its noise.
+The transistors' own 1024-point record (`make sfdr1024`, the design before this revision:
+SFDR 108.4 dBc, THD -108.1 dB at tt) is in docs/review.md, "Recorded runs"; it was not
+recorded again:
 
 ![Spectra](spectrum.png)
+
+DC gain against the differential output level in the hold configuration at tt and slow
+(`make gain-curve`: the gain bench's operating point moved from -1 V to +1 V by its
+fixture's trim, commit 7d298e2, extracted core, no mismatch): 96.8 dB at zero output and
+95.6 dB at +-1 V at tt, 95.1 and 90.4 dB at slow; with mismatch the CI run's worst at
++-1 V is 86.3 dB (slow sample 2), against the 84 dB of the project's row dc_gain_swing:
+
+![DC gain against output level](gain_swing.png)
 
 Loop gains of the differential loop and of the CMFB loop (hold and sample configurations)
 at the four corners, from the `loop` bench (Middlebrook's double injection):
@@ -187,17 +206,17 @@ signal net). The other blocks are schematics (their wiring is estimated in cir/s
 ## Not met
 What stands in `signoff/pending` (none of it is a row of the locked specification: every
 locked row is met in the CI run):
-- boost_n's input V_DS - V_DSsat is 67 mV at slow (CI run) and -3.1 mV at sf, 3.0 V, 85 C
-  (`make headroom`) against the plan's 100 mV; its differential gain is 25.9 dB at slow
-  against the plan's 30 dB. Three attempts are recorded in docs/notes.md; the level shift
-  that the analysis points to is not built.
-- At sf, 3.0 V, 85 C, a corner outside the locked ones, the DC gain is 82.99 dB against
-  84 dB (`make headroom`, no mismatch), from the same booster margin.
+- Power: 5.756 mW at tt against the plan's budget of 5.5 mW (aim 5 mW); three attempts in
+  docs/notes.md.
+- CI time: 232.6 run-minutes summed against the plan's 200 (docs/review.md, "The CI run").
+- The model's agreement with the transistors at slow is 47 uV (0.002353% of the step),
+  within the row's 100 uV but over the plan's 30 uV error budget.
+- At +-1 V differential output at sf and fs, 3.0 V, 85 C (corners outside the locked ones)
+  the N and P cascodes are 21 and 34 mV out of triode against the plan's 50 mV; the DC gain
+  there is 86.2 dB or more (`make headroom`).
 - At ss, 3.6 V, 85 C with resistors and capacitors at bcs (outside the locked corners), the
   bias current ends at 28.4 uA, outside 20 uA +-30%, so the start-up figure reads its
-  sentinel (`make headroom`).
-- The model's agreement with the transistors at slow_cold is 30.3 uV (0.001514% of the
-  step), within the row's 100 uV but 0.3 uV over the plan's 30 uV error budget.
+  sentinel (`make headroom`); two attempts and an analysis in docs/notes.md.
 
 Known limits of the model (model/README.md): no output common mode, no supply; its
 distortion is the static cubic of held DC levels, while near Nyquist the transistors

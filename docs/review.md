@@ -1,8 +1,10 @@
 # Spolt: review table
 
 One row for each finding of the plan's design review ("Spolt: design review of the plan",
-D1 to D14), of the second review of the plan (cases R1 to R4) and of the review of the landed
-stage (E1 to E5), naming the bench, test or recorded run that answers it and its latest
+D1 to D14), of the second review of the plan (cases R1 to R4), of the review of the landed
+stage (E1 to E5), of the review of the signed-off stage (F1 to F5) and of the review of the
+plan's revision 3 where this work answers it (G1, G4, G5; G2 and G3 concern the modes,
+not built yet), naming the bench, test or recorded run that answers it and its latest
 result. Every result names its run and its view. The kinds of run:
 - "CI run": `.ci/run` on a clean clone (section "The CI run" below), its `signoff run
   signoff/spolt.toml`. Its view is the extracted core: `spolt_core` is Magic's
@@ -17,34 +19,89 @@ result. Every result names its run and its view. The kinds of run:
 
 | ID | Finding (short) | Answered by | Latest result |
 |---|---|---|---|
-| D1 | boost_p input pair in triode; booster input V_DS margins | `boost` prints `n_in_margin_mv`, `p_in_margin_mv` (the plan's budget: at least 100 mV); boost_n has PMOS inputs in an n-well at vdd, boost_p NMOS source followers as level shift | CI run (the boosters' schematics, bench copies of the branches they boost): boost_p 555 to 794 mV; **boost_n 67 mV at slow** (250 at tt, 413 at fast, 266 at slow_cold), its diff gain 25.9 dB there (30 dB budget). Cause and three attempts in docs/notes.md ("boost_n's inputs lose their margin"); on `signoff/pending`. The whole amplifier still meets dc_gain at slow with mismatch (D5) |
+| D1 | boost_p input pair in triode; booster input V_DS margins | `boost` prints `n_in_margin_mv`, `p_in_margin_mv` (the plan's budget: at least 100 mV); boost_n has PMOS inputs in an n-well at vdd, boost_p NMOS source followers as level shift | CI run (the boosters' schematics, bench copies of the branches they boost, with the drawn core's wiring): boost_p 454 to 727 mV (inputs and followers); boost_n, now with PMOS level-shift followers (F1), 394.6 mV worst (slow sample 7; row booster_n_input_margin, 10 samples a corner), read at the operating point and at the ends of a +-1 V swing; the boost_n figure of the previous CI run was 67 mV at slow |
 | D2 | SFDR budget: S1 resistance and its spread | `sfdr` at every corner; S1 is a bootstrapped NMOS (also case R1) | CI run: sfdr_dbc 95.38 dBc (slow) to 106.29 dBc (fast), sndr 92.0 to 102.7 dB. S1 R_on 48.9 to 53.4 ohm at slow_cold (dev deck of the sampler, schematic) |
-| D3 | no bench applied a true 2 Vppd step | `settle` drives the next-stage replica to the opposite full scale in each ph1 (benches/gen_stim.py) | CI run: error_pct 0.000015% to 0.009125% over 20 runs (worst slow sample 1); its waveforms read (slow sample 1, slow_cold sample 5, tt sample 4): outputs within 0.85 to 2.43 V after the warm-up, the falling step 185 uV (slow sample 1) from its final value at 40 ns and within 3 uV of it from about 100 ns; an earlier stimulus left both phases low for 50 ns between the steps and railed the outputs (docs/notes.md). The start of ph2 (signoff sim, tt, schematic core) shows the replica's charge sharing pull the output the wrong way first (-0.35 V at 52 ns), then the step to +1 V |
-| D4 | booster UGF window against the main second pole | `boost` prints each booster's local-loop UGF and PM (`n_loop_pm_deg`, `p_loop_pm_deg`); `settle` shows the tail | CI run: local-loop UGF 137 to 175 MHz (boost_n) and 91 to 122 MHz (boost_p), PM 74.4 to 77.1 deg; against the main loop's crossing at the same corner (58.9 to 78.0 MHz, `loop`), boost_p is at 1.51 to 1.67 times and boost_n at 2.25 to 2.62 times: inside the plan's 1.5 to 2.5 but for boost_n at slow_cold (2.62). The settle tail (signoff sim of `settle` with its hold lengthened to 1 us, slow_cold, schematic core, before the drawn core): -24 uV at 47 ns and -28 uV at 60 ns from the final value, back within 1 uV only after about 300 ns; error_pct with the 400 ns hold 0.012057% against 0.011966% with 1 us (1.8 uV apart), which is why the bench's holds are 400 ns |
-| D5 | DC gain at slow with mismatch | `gain` with 10 samples at every corner; `boost` prints diff gains | CI run: dc_gain 87.61 dB worst (slow sample 4), 87.61 to 116.05 dB, all >= 84; boost diff gains 25.9 to 33.8 dB (boost_n lowest at slow, D1) |
+| D3 | no bench applied a true 2 Vppd step | `settle` drives the next-stage replica to the opposite full scale in each ph1 (benches/gen_stim.py) | CI run: error_pct 0.000103% to 0.008994% over 20 runs (worst slow sample 5; 0.009125% at slow sample 1 in the previous CI run, with the input pair's dummies on fn_n, F2); the earlier CI run's waveforms read: its waveforms read (slow sample 1, slow_cold sample 5, tt sample 4): outputs within 0.85 to 2.43 V after the warm-up, the falling step 185 uV (slow sample 1) from its final value at 40 ns and within 3 uV of it from about 100 ns; an earlier stimulus left both phases low for 50 ns between the steps and railed the outputs (docs/notes.md). The start of ph2 (signoff sim, tt, schematic core) shows the replica's charge sharing pull the output the wrong way first (-0.35 V at 52 ns), then the step to +1 V |
+| D4 | booster UGF window against the main second pole | `boost` prints each booster's local-loop UGF and PM (`n_loop_pm_deg`, `p_loop_pm_deg`); `settle` shows the tail | CI run, each booster's local loop with the drawn core's extracted wiring on fn, gcn, fp, gcp (benches/inc/boost_branches.sp, the extraction of 8acd527) run in `loop` beside the stage: boost_n crosses at 102 to 138 MHz and boost_p at 107 to 147 MHz against the main loop's 58.4 to 77.2 MHz: 1.708 to 1.938 times (boost_n) and 1.788 to 1.960 times (boost_p), rows booster_n_speed, booster_p_speed (1.5); PM 67.16 to 67.69 and 71.40 to 73.27 deg (rows booster_n_loop_pm, booster_p_loop_pm, 60). **Correction**: the earlier claim here, 1.51 to 1.67 times for boost_p, came from the `boost` bench with 10 fF on fn and fp and none on gcn and gcp; with the extracted wiring the design of that run crossed at 1.29 to 1.43 times (design review F3; 1.37 to 1.52 in a dev copy of `boost` with the extraction of fe81d16, docs/notes.md "boost_p too slow with the drawn wiring"). The settle tail (signoff sim of `settle` with its hold lengthened to 1 us, slow_cold, schematic core, before the drawn core): -24 uV at 47 ns and -28 uV at 60 ns from the final value, back within 1 uV only after about 300 ns; error_pct with the 400 ns hold 0.012057% against 0.011966% with 1 us (1.8 uV apart), which is why the bench's holds are 400 ns |
+| D5 | DC gain at slow with mismatch | `gain` with 10 samples at every corner; `boost` prints diff gains | CI run: dc_gain 89.23 dB worst (slow sample 2), 89.23 to 119.91 dB; at +-1 V output (F4) 86.30 dB worst (slow sample 2); booster diff gains 31.50 dB (boost_n, fast sample 5) and 33.59 dB (boost_p, slow sample 4) worst of 10 samples at every corner (rows booster_n_diff_gain, booster_p_diff_gain, 30 dB) |
 | D6 | a latched booster passes | `settle`: final against the sampled input (1 mV, after the offset common to both signs) and outputs in vdd/2 -+ 0.6 V, else 100; `gain`: .op seeded from the transient, sentinel 0 above 10 mV; `boost`: kick-and-release with a 3 sigma load skew made in the bench | CI run: no settle sentinel in 20 runs; every gain run's .op within 10 mV of the transient; n_kick_ok = p_kick_ok = 1 at all four corners (rows booster_n_latch, booster_p_latch). The planted fault boost_n_loads_swapped (the Lu-Wu loads' widths exchanged, k > 1) fails booster_n_latch (CI run, faults) |
-| D7 | booster inputs leave saturation at sf/fs | `make headroom` (benches/extra/headroom.toml) | recorded run, 2026-12-25 (section "Recorded runs"): **boost_n input margin -3.1 mV at sf, 3.0 V, 85 C**, its diff gain 18.2 dB and the whole amplifier's dc_gain **82.99 dB**, under the 84 dB row there; 131 to 484 mV in the other nine cases; boost_p 420 to 934 mV; no latch in any case. On `signoff/pending` (D1) |
-| D8 | worst headroom at ss/85 C with resistors bcs | `make headroom` | recorded run, 2026-12-25: at ss, 3.6 V, 85 C, passives bcs, dc_gain 93.7 dB, PM 92.4 / 83.6 deg, booster margins 133 / 614 mV, but **startup_us prints 99**: ibmon 28.4 uA, outside 20 uA +-30% (on `signoff/pending`). The core's own device margins were printed by a dev copy of `gain` on the circuits before the core's resizing (least 160.6 mV over the ten cases, section "Recorded runs"); not re-run on the resized, drawn core |
-| D9 | CM error at the first record | `sh`, `settle`, `sfdr` print `cm_err_mv` after 15 warm-up periods; own rows cm_sh, cm_settle (with the settle row's mismatch samples), cm_sfdr, 5 mV each; the figures themselves print what they measure (E1, E2) | CI run: cm_sh 0.033 to 0.191 mV, cm_sfdr 0.008 to 0.470 mV, cm_settle 0.030 to 3.227 mV (worst slow sample 1) |
+| D7 | booster inputs leave saturation at sf/fs | `make headroom` (benches/extra/headroom.toml) | recorded run `make headroom` on the design of the CI run (section "Recorded runs"): boost_n input margin 263.4 mV worst (sf, 3.0 V, 85 C) and tail 343.2 mV worst (fs, 3.0 V, 85 C) in the ten cases; DC gain 93.83 dB and at +-1 V 86.17 dB worst (sf, 3.0 V, 85 C, 82.99 dB at zero output before); booster speed ratios 1.577 to 2.037; no latch; the one miss is ss, 3.6 V, 85 C, bcs startup_us 99 (D8, on `signoff/pending`) |
+| D8 | worst headroom at ss/85 C with resistors bcs | `make headroom` | recorded runs (section "Recorded runs"): `make headroom` (ss, 3.6 V, 85 C, passives bcs: DC gain 95.58 dB, 93.40 dB at +-1 V, booster margins 415 / 507 mV; its startup_us is still 99, on `signoff/pending` with two attempts) and `make margins` (the core's device margins on the design of the CI run, 2026-12-26): least OTA margin 151.7 (slow_cold) to 190.7 mV (tt) at tt, fast and slow_cold over 0 and +-1 V output; at +-1 V output the N cascode keeps 82.0 mV at slow but 21.0 mV at sf, 3.0 V, 85 C and the P cascode 33.6 mV at fs, 3.0 V, 85 C, under the plan's 50 mV (on `signoff/pending`); boosters 112.5 mV or more everywhere (boost_p's tail at sf, 3.0 V, 85 C) |
+| D9 | CM error at the first record | `sh`, `settle`, `sfdr` print `cm_err_mv` after 15 warm-up periods; own rows cm_sh, cm_settle (with the settle row's mismatch samples), cm_sfdr, 5 mV each; the figures themselves print what they measure (E1, E2) | CI run: cm_sh 0.067 to 0.351 mV, cm_sfdr 0.192 to 0.367 mV, cm_settle 0.098 to 3.981 mV (worst slow sample 1; 3.227 mV in the previous CI run, with the vbcm replica at 3/5 scale, F5). Each whole-stage bench now also reads its figures only in the stage's normal state after the warm-up (F4): the top plates' common mode 4.0 to 7.0 mV from vcm_in's DC value over the CI run's gain runs (bound 10 mV), the output CM within 5 mV |
 | D10 | slew too slow for a true 2 Vppd step | `settle` (waveform read) | signoff sim, tt, schematic core (before the drawn core): after the charge-sharing kick the output moves from -0.35 V to +0.89 V differential between 52 and 65 ns; within 0.01% of the final value 32 ns after ph2 rises |
 | D11 | start-up figure passes a dead bias | `startup`: 99 unless ibmon is within 30% of 20 uA and the start-up leg is below 1 uA; plus the forced zero-current run (case R3); `make startup-long` | CI run: startup_us 0.213 to 0.825 us (worst slow_cold), ibmon 15.3 to 20.4 uA, leg 0.11 to 0.40 uA. Recorded run (`make startup-long`, 2026-12-25): the 1 ms ramp and dips to 1.0, 0.5 and 0 V start the bias at all four locked corners within 2% before the supply is back at 90% |
-| D12 | noise undercounted | `noise` prints ota_uv, ktc_uv with beta and Cs measured in the deck (an estimate) | CI run, 85 C: total 156.4 to 168.6 uV (worst fast: OTA 120.9, kT/C 117.5 uV, beta 0.793, Cs 0.903 pF), against 180 (E3) |
-| D13 | model agreement below transient noise | `settle` and the `model` bench's compared steps state reltol 1e-5, vntol 1e-7, maxstep 50 ps; recorded runs 10 times tighter; the `model` bench (row model_agreement) | CI run: settle_agreement_pct 0.000100% (fast) to 0.001514% (slow_cold), 2 to 30.3 uV against the row's 100 uV and the plan's error budget of 30 uV, which slow_cold misses by 0.3 uV (on `signoff/pending`; docs/notes.md, "The characterisation step's size"). Recorded run (section "Recorded runs"), on the drawn core at slow: the model bench's run 2 restarted from the same saved state with reltol 1e-6, vntol 1e-8, abstol 1e-14, maxstep 5 ps moves the two 2 Vppd steps' errors at 40 ns by 0.04 uV and the finals by at most 0.16 uV. Earlier, on the circuits before the core's resizing: `settle` tightened so at tt, 0.02 uV apart |
+| D12 | noise undercounted | `noise` prints ota_uv, ktc_uv with beta and Cs measured in the deck (an estimate) | CI run, 85 C: total 154.4 to 166.2 uV (worst fast: OTA 117.6, kT/C 117.4 uV, beta 0.794), against 180 (E3) |
+| D13 | model agreement below transient noise | `settle` and the `model` bench's compared steps state reltol 1e-5, vntol 1e-7, maxstep 50 ps; recorded runs 10 times tighter; the `model` bench (row model_agreement) | CI run: settle_agreement_pct 0.000071% (tt) to 0.002353% (slow), 47 uV against the row's 100 uV and the plan's error budget of 30 uV, which slow misses (on `signoff/pending`; 0.001514% at slow_cold in the previous CI run). Recorded run (section "Recorded runs"), on the drawn core at slow: the model bench's run 2 restarted from the same saved state with reltol 1e-6, vntol 1e-8, abstol 1e-14, maxstep 5 ps moves the two 2 Vppd steps' errors at 40 ns by 0.04 uV and the finals by at most 0.16 uV. `settle` is now restarted from a loose warm-up (G5): against the same deck in one run, the step errors and finals within 0.0015 uV and cm_err_mv within 0.6 uV at tt and slow samples 1 and 2 (docs/notes.md, "The settle bench restarted from a saved warm-up") |
 | D14 | fixtures on floating nodes | `gain`, `loop`, `noise`: one 1 GH fixture on each of xp, xn, cmfb and (`loop`, `noise`) on each S5 gate of the replica; op printed beside the transient's value | CI run: every gain run's op within 10 mV (op_diff_mv); `loop`: cmfb's op equals the transient's end within 10 uV in hold and in sample at every corner (0.939 to 1.041 V); the solver is KLU since the sparse solver failed these transients' first step with the extracted core (docs/notes.md) |
 | R1 | plain CMOS S1 cannot reach 70 dBc near Nyquist | S1 is a bootstrapped NMOS; `sfdr` at every corner | CI run: 95.38 dBc worst (slow); see D2 |
 | R2 | CM loop never checked in ph1 | `loop` measures the CM loop in the sample configuration too; own row cm_phase_margin_sample | CI run: cm_pm hold 82.89 to 85.68 deg, sample 84.99 to 85.51 deg |
 | R3 | start-up tested only with a fast ramp | `startup` adds a run from the forced zero-current state with vdd steady; own row startup_forced | CI run: startup_forced 0.213 to 0.825 us |
 | R4 | S3 and the next stage's switch open on the same edge | S3 opens 0.5 to 0.95 ns after ph2 falls (own delay); the replica samples on its bottom plate at ph2's fall; `sh` prints `capture_err_lsb`; own row capture (1 LSB) | CI run: 0.136 to 0.307 LSB (worst fast); see E4 |
 | E1 | output CM at the corners: the bias references were not unit copies of the devices they bias (narrow-width effects, 21 to 29 mV of output CM at the cold and fast corners) | every reference in bias_casc is one unit finger (W per finger and L) of the devices it biases, at the same current a finger, and every current source is a whole number of those fingers (docs/blocks.md "Bias voltages"); vbcm made by a 3/5-scale replica of one half of the OTA | CI run: cm_sh 0.033 to 0.191 mV at the four corners (was 15 to 29 mV); function 0.091 to 0.259 LSB (was the sentinel 99 at three corners) |
-| E2 | output CM with mismatch (up to 62 mV; sigma about 14 mV by hand) | the replica half for vbcm (its own mismatch is what is left), the CMFB share of the sinks raised from 30% to 55% (N1 fingers, L = 1.5u, for gm and a light gate load), Cr 0.35 pF; CM loop margins and warm-up re-run | CI run: cm_settle 0.030 to 3.227 mV over 20 mismatch samples (was 0.5 to 62 mV); CM loop PM 82.89 deg worst (hold, slow), 84.99 deg (sample); the CMFB wakes up within the 15 warm-up periods (E5: power-up 1.2 us) |
+| E2 | output CM with mismatch (up to 62 mV; sigma about 14 mV by hand) | the replica half for vbcm (its own mismatch is what is left), the CMFB share of the sinks raised from 30% to 55% (N1 fingers, L = 1.5u, for gm and a light gate load), Cr 0.35 pF; CM loop margins and warm-up re-run | CI run: cm_settle 0.098 to 3.981 mV over 20 mismatch samples (was 0.5 to 62 mV; 3.227 mV with the replica at 3/5 scale, which F5 took to 1/5); CM loop PM 83.05 deg worst (hold, slow), 85.91 deg (sample); the CMFB wakes up within the 15 warm-up periods (E5: power-up 1.10 us) |
 | E3 | noise 183.5 uV at fast, 85 C, against 180 | sinks and sources at L = 3u (gm/Id 3.7), S3 twice as wide, 0.2 pF across the outputs (Cd); a .noise device breakdown in docs/notes.md ("Noise over its row at fast") | CI run, 85 C: 156.4 to 168.6 uV (worst fast), all under 180 |
 | E4 | capture 1.28 LSB at slow_cold against 1 | the next-stage replica's S5 is an NMOS with a bootstrapped gate and a charge-compensation device on ctop; `meas/sh_post.py` reads the capture in the charge form that benches/inc/nextstage.sp prescribes | CI run: capture 0.136 to 0.307 LSB (worst fast; 0.170 at slow_cold) |
-| E5 | the stage's own power-up unmeasured (bias and CMFB wake-up about 1.7 to 1.9 us by hand at slow_cold) | `powerup`: the whole stage from the all-zero state through a 1 us supply ramp with the clocks running; own row powerup (2 us): from the supply at 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV | CI run: 0.80 us (fast) to 1.20 us (slow, slow_cold) |
-| F1 | boost_n's input margin -3.1 mV at sf, 3.0 V, 85 C, 67 mV at slow (G1: its tail shares the window) | PMOS source followers (own n-wells, one P1s finger each from vbbn) and the pair in an n-well at its tail; the tail and the vbbn reference on a short-L unit finger (P1s, 8u x 0.5u); `boost` prints the pair's, the tail's and the followers' margins at the operating point and at the ends of a +-1 V swing; rows booster_n_input_margin, booster_n_tail_margin, booster_n_diff_gain, booster_p_diff_gain (10 samples, four corners); `make headroom` rows | signoff sim boost, four corners with 10 samples, schematic boosters: input 395 mV worst (slow sample 7), tail 325 mV (slow sample 2), booster gains 31.5 dB (boost_n, fast sample 5) and 33.6 dB (boost_p); `make headroom` cases (schematic core, no mismatch): input >= 263 mV, tail >= 343 mV (docs/notes.md, "boost_n's level shift and its tail") |
-| F3 | booster speed judged without wiring: boost_p's local loop 1.29 to 1.43 times the main loop's crossing | the boosters' branch copies (benches/inc/boost_branches.sp) carry the drawn core's extracted wiring on fn, gcn, fp, gcp; `loop` runs them beside the stage and prints each booster's crossing over the main loop's (rows booster_n_speed, booster_p_speed, 1.5) and their margins (booster_n_loop_pm, booster_p_loop_pm, 60 deg); boost_p's loads at L = 4.7u, pair 30u, followers 12u | signoff sim loop, four corners, schematic core: boost_n 1.76 (slow) to 2.00, boost_p 1.83 (slow) to 2.01, PM 67.7 to 74.0 deg; `make headroom` cases 1.66 to 2.13 (docs/notes.md, "boost_p too slow with the drawn wiring") |
-| F4 | DC gain 79.6 dB at +-1 V output at slow; the row read at zero output only | fn about 0.1 V lower (boost_n's loads at W/L 0.58) with F1's level shift; the `gain` deck re-solves its seeded .op at -1 and +1 V output (row dc_gain_swing, 10 samples, four corners; `make headroom` row); `make gain-curve` for the curve from -1 to +1 V | signoff sim gain, four corners with 10 samples, schematic core: dc_gain_swing 87.39 dB worst (slow sample 4), dc_gain 91.39 dB worst; `make headroom` cases 86.17 dB worst (sf, 3.0 V, 85 C); the N cascode 21 mV out of triode at outn = 1.0 V there, against the plan's 50 mV (82 mV at slow) (docs/notes.md, "The DC gain over the swing") |
+| E5 | the stage's own power-up unmeasured (bias and CMFB wake-up about 1.7 to 1.9 us by hand at slow_cold) | `powerup`: the whole stage from the all-zero state through a 1 us supply ramp with the clocks running; own row powerup (2 us): from the supply at 90% until a held sample is within 1 LSB of its final value and the output CM within 5 mV | CI run: 0.50 us (fast) to 1.10 us (slow) |
+| F1 | boost_n's input margin -3.1 mV at sf, 3.0 V, 85 C (DC gain 82.99 dB there), 67 mV at slow | PMOS source followers (40u x 0.5u, own n-wells at their sources, one P1s finger of 10 uA each from vbbn) and the pair (20u x 1u) in an n-well at its tail; the tail and the vbbn reference on a short-L unit finger (P1s, 8u x 0.5u; G1); `boost` prints the pair's, the tail's and the followers' margins at the operating point and at the ends of a +-1 V swing; rows booster_n_input_margin, booster_n_tail_margin (100 mV), booster_n_diff_gain, booster_p_diff_gain (30 dB), 10 samples at the four corners; `make headroom` rows | CI run: input 394.6 mV worst (slow sample 7), tail 324.9 mV worst (slow sample 2), booster gains 31.50 / 33.59 dB worst; boost_n draws 124 uA at tt. Recorded `make headroom`: input 263.4 mV worst (sf, 3.0 V, 85 C, -3.1 mV before), tail 343.2 mV worst (fs, 3.0 V, 85 C), DC gain 93.83 dB there (82.99 before) (docs/notes.md, "boost_n's level shift and its tail") |
+| F2 | both input-pair dummies tied to fn_n (55 fF on one fold node); the Lu-Wu loads and the two sink kinds not interdigitated although the netlist said so | layout/core.py: the pair's row ends on its common source (tail), dummies on tail and a dummy pair at the centre (common centroid kept); Lu-Wu loads in cross-quads; vbn and cmfb sinks interdigitated island by island; `netcheck` (layout/netcheck.py), a command bench of signoff/core.toml on the extracted netlist: rows core_pair_cap_match (5%) and core_shorted_devices (0); the slip re-created as the planted fault pair_dummies_on_fn_n (two entries, one a row) | CI run, signoff/core.toml: worst pair difference 1.884% (gcp), no shorted device on a signal net (30.0% on the drawn core of fe81d16); the planted slip reads 28.1% and 2 devices and fails both rows. Settling of the falling step at slow: the two steps now within 0.00008% of each other (slow, nominal: -0.007991% / +0.007908% in the model bench's transistor steps, CI run; 0.0012% apart before) |
+| F3 | booster speed judged without wiring: boost_p's local loop 1.29 to 1.43 times the main loop's crossing | the boosters' branch copies (benches/inc/boost_branches.sp) carry the drawn core's extracted wiring (fn, gcn, fp, gcp; the extraction of 8acd527); `loop` runs them beside the stage and prints each booster's crossing over the main loop's; rows booster_n_speed, booster_p_speed (1.5), booster_n_loop_pm, booster_p_loop_pm (60 deg); boost_p's loads at L = 4.7u, its pair 30u, its followers 12u; each booster drawn beside the cascodes it drives (gcn and gcp wiring 45 to 46 fF down to 35 to 37 fF) | CI run: boost_n 1.708 (slow) to 1.938, boost_p 1.788 (slow) to 1.960; PM 67.16 to 73.27 deg; D4's earlier claim corrected (row D4) |
+| F4 | DC gain 79.6 dB at +-1 V output at slow; the row read at zero output only; the gain bench read its figure wherever its transient ended (a bootstrap left uncharged by the first operating point) | fn about 0.1 V lower (boost_n's loads at W/L 0.58) with F1's level shift; the `gain` deck re-solves its seeded .op at -1 and +1 V output (row dc_gain_swing, 10 samples, four corners; `make headroom` row); every whole-stage bench starts in a first ph2 from the stage's hold state and reads its figures only when, after the warm-up, the top plates' common mode is within 10 mV of vcm_in's DC value and the output CM within 5 mV of vocm (meas/warm.py, benches/inc/warm_check.sp); vcm_in's divider four times stiffer; `make gain-curve` and docs/gain_swing.png | CI run: dc_gain_swing 86.30 dB worst (slow sample 2), 86.30 to 106.92 dB; warm-up check: top plates' CM 4.0 to 7.0 mV, no sentinel in any run. The failing draw (`signoff sim ... gain --corner slow_cold --seed 5`, sample 50006, top plates at 1.20 V, 96.90 dB) reads 0.993 V and 96.83 dB with the new start (docs/notes.md). `make gain-curve` (7d298e2, extracted core, no mismatch): 96.8 / 95.6 dB at 0 / +-1 V at tt, 95.1 / 90.4 dB at slow. Recorded `make headroom`: dc_gain_swing 86.17 dB worst (sf, 3.0 V, 85 C), 88.54 dB at fs, 3.0 V, 85 C. The plan's 50 mV for the N cascode at outn = 1.0 V is missed at sf and fs, 3.0 V, 85 C (21 and 34 mV, `make margins`; on `signoff/pending`) |
+| F5 | power 6.64 mW at tt; the row billed the bench's next-stage replica; the ibmon monitor drew 20 uA with no user | the replica on a supply of its own in every bench; ibmon tied to vss in the stage (the startup benches keep their copy); the vbcm replica at 1/5 scale (110 uA, from 330); vocm's divider at 4 x 100 kohm tried and not kept (powerup 99 at slow_cold) | CI run: 5.756 mW at tt (with boost_n's followers and vcm_in's stiffer divider, +30 uA); cm_settle 3.981 mV of its 5 mV. The plan's 5.5 mW budget is not met: on `signoff/pending` with three attempts (docs/notes.md, "Spending the power margin", "Where the power stands"); no [[goal]] until it is |
+| G1 | boost_n's level shift could leave its tail at 0 +- 0.1 V at slow_cold and fs, 3.0 V, -40 C (hand estimate) | shift only what sf, 85 C needs; a short-L tail finger (P1s) with vbbn on the same finger; both margins printed and held by rows | CI run: tail 324.9 mV worst (slow sample 2); the tail's worst cases are the hot ones at 3.0 V, not the cold ones (450 mV at slow_cold, docs/notes.md); `make headroom`: tail 343.2 mV worst (fs, 3.0 V, 85 C), 491.7 mV at fs, 3.0 V, -40 C |
+| G4 | 5 mW cannot close with the named levers | budget 5.5 mW, aim 5; levers: the replica's scale, the dividers, the drivers | CI run: 5.756 mW at tt; the replica at 1/5 taken; the dividers and drivers not changed (vocm's weaker divider failed powerup; vcm_in's had to become stiffer, F4); on `signoff/pending` |
+| G5 | CI would exceed its time | the settle bench restarted from a loose warm-up (a command bench, benches/settle_run.py, sharing meas/restart.py with the model bench); the +-1 V gain as more operating points in the gain deck; a run-minute ledger | CI run: 232.6 run-minutes summed (section "The CI run"), over the plan's 200; measured on the same machine on the same day, the benches of fe81d16 ran 4% (sh), 12% (gain, its new operating points) and 3% (model) faster than this design's, and settle's restart takes 30% off its runs: most of the growth against the previous ledger (192.3) is the machine, whose runs of the old benches took 16 to 44% longer than in that ledger. On `signoff/pending` |
 
 ## The CI run
+`.ci/run` on a clean clone of commit 7d298e2 with an empty HOME, 2026-12-26, 00:11:31 to
+00:44:57 UTC: 33.4 minutes of wall time on 8 cores, the machine otherwise idle; exit 0
+(286 tests passed first).
+- `signoff run signoff/core.toml`: SIGNOFF PASS. DRC clean, LVS match, pex (capacitance
+  only), core area 28909 um2 (77.2 x 374.7 um); rows core_dc_gain 95.11 dB (slow) to 97.81
+  dB, core_pair_cap_match 1.884% (gcp), core_shorted_devices 0; four planted faults caught:
+  cmfb_sink_drain_net (LVS), boost_n_ref_five_fingers (core_dc_gain 66.5 to 76.9 dB),
+  pair_dummies_on_fn_n and pair_dummies_on_fn_n_shorted (28.1%, 2 devices).
+- `signoff run signoff/spolt.toml`: SIGNOFF PASS; 32 of 32 items of spec pass (every locked
+  and project row met; the stretch rows printed); both planted circuit faults caught:
+  boost_n_loads_swapped (booster_n_latch: n_kick_ok 0 at the four corners) and
+  boost_n_ref_five_fingers (model_gain_error, section below).
+- The run before it, of 60b8496 (23:34 UTC), ended SIGNOFF FAIL: dc_gain and dc_gain_swing
+  printed their sentinel in mismatch sample 10 at every corner, the warm-up check having
+  found vcm_in still 12 to 14.5 mV off (docs/notes.md, "vcm_in still off after the warm-up
+  in one mismatch sample"); 7d298e2 makes vcm_in's divider stiffer. The one before that, of
+  2324d41, failed the planted layout faults' builds (docs/notes.md, "Two layout builds at
+  once took each other's files").
+
+Run-minute ledger of this run (each run folder's first to last file time, summed; wall
+time above):
+
+| Bench | runs | run-minutes | per run | the a907e3a run (per run) |
+|---|---|---|---|---|
+| settle | 20 | 53.2 | 2.66 | 59.7 (2.99) |
+| gain | 41 | 47.8 | 1.17 | 33.9 (0.83) |
+| offset | 30 | 30.8 | 1.03 | 22.6 (0.75) |
+| model | 9 | 28.0 | 3.11 | 21.0 (2.33) |
+| sfdr | 4 | 23.1 | 5.78 | 18.3 (4.58) |
+| powerup | 4 | 10.5 | 2.63 | 7.7 (1.93) |
+| sh | 4 | 9.2 | 2.30 | 6.9 (1.73) |
+| boost | 44 | 6.3 | 0.14 | 0.3 (4 runs) |
+| loop | 4 | 5.8 | 1.45 | 3.6 (0.90) |
+| noise | 4 | 4.1 | 1.03 | 3.2 (0.80) |
+| startup | 4 | 0.4 | 0.10 | 0.3 |
+| faults (spolt.toml) | 8 | 13.1 | | 14.2 |
+| signoff/core.toml | 8 | 0.2 | | 0.5 |
+| total | | 232.6 | | 192.3 |
+
+Over the plan's 200 run-minutes (on `signoff/pending`): at 2 cores this is about 116
+minutes of simulation against CI's 120. How much is the design and how much the machine:
+the same benches of fe81d16 (the design before this revision) and of 7d298e2 run side by
+side on this machine after the CI run, nominal tt, one core each: sh 125 s against 130 s,
+gain 58 s against 65 s (the +-1 V operating points), model 201 s against 207 s. The old
+design's runs took 16 to 44% longer here than in the a907e3a ledger (sh 2.08 against 1.73, gain 0.96 against 0.83
+minutes, model 3.35 against 2.33), so most of the growth is the machine; what this
+revision adds is about 4 to 12% a whole-stage run, the 40 extra boost runs (6 run-minutes)
+and the booster copies in `loop` (about 2), and what it saves is 30% of each settle run.
+
+The CI run of the previous revision:
 `.ci/run` on a clean clone of commit a907e3a with an empty HOME, 2026-12-25, 16:53:46 to
 17:20:53 UTC: 27.1 minutes of wall time on 8 cores, the machine otherwise idle; exit 0
 (231 tests passed first).
@@ -73,6 +130,28 @@ result. Every result names its run and its view. The kinds of run:
   to 18:23:47 UTC, 27.7 min, 232 tests, about 198 run-minutes).
 
 ## The model against the transistors (CI run)
+The `model` bench in the CI run of this revision (7d298e2), nominal at the four corners;
+extracted core with the other blocks' schematics for the transistor runs, the real-number
+model with the parameters fitted in the same run:
+
+| Corner | transistors' settling at 40 ns (worst step) | model's | agreement (row 0.005%) | static gain error (row 80 ppm) | TAU1 | SNDR of the model's 1024 points |
+|---|---|---|---|---|---|---|
+| tt | 0.000063% | 0.000121% | 0.000071% | 29.58 ppm | 2.70 ns | 73.85 dB |
+| slow | 0.007993% | 0.010267% | 0.002353% (47 uV) | 29.65 ppm | 3.94 ns | 73.49 dB |
+| fast | 0.000109% | 0.000014% | 0.000123% | 30.49 ppm | 2.08 ns | 74.49 dB |
+| slow_cold | 0.007196% | 0.006756% | 0.000440% | 28.94 ppm | 3.21 ns | 75.35 dB |
+
+With the input pair's dummies off fn_n (F2) the transistors' two steps at slow are within
+0.00008% of each other; the model now overestimates slow's error (47 uV against the plan's
+30 uV budget, on `signoff/pending`), and agrees at slow_cold within 9 uV (30.3 uV before).
+Planted fault boost_n_ref_five_fingers in this run: model_gain_error 191.6 (fast), 579.1
+(slow) and 336.4 ppm (slow_cold), and the sentinel 1e6 at tt, where the slowed stage's
+output CM was 5.43 mV from vocm at the end of the warm-up (the warm-up check, F4); in
+signoff/core.toml core_dc_gain 66.5 to 76.9 dB.
+
+What follows is the same section for the CI run of a907e3a, the design before this
+revision, kept for the comparison.
+
 The `model` bench (docs/benches.md) ran at the four corners and, for the SNDR stretch row,
 at tt with 5 mismatch samples; the view is the extracted core with the other blocks'
 schematics for its transistor runs, and the real-number model (model/spolt.sv, Icarus) with
@@ -145,58 +224,52 @@ but for the last two, which name their own.
 
 ### `make headroom` (D7, D8)
 `make headroom` ran `signoff sim benches/extra/headroom.toml boost startup gain loop
---corner CASE -j 2 --samples 0 --out build/headroom/CASE` for each of 10 cases and wrote
-build/headroom/summary.md; 13:43 to 13:54 UTC, 11.2 min wall, exit 0 (110 row values, 3
-missed, no run that could not be made). View: the extracted core (the same `make extract`
-netlist as the CI run) with the other leaves' schematics; `boost` uses the boosters'
-schematics. The cases are corners of that configuration, not of the locked file: sf and fs
-(slow NMOS / fast PMOS and the reverse) at 3.0 and 3.6 V and at -40 and 85 C with the
-passives typical; ss at 3.6 V, 85 C with resistors and capacitors bcs; ff at 3.0 V, -40 C
-with resistors and capacitors wcs. Its rows take the locked rows' limits (dc_gain 84 dB,
-phase margins 55 and 45 deg, start-up 2 us, booster CM gains 0 dB) and the plan's budgets
-that `boost` prints (input V_DS - V_DSsat at least 100 mV; kick-and-release returns,
-`n/p_kick_ok` = 1), plus the gain bench's own 10 mV operating-point check.
+--corner CASE -j 2 --samples 0 --out build/headroom/CASE` for each of 10 cases on commit
+7d298e2 (the design of the CI run) and wrote build/headroom/summary.md; 2026-12-26, 00:51 to
+01:06 UTC, 14.6 min wall, exit 0 (150 row values, 1 missed, no run that could not be made).
+View: the extracted core (`make extract`) with the other leaves' schematics; `boost` and
+the booster copies of `loop` use the boosters' schematics with the extracted wiring. The
+cases are corners of that configuration, not of the locked file: sf and fs (slow NMOS /
+fast PMOS and the reverse) at 3.0 and 3.6 V and at -40 and 85 C with the passives typical;
+ss at 3.6 V, 85 C with resistors and capacitors bcs; ff at 3.0 V, -40 C with resistors and
+capacitors wcs. Its rows take the locked rows' limits (dc_gain 84 dB, phase margins 55 and
+45 deg, start-up 2 us, booster CM gains 0 dB), the project's rows (dc_gain_swing 84 dB,
+booster speed 1.5) and the plan's budgets that `boost` prints (booster input and tail
+V_DS - V_DSsat at least 100 mV; no latch), plus the gain bench's own 10 mV operating-point
+check.
 
-| Case | N / P input margin (mV) | N / P diff gain (dB) | N / P CM gain (dB) | startup_us (ibmon uA) | dc_gain_db (op_diff mV) | pm / cm_pm (deg) |
+| Case | boost_n input / tail margin (mV) | boost_p input margin (mV) | startup_us | dc_gain_db / at +-1 V | booster speed n / p | pm / cm_pm (deg) |
 |---|---|---|---|---|---|---|
-| sf 3.0 V -40 C | 203.4 / 775.5 | 33.1 / 33.6 | -20.8 / -28.1 | 0.623 (17.5) | 98.39 (0.011) | 91.7 / 84.5 |
-| sf 3.0 V 85 C | **-3.1** / 584.6 | 18.2 / 33.2 | -16.9 / -15.0 | 0.460 (23.5) | **82.99** (0.034) | 92.6 / 82.8 |
-| sf 3.6 V -40 C | 350.5 / 934.5 | 34.0 / 33.6 | -21.1 / -32.2 | 0.296 (17.7) | 99.71 (0.014) | 91.3 / 85.2 |
-| sf 3.6 V 85 C | 149.8 / 745.1 | 30.5 / 33.6 | -20.3 / -29.5 | 0.273 (23.6) | 95.72 (0.030) | 92.6 / 84.5 |
-| fs 3.0 V -40 C | 332.6 / 616.0 | 33.7 / 33.3 | -21.1 / -29.3 | 0.510 (17.0) | 98.80 (0.012) | 91.4 / 84.8 |
-| fs 3.0 V 85 C | 131.3 / 420.1 | 29.6 / 32.6 | -20.1 / -21.0 | 0.407 (22.8) | 92.81 (0.015) | 92.6 / 83.2 |
-| fs 3.6 V -40 C | 484.3 / 769.2 | 33.8 / 33.5 | -21.4 / -32.2 | 0.277 (17.2) | 99.44 (0.015) | 91.1 / 85.3 |
-| fs 3.6 V 85 C | 289.4 / 580.0 | 33.3 / 33.2 | -21.0 / -30.4 | 0.233 (23.0) | 98.25 (0.015) | 92.3 / 84.7 |
-| ss 3.6 V 85 C, R C bcs | 133.3 / 613.9 | 28.9 / 33.3 | -19.8 / -25.4 | **99** (28.4) | 93.73 (0.034) | 92.4 / 83.6 |
-| ff 3.0 V -40 C, R C wcs | 318.9 / 706.3 | 33.9 / 33.4 | -21.3 / -30.9 | 0.437 (14.5) | 99.17 (0.020) | 91.4 / 85.0 |
+| sf 3.0 V -40 C | 519.2 / 603.0 | 710.6 | 0.624 | 97.34 / 96.33 | 1.856 / 1.839 | 92.0 / 84.7 |
+| sf 3.0 V 85 C | 263.4 / 437.7 | 475.3 | 0.462 | 93.83 / 86.17 | 1.628 / 1.677 | 93.2 / 83.1 |
+| sf 3.6 V -40 C | 528.1 / 1179.7 | 869.3 | 0.296 | 97.91 / 94.61 | 1.910 / 1.923 | 91.7 / 85.9 |
+| sf 3.6 V 85 C | 278.9 / 1008.8 | 648.3 | 0.273 | 95.18 / 93.76 | 1.683 / 1.789 | 93.0 / 84.7 |
+| fs 3.0 V -40 C | 712.4 / 491.7 | 552.3 | 0.511 | 97.04 / 96.07 | 1.825 / 1.951 | 91.7 / 85.0 |
+| fs 3.0 V 85 C | 459.8 / 343.2 | 315.9 | 0.407 | 95.02 / 88.54 | 1.612 / 1.785 | 93.0 / 83.4 |
+| fs 3.6 V -40 C | 721.5 / 1068.3 | 705.1 | 0.277 | 97.58 / 94.22 | 1.878 / 2.037 | 91.4 / 86.0 |
+| fs 3.6 V 85 C | 474.0 / 913.3 | 485.0 | 0.233 | 96.25 / 94.86 | 1.668 / 1.896 | 92.7 / 84.8 |
+| ss 3.6 V 85 C, R C bcs | 415.4 / 679.8 | 506.9 | **99** | 95.58 / 93.40 | 1.577 / 1.734 | 92.9 / 83.8 |
+| ff 3.0 V -40 C, R C wcs | 570.6 / 744.3 | 646.7 | 0.437 | 97.42 / 96.51 | 1.943 / 2.002 | 91.7 / 85.7 |
 
-n_kick_ok = p_kick_ok = 1 in every case. The start-up leg is 0.12 to 0.40 uA at the end in
-every case. Missed (bold), both on `signoff/pending`:
-- **sf, 3.0 V, 85 C: boost_n input margin -3.1 mV against 100 mV, and the whole
-  amplifier's DC gain 82.99 dB against the 84 dB of the dc_gain row.** The fold node sits
-  at 0.850 V (n_fn_v) and the booster's gain falls to 18.2 dB. V_SD of boost_n's PMOS inputs
-  is V_SG(input) - V_GS(N cascode), so slow NMOS, fast PMOS, a hot die and the low supply
-  (less body effect on the inputs) take it to zero; the same case at 3.6 V keeps 149.8 mV.
-  Cause and three attempts: docs/notes.md ("boost_n's inputs lose their margin"). The locked
-  slow corner reads 67 mV in the CI run (D1).
-- **ss, 3.6 V, 85 C, passives bcs: startup_us is the sentinel 99.** The cell starts (the
-  forced zero-current run and the 1 us ramp, leg 0.27 uA), but its final ibmon is 28.4 uA,
-  42% over the 20 uA design value, and the bench prints 99 outside 20 uA +-30% (D11). The
-  constant-gm reference goes as 1/(mu R^2): rppd at bcs (-10%) alone gives +23%, and the hot
-  mobility the rest; the sf and fs cases at 85 C read 22.8 to 23.6 uA, the cold ones 14.5 to
-  17.7 uA. The extra current shows in the boosters' supplies: 142 / 143 uA there
-  (n_supply_ua, p_supply_ua; 114 to 120 uA in the other 85 C cases) against the plan's at
-  most 100 uA each. Not fixed (a resistor-trimmed or PTAT-compensated reference is outside
-  this work's circuits); listed.
+Every gain run's operating point is within 0.048 mV of its transient; no latch in any
+case. The one miss (bold), on `signoff/pending`: **ss, 3.6 V, 85 C, passives bcs:
+startup_us is the sentinel 99**: the cell starts, but its current ends 42% over the 20 uA
+design value, outside D11's +-30% (28.4 uA in the previous run of this target; the
+constant-gm reference's 1/(mu R^2) with rppd at -10% and a hot die). Two attempts and the
+analysis that puts it out of reach of a constant-gm reference: docs/notes.md, "The bias
+current at ss, 3.6 V, 85 C with passives bcs". The previous run of this target (commit
+9985cea's circuits, 2026-12-25) had boost_n's input margin at -3.1 mV and the DC gain at
+82.99 dB at sf, 3.0 V, 85 C (design review F1), both met now.
 
-Fold headroom (D8's budget: fn at least V_DSsat(sink) + 0.15 V, fp at most vdd -
-V_DSsat(source) - 0.15 V). The four benches above do not print the core's own device
-margins. A dev copy of `gain` (not committed) printed them on the circuits before the core's
-resizing (commit 9c3e166), 11:08 to 11:20 UTC in the same 10 cases: least sink margin
-192.6 mV and least PMOS source margin 160.6 mV, both at ff 3.0 V -40 C with passives wcs;
-every ota_fc device 150 mV or more from V_DSsat at zero output. Not re-run on the resized,
-drawn core (the product benches cannot name the devices of an extracted core); the fold
-node itself (n_fn_v of `boost`, a branch copy) is at 0.562 to 0.949 V in the ten cases.
+The core's own device margins (`make margins`, D8): V_DS - V_DSsat of every MOS of
+spolt_core at 0 and +-1 V differential output, at the four corners and these ten cases, on
+7d298e2 (the schematic core, whose DC operating point the capacitance-only extraction
+shares), 2026-12-26, 20 s (build/margins/devices.md). Least OTA margin over 0 and +-1 V
+output: 151.7 (slow_cold) to 190.7 mV (tt) at tt, fast and slow_cold; at +-1 V output the N cascode (xmncn) 82.0 mV at slow and
+21.0 mV at sf, 3.0 V, 85 C, the P cascode (xmpcp) 33.6 mV at fs, 3.0 V, 85 C, against the
+plan's 50 mV (on `signoff/pending`); every other case 157.6 mV or more. Boosters: 112.5 mV
+or more in every case (boost_p's tail at sf, 3.0 V, 85 C; 12.4 mV there before its followers
+were widened, docs/notes.md).
 
 Not run at these cases: mismatch samples, and the sh, settle, sfdr, noise, offset and
 powerup benches.
