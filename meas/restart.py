@@ -51,6 +51,20 @@ def vcm_in_op(d):
     return f["vcm_in_op"]
 
 
+# The bench around the stage in a deck that a `command` bench writes (its sources vph1, vph2,
+# vinp, vinn, vrstp, vrstn come from the stimulus): supply, the next-stage replica's own
+# supply (vdd carries the stage alone), 100 ohm phase drivers, 1 kohm sources, the stage
+# and the next-stage replica on each output.
+BENCH = [
+    "vdd vdd 0 {vdd}",
+    "vddn vddn 0 {vdd}",
+    "rph1 ph1s ph1 100", "rph2 ph2s ph2 100", "rsp ip inp 1k", "rsn in inn 1k",
+    "x1 vdd 0 inp inn outp outn ph1 ph2 spolt",
+    "xnsp vddn 0 outp ph1 ph2 vrstp capp_t capp_b gs5p nextstage",
+    "xnsn vddn 0 outn ph1 ph2 vrstn capn_t capn_b gs5n nextstage",
+]
+
+
 def stage_lines(root):
     """The stage's wiring and the next-stage replica for a deck that a `command` bench writes:
     cir/spolt.sp without its leaf includes (the leaves come from $SIGNOFF_NETLIST), the

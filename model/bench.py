@@ -15,7 +15,8 @@ Transistor runs (ngspice, one thread; model/timeline.py makes their clock and in
     falls; it ends 90 ns into one more period (a still instant: timeline.quiet), and saves
     every node's voltage there. It starts, as every whole-stage bench does, in a first ph2
     with the stage in its hold state (meas/restart.py START_NET), and the warm-up check
-    (meas/warm.py: warm_xp_mv, warm_cm_mv at the end of the last warm-up hold) must find the
+    (meas/warm.py: warm_xp_mv, the top plates' common mode at the end of the last warm-up
+    ph1, and warm_cm_mv, the output CM at the end of the last warm-up hold) must find the
     normal state, or the rows' figures are sentinels (static_gain_err_ppm 1e6,
     settle_agreement_pct 100) and nothing is fitted. A 0..1 V ramp across a copy of the sampler's Cs (its w and
     l read from the netlist) gives Cs at the corner, for kT/C.
@@ -130,24 +131,18 @@ def cs_size(netlist):
 
 
 def stim_lines(per, t0):
-    """The bench's sources from the period list, cut at t0 (0: from the start)."""
+    """The bench's sources from the period list, cut at t0 (0: from the start), and the bench
+    around the stage (meas/restart.py BENCH)."""
     w = tl.waveforms(per)
     c = (lambda p: tl.cut(p, t0)) if t0 > 0 else (lambda p: p)
     return [
-        "vdd vdd 0 {vdd}",
-        # the next-stage replica on a supply of its own, as in the benches
-        "vddn vddn 0 {vdd}",
         f"vph1 ph1s 0 pwl({tl.pwl(c(w['ph1']), 'vdd')})",
         f"vph2 ph2s 0 pwl({tl.pwl(c(w['ph2']), 'vdd')})",
         f"vinp ip 0 pwl({tl.pwl(c(w['vin']), '0.5', 'vdd/2')})",
         f"vinn in 0 pwl({tl.pwl(c(w['vin']), '-0.5', 'vdd/2')})",
         f"vrstp vrstp 0 pwl({tl.pwl(c(w['vrst']), '0.5', 'vdd/2')})",
         f"vrstn vrstn 0 pwl({tl.pwl(c(w['vrst']), '-0.5', 'vdd/2')})",
-        "rph1 ph1s ph1 100", "rph2 ph2s ph2 100", "rsp ip inp 1k", "rsn in inn 1k",
-        "x1 vdd 0 inp inn outp outn ph1 ph2 spolt",
-        "xnsp vddn 0 outp ph1 ph2 vrstp capp_t capp_b gs5p nextstage",
-        "xnsn vddn 0 outn ph1 ph2 vrstn capn_t capn_b gs5n nextstage",
-    ]
+    ] + restart.BENCH
 
 
 def write_run1(d, per, idx, header, netlist):
