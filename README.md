@@ -33,7 +33,7 @@ benches).
 ## Results
 From `.ci/run` on a clean clone of commit 7d298e2 (2026-12-26, 00:11:31 to 00:44:57 UTC, an
 otherwise idle machine, 8 cores; exit 0), copied from its
-`build/signoff/spolt/spec/table.md`. Both configurations signed off: `signoff run
+`build/signoff/spolt/spec/table.md`; a clean-clone run of 3c95172 (01:10:03 to 01:41:31 UTC, exit 0) gave the same table row for row. Both configurations signed off: `signoff run
 signoff/spolt.toml` and `signoff run signoff/core.toml` each ended SIGNOFF PASS. View: the
 core (`spolt_core`) is the drawn one, Magic's capacitance-only extraction with its fingers
 joined (`make extract`); the other leaves (bias_casc, sampler, cmfb_sc) are schematics,
@@ -49,7 +49,7 @@ four planted faults caught. The planted circuit faults of spolt.toml are caught 
 (boost_n_loads_swapped by booster_n_latch; boost_n_ref_five_fingers by model_gain_error,
 and in core.toml by core_dc_gain). What is not met stands in `signoff/pending` as the
 project's own rows, none of them a locked row: the plan's 5.5 mW power budget (5.756 mW);
-the plan's 200 run-minutes for CI (232.6); the model's agreement at slow, 47 uV against the
+the plan's 200 run-minutes for CI (218.7 and 232.6 in two runs); the model's agreement at slow, 47 uV against the
 plan's 30 uV budget (the row's 100 uV is met); the N cascode's 50 mV out of triode at
 +-1 V output at sf and fs, 3.0 V, 85 C (21 and 34 mV; the DC gain holds 84 dB there); and
 the bias current at ss, 3.6 V, 85 C with passives bcs (28.4 uA against 20 uA +-30%: two

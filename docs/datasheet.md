@@ -208,7 +208,8 @@ What stands in `signoff/pending` (none of it is a row of the locked specificatio
 locked row is met in the CI run):
 - Power: 5.756 mW at tt against the plan's budget of 5.5 mW (aim 5 mW); three attempts in
   docs/notes.md.
-- CI time: 232.6 run-minutes summed against the plan's 200 (docs/review.md, "The CI run").
+- CI time: 218.7 and 232.6 run-minutes summed in two clean-clone runs against the plan's 200
+  (docs/review.md, "The CI run").
 - The model's agreement with the transistors at slow is 47 uV (0.002353% of the step),
   within the row's 100 uV but over the plan's 30 uV error budget.
 - At +-1 V differential output at sf and fs, 3.0 V, 85 C (corners outside the locked ones)

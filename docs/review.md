@@ -49,12 +49,15 @@ result. Every result names its run and its view. The kinds of run:
 | F5 | power 6.64 mW at tt; the row billed the bench's next-stage replica; the ibmon monitor drew 20 uA with no user | the replica on a supply of its own in every bench; ibmon tied to vss in the stage (the startup benches keep their copy); the vbcm replica at 1/5 scale (110 uA, from 330); vocm's divider at 4 x 100 kohm tried and not kept (powerup 99 at slow_cold) | CI run: 5.756 mW at tt (with boost_n's followers and vcm_in's stiffer divider, +30 uA); cm_settle 3.981 mV of its 5 mV. The plan's 5.5 mW budget is not met: on `signoff/pending` with three attempts (docs/notes.md, "Spending the power margin", "Where the power stands"); no [[goal]] until it is |
 | G1 | boost_n's level shift could leave its tail at 0 +- 0.1 V at slow_cold and fs, 3.0 V, -40 C (hand estimate) | shift only what sf, 85 C needs; a short-L tail finger (P1s) with vbbn on the same finger; both margins printed and held by rows | CI run: tail 324.9 mV worst (slow sample 2); the tail's worst cases are the hot ones at 3.0 V, not the cold ones (450 mV at slow_cold, docs/notes.md); `make headroom`: tail 343.2 mV worst (fs, 3.0 V, 85 C), 491.7 mV at fs, 3.0 V, -40 C |
 | G4 | 5 mW cannot close with the named levers | budget 5.5 mW, aim 5; levers: the replica's scale, the dividers, the drivers | CI run: 5.756 mW at tt; the replica at 1/5 taken; the dividers and drivers not changed (vocm's weaker divider failed powerup; vcm_in's had to become stiffer, F4); on `signoff/pending` |
-| G5 | CI would exceed its time | the settle bench restarted from a loose warm-up (a command bench, benches/settle_run.py, sharing meas/restart.py with the model bench); the +-1 V gain as more operating points in the gain deck; a run-minute ledger | CI run: 232.6 run-minutes summed (section "The CI run"), over the plan's 200; measured on the same machine on the same day, the benches of fe81d16 ran 4% (sh), 12% (gain, its new operating points) and 3% (model) faster than this design's, and settle's restart takes 30% off its runs: most of the growth against the previous ledger (192.3) is the machine, whose runs of the old benches took 16 to 44% longer than in that ledger. On `signoff/pending` |
+| G5 | CI would exceed its time | the settle bench restarted from a loose warm-up (a command bench, benches/settle_run.py, sharing meas/restart.py with the model bench); the +-1 V gain as more operating points in the gain deck; a run-minute ledger | CI runs: 218.7 (3c95172) and 232.6 (7d298e2) run-minutes summed (section "The CI run"), over the plan's 200; measured on the same machine on the same day, the benches of fe81d16 ran 4% (sh), 12% (gain, its new operating points) and 3% (model) faster than this design's, and settle's restart takes 30% off its runs: most of the growth against the previous ledger (192.3) is the machine, whose runs of the old benches took 16 to 44% longer than in that ledger. On `signoff/pending` |
 
 ## The CI run
-`.ci/run` on a clean clone of commit 7d298e2 with an empty HOME, 2026-12-26, 00:11:31 to
-00:44:57 UTC: 33.4 minutes of wall time on 8 cores, the machine otherwise idle; exit 0
-(286 tests passed first).
+`.ci/run` on a clean clone of commit 3c95172 with an empty HOME, 2026-12-26, 01:10:03 to
+01:41:31 UTC: 31.5 minutes of wall time on 8 cores, the machine otherwise idle; exit 0
+(286 tests passed first). Its table is the same, row for row, as that of the clean-clone
+run of 7d298e2 (00:11:31 to 00:44:57 UTC, 33.4 min, exit 0), whose figures README, the
+datasheet and this table quote: 3c95172 only writes the bench around the stage once for the
+settle and model command benches (the decks the same but a comment and the order of lines).
 - `signoff run signoff/core.toml`: SIGNOFF PASS. DRC clean, LVS match, pex (capacitance
   only), core area 28909 um2 (77.2 x 374.7 um); rows core_dc_gain 95.11 dB (slow) to 97.81
   dB, core_pair_cap_match 1.884% (gcp), core_shorted_devices 0; four planted faults caught:
@@ -71,28 +74,37 @@ result. Every result names its run and its view. The kinds of run:
   2324d41, failed the planted layout faults' builds (docs/notes.md, "Two layout builds at
   once took each other's files").
 
-Run-minute ledger of this run (each run folder's first to last file time, summed; wall
-time above):
+Waveforms read in the run of 3c95172: `settle` at slow sample 5 (the settling row's worst):
+outputs within 0.85 to 2.22 V after the warm-up; each 2 Vppd step approaches its final value
+from one side (-23.8 mV at 20 ns, -1.9 mV at 30 ns, within 1.4 uV from 60 ns on, the falling
+step the mirror of it), the output CM dipping by 0.28 V 1 ns into each hold (the replica's
+charge sharing, D3) and within 0.8 mV of vocm at 40 ns. The gain runs' warm-up checks (top
+plates' CM 4.0 to 7.0 mV, output CM within 2.8 mV) were read in the run of 7d298e2, and
+vcm_in's decay over the warm-up in a dev copy of its failing deck (docs/notes.md).
 
-| Bench | runs | run-minutes | per run | the a907e3a run (per run) |
-|---|---|---|---|---|
-| settle | 20 | 53.2 | 2.66 | 59.7 (2.99) |
-| gain | 41 | 47.8 | 1.17 | 33.9 (0.83) |
-| offset | 30 | 30.8 | 1.03 | 22.6 (0.75) |
-| model | 9 | 28.0 | 3.11 | 21.0 (2.33) |
-| sfdr | 4 | 23.1 | 5.78 | 18.3 (4.58) |
-| powerup | 4 | 10.5 | 2.63 | 7.7 (1.93) |
-| sh | 4 | 9.2 | 2.30 | 6.9 (1.73) |
-| boost | 44 | 6.3 | 0.14 | 0.3 (4 runs) |
-| loop | 4 | 5.8 | 1.45 | 3.6 (0.90) |
-| noise | 4 | 4.1 | 1.03 | 3.2 (0.80) |
-| startup | 4 | 0.4 | 0.10 | 0.3 |
-| faults (spolt.toml) | 8 | 13.1 | | 14.2 |
-| signoff/core.toml | 8 | 0.2 | | 0.5 |
-| total | | 232.6 | | 192.3 |
+Run-minute ledger of the run of 3c95172 (each run folder's first to last file time,
+summed; wall time above), against the run of 7d298e2 and the CI run of the previous
+revision:
 
-Over the plan's 200 run-minutes (on `signoff/pending`): at 2 cores this is about 116
-minutes of simulation against CI's 120. How much is the design and how much the machine:
+| Bench | runs | run-minutes | per run | 7d298e2 | the a907e3a run (per run) |
+|---|---|---|---|---|---|
+| settle | 20 | 49.3 | 2.47 | 53.2 | 59.7 (2.99) |
+| gain | 41 | 43.7 | 1.07 | 47.8 | 33.9 (0.83) |
+| offset | 30 | 29.9 | 1.00 | 30.8 | 22.6 (0.75) |
+| model | 9 | 26.9 | 2.99 | 28.0 | 21.0 (2.33) |
+| sfdr | 4 | 21.9 | 5.48 | 23.1 | 18.3 (4.58) |
+| powerup | 4 | 9.8 | 2.45 | 10.5 | 7.7 (1.93) |
+| sh | 4 | 8.6 | 2.15 | 9.2 | 6.9 (1.73) |
+| boost | 44 | 6.1 | 0.14 | 6.3 | 0.3 (4 runs) |
+| loop | 4 | 5.5 | 1.38 | 5.8 | 3.6 (0.90) |
+| noise | 4 | 3.9 | 0.98 | 4.1 | 3.2 (0.80) |
+| startup | 4 | 0.4 | 0.10 | 0.4 | 0.3 |
+| faults (spolt.toml) | 8 | 12.4 | | 13.1 | 14.2 |
+| signoff/core.toml | 8 | 0.2 | | 0.2 | 0.5 |
+| total | | 218.7 | | 232.6 | 192.3 |
+
+Over the plan's 200 run-minutes (on `signoff/pending`): at 2 cores this is about 109 to 116
+minutes of simulation against CI's 120 (the two runs of the same design differ by 6%). How much is the design and how much the machine:
 the same benches of fe81d16 (the design before this revision) and of 7d298e2 run side by
 side on this machine after the CI run, nominal tt, one core each: sh 125 s against 130 s,
 gain 58 s against 65 s (the +-1 V operating points), model 201 s against 207 s. The old
