@@ -105,8 +105,8 @@ vpbn spbn 0 dc 0 ac 1
 xpcp vdd 0 fpcp gpcp vo vbp pbranch cfp=c_fpp cgp=c_gcpp
 xpcn vdd 0 fpcn gpcn vo vbp pbranch cfp=c_fpn cgp=c_gcpn
 xbpc vdd 0 ipcp ipcn gpcn gpcp vbbp boost_p
-* the skew: 3% of the cross device (5.05u/5.4u) in parallel with it at out_p (= gpcp);
-* W/L = 0.03 * 5.05/5.4 = 0.02806 -> 0.3u / 10.7u
+* the skew: 3% of the cross device (4.4u/4.7u, cir/boost_p.sp) in parallel with it at
+* out_p (= gpcp); W/L = 0.03 * 4.4/4.7 = 0.02809 -> 0.3u / 10.7u (0.02804)
 xkp gpcp gpcn vdd vdd sg13_hv_pmos w=0.3u l=10.7u
 rpcp fpcp ipcp 1G
 rpcn fpcn ipcn 1G

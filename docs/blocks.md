@@ -63,7 +63,7 @@ stands"; the stage's whole supply current is the `sh` bench's power_mw over vdd)
 ## CMFB
 `cmfb` drives the gates of the CMFB part of the NMOS sinks. A rise of `cmfb` pulls both
 outputs down. `cmfb_sc` has sense caps Cc = 0.2 pF from each output to `cmfb` and refresh
-caps Cr (at least 0.35 Cc; 0.5 pF a side as built) charged to (vocm - vbcm) in ph1 and put
+caps Cr (at least 0.35 Cc; 0.35 pF a side as built, 1.75 Cc: cir/cmfb_sc.sp) charged to (vocm - vbcm) in ph1 and put
 across the outputs and `cmfb` in ph2. In steady state `cmfb` - vbcm = out_cm - vocm
 exactly, so the output CM is off vocm by the difference between the `cmfb` voltage that
 balances the core's currents and vbcm; vbcm comes from the replica above, so that this
