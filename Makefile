@@ -5,7 +5,8 @@
 #   make layout  draw the core, build/layout/spolt_core.gds (layout/core.py, the kit's PCells)
 #   make layout-png  its picture, docs/layout_core.png
 #   make extract  Magic's extraction of the core (signoff extract), its fingers joined into
-#                multi-finger devices: build/extracted/spolt_core.merged.spice
+#                multi-finger devices, and the junctions of its signal-net n-wells added
+#                (layout/wells.py): build/extracted/spolt_core.merged.spice
 # Recorded runs outside CI (docs/review.md, "Recorded runs: headroom and long start-up"):
 #   make headroom       boost, startup, gain, loop at the corners the locked ones do not
 #                       reach (benches/extra/headroom.toml): build/headroom/summary.md
@@ -110,7 +111,10 @@ layout-png: layout
 
 # The benches simulate the drawn core: Magic's extraction (signoff extract, the netlist that
 # signoff matches against the schematic) with each device's parallel fingers joined
-# (layout/merge_fingers.py); signoff/spolt.toml names the result as the core's extraction.
+# (layout/merge_fingers.py), and each n-well tied to a signal net given its junction to the
+# substrate, which Magic's IHP rules do not extract (layout/wells.py, from the drawn GDS at
+# the kit's coefficients); signoff/spolt.toml names the result as the core's extraction.
 extract: layout
 	signoff extract signoff/core.toml spolt_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/spolt_core.spice build/extracted/spolt_core.merged.spice
+	$(PYTHON) layout/wells.py $(GDS) build/extracted/spolt_core.merged.spice

@@ -8,6 +8,11 @@
 #   Metal3  vertical columns beside the blocks (one a net), where the ports are labelled.
 # Each block sits in a tap ring (substrate ties to vss around NMOS, well ties around PMOS);
 # the input pair has its own n-well at tail and a substrate guard ring around that well.
+# An n-well on vdd spans the core's width; an n-well on a signal net (the input pair's at
+# tail, boost_n's pair at its tail, boost_n's two followers at their sources) is drawn tight
+# to its own ring, since its junction to the substrate loads that net (layout/wells.py adds
+# it to the extracted netlist; Magic's IHP rules hold no well capacitance). Each n-well
+# carries its net's name (as in the extracted netlist) on the TEXT layer, for wells.py.
 # The p half of the circuit is wired to the left columns and the n half to the right ones,
 # mirrored about x = 0; nets common to both halves have a column on each side.
 import os
@@ -64,6 +69,12 @@ DEV = {
 
 # Ports of spolt_core, in the order of its .subckt line (cir/core.sp).
 PORTS = 'vdd vss inp inn outp outn cmfb vbtail vbtc vbn vbp vbbn vbbp'.split()
+
+# The name of each n-well's net in the extracted netlist (the schematic's flat names,
+# cir/core.sp: x1/n becomes x1_n), written on the TEXT layer inside the well.
+WELL_NET = {'vdd': 'vdd', 'tail': 'xota_tail', 'bn_tl': 'xbn_tl', 'bn_lsp': 'xbn_lsp',
+            'bn_lsn': 'xbn_lsn'}
+SUPPLIES = ('vdd', 'vss')
 
 # Columns: (left, right) pairs of the two halves, mirrored; then the nets of both halves.
 # A net that neither list names gets columns by its name (NAMEp left and NAMEn right, as
@@ -225,9 +236,12 @@ BLOCKS = [
     ('boost_n_pair', ('n', 'bn_tl'), [
         [['bn_m1'] * nf('bn_m1') + ['bn_m2'] * nf('bn_m2')],
     ]),
-    # the level-shift followers, each in its n-well at its source
-    ('boost_n_fp', ('n', 'bn_lsp'), [[['bn_fp'] * nf('bn_fp')]]),
-    ('boost_n_fn', ('n', 'bn_lsn'), [[['bn_fn'] * nf('bn_fn')]]),
+    # the level-shift followers, each in its n-well at its source, side by side: the p
+    # half's left of the centre and the n half's right, mirrored, so that lsp and lsn
+    # run equal wiring to their columns (one above the other, lsn's column ran one block
+    # further: 6% more capacitance)
+    ('boost_n_f', 'twin', [('boost_n_fp', ('n', 'bn_lsp'), [[['bn_fp'] * nf('bn_fp')]]),
+                           ('boost_n_fn', ('n', 'bn_lsn'), [[['bn_fn'] * nf('bn_fn')]])]),
     ('n_cascodes', ('p', 'vss'), cross_quad('bn_mdp', 'bn_mxp', 'bn_mdn', 'bn_mxn') + [
         pairs('mncp', 'mncn'),
     ]),
@@ -254,8 +268,10 @@ TRACK_W = 0.2        # Metal2
 COL_W, COL_PITCH = 0.3, 0.8    # Metal3 columns
 CHANNEL_GAP = 1.0    # ring to the first column
 
-L_ACTIV, L_POLY, L_CONT, L_M1, L_V1, L_M2, L_V2, L_M3, L_M3PIN, L_NWELL, L_TGO = (
-    (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (30, 2), (31, 0), (44, 0))
+L_ACTIV, L_POLY, L_CONT, L_M1, L_V1, L_M2, L_V2, L_M3, L_M3PIN, L_NWELL, L_TGO, L_TEXT = (
+    (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (30, 2), (31, 0), (44, 0),
+    (63, 0))
+WELL_ENCL = 0.24     # the ntap1 PCells' own n-well enclosure
 
 
 def snap(x):
@@ -279,8 +295,8 @@ class Drawing:
         library()
         self.top = self.ly.create_cell('spolt_core')
         self.layer = {k: self.ly.layer(*k) for k in (L_ACTIV, L_POLY, L_CONT, L_M1, L_V1, L_M2,
-                                                      L_V2, L_M3, L_M3PIN, L_NWELL, L_TGO)}
-        self.tracks = []     # (net, y, x0, x1)  Metal2
+                                                      L_V2, L_M3, L_M3PIN, L_NWELL, L_TGO, L_TEXT)}
+        self.tracks = []     # (net, y, x0, x1, side)  Metal2; side 'p' or 'n': to that column only
         self.stubs = {}      # net -> list of (x, y) points that its Metal2 must reach
         self.hits = []       # (net, y): a Metal2 track at y that its column must meet
 
@@ -338,8 +354,20 @@ def strip_nets(fingers):
     raise SystemExit('island %s: neighbouring fingers share no net' % fingers)
 
 
-def draw_row(dr, row, y0, x_center):
-    """Place one row with its active bottoms at y0, centred on x_center; return its top."""
+def row_width(dr, row):
+    """The width of a row's actives, islands and gaps (draw_row's)."""
+    x = 0.0
+    for isl in row:
+        (wf, l), = {(DEV[f][1], DEV[f][2]) for f in isl if f != 'dum'}
+        name = 'pmosHV' if DEV[isl[0]][0] == 'p' else 'nmosHV'
+        cell = dr.pcell(name, {'w': '%.3fu' % (wf * len(isl)), 'l': '%.3fu' % l, 'ng': len(isl)})
+        x += max(dr.shapes_of(cell, L_ACTIV), key=lambda b: b.area()).width() + ISLAND_GAP
+    return x - ISLAND_GAP
+
+
+def draw_row(dr, row, y0, x_center, side=None):
+    """Place one row with its active bottoms at y0, centred on x_center; return its top.
+    side ('p' or 'n'): the row's tracks go to that side's columns only."""
     y0 = snap(y0)
     kinds = {DEV[f][0] for isl in row for f in isl if f != 'dum'}
     assert len(kinds) == 1, 'a row holds one device type: %s' % row
@@ -431,7 +459,7 @@ def draw_row(dr, row, y0, x_center):
                 dr.square(L_V1, cx, cy, VIA)
             dr.box(L_M1, min(cxs) - CONT / 2 - 0.15, cy - CONT / 2 - 0.05, max(cxs) + CONT / 2 + 0.15, cy + CONT / 2 + 0.05)
         cxs = [(a + b) / 2 for a, b in spans]
-        dr.tracks.append((g, cy, min(cxs) - 0.2, max(cxs) + 0.2))
+        dr.tracks.append((g, cy, min(cxs) - 0.2, max(cxs) + 0.2, side))
     # source/drain tracks, evenly inside the narrowest active of the row
     sd = []
     for isl, wf, strips, polys, nets in placed:
@@ -453,14 +481,14 @@ def draw_row(dr, row, y0, x_center):
                 if sn == n:
                     dr.via1(s.center().x, ty)
                     xs.append(s.center().x)
-        dr.tracks.append((n, ty, min(xs) - 0.2, max(xs) + 0.2))
+        dr.tracks.append((n, ty, min(xs) - 0.2, max(xs) + 0.2, side))
     left = min(p[2][0].left for p in placed)
     right = max(p[2][-1].right for p in placed)
     bottom = y0 - BAR_OUT if len(gates) == 2 else y0
     return bottom, top_y + BAR_OUT, left, right, kind
 
 
-def draw_block(dr, block, y_base):
+def draw_block(dr, block, y_base, x_center=0.0, side=None):
     name, (tie, tie_net, *guard), rows = block
     for f in {f for row in rows for isl in row for f in isl if f != 'dum'}:
         assert DEV[f][7] == tie_net, '%s: body %s, but block %s ties %s' % (f, DEV[f][7], name, tie_net)
@@ -471,7 +499,7 @@ def draw_block(dr, block, y_base):
         w_max = max(DEV[f][1] for isl in row for f in isl if f != 'dum')
         n_gates = len({DEV[f][5] for isl in row for f in isl if f != 'dum'})
         y0 = y + (BAR_OUT if n_gates == 2 else 0)
-        b, t, l, r, kind = draw_row(dr, row, y0, 0.0)
+        b, t, l, r, kind = draw_row(dr, row, y0, x_center, side)
         boxes.append((b, t, l, r, kind))
         y = t + ROW_GAP
     ib = y_base + RING_W
@@ -484,7 +512,7 @@ def draw_block(dr, block, y_base):
     il = min(b[2] for b in boxes) - RING_MARGIN
     ir = max(b[3] for b in boxes) + RING_MARGIN
     assert {b[4] for b in boxes} == {'n' if tie == 'p' else 'p'}, 'block %s: NMOS in p rings, PMOS in n rings' % name
-    return name, tie, tie_net, guard, (il, ib, ir, it)
+    return name, tie, tie_net, guard, (il, ib, ir, it), side
 
 
 def corners_clear(dr, tie, height):
@@ -498,7 +526,7 @@ def corners_clear(dr, tie, height):
     return low + RING_W - a_high >= 0.18 + 1e-6 and height - high + a_low >= 0.18 + 1e-6
 
 
-def tap_ring(dr, tie, net, il, ib, ir, it):
+def tap_ring(dr, tie, net, il, ib, ir, it, side=None):
     """Four tap strips around the box (inner edges), one Metal1 wire, tied to net's columns."""
     cellname = 'ptap1' if tie == 'p' else 'ntap1'
     W = RING_W
@@ -517,20 +545,31 @@ def tap_ring(dr, tie, net, il, ib, ir, it):
     sy = ib - W / 2
     for sx in (il - W / 2, ir + W / 2):
         dr.square(L_V1, sx, sy, VIA)
-    dr.tracks.append((net, sy, il - W / 2 - 0.2, ir + W / 2 + 0.2))
+    dr.tracks.append((net, sy, il - W / 2 - 0.2, ir + W / 2 + 0.2, side))
 
 
-def draw_ring(dr, tie, net, guard, box, half_width):
+def tight(tie, net):
+    """Whether a block's ring is drawn to its own contents: an n-well on a signal net."""
+    return tie == 'n' and net not in SUPPLIES
+
+
+def draw_ring(dr, tie, net, guard, box, half_width, side=None):
     il, ib, ir, it = box
-    il, ir = -half_width, half_width
+    if not tight(tie, net):
+        il, ir = -half_width, half_width
     W = RING_W
-    tap_ring(dr, tie, net, il, ib, ir, it)
+    tap_ring(dr, tie, net, il, ib, ir, it, side)
     if tie == 'n':
-        g = 0.24   # the ntap1 PCells' own well enclosure
+        g = WELL_ENCL
         dr.box(L_NWELL, il - W - g, ib - W - g, ir + W + g, it + W + g)
+        # the well's net, for layout/wells.py (a documentation layer: no device, no wire)
+        if net not in WELL_NET:
+            raise SystemExit('n-well on %s: no name for it in WELL_NET' % net)
+        dr.top.shapes(dr.layer[L_TEXT]).insert(
+            db.DText(WELL_NET[net], db.DTrans(db.DVector(snap((il + ir) / 2), snap(ib - W / 2)))))
     if guard:
         g = W + GUARD_GAP
-        tap_ring(dr, 'p', guard[0], il - g, ib - g, ir + g, it + g)
+        tap_ring(dr, 'p', guard[0], il - g, ib - g, ir + g, it + g, side)
     # thick gate oxide over the block's devices, one region (TGO.e), clear of the taps (TGO.b)
     dr.box(L_TGO, il + 0.5, ib + 0.5, ir - 0.5, it - 0.5)
 
@@ -542,14 +581,23 @@ def main(out):
     placed = []
     guarded = RING_W + GUARD_GAP
     for block in BLOCKS:
-        if block[1][2:]:
-            y += guarded
-        name, tie, net, guard, box = draw_block(dr, block, y)
-        placed.append((tie, net, guard, box))
-        y = box[3] + RING_W + BLOCK_GAP + (guarded if guard else 0)
-    half = max(max(-b[0], b[2]) for *_, b in placed)
-    for tie, net, guard, box in placed:
-        draw_ring(dr, tie, net, guard, box, half)
+        if block[1] == 'twin':
+            # two blocks side by side, mirrored about x = 0, wells BLOCK_GAP apart: the
+            # first (the p half) left with its tracks to the left columns, the second right
+            left, right = block[2]
+            width = max(row_width(dr, row) for b in (left, right) for row in b[2])
+            xc = BLOCK_GAP / 2 + WELL_ENCL + RING_W + RING_MARGIN + width / 2
+            boxes = [draw_block(dr, left, y, -xc, 'p'), draw_block(dr, right, y, xc, 'n')]
+        else:
+            if block[1][2:]:
+                y += guarded
+            boxes = [draw_block(dr, block, y)]
+        for name, tie, net, guard, box, side in boxes:
+            placed.append((tie, net, guard, box, side))
+            y = max(y, box[3] + RING_W + BLOCK_GAP + (guarded if guard else 0))
+    half = max(max(-p[3][0], p[3][2]) for p in placed)
+    for tie, net, guard, box, side in placed:
+        draw_ring(dr, tie, net, guard, box, half, side)
     # columns: p half left, n half right, common nets on both sides
     edge = half + RING_W + CHANNEL_GAP + (guarded if any(p[2] for p in placed) else 0)
     column = {}
@@ -561,8 +609,10 @@ def main(out):
         column.setdefault(a, []).append(-x)
         column.setdefault(b, []).append(x)
     ys = {}
-    for net, ty, x0, x1 in dr.tracks:
+    for net, ty, x0, x1, side in dr.tracks:
         xs = column[net]
+        if side and len(xs) == 2:
+            xs = [xs[0]] if side == 'p' else [xs[1]]
         lo, hi = min(xs + [x0]), max(xs + [x1])
         # a track runs from its devices out to its net's column(s), and no further
         if len(xs) == 1:

@@ -9,7 +9,8 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import netcheck as nc  # noqa: E402
 
-NETS = ["outp", "outn", "fn_p", "fn_n", "fp_p", "fp_n", "gcn_p", "gcn_n", "gcp_p", "gcp_n"]
+NETS = ["outp", "outn", "fn_p", "fn_n", "fp_p", "fp_n", "gcn_p", "gcn_n", "gcp_p", "gcp_n",
+        "xbn_lsp", "xbn_lsn", "xbp_lsp", "xbp_lsn"]
 
 
 def netlist(extra=(), caps=None):
@@ -115,9 +116,69 @@ def test_command_fails_without_a_netlist(tmp_path):
 
 def test_command_prints_the_figures(tmp_path):
     path = tmp_path / "t.spice"
-    path.write_text("".join(netlist(caps={"fp_n": "25"})))
+    path.write_text("".join(netlist(["Cwell_xbn_lsp xbn_lsp vss 1f\n",
+                                     "Cwell_xbn_lsn xbn_lsn vss 1f\n"], caps={"fp_n": "25"})))
     r = run([], env=dict(os.environ, SIGNOFF_NETLIST=str(path)))
     assert r.returncode == 0
     out = r.stdout.splitlines()
     assert figure(out, "pair_cap_diff_pct") == pytest.approx(25.0)
     assert "worst pair: fp_p 20.00 fF, fp_n 25.00 fF" in out
+    assert "wells from the netlist" in out
+
+
+# The boosters' level-shifted nodes and the wells (design review H2).
+
+def test_level_shift_pairs_are_checked_in_either_order():
+    # the drawn core before its followers were placed side by side: 29.1 and 30.9 fF
+    for a, b in (("xbn_lsp", "xbn_lsn"), ("xbn_lsn", "xbn_lsp")):
+        out, worst, pair, _ = nc.check(netlist(caps={a: "29.1", b: "30.9"}))
+        assert pair == ("xbn_lsp", "xbn_lsn")
+        assert worst == pytest.approx(100 * 1.8 / 29.1) and worst > 5
+    out, worst, pair, _ = nc.check(netlist(caps={"xbp_lsn": "21"}))
+    assert pair == ("xbp_lsp", "xbp_lsn") and worst == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("big,small", [("xbn_lsp", "xbn_lsn"), ("xbn_lsn", "xbn_lsp")])
+def test_a_well_junction_counts_on_its_net(big, small):
+    out, worst, pair, _ = nc.check(netlist(["Cwell_%s %s vss 10f\n" % (big, big),
+                                            "Cwell_%s vss %s 5f\n" % (small, small)]))
+    assert figure(out, "c_%s_well_ff" % big) == pytest.approx(10.0)
+    assert figure(out, "c_%s_ff" % big) == pytest.approx(30.0)
+    assert figure(out, "c_%s_ff" % small) == pytest.approx(25.0)
+    assert figure(out, "c_%s_wiring_ff" % big) == pytest.approx(20.0)
+    assert pair == ("xbn_lsp", "xbn_lsn") and worst == pytest.approx(20.0)
+
+
+def test_wells_from_the_gds_count_and_twice_fails():
+    out, worst, pair, _ = nc.check(netlist(), wells={"xbn_lsn": 4.0})
+    assert figure(out, "c_xbn_lsn_ff") == pytest.approx(24.0)
+    assert pair == ("xbn_lsp", "xbn_lsn") and worst == pytest.approx(20.0)
+    with pytest.raises(nc.NetlistError, match="twice|both"):
+        nc.check(netlist(["Cwell_xbn_lsp xbn_lsp vss 4f\n"]), wells={"xbn_lsn": 4.0})
+
+
+def test_a_well_junction_not_to_vss_fails():
+    with pytest.raises(nc.NetlistError, match="vss"):
+        nc.check(netlist(["Cwell_xbn_lsp xbn_lsp vdd 4f\n"]))
+
+
+def test_a_junction_counts_on_its_bodys_signal_net():
+    # a follower: drain on vss in its n-well at xbn_lsp (10 um2, 20 um), source on the well
+    dev = ("X1 vss fn_p xbn_lsp xbn_lsp sg13_hv_pmos ad=10p pd=20u as=7p ps=9u w=10u "
+           "l=0.5u\n")
+    out, *_ = nc.check(netlist([dev]))
+    cj = (10e-12 * 0.8095e-3 + 20e-6 * 4.2583e-11) * 1e15
+    assert figure(out, "c_xbn_lsp_body_ff") == pytest.approx(cj, abs=0.01)
+    assert figure(out, "c_xbn_lsp_junction_ff") == 0.0
+    assert figure(out, "c_xbn_lsp_ff") == pytest.approx(20.0 + cj, abs=0.01)
+    # on a supply body, nothing more
+    dev = "X2 fn_p g vss vss sg13_hv_nmos ad=10p pd=20u as=7p ps=9u w=10u l=0.5u\n"
+    out, *_ = nc.check(netlist([dev]))
+    assert figure(out, "c_fn_p_body_ff") == 0.0
+
+
+def test_command_without_wells_reads_the_gds_and_fails_without_it(tmp_path):
+    path = tmp_path / "t.spice"
+    path.write_text("".join(netlist()))
+    r = run(["--gds", str(tmp_path / "none.gds"), str(path)])
+    assert r.returncode != 0 and "none.gds" in r.stderr
