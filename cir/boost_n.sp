@@ -13,18 +13,25 @@
 * V_GS(N cascode); the pair and the tail then share vdd - gcn, and the tail is drawn from
 * a short-L unit finger (low V_DSsat) to keep >= 0.1 V of it out of triode.
 * Unit finger of vbbn: P1s, sg13_hv_pmos 8u x 0.5u, 10 uA a finger (the vbbn reference's
-* finger in bias_casc). 120 uA in all at tt (tail 100, followers 2 x 10).
+* finger in bias_casc). 140 uA in all at tt (tail 100, followers 2 x 20).
 .subckt boost_n vdd vss in_p in_n out_p out_n vbias
 * Tail: 10 P1s fingers, 100 uA (50 uA a side). L = 0.5u: V_DSsat 0.14 to 0.22 V over the
 * corners (0.20 to 0.33 V with the 8u x 1.5u finger), for a tail margin >= 0.34 V.
 xmt  tl    vbias vdd vdd sg13_hv_pmos w=80u l=0.5u ng=10
 * Level shift: PMOS source followers, each in its own n-well tied to its source (no body
-* effect), on one P1s finger (10 uA): V_SG about 0.6 to 0.8 V, a full shift, which leaves
+* effect), on two P1s fingers (20 uA): V_SG about 0.6 to 0.8 V, a full shift, which left
 * the pair >= 0.26 V of margin at sf, 3.0 V, 85 C and the tail >= 0.34 V at fs, 3.0 V,
-* 85 C. 40u x 0.5u (weak inversion): a low V_SG and a follower pole far above the local
-* loop's crossing (PM 68 deg; 20 uA a follower gave 72 deg for 20 uA more).
-xsp  lsp   vbias vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1
-xsn  lsn   vbias vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1
+* 85 C with one finger (make headroom, not run again with two; with two, the boost bench at
+* the four locked corners, 10 samples: pair >= 456 mV, tail >= 271 mV, 325 mV with one).
+* 40u x 0.5u (weak inversion): a low V_SG, gm = I/(n U_T). The follower's pole, gm
+* over lsp's load, must sit well above the local loop's crossing: lsp carries its wiring
+* (22 fF), its well's junction to the substrate (26 fF, the well drawn to the device, added
+* by layout/wells.py), the follower's drain junction in that well (11 fF) and the pair's
+* gate. With one finger (10 uA) and that load the local loop's PM fell to 60.05 deg
+* (slow_cold; 67.2 deg before lsp carried any load); two fingers give 64.9 deg for 20 uA
+* more (docs/notes.md, "The follower wells on lsp and lsn").
+xsp  lsp   vbias vdd vdd sg13_hv_pmos w=16u l=0.5u ng=2
+xsn  lsn   vbias vdd vdd sg13_hv_pmos w=16u l=0.5u ng=2
 xfp  vss   in_p  lsp lsp sg13_hv_pmos w=40u l=0.5u ng=4
 xfn  vss   in_n  lsn lsn sg13_hv_pmos w=40u l=0.5u ng=4
 * Inputs: PMOS pair in an n-well tied to its tail (no body effect), on the shifted levels.

@@ -43,8 +43,8 @@ DEV = {
     'mpcn':  ('p', 10.0, 0.5, 8, 'outn', 'gcp_n', 'fp_n', 'vdd'),
     # boost_n (xbn: in_p fn_p, in_n fn_n, out_p gcn_n, out_n gcn_p, vbias vbbn)
     'bn_mt':  ('p', 8.0, 0.5, 10, 'bn_tl', 'vbbn', 'vdd', 'vdd'),     # tail, short P1s finger
-    'bn_sp':  ('p', 8.0, 0.5, 1, 'bn_lsp', 'vbbn', 'vdd', 'vdd'),    # the followers' sources
-    'bn_sn':  ('p', 8.0, 0.5, 1, 'bn_lsn', 'vbbn', 'vdd', 'vdd'),
+    'bn_sp':  ('p', 8.0, 0.5, 2, 'bn_lsp', 'vbbn', 'vdd', 'vdd'),   # the followers' sources
+    'bn_sn':  ('p', 8.0, 0.5, 2, 'bn_lsn', 'vbbn', 'vdd', 'vdd'),
     'bn_fp':  ('p', 10.0, 0.5, 4, 'vss', 'fn_p', 'bn_lsp', 'bn_lsp'),  # followers, own n-wells
     'bn_fn':  ('p', 10.0, 0.5, 4, 'vss', 'fn_n', 'bn_lsn', 'bn_lsn'),
     'bn_m1':  ('p', 10.0, 1.0, 2, 'gcn_p', 'bn_lsp', 'bn_tl', 'bn_tl'),  # pair, n-well at its tail

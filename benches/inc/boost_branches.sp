@@ -5,11 +5,11 @@
 * the layout's capacitance (design review F3).
 *
 * Wiring capacitance: the total of every capacitor on the net (to ground and to other nets)
-* in the capacitance-only extraction of the drawn core of commit 46c7f4c
+* in the capacitance-only extraction of the drawn core with boost_n's two-finger follower sources
 * (build/extracted/spolt_core.spice of `make extract`, read by layout/netcheck.py), per net:
 *   fn_p 126.1 fF, fn_n 126.8 fF, gcn_p 35.8 fF, gcn_n 36.3 fF,
 *   fp_p  60.2 fF, fp_n  60.0 fF, gcp_p 35.8 fF, gcp_n 35.0 fF,
-*   boost_n's lsp 21.3 fF, lsn 21.3 fF; boost_p's lsp 18.6 fF, lsn 19.2 fF.
+*   boost_n's lsp 22.3 fF, lsn 22.3 fF; boost_p's lsp 18.6 fF, lsn 19.2 fF.
 * (The drawn core of 8acd527 had 128.9, 127.2, 37.1, 37.3, 60.2, 60.0, 35.8, 35.0 fF and,
 * with boost_n's followers one above the other in wells as wide as the core, 26.2 and
 * 28.0 fF on boost_n's lsp and lsn.) The devices' own junctions and gates are in the copies'
@@ -17,11 +17,11 @@
 * the substrate Magic does not extract: 138.8 um2 and 49.2 um each, 26.2 fF at 1.25 V
 * reverse (layout/wells.py: the kit's ddnwpsub coefficients at lsp's lowest bias over the
 * four corners, fast; the same capacitor as the benches' extracted netlist holds). The
-* copies take the figures as parameters (cfn, cgc; cfp, cgp; cls, cwell), set from these by
+* copies take the figures as parameters (cfn, cgc; cfp, cgp; clsp, clsn, cwell), set from these by
 * the decks that place them; read them again from the extraction when the core is redrawn.
 .param c_fnp=126.1f c_fnn=126.8f c_gcnp=35.8f c_gcnn=36.3f
 .param c_fpp=60.2f c_fpn=60.0f c_gcpp=35.8f c_gcpn=35.0f
-.param c_bnlsp=21.3f c_bnlsn=21.3f c_bnwell=26.2f c_bplsp=18.6f c_bplsn=19.2f
+.param c_bnlsp=22.3f c_bnlsn=22.3f c_bnwell=26.2f c_bplsp=18.6f c_bplsn=19.2f
 
 * One N fold branch: half of the tail stack, one input device at vcm_in, the sinks (vbn,
 * and cmfb at its nominal vbcm), the N cascode whose gate the booster drives, its drain at vo.

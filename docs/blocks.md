@@ -31,7 +31,7 @@ the reference's current per um was seen with 2 um and 4.2 um reference fingers a
 | `vbtail` | PMOS tail source of the input pair (50 fingers) | P1: sg13_hv_pmos 8u x 1.5u, 10 uA | V_SD 0.45 V (cascoded on vbtc) |
 | `vbtc` | PMOS tail cascode (50 fingers) | PC: sg13_hv_pmos 5u x 0.5u, 10 uA | holds the tail source at V_SD = 0.45 V |
 | `vbp` | PMOS sources above the P cascodes (30 fingers a side) | P3: sg13_hv_pmos 8u x 3u, 10 uA | V_SD about 0.6 V |
-| `vbbn` | PMOS tail of `boost_n` (10 fingers) | P1 | V_SD about 0.5 V |
+| `vbbn` | PMOS tail of `boost_n` (10 fingers) and its followers' sources (2 fingers each) | P1 | V_SD about 0.5 V |
 | `vbn` | NMOS sinks, fixed part (25 fingers a side) | N3: sg13_hv_nmos 2u x 3u, 10 uA | V_DS about 0.7 V (fn) |
 | `vbbp` | NMOS tail (6 fingers) and level-shift sinks (2 each) of `boost_p` | N1: sg13_hv_nmos 2u x 1.5u, 10 uA | V_DS about 0.5 V |
 | `vbcm` | the CMFB's refresh reference: the nominal `cmfb` voltage, on the CMFB sinks (30 fingers a side) | N1, through a replica of one half of `ota_fc` (below) | |
@@ -55,8 +55,8 @@ vss, so that it carries no current.
 
 ## Currents at tt
 Input tail 500 uA; each NMOS sink side 550 uA (250 uA on `vbn`, about 300 uA on `cmfb`: a 55%
-CMFB share); each PMOS source 300 uA (the cascode branch, 0.6 of the tail); boost_n 124 uA
-(its tail 100 uA and two 10 uA level-shift followers), boost_p 100 uA; bias with the
+CMFB share); each PMOS source 300 uA (the cascode branch, 0.6 of the tail); boost_n 145 uA
+(its tail 100 uA and two 20 uA level-shift followers; the boost bench's n_supply_ua at tt), boost_p 100 uA; bias with the
 replica (110 uA) and the references (branch sums of docs/notes.md, "Where the power
 stands"; the stage's whole supply current is the `sh` bench's power_mw over vdd).
 
