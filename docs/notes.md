@@ -908,3 +908,37 @@ plates brought from the first hold, and decayed by about 0.9 mV a period: 13.6 m
 capacitors on it in ph1) recovers in about 2.8 us. Fix: vcm_in's divider units at 137 kohm
 (8 uA, +6 uA): the same deck reads 6.1 mV at the 15th ph1 and dc_gain_db 99.76 dB (sentinel
 before). The start the check guards against (0.67 V) stays far outside the bound.
+
+## lsp and lsn 6% apart, in wells as wide as the core (layout; netcheck)
+Seen: in the capacitance-only extraction of the drawn core of cc999de, boost_n's follower
+outputs carried 29.1 fF (xbn_lsp) and 30.9 fF (xbn_lsn) of wiring and junctions, 6.0% apart,
+and netcheck's pairs did not hold them; each follower's n-well, tied to its source, spanned
+the core's width (about 618 um2), and Magic's IHP rules extract no well capacitance at all
+(ihp-sg13g2-extract.tech: "TBD: get approx. capacitance values for nwell, pwell, dnwell when
+reverse biased"), so neither the benches nor the check saw the wells' junctions. Cause: the
+two followers were drawn one above the other, so lsn's column ran one block further than
+lsp's; layout/core.py drew every n-well ring to the core's width. Fix: the followers side by
+side in wells drawn to their own rings (lsp left, lsn right, mirrored), and every n-well on
+a signal net (the followers', boost_n's pair's at its tail, the input pair's at tail) drawn
+tight; layout/wells.py adds each such well's junction to the extracted netlist (`make
+extract`), and netcheck holds xbn_lsp/xbn_lsn and xbp_lsp/xbp_lsn with the wells' and the
+bodies' junctions: 61.63 and 61.66 fF (wiring 21.27/21.30, well 26.22 each), worst pair of
+the core 1.796% (gcp), with one finger a follower source (`python3 layout/netcheck.py` on
+`make extract`'s netlist). Each follower well is 138.8 um2 and 49.2 um around (was about
+618 um2), the input pair's 604.9 um2.
+
+## The follower wells on lsp and lsn (loop, four locked corners)
+Seen: with lsp and lsn carrying their wiring and boost_n's follower wells in the booster
+benches' copies (26.2 fF a well at 1.25 V), `signoff sim signoff/spolt.toml loop` at tt,
+slow, fast and slow_cold (extracted core, other leaves schematic) read booster_n_loop_pm
+60.05 deg at slow_cold (60.05 to 60.87) and booster_n_speed 1.587 at slow, against 67.16 to
+67.69 deg and 1.708 before lsp carried any load (cc999de, same bench and corners): the rows
+held by 0.05 deg. Cause: the follower's pole, gm = I/(n U_T) at 10 uA over lsp's about
+60 fF of wiring, well and drain junction plus the pair's gate, came down towards the local
+loop's crossing. Attempt 1: each follower source one 12u finger (15 uA): 62.76 deg and
+1.684; not kept, since a bias device is a whole number of unit fingers (docs/blocks.md,
+"Bias voltages: defined by unit fingers"). Fix: two 8u x 0.5u fingers a follower source
+(20 uA; boost_n 145 uA at tt, boost bench): 64.92 deg at slow_cold (64.92 to 65.67),
+booster_n_speed 1.742 at slow (1.742 to 1.969); boost_p unchanged, 69.71 deg and 1.773.
+The boost bench's rows at the four corners (10 samples) all held: boost_n's tail margin
+271 mV at worst (325 mV with one finger), its input margin 456 mV, its diff gain 31.54 dB.
