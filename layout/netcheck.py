@@ -6,7 +6,8 @@ sg13_hv MOS lines, in one .subckt) and prints:
 
     pair_cap_diff_pct       the worst relative difference of total capacitance between the
                             two nets of a differential pair, (larger - smaller) / smaller,
-                            over outp/outn, fn_p/fn_n, fp_p/fp_n, gcn_p/gcn_n, gcp_p/gcp_n
+                            over inp/inn (the top plates' nets in the core), outp/outn,
+                            fn_p/fn_n, fp_p/fp_n, gcn_p/gcn_n, gcp_p/gcp_n
                             and the boosters' level-shifted nodes xbn_lsp/xbn_lsn,
                             xbp_lsp/xbp_lsn; the pair is named on the line after it
     shorted_signal_devices  MOS whose drain, gate and source are one net other than vdd and
@@ -39,7 +40,7 @@ or lacks a pair's net, or when it holds no well junctions and the GDS can't give
 import os
 import sys
 
-PAIRS = [("outp", "outn"), ("fn_p", "fn_n"), ("fp_p", "fp_n"), ("gcn_p", "gcn_n"),
+PAIRS = [("inp", "inn"), ("outp", "outn"), ("fn_p", "fn_n"), ("fp_p", "fp_n"), ("gcn_p", "gcn_n"),
          ("gcp_p", "gcp_n"), ("xbn_lsp", "xbn_lsn"), ("xbp_lsp", "xbp_lsn")]
 GDS = "build/layout/spolt_core.gds"
 WELL_CAP = "cwell_"

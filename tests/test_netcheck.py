@@ -9,7 +9,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import netcheck as nc  # noqa: E402
 
-NETS = ["outp", "outn", "fn_p", "fn_n", "fp_p", "fp_n", "gcn_p", "gcn_n", "gcp_p", "gcp_n",
+NETS = ["inp", "inn", "outp", "outn", "fn_p", "fn_n", "fp_p", "fp_n", "gcn_p", "gcn_n", "gcp_p", "gcp_n",
         "xbn_lsp", "xbn_lsn", "xbp_lsp", "xbp_lsn"]
 
 
@@ -182,3 +182,8 @@ def test_command_without_wells_reads_the_gds_and_fails_without_it(tmp_path):
     path.write_text("".join(netlist()))
     r = run(["--gds", str(tmp_path / "none.gds"), str(path)])
     assert r.returncode != 0 and "none.gds" in r.stderr
+
+
+def test_the_top_plates_nets_are_a_pair():
+    out, worst, pair, _ = nc.check(netlist(caps={"inn": "21.5"}))
+    assert pair == ("inp", "inn") and worst == pytest.approx(7.5)

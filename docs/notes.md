@@ -923,7 +923,8 @@ a signal net (the followers', boost_n's pair's at its tail, the input pair's at 
 tight; layout/wells.py adds each such well's junction to the extracted netlist (`make
 extract`), and netcheck holds xbn_lsp/xbn_lsn and xbp_lsp/xbp_lsn with the wells' and the
 bodies' junctions: 65.57 and 65.60 fF (wiring 22.30/22.33, well 26.22 each) with the
-followers' two-finger sources of the next note, worst pair of the core 1.796% (gcp)
+followers' two-finger sources of the next note; the worst pair of the core, with the top
+plates' nets inp/inn also held, 1.873% (inp/inn)
 (`python3 layout/netcheck.py` on `make extract`'s netlist, and `signoff sim
 signoff/core.toml netcheck`). Each follower well is 138.8 um2 and 49.2 um around (was about
 618 um2), the input pair's 604.9 um2.
