@@ -35,7 +35,7 @@ vo vo 0 {vdd/2}
 
 .include inc/boost_branches.sp
 * the drawn core's wiring on each net (benches/inc/boost_branches.sp), and on each booster's
-* lsp/lsn (with boost_n's follower wells) by the booster's flattened node names (lsload)
+* lsp, lsn and tl (with boost_n's wells) by the booster's flattened node names (lsload)
 vlo vlo 0 {vdd/2-0.5}
 vhi vhi 0 {vdd/2+0.5}
 
@@ -44,7 +44,7 @@ vhi vhi 0 {vdd/2+0.5}
 xnap vdd 0 fnap gnap vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
 xnan vdd 0 fnan gnan vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
 xbna vdd 0 inap inan gnan gnap vbbn boost_n
-xlsna 0 xbna.lsp xbna.lsn lsload clsp=c_bnlsp clsn=c_bnlsn cwell=c_bnwell
+xlsna 0 xbna.lsp xbna.lsn xbna.tl lsload clsp=c_bnlsp clsn=c_bnlsn cwell=c_bnwell ctl=c_bntl ctlw=c_bntlw
 rnap fnap inap 1G
 rnan fnan inan 1G
 cnap inap snap 1u
@@ -55,7 +55,7 @@ vnan snan 0 dc 0 ac -0.5
 xnbp vdd 0 fnbp gnbp vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
 xnbn vdd 0 fnbn gnbn vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
 xbnb vdd 0 inbp inbn gnbn gnbp vbbn boost_n
-xlsnb 0 xbnb.lsp xbnb.lsn lsload clsp=c_bnlsp clsn=c_bnlsn cwell=c_bnwell
+xlsnb 0 xbnb.lsp xbnb.lsn xbnb.tl lsload clsp=c_bnlsp clsn=c_bnlsn cwell=c_bnwell ctl=c_bntl ctlw=c_bntlw
 rnbp fnbp inbp 1G
 rnbn fnbn inbn 1G
 cnbp inbp snbp 1u
@@ -66,7 +66,7 @@ vnbn snbn 0 dc 0 ac 1
 xncp vdd 0 fncp gncp vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
 xncn vdd 0 fncn gncn vo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
 xbnc vdd 0 incp incn gncn gncp vbbn boost_n
-xlsnc 0 xbnc.lsp xbnc.lsn lsload clsp=c_bnlsp clsn=c_bnlsn cwell=c_bnwell
+xlsnc 0 xbnc.lsp xbnc.lsn xbnc.tl lsload clsp=c_bnlsp clsn=c_bnlsn cwell=c_bnwell ctl=c_bntl ctlw=c_bntlw
 * the skew: 3% of the cross device (3.42u/6.4u) in parallel with it at out_p (= gncp);
 * W/L = 0.03 * 3.42/6.4 = 0.01603 -> 0.3u / 18.7u
 xkn gncp gncn 0 0 sg13_hv_nmos w=0.3u l=18.7u
@@ -81,7 +81,7 @@ ikn2 gncp 0 pulse(0 20u 1550n 1n 1n 100n 10)
 xndp vdd 0 fndp gndp vlo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
 xndn vdd 0 fndn gndn vhi vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
 xbnd vdd 0 indp indn gndn gndp vbbn boost_n
-xlsnd 0 xbnd.lsp xbnd.lsn lsload clsp=c_bnlsp clsn=c_bnlsn cwell=c_bnwell
+xlsnd 0 xbnd.lsp xbnd.lsn xbnd.tl lsload clsp=c_bnlsp clsn=c_bnlsn cwell=c_bnwell ctl=c_bntl ctlw=c_bntlw
 rndp fndp indp 1G
 rndn fndn indn 1G
 cndp indp sndd 1u
@@ -92,7 +92,7 @@ vndd sndd 0 dc 0
 xpap vdd 0 fpap gpap vo vbp pbranch cfp=c_fpp cgp=c_gcpp
 xpan vdd 0 fpan gpan vo vbp pbranch cfp=c_fpn cgp=c_gcpn
 xbpa vdd 0 ipap ipan gpan gpap vbbp boost_p
-xlspa 0 xbpa.lsp xbpa.lsn lsload clsp=c_bplsp clsn=c_bplsn
+xlspa 0 xbpa.lsp xbpa.lsn xbpa.tl lsload clsp=c_bplsp clsn=c_bplsn ctl=c_bptl
 rpap fpap ipap 1G
 rpan fpan ipan 1G
 cpap ipap spap 1u
@@ -102,7 +102,7 @@ vpan span 0 dc 0 ac -0.5
 xpbp vdd 0 fpbp gpbp vo vbp pbranch cfp=c_fpp cgp=c_gcpp
 xpbn vdd 0 fpbn gpbn vo vbp pbranch cfp=c_fpn cgp=c_gcpn
 xbpb vdd 0 ipbp ipbn gpbn gpbp vbbp boost_p
-xlspb 0 xbpb.lsp xbpb.lsn lsload clsp=c_bplsp clsn=c_bplsn
+xlspb 0 xbpb.lsp xbpb.lsn xbpb.tl lsload clsp=c_bplsp clsn=c_bplsn ctl=c_bptl
 rpbp fpbp ipbp 1G
 rpbn fpbn ipbn 1G
 cpbp ipbp spbp 1u
@@ -112,7 +112,7 @@ vpbn spbn 0 dc 0 ac 1
 xpcp vdd 0 fpcp gpcp vo vbp pbranch cfp=c_fpp cgp=c_gcpp
 xpcn vdd 0 fpcn gpcn vo vbp pbranch cfp=c_fpn cgp=c_gcpn
 xbpc vdd 0 ipcp ipcn gpcn gpcp vbbp boost_p
-xlspc 0 xbpc.lsp xbpc.lsn lsload clsp=c_bplsp clsn=c_bplsn
+xlspc 0 xbpc.lsp xbpc.lsn xbpc.tl lsload clsp=c_bplsp clsn=c_bplsn ctl=c_bptl
 * the skew: 3% of the cross device (4.4u/4.7u, cir/boost_p.sp) in parallel with it at
 * out_p (= gpcp); W/L = 0.03 * 4.4/4.7 = 0.02809 -> 0.3u / 10.7u (0.02804)
 xkp gpcp gpcn vdd vdd sg13_hv_pmos w=0.3u l=10.7u
@@ -128,7 +128,7 @@ ikp2 0 gpcp pulse(0 20u 1550n 1n 1n 100n 10)
 xpdp vdd 0 fpdp gpdp vhi vbp pbranch cfp=c_fpp cgp=c_gcpp
 xpdn vdd 0 fpdn gpdn vlo vbp pbranch cfp=c_fpn cgp=c_gcpn
 xbpd vdd 0 ipdp ipdn gpdn gpdp vbbp boost_p
-xlspd 0 xbpd.lsp xbpd.lsn lsload clsp=c_bplsp clsn=c_bplsn
+xlspd 0 xbpd.lsp xbpd.lsn xbpd.tl lsload clsp=c_bplsp clsn=c_bplsn ctl=c_bptl
 rpdp fpdp ipdp 1G
 rpdn fpdn ipdn 1G
 cpdp ipdp spdd 1u

@@ -43,8 +43,8 @@ vfcm fcm 0 dc {vdd/3}
 
 * The boosters' local loops (design review F3, D4), beside the stage: each booster (its
 * schematic, as in the boost bench) closed at DC around copies of the two branches it
-* drives, with the drawn core's wiring on fn, gcn, fp and gcp, and on its own lsp and lsn with
-* boost_n's follower wells' junctions (benches/inc/boost_branches.sp, lsload),
+* drives, with the drawn core's wiring on fn, gcn, fp and gcp, and on its own lsp, lsn and tl
+* with boost_n's wells' junctions (benches/inc/boost_branches.sp, lsload),
 * on the stage's own bias nets; its inputs take the AC drive through 1 uF (1 Gohm from the
 * cascode sources: no DC current). The local loop gain is the return at the cascode sources
 * over the drive: T = -(v(f_p) - v(f_n)), measured in its own AC run at the hold operating
@@ -56,7 +56,7 @@ vlvo lvo 0 {vdd/2}
 xlnp vdd 0 lfnp lgnp lvo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnp cgc=c_gcnp
 xlnn vdd 0 lfnn lgnn lvo vbtail vbtc vbn vbcm vcm_in nbranch cfn=c_fnn cgc=c_gcnn
 xlbn vdd 0 linp linn lgnn lgnp vbbn boost_n
-xlsn 0 xlbn.lsp xlbn.lsn lsload clsp=c_bnlsp clsn=c_bnlsn cwell=c_bnwell
+xlsn 0 xlbn.lsp xlbn.lsn xlbn.tl lsload clsp=c_bnlsp clsn=c_bnlsn cwell=c_bnwell ctl=c_bntl ctlw=c_bntlw
 rlnp lfnp linp 1G
 rlnn lfnn linn 1G
 clnp linp lsnp 1u
@@ -66,7 +66,7 @@ vlnn lsnn 0 dc 0 ac 0 180
 xlpp vdd 0 lfpp lgpp lvo vbp pbranch cfp=c_fpp cgp=c_gcpp
 xlpn vdd 0 lfpn lgpn lvo vbp pbranch cfp=c_fpn cgp=c_gcpn
 xlbp vdd 0 lipp lipn lgpn lgpp vbbp boost_p
-xlsp 0 xlbp.lsp xlbp.lsn lsload clsp=c_bplsp clsn=c_bplsn
+xlsp 0 xlbp.lsp xlbp.lsn xlbp.tl lsload clsp=c_bplsp clsn=c_bplsn ctl=c_bptl
 rlpp lfpp lipp 1G
 rlpn lfpn lipn 1G
 clpp lipp lspp 1u

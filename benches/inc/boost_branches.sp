@@ -9,19 +9,22 @@
 * (build/extracted/spolt_core.spice of `make extract`, read by layout/netcheck.py), per net:
 *   fn_p 126.1 fF, fn_n 126.8 fF, gcn_p 35.8 fF, gcn_n 36.3 fF,
 *   fp_p  60.2 fF, fp_n  60.0 fF, gcp_p 35.8 fF, gcp_n 35.0 fF,
-*   boost_n's lsp 22.3 fF, lsn 22.3 fF; boost_p's lsp 18.6 fF, lsn 19.2 fF.
+*   boost_n's lsp 22.3 fF, lsn 22.3 fF, tl 29.4 fF; boost_p's lsp 18.6 fF, lsn 19.2 fF,
+*   tl 21.4 fF.
 * (The drawn core of 8acd527 had 128.9, 127.2, 37.1, 37.3, 60.2, 60.0, 35.8, 35.0 fF and,
 * with boost_n's followers one above the other in wells as wide as the core, 26.2 and
 * 28.0 fF on boost_n's lsp and lsn.) The devices' own junctions and gates are in the copies'
-* devices. boost_n's followers each sit in an n-well tied to lsp or lsn, whose junction to
-* the substrate Magic does not extract: 138.8 um2 and 49.2 um each, 26.2 fF at 1.25 V
-* reverse (layout/wells.py: the kit's ddnwpsub coefficients at lsp's lowest bias over the
-* four corners, fast; the same capacitor as the benches' extracted netlist holds). The
-* copies take the figures as parameters (cfn, cgc; cfp, cgp; clsp, clsn, cwell), set from these by
+* devices. boost_n's followers each sit in an n-well tied to lsp or lsn, and its pair in one
+* tied to tl, whose junctions to the substrate Magic does not extract: 138.8 um2 and
+* 49.2 um each, 26.2 fF at 1.25 V reverse, and 178.6 um2 and 54.7 um, 25.8 fF at 2.26 V
+* (layout/wells.py: the kit's ddnwpsub coefficients at each net's lowest bias over the four
+* corners; the same capacitors as the benches' extracted netlist holds). The copies take
+* the figures as parameters (cfn, cgc; cfp, cgp; clsp, clsn, cwell, ctl, ctlw), set from these by
 * the decks that place them; read them again from the extraction when the core is redrawn.
 .param c_fnp=126.1f c_fnn=126.8f c_gcnp=35.8f c_gcnn=36.3f
 .param c_fpp=60.2f c_fpn=60.0f c_gcpp=35.8f c_gcpn=35.0f
-.param c_bnlsp=22.3f c_bnlsn=22.3f c_bnwell=26.2f c_bplsp=18.6f c_bplsn=19.2f
+.param c_bnlsp=22.3f c_bnlsn=22.3f c_bnwell=26.2f c_bntl=29.4f c_bntlw=25.8f
+.param c_bplsp=18.6f c_bplsn=19.2f c_bptl=21.4f
 
 * One N fold branch: half of the tail stack, one input device at vcm_in, the sinks (vbn,
 * and cmfb at its nominal vbcm), the N cascode whose gate the booster drives, its drain at vo.
@@ -44,14 +47,17 @@ xw1  fp  vss cparasitic c={cfp}
 xw2  gcp vss cparasitic c={cgp}
 .ends pbranch
 
-* A booster's level-shifted nodes (its followers' sources, lsp and lsn), inside the booster's
-* own instance: a deck connects this to them by their flattened names (XB.lsp XB.lsn for a
-* booster instance XB), so that the local loop sees the drawn wiring (cparasitic, which
-* follows the capacitors' corner) and, on boost_n, each follower's well junction (cwell: a
-* junction, not a wire, so a fixed capacitor at its bias, as in the extracted netlist).
-.subckt lsload vss lsp lsn clsp=20f clsn=20f cwell=0
+* A booster's inner nodes (its followers' sources lsp and lsn, its pair's tail tl), inside
+* the booster's own instance: a deck connects this to them by their flattened names (XB.lsp
+* XB.lsn XB.tl for a booster instance XB), so that the booster sees the drawn wiring
+* (cparasitic, which follows the capacitors' corner) and, on boost_n, its wells' junctions
+* (cwell, ctlw: junctions, not wires, so fixed capacitors at their bias, as in the extracted
+* netlist).
+.subckt lsload vss lsp lsn tl clsp=20f clsn=20f cwell=0 ctl=20f ctlw=0
 xw1 lsp vss cparasitic c={clsp}
 xw2 lsn vss cparasitic c={clsn}
+xw3 tl  vss cparasitic c={ctl}
 cj1 lsp vss {cwell}
 cj2 lsn vss {cwell}
+cj3 tl  vss {ctlw}
 .ends lsload
