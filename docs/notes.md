@@ -943,4 +943,10 @@ loop's crossing. Attempt 1: each follower source one 12u finger (15 uA): 62.76 d
 (20 uA; boost_n 145 uA at tt, boost bench): 64.92 deg at slow_cold (64.92 to 65.67),
 booster_n_speed 1.742 at slow (1.742 to 1.969); boost_p unchanged, 69.71 deg and 1.773.
 The boost bench's rows at the four corners (10 samples) all held: boost_n's tail margin
-271 mV at worst (325 mV with one finger), its input margin 456 mV, its diff gain 31.54 dB.
+271 mV at worst (325 mV with one finger), its input margin 456 mV, its diff gain 31.54 dB;
+with its pair's tail also loaded as drawn (wiring and well), boost_n's CM gain reads
+-15.20 dB at slow (-22.3 dB without; limit 0 dB). The whole stage, side by side on one
+machine, cc999de against this design (extracted core, no mismatch): power at tt (sh)
+5.7559 -> 5.8255 mW; settling error at slow (settle) 0.007984% -> 0.008193%; dc_gain at slow
+(gain, that revision's bench) 95.10 -> 95.34 dB. Not run: the other benches and corners,
+mismatch draws, make headroom.
