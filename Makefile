@@ -117,4 +117,4 @@ layout-png: layout
 extract: layout
 	signoff extract signoff/core.toml spolt_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/spolt_core.spice build/extracted/spolt_core.merged.spice
-	$(PYTHON) layout/wells.py $(GDS) build/extracted/spolt_core.merged.spice
+	$(or $(KLAYOUT_PY),$(PYTHON)) layout/wells.py $(GDS) build/extracted/spolt_core.merged.spice
