@@ -39,9 +39,10 @@ SUPPLIES = ("vdd",)
 SUBSTRATE = "vss"
 MARK = "layout/wells.py"
 # The reverse bias of each signal well's net to the substrate (V): the lowest of the four
-# locked corners (the largest capacitance), from the operating point of the loop bench's
-# boost_n copy and of the stage in the hold state (docs/notes.md, "The wells' junctions").
-BIAS_V = {"xbn_lsp": 1.25, "xbn_lsn": 1.25, "xbn_tl": 2.26, "xota_tail": 1.78}
+# locked corners (the largest capacitance), rounded down, from the hold operating point of
+# the stage in the loop bench (extracted core, the top plates at vcm_in): xbn_lsp/lsn 1.298
+# V and xbn_tl 2.311 V at fast, xota_tail 1.781 V at slow (1.35, 2.41, 1.86 V at tt).
+BIAS_V = {"xbn_lsp": 1.29, "xbn_lsn": 1.29, "xbn_tl": 2.31, "xota_tail": 1.78}
 MODEL_FILE = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
 CORNER_PJ = 14.4   # um, ddnwpsub's doutcapcorner pj for one box (four convex corners)
 

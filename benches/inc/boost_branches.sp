@@ -16,14 +16,14 @@
 * 28.0 fF on boost_n's lsp and lsn.) The devices' own junctions and gates are in the copies'
 * devices. boost_n's followers each sit in an n-well tied to lsp or lsn, and its pair in one
 * tied to tl, whose junctions to the substrate Magic does not extract: 138.8 um2 and
-* 49.2 um each, 26.2 fF at 1.25 V reverse, and 178.6 um2 and 54.7 um, 25.8 fF at 2.26 V
+* 49.2 um each, 26.0 fF at 1.29 V reverse, and 178.6 um2 and 54.7 um, 25.7 fF at 2.31 V
 * (layout/wells.py: the kit's ddnwpsub coefficients at each net's lowest bias over the four
 * corners; the same capacitors as the benches' extracted netlist holds). The copies take
 * the figures as parameters (cfn, cgc; cfp, cgp; clsp, clsn, cwell, ctl, ctlw), set from these by
 * the decks that place them; read them again from the extraction when the core is redrawn.
 .param c_fnp=126.1f c_fnn=126.8f c_gcnp=35.8f c_gcnn=36.3f
 .param c_fpp=60.2f c_fpn=60.0f c_gcpp=35.8f c_gcpn=35.0f
-.param c_bnlsp=22.3f c_bnlsn=22.3f c_bnwell=26.2f c_bntl=29.4f c_bntlw=25.8f
+.param c_bnlsp=22.3f c_bnlsn=22.3f c_bnwell=26.0f c_bntl=29.4f c_bntlw=25.7f
 .param c_bplsp=18.6f c_bplsn=19.2f c_bptl=21.4f
 
 * One N fold branch: half of the tail stack, one input device at vcm_in, the sinks (vbn,

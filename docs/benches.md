@@ -37,7 +37,7 @@ review of the landed stage, each a row of `docs/review.md`.
   capacitance-only extraction of build/layout/spolt_core.gds with each device's parallel
   fingers joined and each signal-net n-well's junction to the substrate added, which
   Magic's IHP rules do not extract (`make extract`, layout/wells.py: xbn_lsp and xbn_lsn
-  26.2 fF each, xbn_tl 25.8 fF, xota_tail 58.6 fF, from the kit's ddnwpsub coefficients at
+  26.0 fF each, xbn_tl 25.7 fF, xota_tail 58.6 fF, from the kit's ddnwpsub coefficients at
   each net's lowest bias over the locked corners); the other leaves are their schematics.
 - Switched-capacitor nodes in .op, .ac and .noise get one charge fixture each (a bench source
   through 1 GH, set from the transient's end state), never two on one node (D14).

@@ -922,7 +922,7 @@ side in wells drawn to their own rings (lsp left, lsn right, mirrored), and ever
 a signal net (the followers', boost_n's pair's at its tail, the input pair's at tail) drawn
 tight; layout/wells.py adds each such well's junction to the extracted netlist (`make
 extract`), and netcheck holds xbn_lsp/xbn_lsn and xbp_lsp/xbp_lsn with the wells' and the
-bodies' junctions: 65.57 and 65.60 fF (wiring 22.30/22.33, well 26.22 each) with the
+bodies' junctions: 65.39 and 65.43 fF (wiring 22.30/22.33, well 26.04 each) with the
 followers' two-finger sources of the next note; the worst pair of the core, with the top
 plates' nets inp/inn also held, 1.873% (inp/inn)
 (`python3 layout/netcheck.py` on `make extract`'s netlist, and `signoff sim
@@ -940,13 +940,16 @@ held by 0.05 deg. Cause: the follower's pole, gm = I/(n U_T) at 10 uA over lsp's
 loop's crossing. Attempt 1: each follower source one 12u finger (15 uA): 62.76 deg and
 1.684; not kept, since a bias device is a whole number of unit fingers (docs/blocks.md,
 "Bias voltages: defined by unit fingers"). Fix: two 8u x 0.5u fingers a follower source
-(20 uA; boost_n 145 uA at tt, boost bench): 64.92 deg at slow_cold (64.92 to 65.67),
-booster_n_speed 1.742 at slow (1.742 to 1.969); boost_p unchanged, 69.71 deg and 1.773.
+(20 uA; boost_n 145 uA at tt, boost bench): 64.94 deg at slow_cold (64.94 to 65.70),
+booster_n_speed 1.743 at slow (1.743 to 1.969); boost_p 69.71 deg and 1.774 (71.40 and
+1.788 before lsp carried any load). These last figures are with the wells at the two-finger
+design's lowest biases (lsp 1.29 V, 26.0 fF a well; tl 2.31 V) and boost_n's tl loaded.
 The boost bench's rows at the four corners (10 samples) all held: boost_n's tail margin
 271 mV at worst (325 mV with one finger), its input margin 456 mV, its diff gain 31.54 dB;
 with its pair's tail also loaded as drawn (wiring and well), boost_n's CM gain reads
--15.20 dB at slow (-22.3 dB without; limit 0 dB). The whole stage, side by side on one
-machine, cc999de against this design (extracted core, no mismatch): power at tt (sh)
+-15.21 dB at slow (-22.3 dB without; limit 0 dB). The whole stage, side by side on one
+machine, cc999de against this design (extracted core, no mismatch; the wells then at 1.25
+and 2.26 V, 0.2 fF more each than now): power at tt (sh)
 5.7559 -> 5.8255 mW; settling error at slow (settle) 0.007984% -> 0.008193%; dc_gain at slow
 (gain, that revision's bench) 95.10 -> 95.34 dB. Not run: the other benches and corners,
 mismatch draws, make headroom.
