@@ -1,5 +1,6 @@
 spolt gain: DC differential gain in the hold configuration (docs/benches.md, "gain", D6, D14)
-* The whole stage runs 15 warm-up periods and a 400 ns hold with zero input; the transient's
+* The whole stage runs its warm-up (benches/gen_stim.py WARM periods) and a hold (HOLD_AC)
+* with zero input (benches/inc/hold_stim.sp, tstop_held); the transient's
 * end state then seeds the operating point: the floating nodes (top plates xp, xn and the
 * CMFB node) each get one charge fixture (a bench source through 1 GH) set to their
 * transient values, the phases are set to their hold levels, and the .op is compared with
@@ -22,6 +23,8 @@ spolt gain: DC differential gain in the hold configuration (docs/benches.md, "ga
 * hold-phase loading at zero differential output.
 .include ../cir/spolt.sp
 .include inc/nextstage.sp
+* the hold configuration's clock (benches/gen_stim.py): vph1, vph2, and the instants
+* tstop_held, t_warm, t_xp_warm, t_cm_warm (.param and control-section vectors)
 .include inc/hold_stim.sp
 .include inc/stage_open.sp
 
@@ -61,25 +64,31 @@ vgcurve gcurve 0 dc {gain_curve}
 * in most mismatch samples once the core was extracted (docs/notes.md)
 .option klu method=gear reltol=1e-4 rshunt=1e12
 * start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
-* hold state: the top plates at vcm_in and the CMFB node at vbcm (the CMFB's balance:
+* hold state: the top plates at their hold value (vcm_in plus k_plate times the bottom
+* plates' step from the input CM to vocm) and the CMFB node at vbcm (the CMFB's balance:
 * cmfb - vbcm = out_cm - vocm) through their charge fixtures, whose sources the control
 * section sets to the references' operating values before the transient, and the outputs
 * at vocm (st_co, .ic without uic: for the transient's operating point only)
 .param st_co=0
 .ic v(outp)={st_co} v(outn)={st_co}
-.save all
+* the first operating point and the transient keep only what is read from them (the
+* references, the warm-up check, the end state and the core's nodes compared below);
+* every analysis after the transient keeps every vector (`save all` there)
+.save v(vdd) v(vcm_in) v(vocm) v(vbcm) v(xp) v(xn) v(cmfb) v(outp) v(outn) v(gcurve) v(xcore.fn_p) v(xcore.fn_n) v(xcore.gcn_p) v(xcore.gcn_n) v(xcore.fp_p) v(xcore.fp_n) v(xcore.gcp_p) v(xcore.gcp_n) v(xcore.xota.tail) v(xcore.xota.ts) v(xcore.xbn.tl) v(xcore.xbp.tl) v(xcore.xbp.lsp) v(xcore.xbp.lsn) v(xcore.xbn.lsp) v(xcore.xbn.lsn)
 .control
 * the references' operating values for the start (fixtures and .ic above)
 op
 let st_ci = v(vcm_in)
 let st_co = v(vocm)
 let st_cm = v(vbcm)
+let st_x = st_ci + k_plate * (st_co - v(vdd) / 2)
 alterparam st_co = $&st_co
 reset
-alter @vfxp[dc] = $&st_ci
-alter @vfxn[dc] = $&st_ci
+alter @vfxp[dc] = $&st_x
+alter @vfxn[dc] = $&st_x
 alter @vfcm[dc] = $&st_cm
-tran 0.1n 1951n 0 0.5n
+tran 0.1n $&tstop_held 0 0.5n
+save all
 let warm_ci = v(vcm_in)
 let warm_x1 = v(xp)
 let warm_x2 = v(xn)

@@ -1,5 +1,6 @@
 spolt loop: differential and common-mode loop gain by double injection (docs/benches.md, "loop", D4, D14)
-* One transient: 15 warm-up periods, a 400 ns hold (ph2), then a 400 ns sample phase (ph1).
+* One transient: the warm-up (benches/gen_stim.py WARM periods), a hold (ph2), then a sample
+* phase (ph1), each HOLD_AC long (benches/inc/holdsample_stim.sp).
 * Hold configuration (ph2): the floating nodes (top plates xp, xn; the CMFB node cmfb) get
 * one charge fixture each (a bench source through 1 GH) at their transient values; the
 * differential loop is broken at the OTA inputs (benches/inc/stage_open.sp), the CM loop at
@@ -10,6 +11,8 @@ spolt loop: differential and common-mode loop gain by double injection (docs/ben
 * cm_pm_deg (the worse of the two configurations).
 .include ../cir/spolt.sp
 .include inc/nextstage.sp
+* the clock (benches/gen_stim.py): vph1, vph2, and the instants t_hold_end, t_sample_end,
+* t_sample_read, t_warm, t_xp_warm, t_cm_warm (.param and control-section vectors)
 .include inc/holdsample_stim.sp
 .include inc/stage_open.sp
 
@@ -76,7 +79,8 @@ vlpn lspn 0 dc 0 ac 0 180
 * at three of the four corners once the core was extracted (docs/notes.md)
 .option klu method=gear reltol=1e-4 rshunt=1e12
 * start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
-* hold state: the top plates at vcm_in and the CMFB node at vbcm (the CMFB's balance:
+* hold state: the top plates at their hold value (vcm_in plus k_plate times the bottom
+* plates' step from the input CM to vocm) and the CMFB node at vbcm (the CMFB's balance:
 * cmfb - vbcm = out_cm - vocm) through their charge fixtures, whose sources the control
 * section sets to the references' operating values before the transient, and the outputs
 * at vocm (st_co, .ic without uic: for the transient's operating point only)
@@ -89,12 +93,13 @@ op
 let st_ci = v(vcm_in)
 let st_co = v(vocm)
 let st_cm = v(vbcm)
+let st_x = st_ci + k_plate * (st_co - v(vdd) / 2)
 alterparam st_co = $&st_co
 reset
-alter @vfxp[dc] = $&st_ci
-alter @vfxn[dc] = $&st_ci
+alter @vfxp[dc] = $&st_x
+alter @vfxn[dc] = $&st_x
 alter @vfcm[dc] = $&st_cm
-tran 0.1n 2354n 0 0.5n
+tran 0.1n $&t_sample_end 0 0.5n
 let warm_ci = v(vcm_in)
 let warm_x1 = v(xp)
 let warm_x2 = v(xn)
@@ -102,16 +107,16 @@ let warm_o1 = v(outp)
 let warm_o2 = v(outn)
 let warm_cmr = v(vocm)
 .include inc/warm_check.sp
-meas tran h_xp find v(xp) at=1950.5n
-meas tran h_xn find v(xn) at=1950.5n
-meas tran h_cm find v(cmfb) at=1950.5n
-meas tran h_gp find v(gs5p) at=1950.5n
-meas tran h_gn find v(gs5n) at=1950.5n
-meas tran s_xp find v(xp) at=2353.9n
-meas tran s_xn find v(xn) at=2353.9n
-meas tran s_cm find v(cmfb) at=2353.9n
-meas tran s_gp find v(gs5p) at=2353.9n
-meas tran s_gn find v(gs5n) at=2353.9n
+meas tran h_xp find v(xp) at=$&t_hold_end
+meas tran h_xn find v(xn) at=$&t_hold_end
+meas tran h_cm find v(cmfb) at=$&t_hold_end
+meas tran h_gp find v(gs5p) at=$&t_hold_end
+meas tran h_gn find v(gs5n) at=$&t_hold_end
+meas tran s_xp find v(xp) at=$&t_sample_read
+meas tran s_xn find v(xn) at=$&t_sample_read
+meas tran s_cm find v(cmfb) at=$&t_sample_read
+meas tran s_gp find v(gs5p) at=$&t_sample_read
+meas tran s_gn find v(gs5n) at=$&t_sample_read
 * keep the transient's values as variables: later plots cannot see the tran plot's vectors
 set h_xp = "$&h_xp"
 set h_xn = "$&h_xn"

@@ -17,6 +17,8 @@ spolt noise: total differential output noise in hold, an estimate (docs/benches.
 * floating node (D14), printed beside the transient's value.
 .include ../cir/spolt.sp
 .include inc/nextstage.sp
+* the hold configuration's clock (benches/gen_stim.py): vph1, vph2, and the instants
+* tstop_held, t_warm, t_xp_warm, t_cm_warm (.param and control-section vectors)
 .include inc/hold_stim.sp
 .include inc/stage_open.sp
 
@@ -54,24 +56,31 @@ rtk tk 0 1meg
 * at three of the four corners once the core was extracted (docs/notes.md)
 .option klu method=gear reltol=1e-4 rshunt=1e12
 * start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
-* hold state: the top plates at vcm_in and the CMFB node at vbcm (the CMFB's balance:
+* hold state: the top plates at their hold value (vcm_in plus k_plate times the bottom
+* plates' step from the input CM to vocm) and the CMFB node at vbcm (the CMFB's balance:
 * cmfb - vbcm = out_cm - vocm) through their charge fixtures, whose sources the control
 * section sets to the references' operating values before the transient, and the outputs
 * at vocm (st_co, .ic without uic: for the transient's operating point only)
 .param st_co=0
 .ic v(outp)={st_co} v(outn)={st_co}
+* the first operating point and the transient keep only what is read from them (the
+* references, the warm-up check, the end state); every analysis after the
+* transient keeps every vector (`save all` there)
+.save v(vdd) v(vcm_in) v(vocm) v(vbcm) v(xp) v(xn) v(cmfb) v(gs5p) v(gs5n) v(outp) v(outn)
 .control
 * the references' operating values for the start (fixtures and .ic above)
 op
 let st_ci = v(vcm_in)
 let st_co = v(vocm)
 let st_cm = v(vbcm)
+let st_x = st_ci + k_plate * (st_co - v(vdd) / 2)
 alterparam st_co = $&st_co
 reset
-alter @vfxp[dc] = $&st_ci
-alter @vfxn[dc] = $&st_ci
+alter @vfxp[dc] = $&st_x
+alter @vfxn[dc] = $&st_x
 alter @vfcm[dc] = $&st_cm
-tran 0.1n 1951n 0 0.5n
+tran 0.1n $&tstop_held 0 0.5n
+save all
 let warm_ci = v(vcm_in)
 let warm_x1 = v(xp)
 let warm_x2 = v(xn)

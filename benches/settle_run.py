@@ -1,28 +1,30 @@
 """The `settle` bench (signoff/spolt.toml, a `command` bench): hold settling of true 2 Vppd
 steps (docs/benches.md, "settle", D3, D6, D9, D13), in two ngspice runs.
 
-The stimulus is benches/inc/settle_stim.sp (benches/gen_stim.py): a first ph2, 15 warm-up
-periods of the normal clock with the input alternating between -1 V and +1 V, then +1 V
+The stimulus is benches/inc/settle_stim.sp (benches/gen_stim.py): a first ph2, WARM warm-up
+periods of the normal clock with the input alternating between -1 V and +1 V (the last
+one -1 V), then +1 V
 sampled and held 400 ns, then -1 V sampled and held 400 ns; in each ph1 the next-stage
 replica is driven to the opposite full scale of the coming sample.
   run 1, the warm-up, at the loose tolerances of `sh` and `sfdr` (reltol 1e-4, 0.2 ns
     maximum step), from the stage's hold state (as every whole-stage bench starts) to
-    T_SAVE (990 ns: 90 ns into warm-up period 9, in its hold, no edge within 2 ns), where
-    it saves every node's voltage (meas/restart.py);
+    T_SAVE (gen_stim.T_SAVE: 90 ns into the last-but-one warm-up period, in its hold, no
+    edge within 2 ns), where it saves every node's voltage (meas/restart.py);
   run 2, the measured steps, at the settle tolerances (D13: reltol 1e-5, vntol 1e-7,
     abstol 1e-13, 50 ps maximum step), restarted from that state (.ic on every node, no
-    uic) with the same sources from T_SAVE on (benches/inc/settle_steps_stim.sp): the last
-    five warm-up periods, the first measured ph1 (1501 ns) and everything after it. The
+    uic) with the same sources from T_SAVE on (benches/inc/settle_steps_stim.sp): the end of
+    that period, the last warm-up period, the first measured ph1 and everything after it. The
     output CM carries the warm-up's loose tolerance in the state of the CMFB's capacitors
     and loses it by about half a period: restarted 8 ns before the last warm-up hold's end,
     cm_err_mv was 16 uV off the one-run deck's (benches/settle.sp) at tt; six periods
     before the first record, 0.6 uV (docs/notes.md, "The settle bench restarted from a saved
-    warm-up").
+    warm-up"); the restart 1.1 periods before it is docs/notes.md, "The warm-up cut from 15
+    periods to 6".
 The figures are meas/settle_post.py's (error_pct, the steps' errors, offset_mv, cm_err_mv)
 from run 2's waveform on the stimulus' own time axis, and the warm-up check (meas/warm.py,
 in run 2): warm_xp_mv, the top plates' common mode at the end of the last warm-up ph1
-(1447.9 ns) against vcm_in's operating value (run 1's first operating point), and
-warm_cm_mv, the output CM against vocm at the end of the last warm-up hold (1497.9 ns);
+(T_XP) against vcm_in's operating value (run 1's first operating point), and warm_cm_mv,
+the output CM against vocm at the end of the last warm-up hold (T_CM);
 away from the normal state error_pct and cm_err_mv are sentinels (100 %, 99 mV).
 Any failed simulation or measurement exits non-zero.
 """

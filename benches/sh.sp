@@ -1,13 +1,18 @@
 spolt sh: the whole stage samples and holds a sine (docs/benches.md, "sh")
-* 16 samples of a coherent 2 Vppd sine at 3/64 fs (fs = 10 MHz), after 15 warm-up periods.
+* 16 samples of a coherent 2 Vppd sine at 3/64 fs (fs = 10 MHz), after the warm-up (t_warm:
+* benches/gen_stim.py WARM periods).
 * The post script meas/sh_post.py reads sh_wave.txt and prints error_lsb (worst held sample
 * against the input after one fitted delay and the offset), cm_err_mv (D9) and
 * capture_err_lsb (what the next stage captures at ph2's fall against the held output).
 .include ../cir/spolt.sp
 .include inc/nextstage.sp
-* the normal clock after a first ph2 (benches/gen_stim.py): vph1, vph2
+* the normal clock after a first ph2 (benches/gen_stim.py): vph1, vph2, and the warm-up's
+* instants t_warm, t_xp_warm, t_cm_warm (.param and control-section vectors)
 .include inc/clock_stim.sp
-.param fs=10e6 fin={3*fs/64} ain=0.5 tstop={31/fs}
+* ph_in: the records start at the input phase 253.125 deg (45/64 of a cycle), where they
+* started after the 15 warm-up periods of revision 3, so that they take the same 16 points
+* of the sine whatever the warm-up's length
+.param fs=10e6 fin={3*fs/64} ain=0.5 ph_in={253.125 - 360*fin*t_warm}
 
 vdd vdd 0 {vdd}
 * the bench's next-stage replica and its drivers on a supply of their own: vdd carries
@@ -20,8 +25,8 @@ vddn vddn 0 {vdd}
 rph1 ph1s ph1 100
 rph2 ph2s ph2 100
 * input: +-0.5 V a side around vdd/2, each side through the column buffer's 1 kohm
-vinp ip 0 sin({vdd/2} {ain} {fin} 0 0 0)
-vinn in 0 sin({vdd/2} {-ain} {fin} 0 0 0)
+vinp ip 0 sin({vdd/2} {ain} {fin} 0 0 {ph_in})
+vinn in 0 sin({vdd/2} {-ain} {fin} 0 0 {ph_in})
 rsp ip inp 1k
 rsn in inn 1k
 x1 vdd 0 inp inn outp outn ph1 ph2 spolt
@@ -32,13 +37,15 @@ xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 
 .option klu method=gear reltol=1e-4 rshunt=1e12
 * start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
-* hold state: top plates at vcm_in, outputs at vocm, the CMFB node at vbcm (the CMFB's
+* hold state: top plates at their hold value (vcm_in plus k_plate times the bottom plates'
+* step from the input CM to vocm), outputs at vocm, the CMFB node at vbcm (the CMFB's
 * balance: cmfb - vbcm = out_cm - vocm), each at the references' operating values (st_*,
 * set by the control section from a first operating point), held by .ic (no uic) for the
 * transient's operating point only; these nodes float in ph2 and would otherwise start
 * wherever the operating point leaves them (the CMFB node near 0 V, the outputs railed)
 .param st_ci=0 st_co=0 st_cm=0
-.ic v(x1.xp)={st_ci} v(x1.xn)={st_ci} v(outp)={st_co} v(outn)={st_co} v(x1.cmfb)={st_cm}
+.ic v(x1.xp)={st_ci+k_plate*(st_co-vdd/2)} v(x1.xn)={st_ci+k_plate*(st_co-vdd/2)} v(outp)={st_co} v(outn)={st_co} v(x1.cmfb)={st_cm}
+* only what the control section and the post script read
 .save v(vdd) v(outp) v(outn) v(x1.vocm) v(capp_t) v(capp_b) v(capn_t) v(capn_b) v(xnsp.c2) v(xnsn.c2) i(vdd) v(x1.xp) v(x1.xn) v(x1.vcm_in) v(x1.vbcm)
 .control
 * the references' operating values for the start (.ic above), then the circuit re-read
@@ -50,7 +57,9 @@ alterparam st_ci = $&st_ci
 alterparam st_co = $&st_co
 alterparam st_cm = $&st_cm
 reset
-tran 0.05n 3.11u 0 0.2n
+* the warm-up, then 16 records and 10 ns
+let tstop = t_warm + 1.61u
+tran 0.05n $&tstop 0 0.2n
 let warm_ci = v(x1.vcm_in)
 let warm_x1 = v(x1.xp)
 let warm_x2 = v(x1.xn)
@@ -60,7 +69,9 @@ let warm_cmr = v(x1.vocm)
 .include inc/warm_check.sp
 * power: vdd times the mean supply current over the last 4 whole periods
 let vdd_v = v(vdd)[0]
-meas tran isup avg i(vdd) from=2.7u to=3.1u
+let p_from = t_warm + 1.2u
+let p_to = t_warm + 1.6u
+meas tran isup avg i(vdd) from=$&p_from to=$&p_to
 let power_mw = -isup*vdd_v*1e3
 if warm_bad gt 0
   let power_mw = 99

@@ -17,6 +17,7 @@ import subprocess
 
 import numpy as np
 
+from meas import warm
 from meas.wave import MeasError
 
 # ngspice's own words for a run that did not finish
@@ -25,13 +26,15 @@ FAILED = re.compile(r"^\s*(Error|error:)|timestep too small|simulation\(s\) abor
 
 # The start of every whole-stage bench (benches/gen_stim.py, "First period"), for the decks
 # that a `command` bench writes: the run starts in ph2 with the stage in its hold state, top
-# plates at vcm_in, outputs at vocm and the CMFB node at vbcm, each at the references'
-# operating values, by .ic (no uic) for the transient's operating point only. START_CTL
+# plates at their hold value (vcm_in plus K_PLATE times the bottom plates' step from the
+# input CM, vdd/2, to vocm), outputs at vocm and the CMFB node at vbcm, each from the
+# references' operating values, by .ic (no uic) for the transient's operating point only. START_CTL
 # opens the control section: a first operating point gives the values (vcm_in's is written
 # to start.txt for the warm-up check, meas/warm.py), and the circuit is re-read with them.
+_X = f"{{st_ci+{warm.GEN.K_PLATE:g}*(st_co-vdd/2)}}"
 START_NET = [
     ".param st_ci=0 st_co=0 st_cm=0",
-    ".ic v(x1.xp)={st_ci} v(x1.xn)={st_ci} v(outp)={st_co} v(outn)={st_co} v(x1.cmfb)={st_cm}",
+    f".ic v(x1.xp)={_X} v(x1.xn)={_X} v(outp)={{st_co}} v(outn)={{st_co}} v(x1.cmfb)={{st_cm}}",
 ]
 START_CTL = [
     "op",

@@ -18,7 +18,7 @@ from meas.wave import cm_err_mv, read_wrdata, run_post, sample_at  # noqa: E402
 
 T = 100e-9
 N, K = 64, 31
-FIRST = 15
+FIRST = warm.WARM    # the warm-up periods (benches/gen_stim.py WARM), then the records
 T_HELD = 97.9e-9
 
 

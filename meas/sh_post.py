@@ -22,6 +22,7 @@ vocm, and the two next-stage replica caps' plates). The stimulus below must matc
 - Each figure is the sentinel 99 when the deck's warm-up check (benches/inc/warm_check.sp,
   warm_check.txt) found the stage away from its normal state (meas/warm.py).
 """
+import math
 import os
 import sys
 
@@ -34,8 +35,11 @@ from meas.wave import MeasError, cm_err_mv, read_wrdata, run_post, sample_at  # 
 T = 100e-9          # clock period (fs = 10 MHz)
 FIN = 3 / 64 / T    # input tone
 AMP = 1.0           # differential amplitude, V (0.5 V a side)
-PHASE = 0.0
-FIRST, COUNT = 15, 16   # 15 warm-up periods, then 16 records
+FIRST, COUNT = warm.WARM, 16   # the warm-up periods (benches/gen_stim.py WARM), then 16 records
+# the input's phase at the start of the first record's period (benches/sh.sp ph_in: the
+# records take the same 16 points of the sine whatever the warm-up's length), and at t = 0
+PH_FIRST_DEG = 253.125
+PHASE = math.radians(PH_FIRST_DEG) - 2 * math.pi * FIN * FIRST * T
 T_SAMPLE = 48e-9    # ph1's fall in each period: the nominal sampling instant
 T_HELD = 97.9e-9    # end of hold, just before ph2 falls at 98 ns
 T_CAPT = (98.0e-9, 100.5e-9)   # ph2's fall (98 ns) to before ph1 rises (101 ns) and resets cbot

@@ -1,12 +1,11 @@
 """The stage's normal state at the end of a bench's warm-up (docs/benches.md, "Warm-up
-check"): a whole-stage bench reads its figures only when, at the end of its 15 warm-up
-periods of the normal clock,
+check"): a whole-stage bench reads its figures only when, at the end of its WARM warm-up
+periods of the normal clock (benches/gen_stim.py, the one number every bench follows),
   - the top plates' common mode, (xp + xn) / 2, is within XP_MAX_MV of vcm_in's operating
     value (vcm_in at the run's operating point, t = 0, where nothing loads it), read at the
-    end of the last warm-up sample phase (T_XP, 1447.9 ns, 0.1 ns before ph1 falls, S2
-    closed): there it shows vcm_in as the next hold starts from it;
+    end of the last warm-up sample phase (T_XP, 0.1 ns before ph1 falls, S2 closed): there it shows vcm_in as the next hold starts from it;
   - the output CM is within CM_MAX_MV of vocm at the end of the last warm-up hold (T_CM,
-    1497.9 ns, 0.1 ns before ph2 falls).
+    0.1 ns before ph2 falls).
 Otherwise the bench prints its figures as sentinels: a stage read away from its normal
 state (a vcm_in still carrying the charge of a first hold with the input pair cut off, an
 output CM still recovering) gives figures that belong to no real operation.
@@ -20,14 +19,29 @@ plates' CM step from the input CM to vocm, and vocm's own mismatch (its rhigh di
 moved them by up to 13 mV over the mismatch samples (docs/notes.md).
 The decks run the same check in ngspice's control language (benches/inc/warm_check.sp).
 """
+import importlib.util
+import os
+
 import numpy as np
 
 from meas.wave import MeasError, read_figures, sample_at
 
+
+def _gen_stim():
+    """benches/gen_stim.py, where the warm-up's length is written."""
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "gen_stim.py")
+    spec = importlib.util.spec_from_file_location("spolt_gen_stim", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+GEN = _G = _gen_stim()          # benches/gen_stim.py: WARM, T_XP, T_CM, K_PLATE
 XP_MAX_MV = 10.0
 CM_MAX_MV = 5.0
-T_CM = 15 * 100e-9 - 2e-9 - 0.1e-9        # 1497.9 ns: end of the last warm-up hold
-T_XP = T_CM - 50e-9                        # 1447.9 ns: end of the last warm-up sample phase
+WARM = _G.WARM                             # warm-up periods of the normal clock
+T_CM = _G.T_CM                             # end of the last warm-up hold (WARM * T - 2.1 ns)
+T_XP = _G.T_XP                             # end of the last warm-up sample phase (T_CM - 50 ns)
 NAMES = ("warm_xp_mv", "warm_cm_mv")
 
 
@@ -73,7 +87,6 @@ def deck_state_ok(d, name="warm_check.txt"):
     """For a post script: True when the deck's warm-up check (benches/inc/warm_check.sp,
     written to d/warm_check.txt) found the normal state. The deck has printed the two
     figures; a missing or garbled file fails (MeasError)."""
-    import os
     xp_mv, cm_mv = read_check(os.path.join(d, name))
     ok = normal(xp_mv, cm_mv)
     if not ok:

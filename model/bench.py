@@ -57,7 +57,7 @@ from meas.wave import MeasError, read_wrdata, sample_at  # noqa: E402
 from model import run_model, timeline as tl  # noqa: E402
 
 P = tl.Period
-WARM = 12                                   # warm-up periods of the normal clock (run 1)
+WARM = warm.WARM                            # warm-up periods of the normal clock (run 1; benches/gen_stim.py)
 LEVELS = [0.0, 1.0, -1.0, 2 / 3, -2 / 3, 1 / 3, -1 / 3]   # static levels, V differential
 LEVEL_HOLD = 100e-9                         # held 100 ns: within 2 uV of the final value
 CHAR_V = 0.9                                # large characterisation steps: 1.8 Vppd

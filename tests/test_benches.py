@@ -66,20 +66,89 @@ def stim_params(name):
     raise AssertionError(f"no .param line in {name}")
 
 
-def test_deck_times_match_the_stimulus():
-    # control sections cannot read .param, so the decks carry the generated times as literals
-    hold = stim_params("hold_stim.sp")["tstop_held"]
-    hs = stim_params("holdsample_stim.sp")
-    st = stim_params("settle_stim.sp")["tstop_settle"]
+def csparams(name):
+    """{name: value} of the .csparam lines of a generated include."""
+    out = {}
+    with open(os.path.join(ROOT, "benches", "inc", name)) as f:
+        for line in f:
+            m = re.match(r"^\.csparam (\w+)=\{(\w+)\}$", line.strip())
+            if m:
+                assert m.group(1) == m.group(2), line
+                out[m.group(1)] = stim_params(name)[m.group(1)]
+    return out
 
-    def deck(name):
-        return open(os.path.join(ROOT, "benches", name)).read()
 
-    for d in ("gain.sp", "noise.sp"):
-        assert re.search(r"^tran \S+ " + re.escape(hold.replace(".000n", "n")) + " ", deck(d), re.M), d
-    assert re.search(r"^tran \S+ " + re.escape(hs["t_sample_end"].replace(".000n", "n")) + " ", deck("loop.sp"), re.M)
-    assert "at=" + hs["t_hold_end"].replace("00n", "n") in deck("loop.sp")
-    assert re.search(r"^tran \S+ " + re.escape(st.replace(".000n", "n")) + " ", deck("settle.sp"), re.M)
+def ns(v):
+    return float(v.rstrip("n")) * 1e-9
+
+
+DECKS = {"sh.sp": "clock_stim.sp", "sfdr.sp": "clock_stim.sp", "offset.sp": "clock_stim.sp",
+         "gain.sp": "hold_stim.sp", "noise.sp": "hold_stim.sp", "loop.sp": "holdsample_stim.sp",
+         "settle.sp": "settle_stim.sp"}
+
+
+def test_every_include_carries_the_one_warm_up():
+    # benches/gen_stim.py WARM is the one number: each include of a whole-stage deck carries
+    # its instants (as .param and as control-section vectors), and meas/warm.py follows it
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    sys.path.insert(0, ROOT)
+    import gen_stim
+    from meas import warm
+    assert warm.WARM == gen_stim.WARM and warm.T_XP == gen_stim.T_XP and warm.T_CM == gen_stim.T_CM
+    assert abs(gen_stim.T_CM - (gen_stim.WARM * 100e-9 - 2.1e-9)) < 1e-15
+    assert abs(gen_stim.T_XP - (gen_stim.T_CM - 50e-9)) < 1e-15
+    for inc in set(DECKS.values()):
+        c = csparams(inc)
+        assert abs(ns(c["t_warm"]) - gen_stim.WARM * 100e-9) < 1e-15, inc
+        assert abs(ns(c["t_xp_warm"]) - gen_stim.T_XP) < 1e-15, inc
+        assert abs(ns(c["t_cm_warm"]) - gen_stim.T_CM) < 1e-15, inc
+    # the long clock of `make sfdr1024` (a recorded run) keeps the warm-up of its post
+    from meas import sfdr1024_post
+    lc = csparams("clock_long_stim.sp")
+    assert abs(ns(lc["t_warm"]) - sfdr1024_post.FIRST * 100e-9) < 1e-15
+    assert abs(ns(lc["t_cm_warm"]) - (sfdr1024_post.FIRST * 100e-9 - 2.1e-9)) < 1e-15
+    hs = csparams("holdsample_stim.sp")
+    assert abs(ns(hs["t_hold_end"]) - (gen_stim.WARM * 100e-9 + 51e-9 + gen_stim.HOLD_AC - 0.5e-9)) < 1e-15
+    assert abs(ns(hs["t_sample_read"]) - (ns(hs["t_sample_end"]) - 0.1e-9)) < 1e-15
+    assert abs(ns(csparams("hold_stim.sp")["tstop_held"])
+               - (gen_stim.WARM * 100e-9 + 51e-9 + gen_stim.HOLD_AC)) < 1e-15
+
+
+def test_decks_take_their_instants_from_the_generated_include():
+    # no deck writes a time of its own for its transient's end or its reads: each `tran`
+    # stop and each `at=`, `from=`, `to=` is a vector, either of its include (.csparam) or
+    # a `let` of the deck from t_warm; warm_check.sp reads the two warm-up instants
+    chk = open(os.path.join(ROOT, "benches", "inc", "warm_check.sp")).read()
+    assert "at=$&t_xp_warm" in chk and "at=$&t_cm_warm" in chk
+    assert not re.search(r"at=[\d.]", chk)
+    for deck, inc in DECKS.items():
+        text = open(os.path.join(ROOT, "benches", deck)).read()
+        assert f".include inc/{inc}" in text, deck
+        ctl = text[text.index(".control"):]
+        vecs = set(csparams(inc)) | set(re.findall(r"^let (\w+) = t_warm \+ [\d.]+[un]$", ctl, re.M))
+        trans = re.findall(r"^tran \S+ (\S+) 0 \S+$", ctl, re.M)
+        assert len(trans) == 1, deck
+        assert trans[0].startswith("$&") and trans[0][2:] in vecs, (deck, trans[0])
+        for m in re.finditer(r"\b(at|from|to)=(\S+)", ctl):
+            assert m.group(2).startswith("$&") and m.group(2)[2:] in vecs, (deck, m.group(0))
+
+
+def test_the_sine_benches_record_the_same_input_points():
+    # sh and sfdr shift their sine's phase with the warm-up, so that the records take the
+    # input points they took with 15 warm-up periods (3/64 and 31/64 of fs); the sh post
+    # script's reference phase is the deck's
+    sys.path.insert(0, ROOT)
+    from meas import sh_post
+    import math
+    for deck, k, ph in (("sh.sp", 3, 253.125), ("sfdr.sp", 31, 95.625)):
+        text = open(os.path.join(ROOT, "benches", deck)).read()
+        assert f"ph_in={{{ph} - 360*fin*t_warm}}" in text, deck
+        assert "{ph_in})" in text
+        assert abs((360 * k * 15 / 64) % 360 - ph) < 1e-9, deck
+    assert sh_post.PH_FIRST_DEG == 253.125
+    # the post's phase at t = 0 puts the first record's period start at 253.125 deg
+    at_first = math.degrees(sh_post.PHASE + 2 * math.pi * sh_post.FIN * sh_post.FIRST * sh_post.T) % 360
+    assert abs(at_first - 253.125) < 1e-9
 
 
 def test_sfdr1024_deck_post_and_config_agree():

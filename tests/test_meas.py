@@ -338,16 +338,22 @@ def test_sh_capture_without_opening_or_kick_fails():
         sh_post.capture_side(t, ctop, cbot, gate, t0s)
 
 
-def write_sh_wave(path, err_sample=None, err_v=0.0, cm_off=0.0, capt_err=None):
+def write_sh_wave(path, err_sample=None, err_v=0.0, cm_off=0.0, capt_err=None, phase=None):
     """A synthetic sh_wave.txt: ideal held outputs of the sh bench's sine (1 ns of tracking
-    lag), each side's replica in the charge form of replica_side with its bottom-plate gate
-    falling at 98.3 ns. capt_err: {record: V} added to the differential capture."""
+    lag; at the deck's phase, sh_post.PHASE, unless given), each side's replica in the charge
+    form of replica_side with its bottom-plate gate falling at 98.3 ns. err_sample, capt_err:
+    records counted from the first (0 to 15); capt_err: {record: V} added to the differential
+    capture."""
     from meas import sh_post
     T_ = sh_post.T
-    t = np.arange(0, 31.2 * T_, 0.05e-9)
+    n = sh_post.FIRST + sh_post.COUNT
+    t = np.arange(0, (n + 0.2) * T_, 0.05e-9)
     k = np.floor((t - 51e-9) / T_)
     ts = k * T_ + 48e-9 - 1e-9
-    vd = np.sin(2 * math.pi * sh_post.FIN * ts)
+    vd = np.sin(2 * math.pi * sh_post.FIN * ts + (sh_post.PHASE if phase is None else phase))
+    if err_sample is not None:
+        err_sample += sh_post.FIRST
+    capt_err = {sh_post.FIRST + r: v for r, v in (capt_err or {}).items()}
     if err_sample is not None:
         vd = vd + np.where(k == err_sample, err_v, 0.0)
     vocm = np.full_like(t, 1.65)
@@ -356,7 +362,7 @@ def write_sh_wave(path, err_sample=None, err_v=0.0, cm_off=0.0, capt_err=None):
     e = np.zeros_like(t)
     for rec, v in (capt_err or {}).items():
         e += np.where(k == rec, v, 0.0)
-    t0s = np.arange(31) * T_
+    t0s = np.arange(n) * T_
     cpt, cpb, gp, _ = replica_side(t, op + e / 2, t0s)
     cnt, cnb, gn, _ = replica_side(t, on - e / 2, t0s)
     cols = [op, on, vocm, cpt, cpb, cnt, cnb, gp, gn]
@@ -380,13 +386,13 @@ def run_sh_post(tmp_path, **kw):
 
 def test_sh_post_known_answers(tmp_path):
     from meas import sh_post
-    f = run_sh_post(tmp_path, err_sample=20, err_v=3 * sinefit.LSB_V, capt_err={22: 2 * sinefit.LSB_V})
+    f = run_sh_post(tmp_path, err_sample=5, err_v=3 * sinefit.LSB_V, capt_err={7: 2 * sinefit.LSB_V})
     # independent answer: a small spike seen through a linear least-squares fit of an offset
     # and a delay (the sine's slope) over the 16 records
     k = np.arange(sh_post.FIRST, sh_post.FIRST + sh_post.COUNT)
     ts = k * sh_post.T + sh_post.T_SAMPLE
-    a = np.column_stack([np.ones(k.size), np.cos(2 * math.pi * sh_post.FIN * (ts - 1e-9))])
-    e = np.where(k == 20, 3.0, 0.0)
+    a = np.column_stack([np.ones(k.size), np.cos(2 * math.pi * sh_post.FIN * (ts - 1e-9) + sh_post.PHASE)])
+    e = np.where(k == sh_post.FIRST + 5, 3.0, 0.0)
     r = e - a @ np.linalg.lstsq(a, e, rcond=None)[0]
     assert abs(f["error_lsb"] - np.max(np.abs(r))) < 0.1
     assert abs(f["capture_err_lsb"] - 2.0) < 0.01
@@ -396,8 +402,16 @@ def test_sh_post_known_answers(tmp_path):
 
 @pytest.mark.parametrize("order", [(1.0, -3.0), (-3.0, 1.0)])
 def test_sh_post_capture_is_the_worst_record_in_both_orders(tmp_path, order):
-    f = run_sh_post(tmp_path, capt_err={18: order[0] * sinefit.LSB_V, 25: order[1] * sinefit.LSB_V})
+    f = run_sh_post(tmp_path, capt_err={3: order[0] * sinefit.LSB_V, 10: order[1] * sinefit.LSB_V})
     assert abs(f["capture_err_lsb"] - 3.0) < 0.01
+
+
+def test_sh_post_reads_the_decks_phase(tmp_path):
+    # the held samples of a sine at another phase (the records' points of another warm-up
+    # length) are far from the input the post compares them with
+    from meas import sh_post
+    f = run_sh_post(tmp_path, phase=sh_post.PHASE + 2 * math.pi * 9 * 3 / 64)
+    assert f["error_lsb"] > 100
 
 
 def test_sh_post_cm_error_is_printed_not_a_sentinel(tmp_path):

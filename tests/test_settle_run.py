@@ -43,8 +43,14 @@ def test_run2_sources_are_run1s_from_t_save():
         a = value(full[k], grid + p["t_save"])
         b = value(cut[k], grid)
         assert np.max(np.abs(a - b)) < 1e-9, k
-    # the restart comes before the first measured ph1 (1501 ns), in a hold, away from edges
-    assert p["t_save"] < 1001e-9 and value(full["vph2"], [p["t_save"]])[0] == pytest.approx(3.3)
+    # the restart comes in the hold of the last-but-one warm-up period, before the warm-up
+    # check's instants (read in run 2) and the first measured ph1, away from edges
+    t_first = gen_stim.WARM * 100e-9 + 1e-9
+    assert p["t_save"] == pytest.approx(t_first - 111e-9)
+    assert p["t_save"] < gen_stim.T_XP - 50e-9 and value(full["vph2"], [p["t_save"]])[0] == pytest.approx(3.3)
+    # the last warm-up sample is -1 V, the first measured one +1 V: a true 2 Vppd step
+    wins = eval(open(os.path.join(ROOT, "benches", "inc", "settle_stim.sp")).read().split("hold ns): ")[1].splitlines()[0])
+    assert [s for _, s, _ in wins[gen_stim.WARM - 1:]] == [-1, 1, -1]
 
 
 def test_cut_refuses_an_edge_or_a_ramp():
@@ -60,7 +66,7 @@ def test_decks_carry_their_tolerances_and_the_restart(tmp_path):
     settle_run.decks(str(tmp_path), "/h.spice", "/n.spice", 990e-9, 1419e-9)
     r1 = (tmp_path / "run1.sp").read_text()
     r2 = (tmp_path / "run2.sp").read_text()
-    assert "reltol=1e-4" in r1 and "write state.raw" in r1 and ".ic v(x1.xp)={st_ci}" in r1
+    assert "reltol=1e-4" in r1 and "write state.raw" in r1 and ".ic v(x1.xp)={st_ci+0.8*(st_co-vdd/2)}" in r1
     assert re.search(r"^tran 0\.05n 990\.0000n 989\.0000n 0\.2n$", r1, re.M)
     # run 2: the settle tolerances (D13), the saved state, no uic, no start .ic
     assert "reltol=1e-5 vntol=1e-7 abstol=1e-13" in r2 and ".include state.ic" in r2
@@ -72,7 +78,7 @@ def test_decks_carry_their_tolerances_and_the_restart(tmp_path):
 
 def steps_wave(vdd=3.3):
     t_a, t_b, t_hold = settle_post.stim_times()
-    t = np.arange(990e-9, t_b + 51e-9 + t_hold + 5e-9, 0.1e-9)
+    t = np.arange(gen_stim.T_SAVE, t_b + 51e-9 + t_hold + 5e-9, 0.1e-9)
     vd = np.full(t.size, -1.0)
     for t0, s in ((t_a, 1.0), (t_b, -1.0)):
         m = t >= t0 + 51e-9

@@ -24,7 +24,7 @@ spolt sfdr1024: 2 Vppd coherent sine at 497/1024 fs, 1024 held samples (make sfd
 .include ../inc/nextstage.sp
 * the normal clock after a first ph2 (benches/gen_stim.py): vph1, vph2
 .include ../inc/clock_long_stim.sp
-.param fs=10e6 fin={497*fs/1024} ain=0.5 tstop={1039/fs}
+.param fs=10e6 fin={497*fs/1024} ain=0.5 tstop={1039/fs} ph_in=0
 
 vdd vdd 0 {vdd}
 * the bench's next-stage replica and its drivers on a supply of their own: vdd carries
@@ -32,8 +32,8 @@ vdd vdd 0 {vdd}
 vddn vddn 0 {vdd}
 rph1 ph1s ph1 100
 rph2 ph2s ph2 100
-vinp ip 0 sin({vdd/2} {ain} {fin} 0 0 0)
-vinn in 0 sin({vdd/2} {-ain} {fin} 0 0 0)
+vinp ip 0 sin({vdd/2} {ain} {fin} 0 0 {ph_in})
+vinn in 0 sin({vdd/2} {-ain} {fin} 0 0 {ph_in})
 rsp ip inp 1k
 rsn in inn 1k
 x1 vdd 0 inp inn outp outn ph1 ph2 spolt
@@ -43,13 +43,14 @@ xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 
 .option klu method=gear reltol=1e-4 rshunt=1e12
 * start (benches/gen_stim.py, "First period"): the run starts in ph2 with the stage in its
-* hold state: top plates at vcm_in, outputs at vocm, the CMFB node at vbcm (the CMFB's
+* hold state: top plates at their hold value (vcm_in plus k_plate times the bottom plates'
+* step from the input CM to vocm), outputs at vocm, the CMFB node at vbcm (the CMFB's
 * balance: cmfb - vbcm = out_cm - vocm), each at the references' operating values (st_*,
 * set by the control section from a first operating point), held by .ic (no uic) for the
 * transient's operating point only; these nodes float in ph2 and would otherwise start
 * wherever the operating point leaves them (the CMFB node near 0 V, the outputs railed)
 .param st_ci=0 st_co=0 st_cm=0
-.ic v(x1.xp)={st_ci} v(x1.xn)={st_ci} v(outp)={st_co} v(outn)={st_co} v(x1.cmfb)={st_cm}
+.ic v(x1.xp)={st_ci+k_plate*(st_co-vdd/2)} v(x1.xn)={st_ci+k_plate*(st_co-vdd/2)} v(outp)={st_co} v(outn)={st_co} v(x1.cmfb)={st_cm}
 .save v(outp) v(outn) v(x1.vocm) v(x1.xp) v(x1.xn) v(x1.vcm_in) v(x1.vbcm)
 .control
 * the references' operating values for the start (.ic above), then the circuit re-read

@@ -6,21 +6,24 @@
 *   warm_o1  v(outp)     warm_o2 v(outn)  warm_cmr v(vocm)
 *   warm_xp_mv = the top plates' common mode, (v(xp) + v(xn)) / 2, against vcm_in's
 *                operating value (vcm_in at t = 0, where nothing loads it) at the end of the
-*                last warm-up sample phase (1447.9 ns, 0.1 ns before ph1 falls, S2 closed),
+*                last warm-up sample phase (t_xp_warm, 0.1 ns before ph1 falls, S2 closed),
 *                at most 10 mV (their difference there is the input's current through S2,
 *                which a fast full-scale tone makes up to 30 mV in the normal state:
 *                printed as warm_xdiff_mv, not bounded);
-*   warm_cm_mv = |output CM - vocm| at the end of the last warm-up hold (1497.9 ns, 0.1 ns
+*   warm_cm_mv = |output CM - vocm| at the end of the last warm-up hold (t_cm_warm, 0.1 ns
 *                before ph2 falls), at most 5 mV.
+* t_xp_warm and t_cm_warm are the vectors that the deck's generated stimulus include makes
+* (.csparam, benches/gen_stim.py: WARM, T_XP, T_CM), so that every deck reads the warm-up
+* it runs.
 * warm_bad = 1 when either is over its bound (or not a number): the deck then prints its
 * figures as sentinels. Both figures are printed, and written to warm_check.txt for a post
 * script (meas/warm.py read_check).
 let warm_ci0 = warm_ci[0]
-meas tran warm_x1e find warm_x1 at=1447.9n
-meas tran warm_x2e find warm_x2 at=1447.9n
-meas tran warm_o1e find warm_o1 at=1497.9n
-meas tran warm_o2e find warm_o2 at=1497.9n
-meas tran warm_cmre find warm_cmr at=1497.9n
+meas tran warm_x1e find warm_x1 at=$&t_xp_warm
+meas tran warm_x2e find warm_x2 at=$&t_xp_warm
+meas tran warm_o1e find warm_o1 at=$&t_cm_warm
+meas tran warm_o2e find warm_o2 at=$&t_cm_warm
+meas tran warm_cmre find warm_cmr at=$&t_cm_warm
 let warm_xp_mv = 1e3 * abs((warm_x1e + warm_x2e) / 2 - warm_ci0)
 let warm_xdiff_mv = 1e3 * abs(warm_x1e - warm_x2e)
 echo "warm_xdiff_mv = $&warm_xdiff_mv"
