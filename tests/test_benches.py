@@ -210,3 +210,28 @@ def test_boost_branches_copy_ota_fc():
         assert kc["l"] == ko["l"], name
         assert _um(kc["w"]) / int(kc["ng"]) == pytest.approx(_um(ko["w"]) / int(ko["ng"])), name
         assert int(kc["ng"]) == pytest.approx(share * int(ko["ng"])), name
+
+
+def test_every_start_puts_the_top_plates_at_their_hold_value():
+    # benches/gen_stim.py, "First period": the transient's operating point holds the top
+    # plates at vcm_in + k_plate (vocm - vdd/2), so that the first ph1 brings them back to
+    # vcm_in; the decks with .ic, the AC benches' charge fixtures and the command benches'
+    # start (meas/restart.py) all write it from the one k_plate
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    sys.path.insert(0, ROOT)
+    import gen_stim
+    from meas import restart
+    x = "{st_ci+k_plate*(st_co-vdd/2)}"
+    for deck in ("sh.sp", "sfdr.sp", "offset.sp", "settle.sp"):
+        text = open(os.path.join(ROOT, "benches", deck)).read()
+        assert f".ic v(x1.xp)={x} v(x1.xn)={x} " in text, deck
+    for deck in ("gain.sp", "loop.sp", "noise.sp"):
+        text = open(os.path.join(ROOT, "benches", deck)).read()
+        assert "let st_x = st_ci + k_plate * (st_co - v(vdd) / 2)" in text, deck
+        assert "alter @vfxp[dc] = $&st_x" in text and "alter @vfxn[dc] = $&st_x" in text, deck
+        assert "alter @vfxp[dc] = $&st_ci" not in text, deck
+    for inc in set(DECKS.values()) | {"clock_long_stim.sp"}:
+        assert float(csparams(inc)["k_plate"]) == gen_stim.K_PLATE, inc
+    xr = x.replace("k_plate", f"{gen_stim.K_PLATE:g}")
+    assert f".ic v(x1.xp)={xr} v(x1.xn)={xr} " in restart.START_NET[1]
+    assert 0.7 <= gen_stim.K_PLATE <= 0.85   # the plan's beta, Cs / (Cs + Cp)
