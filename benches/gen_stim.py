@@ -9,9 +9,11 @@ the top plates at T_XP (0.1 ns before the last warm-up ph1 falls) and the output
 carries t_warm, t_xp_warm and t_cm_warm as .param and as .csparam (vectors of the decks'
 control sections), the decks' instants are written from them, and meas/warm.py,
 meas/sh_post.py, meas/sfdr_post.py, benches/settle_run.py and model/bench.py import WARM.
-WARM = 6: the output CM is within 0.3 mV of its 15th-period value from the 4th period on, and
-the top plates' common mode within 10 mV of vcm_in's operating value from the first
-(docs/benches.md, "Warm-up"; docs/notes.md, "The warm-up cut from 15 periods to 6").
+WARM = 6, with the top plates started at their hold value (below): every CI draw at tt and
+slow_cold then ends the warm-up with the top plates 4.5 to 7.0 mV from vcm_in's operating
+value (bound 10) and the output CM within 0.12 mV of its 15th-period value (docs/notes.md,
+"The warm-up cut from 15 periods to 6" and "What the 6-period warm-up leaves: the output
+CM's slow tail").
 
 settle_stim.sp, the `settle` bench. docs/benches.md, "settle" and D3, D9: WARM warm-up
 periods of the normal clock (T = 100 ns, ph1 1-48 ns, ph2 51-98 ns) with the input
@@ -31,8 +33,10 @@ hold_stim.sp and holdsample_stim.sp, the AC benches (`gain`, `noise`; `loop`): W
 warm-up periods, a sample, then ph2 held for HOLD_AC (the hold configuration), and for
 `loop` then ph1 held for HOLD_AC (the sample configuration of the common-mode loop, second
 review case 2), so that the transient ends in the steady state that seeds the operating
-point and the charge fixtures (D6, D14). HOLD_AC is as long as that operating point needs
-(docs/notes.md, "The AC benches' hold").
+point and the charge fixtures (D6, D14). HOLD_AC is as long as that operating point needs:
+150 ns (400 ns before) left the gain bench's operating point 0.08 to 0.16 mV from the
+transient's end state at tt over CI's draws (0.006 to 0.06 mV with 400 ns; the bound is
+10 mV) and dc_gain_db within 0.007 dB (docs/benches.md, "Common to the whole-stage benches").
 
 clock_stim.sp, the `sh`, `sfdr` and `offset` benches: NCLOCK periods of the normal clock
 (clock_long_stim.sp: 1040 periods for `make sfdr1024`, a recorded run outside CI, whose

@@ -908,3 +908,76 @@ plates brought from the first hold, and decayed by about 0.9 mV a period: 13.6 m
 capacitors on it in ph1) recovers in about 2.8 us. Fix: vcm_in's divider units at 137 kohm
 (8 uA, +6 uA): the same deck reads 6.1 mV at the 15th ph1 and dc_gain_db 99.76 dB (sentinel
 before). The start the check guards against (0.67 V) stays far outside the bound.
+
+## The warm-up cut from 15 periods to 6 (every whole-stage bench; warm-up check)
+Need: every whole-stage run paid 15 warm-up periods before its first record (and the AC
+benches a 400 ns hold), most of the cost of `gain`, `offset`, `loop` and `noise`.
+Seen: the gain deck of 2ca6cd7 with the warm-up check's two figures printed at the end of
+every warm-up period (dev deck, CI's draws 1-10 at slow_cold and tt, extracted core): the
+output CM was within 0.3 mV of its 15th-period value from the 4th period on in every draw,
+but the top plates' common mode, against vcm_in's operating value, started at 18.9 mV
+(slow_cold) and 21.7 mV (tt) in draw 10 and fell by about 12% a period, to 11.9 and
+11.1 mV after 6 periods and 6.6 and 6.1 mV after 15: a warm-up of 6 would have turned that
+draw's figures into sentinels, and even 10 periods would have left it near the 10 mV bound.
+Cause: the run started in ph2 with the top plates at vcm_in, but in hold they sit at
+vcm_in plus 0.8 times the bottom plates' CM step from the input CM (vdd/2) to the outputs
+(vocm). Draw 10's vocm is 28 mV below vdd/2 (its rhigh divider), so the first ph1 brought
+the plates 42 mV above vcm_in and put that charge on it (vcm_in 19 mV up after the first
+ph1, dev deck of draw 10 at slow_cold), which vcm_in's divider loses with a time constant
+of about 0.8 us. The 15 periods were spent losing a charge that the start had put there.
+Fix: the transient's operating point holds the top plates at their hold value, vcm_in's
+operating value plus k_plate (0.8, the plan's beta) times (vocm - vdd/2) (benches/gen_stim.py
+K_PLATE; the decks' .ic, the AC benches' charge fixtures, meas/restart.py START_NET), so
+that the first ph1 returns them to vcm_in; then WARM = 6 (benches/gen_stim.py), the one
+number every deck, the warm-up check and the post scripts follow. With that start (the same
+dev deck, 15 periods): draw 10 at slow_cold reads 8.3 mV after the first period, 6.3 mV
+after the 6th and 4.8 mV after the 15th (2ca6cd7's start: 6.6 mV after the 15th); every
+CI draw at slow_cold (and the nominal run) lies between 4.5 and 6.3 mV after the 6th period,
+the output CM within 0.12 mV of its 15th-period value, and dc_gain_db of the 15-period run
+within 0.0003 dB of 2ca6cd7's in every draw. The benches as committed (WARM = 6, gain's hold
+150 ns), CI's draws at tt: warm_xp_mv 5.6 to 7.0 mV (4.5 to 6.1 with 2ca6cd7's benches),
+warm_cm_mv within 0.09 mV of 2ca6cd7's, dc_gain_db within 0.007 dB and dc_gain_swing_db
+within 0.001 dB in every draw; seed 7 at tt and slow_cold: warm_xp_mv 4.5 to 6.5 mV. The
+settle bench restarts 1.1 periods before its first step (90 ns into warm-up period 5):
+at tt its step errors are unchanged to the printed digit and cm_err_mv reads 0.063 mV
+(0.039 mV restarted 5.1 periods before, with 15 warm-up periods); the rest of the
+difference is the loose tolerance of the CMFB capacitors' state, which a period at the
+settle tolerances does not wholly remove. Cost, side by side on this machine (tt, no
+mismatch, one core each, old and new started together): settle 0.58, gain 0.50, offset
+0.52, loop 0.51, noise 0.45, sh 0.71, sfdr 0.90, model 0.91, powerup 1.03 of 2ca6cd7's
+run time; summed over CI's run counts 0.67 (the model's 7 static levels and the
+characterisation steps, sfdr's 64 records, powerup's 4.5 us and settle's two 400 ns holds
+at the settle tolerances are not warm-up and stay).
+
+## The gain deck's first operating point lost the references (gain, while cutting what it keeps)
+Seen: with `.save all` replaced by a control-section `save` list before the transient, the
+gain bench stopped at tt with "alterparam st_co=": an empty value. Cause: the deck's one
+remaining netlist `.save` (v(gcurve)) then governed the first operating point, which kept
+no vocm, vcm_in or vbcm; and ngspice's `reset` clears a control-section `save` list, so a
+list written before it would not have reached the transient either (a 3-line dev deck
+showed both). Fix: the list is a netlist `.save` line (it holds for the first operating
+point and, after `reset`, for the transient), and `save all` right after the transient
+gives the operating point, AC and noise analyses every vector as before (gain, noise).
+
+## The settle bench's last warm-up sample had the sign of the first step (settle stimulus)
+Seen: with WARM = 6 the generated windows read +1 V in the last warm-up period and +1 V in
+the first measured one (benches/inc/settle_stim.sp, before any run). Cause: the warm-up
+alternated from -1 V at period 0, so an even WARM ended on +1 V; with 15 it had ended on
+-1 V. Fix: the alternation is counted back from the last warm-up period, which is -1 V for
+any WARM (a test holds it), so the measured +1 V step still follows a -1 V sample.
+
+## What the 6-period warm-up leaves: the output CM's slow tail (gain, warm-up check)
+Seen: after the fast CMFB convergence (a factor of about 0.36 a period), the output CM keeps
+a slow tail that follows the top plates' common mode (time constant about 0.8 us): at the
+end of the 6th warm-up period it stood up to 0.12 mV (CI's draws, slow_cold) and 0.18 mV
+(seed 7, tt) further from vocm than after the 15th. CI's draws all pass with room (worst
+warm_cm_mv 4.43 mV at tt draw 7, 4.34 mV with 15 periods), but one draw of seed 7, whose
+output CM sits at the check's 5 mV bound (the vbcm replica's mismatch, finding H3), reads
+5.056 mV (slow_cold) and 5.127 mV (tt) after 6 periods against 4.967 and 4.952 mV after 15
+(dev deck of 2ca6cd7's gain bench with the check printed each period): its dc_gain turns
+into the sentinel with the shorter warm-up. Cause: a draw within 0.2 mV of the bound is
+decided by how far the tail has decayed; 15 periods had left it 33 to 48 uV inside.
+Not fixed here: a warm-up long enough for that draw (12 periods or more) gives back most of
+the saving, and the start cannot place the tail (it is the top plates' periodic offset,
+about 4 mV, that no operating point knows). The room belongs to the output CM itself
+(finding H3: every draw within 3.5 mV).
