@@ -35,7 +35,9 @@ review of the landed stage, each a row of `docs/review.md`.
   `sfdr` shift their sine's phase with the warm-up (`ph_in`), so that the records take the
   input points they took with 15 warm-up periods. The AC benches (`gain`, `loop`, `noise`)
   hold for `HOLD_AC` (150 ns; `loop` then holds the sample phase as long) before the
-  operating point that the transient's end state seeds. `make sfdr1024` (a recorded run)
+  operating point that the transient's end state seeds (at tt over CI's draws the gain
+  bench's operating point lay 0.08 to 0.16 mV from that state, 0.006 to 0.06 mV after
+  400 ns; bound 10 mV). `make sfdr1024` (a recorded run)
   keeps its 15 warm-up periods (`WARM_LONG`).
 - Restarts: a bench whose figure needs tighter tolerances than the warm-up's (`settle`,
   `model`) runs the warm-up at the `sh` tolerances, saves every node's voltage and restarts
