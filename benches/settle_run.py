@@ -19,8 +19,8 @@ replica is driven to the opposite full scale of the coming sample.
     cm_err_mv was 16 uV off the one-run deck's (benches/settle.sp) at tt; six periods
     before the first record, 0.6 uV (docs/notes.md, "The settle bench restarted from a saved
     warm-up"); restarted 1.1 periods before it (WARM = 6), cm_err_mv read 0.063 mV against
-    0.039 mV for the 15-period bench restarted 5.1 periods before (tt, no mismatch;
-    docs/notes.md, "The warm-up cut from 15 periods to 6").
+    0.054 mV for benches/settle.sp in one run (tt, no mismatch; docs/notes.md, "The
+    warm-up cut from 15 periods to 6").
 The figures are meas/settle_post.py's (error_pct, the steps' errors, offset_mv, cm_err_mv)
 from run 2's waveform on the stimulus' own time axis, and the warm-up check (meas/warm.py,
 in run 2): warm_xp_mv, the top plates' common mode at the end of the last warm-up ph1

@@ -940,9 +940,10 @@ warm_cm_mv within 0.09 mV of 2ca6cd7's, dc_gain_db within 0.007 dB and dc_gain_s
 within 0.001 dB in every draw; seed 7 at tt and slow_cold: warm_xp_mv 4.5 to 6.5 mV. The
 settle bench restarts 1.1 periods before its first step (90 ns into warm-up period 5):
 at tt its step errors are unchanged to the printed digit and cm_err_mv reads 0.063 mV
-(0.039 mV restarted 5.1 periods before, with 15 warm-up periods); the rest of the
-difference is the loose tolerance of the CMFB capacitors' state, which a period at the
-settle tolerances does not wholly remove. Cost, side by side on this machine (tt, no
+(0.039 mV restarted 5.1 periods before, with 15 warm-up periods); benches/settle.sp, the
+same bench in one run at the settle tolerances with WARM = 6 (dev configuration), reads
+0.054 mV: 16 uV of the move is the shorter warm-up (the output CM's slow tail, below) and
+9 uV the restart's loose-tolerance start. Cost, side by side on this machine (tt, no
 mismatch, one core each, old and new started together): settle 0.58, gain 0.50, offset
 0.52, loop 0.51, noise 0.45, sh 0.71, sfdr 0.90, model 0.91, powerup 1.03 of 2ca6cd7's
 run time; summed over CI's run counts 0.67 (the model's 7 static levels and the
