@@ -982,3 +982,12 @@ Not fixed here: a warm-up long enough for that draw (12 periods or more) gives b
 the saving, and the start cannot place the tail (it is the top plates' periodic offset,
 about 4 mV, that no operating point knows). The room belongs to the output CM itself
 (finding H3: every draw within 3.5 mV).
+The same tail shows in the sfdr bench's 64-record spectrum, whose records now start 9
+periods earlier: at slow sfdr_dbc read 101.6 dBc and sndr_db 98.9 dB against 104.4 and
+103.5 dB with 15 periods (tt: 110.8 and 105.8 against 110.4 and 109.1; no mismatch,
+extracted core). Both decks rerun at reltol 1e-5 (dev copies of the runs' decks) gave the
+same figures within 0.1 dB, so the change is the stage's state, not the solver: the
+residual after the tone grew from 4.6 to 7.8 uV rms, at the third harmonic's bin (6.0 to
+8.3 uV) and in the bins next to the tone (0.8 to 4 uV: the held gain moving slowly over
+the record). The sfdr row's bound is 70 dBc; the datasheet's sfdr and sndr figures at the
+1e-5 level are the warm-up's, not the circuit's alone.
