@@ -990,4 +990,4 @@ same figures within 0.1 dB, so the change is the stage's state, not the solver: 
 residual after the tone grew from 4.6 to 7.8 uV rms, at the third harmonic's bin (6.0 to
 8.3 uV) and in the bins next to the tone (0.8 to 4 uV: the held gain moving slowly over
 the record). The sfdr row's bound is 70 dBc; the datasheet's sfdr and sndr figures at the
-1e-5 level are the warm-up's, not the circuit's alone.
+100 dB level carry the warm-up's state, not the circuit's alone.
