@@ -12,14 +12,23 @@ spolt gain: DC differential gain in the hold configuration (docs/benches.md, "ga
 * finer than the slow drift of a 1 us hold. With mismatch the untrimmed .op lay 13 to
 * 1300 mV off (docs/notes.md). Trims: v(fxn) = v(fxn0) - 0.1 (v(outp,outn) - v(dref)),
 * v(fcm) = v(fcm0) + 0.1 (out_cm - v(cmref)), dref and cmref the transient's differential
-* and CM output. They place only the two outputs; every other node of the core (booster
-* gates and internals, fold and source nodes, tail) is still compared with the
-* transient, and the AC ratio v(outp,outn) / v(xp,xn) is still the OTA's gain.
+* and CM output (benches/inc/gain_fixture.sp). They act at DC only: once the trimmed .op
+* is found, each trimmed value is copied into its plain DC source, the trims are switched
+* off and the .op solved again (benches/inc/gain_op.sp; more than 10 mV from the trimmed
+* .op at an output: sentinel); that frozen .op is the one compared with the transient and
+* the one the AC linearises, with no loop through a fixture. Until revision 4 the xn trim
+* stayed in the AC, where it cancelled the drive: the top plates carried 0.5 V of common
+* mode and only 1 to 3e-4 V differential, and the bench printed A / |1 + A_c/20|, A_c the
+* input-CM-to-output-differential gain that mismatch makes (design review, H1; 90.0 to
+* 110.4 dB at tt over CI's draws where A was 96.1 to 97.1 dB). tests/test_gain_fixture.py
+* runs the same fixture and AC blocks around an ideal amplifier: A = 1e5 with A_c = 20,
+* and 1e4 with A_c = -16, read within 0.1 dB (the old scheme read both about 94 dB).
 * dc_gain_db is also the sentinel 0 when the stage is not in its normal state at the end of
 * the warm-up (benches/inc/warm_check.sp: warm_xp_mv, warm_cm_mv).
-* dc_gain_db: |v(outp,outn)| / |v(xp,xn)| at 1 mHz, where the fixtures drive the top plates
-* (1 GH is 6 Mohm there, the 1 pF plates 1.6e14 ohm), i.e. the OTA's gain with its real
-* hold-phase loading at zero differential output.
+* dc_gain_db: |v(outp,outn)| / |v(xp,xn)| at 1 mHz under a purely differential drive
+* (+-0.5 V on the xp and xn fixtures, benches/inc/gain_ac.sp), where the fixtures drive the
+* top plates (1 GH is 6 Mohm there, the 1 pF plates 1.6e14 ohm), i.e. the OTA's gain with
+* its real hold-phase loading at zero differential output.
 .include ../cir/spolt.sp
 .include inc/nextstage.sp
 .include inc/hold_stim.sp
@@ -37,20 +46,12 @@ rsn ic inn 1k
 vrst vrst 0 {vdd/2}
 xnsp vddn 0 outp ph1 ph2 vrst capp_t capp_b gs5p nextstage
 xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
-* charge fixtures (D14): one per floating node of the hold configuration
-lfxp xp fxp 1G
-vfxp fxp 0 dc {vdd/3} ac 0
-lfxn xn fxn 1G
-vfxn fxn0 0 dc {vdd/3} ac 0 180
-vdref dref 0 dc 0
-bfxn fxn fxn0 v = -0.1 * (v(outp) - v(outn) - v(dref))
+* charge fixtures (D14): one per floating node of the hold configuration, the xn and CMFB
+* ones trimmed from the outputs at DC only (benches/inc/gain_fixture.sp)
+.include inc/gain_fixture.sp
 * the replica's S5 gates (port gs5, benches/inc/nextstage.sp) carry no fixture here: S5's
 * resistance at the .op does not enter a DC gain, and a fixture on them stopped this
 * transient at its first step (timestep too small, tt; docs/notes.md)
-lfcm cmfb fcm 1G
-vfcm fcm0 0 dc {vdd/3}
-vcmref cmref 0 dc {vdd/2}
-bfcm fcm fcm0 v = 0.1 * (0.5 * (v(outp) + v(outn)) - v(cmref))
 
 * the swing levels' list (see the control section): 0 in CI, 1 for the gain-curve runs
 .param gain_curve = 0
@@ -125,7 +126,8 @@ alter @vdref[dc] = $&e_od
 let e_oc = 0.5 * (e0 + e1)
 alter @vcmref[dc] = $&e_oc
 alter @vfcm[dc] = $&e_cm
-op
+* the trimmed operating point, the trims frozen into plain DC sources, the .op again
+.include inc/gain_op.sp
 let op_xp = v(xp)
 echo "op_xp_v = $&op_xp"
 echo "tran_xp_v = $e_xp"
@@ -219,11 +221,9 @@ set z_fnn = "$&z_fnn"
 set z_fpp = "$&z_fpp"
 set z_fpn = "$&z_fpn"
 set z_ocm = "$&z_ocm"
-alter @vfxp[acmag] = 0.5
-alter @vfxn[acmag] = 0.5
-ac lin 1 1m 1m
-let a = mag(v(outp) - v(outn)) / mag(v(xp) - v(xn))
-let g = db(a)
+* the AC at the frozen point, a differential drive with no trim in the loop
+.include inc/gain_ac.sp
+let g = gain_db
 let od = $op_diff
 if od gt 10
   echo "note: the operating point is more than 10 mV from the transient's end state: dc_gain_db is the sentinel"
@@ -266,7 +266,7 @@ set sw_dmax = 0
 set sw_gend = 1000
 foreach k $sw_k
   alter @vdref[dc] = $sw_levels[$k]
-  op
+.include inc/gain_op.sp
   let dd = abs(v(outp) - v(outn) - $sw_levels[$k])
   let d = abs(v(xcore.fn_p) - $z_fnp)
   if d gt dd
@@ -293,9 +293,8 @@ foreach k $sw_k
   if ddm gt sdm
     set sw_dmax = "$&ddm"
   end
-  ac lin 1 1m 1m
-  let a = mag(v(outp) - v(outn)) / mag(v(xp) - v(xn))
-  let g = db(a)
+.include inc/gain_ac.sp
+  let g = gain_db
   echo "dc_gain_at_$sw_names[$k]_db = $&g"
   if abs($sw_levels[$k]) gt 0.99
     let gworst = $sw_gend

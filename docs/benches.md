@@ -44,14 +44,14 @@ review of the landed stage, each a row of `docs/review.md`.
 |---|---|---|
 | `sh` | 16 held samples of a 2 Vppd coherent sine at 3/64 fs | `error_lsb`: worst \|held - input\| at the end of hold after one fitted delay (0 to 5 ns) and the offset, amplitude not fitted, LSB = 2 V/4096 (function, function_tt); `power_mw`: vdd times the mean supply current over the last 4 whole periods (power); `capture_err_lsb`: what the next stage captures against the held output (capture); `cm_err_mv` (cm_sh) |
 | `settle` | true 2 Vppd steps, -1 V to +1 V and back, the replica driven in ph1 to the opposite full scale (D3); holds of 400 ns | `error_pct`: worst over both signs of \|v(40 ns) - v(final)\| / 2 V * 100, v(final) at the end of the hold; 100 when a final is more than 1 mV from the sampled input (after the offset common to both signs) or an output leaves vdd/2 -+ 0.6 V (D6) (settling); `cm_err_mv` (cm_settle). Tolerances reltol 1e-5, vntol 1e-7, maxstep 50 ps (D13) for the measured steps: a `command` bench (`benches/settle_run.py`) runs the first 9.9 warm-up periods at the `sh` tolerances (to 990 ns), saves every node's voltage (`meas/restart.py`) and restarts from it at these tolerances, five periods before the first measured ph1; `benches/settle.sp` is the same bench in one run, the reference of that restart |
-| `gain` | hold configuration at zero input; .op seeded from the transient's end state, compared with it at every core node (more than 10 mV apart: sentinel 0, D6); then the differential output moved to -1 V and +1 V by the xn fixture's trim (dref), the .op re-solved and the AC repeated at each, the fold and source nodes and the output CM compared with the zero-output .op (F4); with the parameter gain_curve = 1 (`make gain-curve`) also -0.75 to +0.75 V in steps of 0.25 V | `dc_gain_db` (dc_gain, dc_gain_stretch); `dc_gain_swing_db`: the worse of the gains at +-1 V, 0 when a level's nodes moved more than 10 mV (`swing_op_diff_mv`) or the zero-output check failed (dc_gain_swing); `dc_gain_at_m100_db`, `dc_gain_at_p100_db` and the other levels |
+| `gain` | hold configuration at zero input; .op seeded from the transient's end state through one charge fixture per floating node (top plates, CMFB node), the xn and CMFB fixtures trimmed from the outputs (benches/inc/gain_fixture.sp); the trims act at DC only: the trimmed .op is found, each trimmed value copied into its plain DC source, the trims switched off and the .op solved again (benches/inc/gain_op.sp: more than 10 mV from the trimmed .op at an output, or the differential output more than 10 mV off its level, sentinel 0), and that frozen .op is compared with the transient at every core node (more than 10 mV apart: sentinel 0, D6); the AC then drives the top plates purely differentially with no loop through a fixture (benches/inc/gain_ac.sp). Until revision 4 the xn trim stayed in the AC, cancelled the drive and the bench printed A / \|1 + A_c/20\| (A_c the input-CM-to-output-differential gain that mismatch makes: 90.0 to 110.4 dB at tt where A was 96.1 to 97.1 dB; design review, H1); tests/test_gain_fixture.py runs the same three include files around an ideal amplifier (A = 1e5 with A_c = 20, A = 1e4 with A_c = -16: read within 0.1 dB, where the old scheme read both about 94 dB, and a level it cannot reach: sentinel). Then the differential output is moved to -1 V and +1 V by the xn fixture's trim (dref), the .op re-solved and frozen and the AC repeated at each, the fold and source nodes and the output CM compared with the zero-output .op (F4); with the parameter gain_curve = 1 (`make gain-curve`) also -0.75 to +0.75 V in steps of 0.25 V | `dc_gain_db` (dc_gain, dc_gain_stretch); `dc_gain_swing_db`: the worse of the gains at +-1 V, 0 when a level's nodes moved more than 10 mV (`swing_op_diff_mv`) or the zero-output check failed (dc_gain_swing); `dc_gain_at_m100_db`, `dc_gain_at_p100_db` and the other levels; printed: `frozen_op_diff_mv`, `level_diff_mv` at each point |
 | `loop` | double injection (Middlebrook) in hold, and the CM loop in the sample configuration too; beside the stage, each booster closed around copies of its two branches with the drawn core's extracted wiring on fn, gcn, fp, gcp (benches/inc/boost_branches.sp, F3), its local loop in its own AC run at the hold operating point | `pm_deg` (phase_margin), `cm_pm_deg` (cm_phase_margin), `cm_pm_sample_deg` (cm_phase_margin_sample); `boost_n_ugf_ratio`, `boost_p_ugf_ratio`: each booster's local-loop crossing over the differential loop's crossing (`dm_crossing_mhz`) of the same run (booster_n_speed, booster_p_speed); `boost_n_pm_deg`, `boost_p_pm_deg` (booster_n_loop_pm, booster_p_loop_pm) |
 | `noise` | .noise in hold from 1 kHz to 10 GHz at 85 C, plus the sampled kT/C 2kT/(beta Cs) with beta and Cs measured in the deck: an estimate | `ota_uv`, `ktc_uv`, `total_uv` (noise) |
 | `sfdr` | 64 held samples of a 2 Vppd coherent sine at 31/64 fs; FFT | `sfdr_dbc` (sfdr), `sndr_db`, `cm_err_mv` (cm_sfdr) |
 | `startup` | bias_casc from the all-zero state with a 1 us supply ramp, and from its forced zero-current state with the supply steady (D11) | `startup_us` (startup), `startup_forced_us` (startup_forced); 99 unless the bias current ends within 30% of 20 uA and the start-up leg below 1 uA |
 | `powerup` | the whole stage from the all-zero state with a 1 us supply ramp and the clocks running (E5) | `powerup_us` (powerup) |
 | `boost` | each booster (its schematic, `cir/boost_n.sp` and `cir/boost_p.sp`: the drawn core's extraction holds the boosters wired into the OTA, so this bench cannot take them from it) around copies of the branch it boosts (with the drawn core's extracted wiring on fn, gcn, fp, gcp: F3): diff and CM gain, V_DS - V_DSsat margins at the operating point and with the cascode drains at the ends of a +-1 V differential swing (D1, D7, F1, F4), the local loop, and a kick-and-release test with a 3 sigma load skew made in the bench (D6) | `n_cm_gain_db`, `p_cm_gain_db` (booster CM gains), `n_kick_ok`, `p_kick_ok` (booster latch rows), `n_diff_gain_db`, `p_diff_gain_db` (booster_n_diff_gain, booster_p_diff_gain, 10 samples), `n_in_margin_mv`, `n_tail_margin_mv` (booster_n_input_margin, booster_n_tail_margin, 10 samples); printed: `n_fol_margin_mv`, `p_in_margin_mv`, `p_tail_margin_mv`, the cascodes at the swing ends `n_casc_margin_mv`, `p_casc_margin_mv` (the plan's 50 mV), `n_sink_margin_mv`, `p_src_margin_mv` (the plan's 150 mV), currents and levels |
-| `offset` | zero input held; 30 mismatch samples | `offset_mv` (output_offset, reported) |
+| `offset` | zero input held; 30 mismatch samples | `offset_mv` (output_offset, reported); `cm_offset_mv`: the signed output CM against vocm at the end of the warm-up, the warm-up check's own figure with its sign (cm_offset_sigma: sigma of the 30 samples; cm_offset: every sample within 3.5 mV; design review, H3) |
 | `model` | a `command` bench (`model/bench.py`) over the four leaves: run 1 (the sh/sfdr tolerances) warms the stage up for 12 periods, holds 7 static levels (-1 to +1 V, 100 ns holds) and a copy of Cs under a ramp, and saves every node's voltage 90 ns into its last period; run 2 (the settle tolerances) restarts from that state with `.ic` and applies two 1.8 Vppd characterisation steps (rising and falling), a 50 mV step, and, at nominal runs only, the settle bench's two 2 Vppd steps (400 ns holds). The fits (`meas/modelfit.py`) give the static cubic (offset, gain error, H2, H3) from the levels and the kick, slew, dominant pole and doublet from the 1.8 Vppd steps (never from the 2 Vppd steps they are compared with); the model (`model/spolt.sv`, Icarus) then runs the same period list and a 1024-point record at 497/1024 fs (2 Vppd, kT/C noise seeded from the run's sample) | `settle_agreement_pct`: worst over the two 2 Vppd steps of \|e_model - e_transistors\|, each e the signed settle error at 40 ns, share of 2 V (model_agreement; nominal runs); `tr_settle_pct`, `model_settle_pct`; `sndr_db`, `sfdr_db` of the model's record (model_sndr_stretch, with its 5 mismatch samples at tt), `sfdr_quiet_db`, `thd_quiet_db` of the same record with the noise off; `static_gain_err_ppm`, the fitted static gain error (model_gain_error); the fitted parameters in readable units |
 
 ## Budgets the benches are read against
