@@ -3,7 +3,9 @@ spolt offset: zero input held; differential output offset (docs/benches.md, "off
 * output at the end of the next 2 holds, averaged. offset_mv is reported (30 mismatch
 * samples, sigma; untrimmed: the sensor's correlated double sampling removes it); the
 * sentinel 99 when the stage is not in its normal state at the end of the warm-up
-* (warm_xp_mv, warm_cm_mv: meas/warm.py).
+* (warm_xp_mv, warm_cm_mv: meas/warm.py). cm_offset_mv: the signed output CM against vocm
+* at the end of the warm-up (the warm-up check's own figure, with its sign), printed in
+* every state: its rows (cm_offset_sigma, cm_offset) bound it in every draw.
 .include ../cir/spolt.sp
 .include inc/nextstage.sp
 * the normal clock after a first ph2 (benches/gen_stim.py): vph1, vph2
@@ -57,5 +59,9 @@ if warm_bad gt 0
   let offset_mv = 99
 end
 echo "offset_mv = $&offset_mv"
+* the signed output CM against vocm at the end of the last warm-up hold (warm_check.sp's
+* warm_o1e, warm_o2e, warm_cmre; warm_cm_mv is its magnitude): cm_offset_sigma, cm_offset
+let cm_offset_mv = 1e3 * ((warm_o1e + warm_o2e) / 2 - warm_cmre)
+echo "cm_offset_mv = $&cm_offset_mv"
 .endc
 .end
