@@ -104,51 +104,36 @@ xmrnc vbn  vcn  rn   vss sg13_hv_nmos w=4u l=0.5u
 xmrbp rbp  vbbp vss  vss sg13_hv_nmos w=2u l=1.5u
 xmrbpc vbbp vcn rbp  vss sg13_hv_nmos w=8u l=0.5u ng=2
 
-*--- vbcm: replica of one half of ota_fc at 1/5 of its current (E1, E2) --------------------
+*--- vbcm: replica of one half of ota_fc at 1/5 scale (E1, E2) ------------------------------
 * In steady state the SC CMFB holds cmfb - vbcm = out_cm - vocm, so the output CM is off vocm
 * by whatever the core's CMFB sinks need on cmfb minus vbcm. vbcm is therefore made by the
-* same balance as the core's fold node: copies, on the same gate voltages, of half the tail
-* (5 of 25 P1 fingers' current), a source (6 of 30 P3 fingers') through a copy of its N
-* cascode path, and the fixed sinks (5 of 25 N3 fingers') take their currents from rf, a
-* copy of fn; the rest flows in a diode copy of the CMFB sinks (6 of 30 N1 fingers') whose
-* gate is vbcm. A reference or feed that is off (mismatch, corners) moves the core and the
-* replica alike, and vbcm follows; what is left is the replica's own mismatch with the core,
-* which goes straight to the output CM.
-* Matching (design review, H3): at 1/5 scale of unit fingers the output CM's sigma was 1.81
-* mV over the offset bench's 30 draws at tt (extracted core), the replica's share about 1.7
-* mV of it (docs/notes.md, "The output CM at three sigma"). The tail copy and the CMFB sink
-* copy keep their current and their W/L but have W and L scaled together four times, built
-* of the core's own unit fingers: 4 fingers in series (one gate), 4 times as many such
-* strings in parallel (16 times the area, a quarter of the threshold mismatch). The source
-* copy and the fixed sink copy stay unit fingers: a stack of N3 fingers carries 1.6 to 2.9%
-* more than the unit fingers it copies (more at cold: the unit finger's lateral field), and
-* that moved the output CM by corner; a stack of P fingers is within 1% at every corner. One
-* device with W and L scaled instead moved the nominal output CM 17 to 44 mV off vocm
-* (docs/notes.md). The cascodes keep the core's finger (their mismatch moves rf, not the
-* balance). Each copy is meant to sit beside the core fingers it copies when the bias is
-* drawn.
-* Current: tail copy 50 uA, source copy 60 uA (into vbcm, then rf; the diode takes 60 uA),
-* and the vgr copy below 50 uA: 160 uA in all (110 uA the replica's two feeds).
-* tail copy (50 uA: 5 P1 fingers' current; 20 strings of 4 P1 fingers) with its cascode
-xrt1a rt1a vbtail vdd  vdd sg13_hv_pmos w=160u l=1.5u ng=20
-xrt1b rt1b vbtail rt1a vdd sg13_hv_pmos w=160u l=1.5u ng=20
-xrt1c rt1c vbtail rt1b vdd sg13_hv_pmos w=160u l=1.5u ng=20
-xrt1d rt1  vbtail rt1c vdd sg13_hv_pmos w=160u l=1.5u ng=20
+* same balance as the core's fold node: unit-finger copies, on the same gate voltages, of
+* half the tail (5 of 25 P1 fingers), a source (6 of 30 P3 fingers) through a copy of its
+* N cascode path, and the fixed sinks (5 of 25 N3 fingers) take their currents from rf, a
+* copy of fn; the rest flows in a diode copy of the CMFB sinks (6 of 30 N1 fingers) whose
+* gate is vbcm. A reference or feed that is off (mismatch, corners) moves the core and the replica
+* alike, and vbcm follows; what is left is the replica's own mismatch with the core, mostly
+* the diode copy's threshold, which goes straight to the output CM. Scale against power
+* (docs/notes.md, "Spending the power margin"): 1/5 holds the output CM within 2.86 mV of
+* vocm over 5 mismatch samples at the four corners (offset bench, end of the warm-up), 2/5
+* within 1.94 mV (tt, slow); 3/5 drew 330 uA in its two feeds. Over the offset bench's 30
+* draws at tt (extracted core) the output CM's sigma is 1.81 mV, the replica's share about
+* 1.7 mV (design review, H3; docs/notes.md, "The output CM at three sigma": each block's
+* share, and the stacked replica tried there). Current: the tail copy 50 uA and the source
+* copy 60 uA (110 uA in the two feeds; the diode takes 60 uA), and the vgr copy below 50 uA:
+* the replica draws 160 uA in all.
+* tail copy (50 uA) with its cascode, into rf
+xrt1  rt1  vbtail vdd vdd sg13_hv_pmos w=40u l=1.5u ng=5
 xrt2  rf   vbtc   rt1 vdd sg13_hv_pmos w=25u l=0.5u ng=5
-* source copy (60 uA: 6 P3 fingers); its cascode on vbtc holds V_SD near the core's (as
-* xmrpc does)
+* source copy (60 uA); its cascode on vbtc holds V_SD near the core's (as xmrpc does)
 xrp1  rp1  vbp    vdd vdd sg13_hv_pmos w=48u l=3u ng=6
 xrp2  vbcm vbtc   rp1 vdd sg13_hv_pmos w=60u l=0.5u ng=12
 * N cascode copy: 2 fingers of the core's 6u x 0.45u N cascode finger at its density
 * (30 uA a finger), gate at vgr (a copy of gcn's CM), so that rf sits at fn
 xrnc  vbcm vgr    rf  vss sg13_hv_nmos w=12u l=0.45u ng=2
-* fixed sink copy (50 uA: 5 N3 fingers) and the CMFB sink copy (60 uA: 6 N1 fingers'
-* current; 24 strings of 4 N1 fingers), diode through the cascode
+* fixed sink copy (50 uA, N3) and the CMFB sink copy (60 uA, N1), diode through the cascode
 xrfs  rf   vbn    vss vss sg13_hv_nmos w=10u l=3u ng=5
-xrca  rf   vbcm   rca  vss sg13_hv_nmos w=48u l=1.5u ng=24
-xrcb  rca  vbcm   rcb  vss sg13_hv_nmos w=48u l=1.5u ng=24
-xrcc  rcb  vbcm   rcc  vss sg13_hv_nmos w=48u l=1.5u ng=24
-xrcd  rcc  vbcm   vss  vss sg13_hv_nmos w=48u l=1.5u ng=24
+xrc   rf   vbcm   vss vss sg13_hv_nmos w=12u l=1.5u ng=6
 * vgr: copy of boost_n's output CM (its half tail, 5 P1s fingers, into one Lu-Wu load whose
 * diode and cross devices both see the CM level; boost_n's followers carry none of the
 * loads' current). The copy's V_SD is about 1.5 V against the tail's 0.4 to 1.2 V: with the

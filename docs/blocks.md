@@ -46,9 +46,12 @@ has the core cascode's finger and density, its gate at a copy of boost_n's outpu
 which 5 N3 fingers on vbn and a diode of 6 N1 fingers take the current; the diode's gate is
 vbcm. So vbcm is the gate voltage at which the core's 30 CMFB fingers a side balance the
 fold node, whatever the references and their feeds do; the output CM is then off vocm only
-by the replica's mismatch with the core. 1/5 scale (110 uA) against 3/5 (330 uA) is a
-power choice (docs/notes.md, "Spending the power margin"): its own mismatch is larger, and
-cm_settle reads it.
+by the replica's mismatch with the core. The replica draws 160 uA: 110 uA in its two feeds
+(tail copy 50, source copy 60) and 50 uA in the vgr copy. 1/5 scale (110 uA in the feeds)
+against 3/5 (330 uA) is a power choice (docs/notes.md, "Spending the power margin"): its
+own mismatch is larger, and leads the output CM's spread (sigma 1.81 mV over the offset
+bench's 30 draws at tt; cm_offset_sigma, cm_offset; docs/notes.md, "The output CM at three
+sigma").
 
 `ibmon`, the monitor copy of I_ref, is a port for the `startup` bench; the stage ties it to
 vss, so that it carries no current.
@@ -57,7 +60,7 @@ vss, so that it carries no current.
 Input tail 500 uA; each NMOS sink side 550 uA (250 uA on `vbn`, about 300 uA on `cmfb`: a 55%
 CMFB share); each PMOS source 300 uA (the cascode branch, 0.6 of the tail); boost_n 124 uA
 (its tail 100 uA and two 10 uA level-shift followers), boost_p 100 uA; bias with the
-replica (110 uA) and the references (branch sums of docs/notes.md, "Where the power
+replica (160 uA: 110 uA in its two feeds, 50 uA in the vgr copy) and the references (branch sums of docs/notes.md, "Where the power
 stands"; the stage's whole supply current is the `sh` bench's power_mw over vdd).
 
 ## CMFB
