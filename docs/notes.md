@@ -908,3 +908,65 @@ plates brought from the first hold, and decayed by about 0.9 mV a period: 13.6 m
 capacitors on it in ph1) recovers in about 2.8 us. Fix: vcm_in's divider units at 137 kohm
 (8 uA, +6 uA): the same deck reads 6.1 mV at the 15th ph1 and dc_gain_db 99.76 dB (sentinel
 before). The start the check guards against (0.67 V) stays far outside the bound.
+
+## The gain bench read the xn trim's loop, not the OTA (gain; design review, H1)
+Seen: at tt over CI's 8 mismatch draws the bench printed 90.0 to 110.4 dB, while the same
+runs split into a differential and a common-mode drive gave 96.1 to 97.1 dB in every draw.
+Cause: the output trims of the charge fixtures (v(fxn) = v(fxn0) - 0.1 v(outp, outn), and
+the CMFB node's) were B sources, linear in the .ac too: the xn trim closed a loop through
+the outputs that cancelled the drive, so the top plates carried 0.5 V of AC common mode and
+1 to 3e-4 V differential, and the ratio printed was A / |1 + A_c/20|, A_c the
+input-CM-to-output-differential gain that mismatch makes. Fix: the trims act at DC only
+(benches/inc/gain_op.sp): the trimmed .op is found, each trimmed node's value is copied at
+full precision into its plain DC source (alter with a vector; through $& a value keeps 6
+digits), the trims' gain is set to 0 and the .op solved again; that frozen .op is compared
+with the transient and linearised by the AC, which drives the plates purely
+differentially (benches/inc/gain_ac.sp). The frozen .op moves the outputs by the Newton
+solution's own tolerance only (about 1 mV at most on an ideal amplifier with reltol 1e-4,
+bound 10 mV). The fixture, .op and AC blocks are include files that the bench and its
+known-answer test share (tests/test_gain_fixture.py): an ideal amplifier with A = 1e5 and
+A_c = 20 reads 100.0 dB (the old scheme, run in the same test: 93.98 dB), A = 1e4 with
+A_c = -16 reads 80.0 dB (old: 93.98 dB).
+
+## The output CM at three sigma: each block's share, and a stacked replica not kept (offset; design review, H3)
+Seen: the output CM against vocm at the end of the warm-up (the offset bench's
+cm_offset_mv, extracted core, tt) has a sigma of 1.81 mV over CI's 30 draws, mean +0.63 mV,
+-4.33 to +4.31 mV; a draw of another seed read 5.47 mV at slow_cold (the review's), over the
+warm-up check's 5 mV. Without mismatch it reads +0.28 (tt), +0.38 (slow), +0.20 (fast),
++0.25 mV (slow_cold).
+Each block's share (a bench copy of the offset deck under /tmp with the kit's mm_ok = 0 on
+every MOS and MIM capacitor but one block's; seeds 101 to 106, 101 to 104 for the last two;
+tt): the vbcm replica's seven devices (tail, source, N cascode, fixed sink and CMFB sink
+copies) 2.34 mV; the core (extracted) 0.59 mV; the CMFB's capacitors and switches 0.07 mV;
+the references and the constant-gm cell 0.07 mV; the vgr copy 0.02 mV; the sampler and the
+bench's next stage 0.02 mV. The replica leads (about 1.7 mV of the 1.81, by the core's
+share); its CMFB sink copy (6 N1 fingers) and fixed sink copy (5 N3 fingers) are the
+smallest of its devices.
+Attempts, each at the replica's current (no current added):
+1. W and L scaled together in one device (N copies 3 times, P copies twice): the nominal
+   output CM moved to +33.3 (tt), +43.5 (slow), +19.9 (fast), +17.4 mV (slow_cold), a
+   sentinel at every corner. The kit's current at a given gate voltage depends on L at these
+   lengths beyond W/L: a P1 device with W and L twice carries 6 to 8% less than the unit
+   fingers it copies, an N1 device 3 times 2.5% less at tt and 7.9% at fast (DC comparison
+   at the replica's operating point, four corners, dev deck).
+2. The same copies as stacks of the core's unit fingers (k fingers in series, k times as
+   many strings: W and L k times, every finger the core's): +3.46, +2.91, +5.42, +5.27 mV.
+   A stack carries more than its unit fingers (N3 k = 3: +2.2% at slow to +3.8% at fast and
+   slow_cold; N1 k = 3: +0.6 to +1.2%; P: +0.6 to +1.0% at every corner), the N stacks most
+   at cold;
+   with the N3 stack's W cut by 1.8% for tt: +0.24, -0.93, +2.74, +2.74 mV.
+3. Stacks only where they track over the corners: the tail copy and the CMFB sink copy,
+   4 by 4 (16 times the area), the source and fixed sink copies unit fingers: nominal +0.06,
+   -0.15, +0.94, +1.03 mV; CI's 30 draws at tt: sigma 1.26 mV (over the 1.2 mV aim), mean
+   +0.26, -1.84 to +2.43 mV. Not kept: the fixed sink copy (5 N3 fingers, which do not stack
+   without a corner-dependent offset) is left as the replica's largest term.
+Also seen in that run: draw 20 found no operating point (NaN at every node; gmin and
+source stepping failed, then the transient's own .op: "timestep too small"), so the run
+gave no value. The draw moved because the netlist gained instances (the kit draws in
+instance order); the same draw sequence with unit-finger copies and dummy instances in
+place of the stacks fails the same way, so it is not the stacks': some mismatch draw of
+the stage has no DC solution from ngspice's start. Not yet found.
+Not fixed: the replica stays at 1/5 of unit fingers. What is left: the N copies' area at
+their density, i.e. current (3/5 drew 330 uA in the feeds), or a replica whose N copies are
+the core's own unit fingers in a stack that tracks it over temperature; neither fits the
+power now (power-budget-5v5).
