@@ -926,7 +926,12 @@ solution's own tolerance only (about 1 mV at most on an ideal amplifier with rel
 bound 10 mV). The fixture, .op and AC blocks are include files that the bench and its
 known-answer test share (tests/test_gain_fixture.py): an ideal amplifier with A = 1e5 and
 A_c = 20 reads 100.0 dB (the old scheme, run in the same test: 93.98 dB), A = 1e4 with
-A_c = -16 reads 80.0 dB (old: 93.98 dB).
+A_c = -16 reads 80.0 dB (old: 93.98 dB). CI's draws re-read with the fixed bench (`signoff
+sim signoff/spolt.toml gain`, the four corners with 10 samples each and tt without mismatch,
+extracted core, other leaves schematic, 2026-12-26): dc_gain 94.39 dB worst (slow sample 4;
+tt 96.11 to 97.14 dB, the review's decomposition), 89.23 dB worst before (89.2 to 119.9); dc_gain_swing
+90.09 dB worst (slow sample 4), 86.30 dB before; dc_gain_stretch 96.80 dB, as before (with no
+mismatch there is no A_c).
 
 ## The output CM at three sigma: each block's share, and a stacked replica not kept (offset; design review, H3)
 Seen: the output CM against vocm at the end of the warm-up (the offset bench's
