@@ -238,8 +238,9 @@ let gg = g
 echo "dc_gain_db = $&gg"
 * ---- DC gain over the swing (F4 of the design review): the xn trim above places the
 * differential output at v(dref); dref is moved to each level and the .op re-solved with
-* the trims and again with them frozen (benches/inc/gain_op.sp), then the same AC. The transient is at zero output, so the 10 mV check above is made at the
-* zero-output point only. At each other level the deck compares with the zero-output .op
+* the trims and again with them frozen (benches/inc/gain_op.sp), then the same AC. The
+* transient is at zero output, so the 10 mV check above is made at the zero-output point
+* only. At each other level the deck compares with the zero-output .op
 * the nodes that the boosters hold and that no output level should move (the fold nodes
 * fn_p, fn_n and source nodes fp_p, fp_n, with the output CM): a booster that latched or
 * lost its loop moves them by tens of mV or more; and it checks that the output reached
