@@ -974,4 +974,8 @@ the stage has no DC solution from ngspice's start. Not yet found.
 Not fixed: the replica stays at 1/5 of unit fingers. What is left: the N copies' area at
 their density, i.e. current (3/5 drew 330 uA in the feeds), or a replica whose N copies are
 the core's own unit fingers in a stack that tracks it over temperature; neither fits the
-power now (power-budget-5v5).
+power now (power-budget-5v5). The stage's power is unchanged: `sh` at tt 5.7559 mW (as
+CI's). Other seeds on the replica as it stands (offset bench, `--seed N --samples 10` at
+slow_cold and fast, extracted core; the same draws at both corners): seed 11 -3.50 to +3.46
+mV; seed 12 -5.70 to +4.61 mV, one draw a sentinel (over 5 mV) at both corners; seed 13
+-2.32 to +3.24 mV (slow_cold) and -2.38 to +3.32 mV (fast).
