@@ -114,9 +114,14 @@ xmrbpc vbbp vcn rbp  vss sg13_hv_nmos w=8u l=0.5u ng=2
 * gate is vbcm. A reference or feed that is off (mismatch, corners) moves the core and the replica
 * alike, and vbcm follows; what is left is the replica's own mismatch with the core, mostly
 * the diode copy's threshold, which goes straight to the output CM. Scale against power
-* (docs/notes.md, "Spending the power margin"): 1/5 (110 uA) holds the output CM within
-* 2.86 mV of vocm over 5 mismatch samples at the four corners (offset bench, end of the
-* warm-up), 2/5 within 1.94 mV (tt, slow); 3/5 drew 330 uA.
+* (docs/notes.md, "Spending the power margin"): 1/5 holds the output CM within 2.86 mV of
+* vocm over 5 mismatch samples at the four corners (offset bench, end of the warm-up), 2/5
+* within 1.94 mV (tt, slow); 3/5 drew 330 uA in its two feeds. Over the offset bench's 30
+* draws at tt (extracted core) the output CM's sigma is 1.81 mV, the replica's share about
+* 1.7 mV (design review, H3; docs/notes.md, "The output CM at three sigma": each block's
+* share, and the stacked replica tried there). Current: the tail copy 50 uA and the source
+* copy 60 uA (110 uA in the two feeds; the diode takes 60 uA), and the vgr copy below 50 uA:
+* the replica draws 160 uA in all.
 * tail copy (50 uA) with its cascode, into rf
 xrt1  rt1  vbtail vdd vdd sg13_hv_pmos w=40u l=1.5u ng=5
 xrt2  rf   vbtc   rt1 vdd sg13_hv_pmos w=25u l=0.5u ng=5
