@@ -1107,3 +1107,21 @@ CI's). Other seeds on the replica as it stands (offset bench, `--seed N --sample
 slow_cold and fast, extracted core; the same draws at both corners): seed 11 -3.50 to +3.46
 mV; seed 12 -5.70 to +4.61 mV, one draw a sentinel (over 5 mV) at both corners; seed 13
 -2.32 to +3.24 mV (slow_cold) and -2.38 to +3.32 mV (fast).
+
+## A mismatch draw whose first operating point did not solve (offset, tt sample 20)
+Seen: with the follower wells and two-finger followers merged, the offset bench at tt
+(30 samples, `signoff sim signoff/spolt.toml offset --corner tt`) gave no value in sample
+20: its first operating point (the one that only reads vcm_in, vocm and vbcm for the
+start) failed in gmin stepping, source stepping and the transient start, every node NaN,
+"singular matrix: check node x1.xbias.ro3". Its device parameters held no NaN (`show all`,
+`showmod all`), a transient from zero (uic) ran, and `.nodeset` of every node of the stage
+at sample 19's operating point did not help; setting mm_ok=0 on one resistor of vocm's
+divider (xro4), on the sampler, the core or the bias each made it solve, which changes the
+draws that follow in the netlist rather than naming a culprit. Cause: an ill-conditioned
+operating point: the switched-capacitor nodes (top plates, CMFB node, the replica's plates)
+have no DC path but rshunt's 1e12 ohm, next to mS conductances; one draw in 30 lands where
+Newton fails. The draws moved because the extracted core's instances changed. Fix: that
+first operating point is solved with rshunt 1e10 (`option rshunt=1e10` in the deck's
+control section), the transient with 1e12 as before; 1e10 and 1e9 both solve sample 20 (dev
+copies of its run.sp). The other whole-stage decks keep 1e12 for their first operating
+point: every draw of theirs in CI solved; one that does not gives "not measured", a fail.
