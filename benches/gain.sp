@@ -13,23 +13,24 @@ spolt gain: DC differential gain in the hold configuration (docs/benches.md, "ga
 * finer than the slow drift of a 1 us hold. With mismatch the untrimmed .op lay 13 to
 * 1300 mV off (docs/notes.md). Trims: v(fxn) = v(fxn0) - 0.1 (v(outp,outn) - v(dref)),
 * v(fcm) = v(fcm0) + 0.1 (out_cm - v(cmref)), dref and cmref the transient's differential
-* and CM output (benches/inc/gain_fixture.sp). They act at DC only: once the trimmed .op
-* is found, each trimmed value is copied into its plain DC source, the trims are switched
-* off and the .op solved again (benches/inc/gain_op.sp; more than 10 mV from the trimmed
-* .op at an output: sentinel); that frozen .op is the one compared with the transient and
-* the one the AC linearises, with no loop through a fixture. Until revision 4 the xn trim
-* stayed in the AC, where it cancelled the drive: the top plates carried 0.5 V of common
-* mode and only 1 to 3e-4 V differential, and the bench printed A / |1 + A_c/20|, A_c the
-* input-CM-to-output-differential gain that mismatch makes (design review, H1; 90.0 to
+* and CM output (benches/inc/gain_fixture.sp). The trims are linear in the AC too, where
+* they close loops through the outputs; the AC block therefore solves the gain from three
+* drives (benches/inc/gain_ac.sp): one fixture driven at a time, the differential output is
+* a linear function of the three held nodes (xp, xn, cmfb), whose coefficients the three
+* analyses give, and A = (a1 - a2)/2 is the gain from a purely differential input with the
+* CMFB node still, whatever the trims' loops. Until revision 4 the bench read one ratio,
+* v(outp,outn)/v(xp,xn), under a differential drive: the xn trim's loop cancelled the drive,
+* the top plates carried 0.5 V of common mode and only 1 to 3e-4 V differential, and the
+* bench printed A / |1 + A_c/20|, A_c the input-CM-to-output-differential gain that
+* mismatch makes (design review, H1; 90.0 to
 * 110.4 dB at tt over CI's draws where A was 96.1 to 97.1 dB). tests/test_gain_fixture.py
 * runs the same fixture and AC blocks around an ideal amplifier: A = 1e5 with A_c = 20,
 * and 1e4 with A_c = -16, read within 0.1 dB (the old scheme read both about 94 dB).
 * dc_gain_db is also the sentinel 0 when the stage is not in its normal state at the end of
 * the warm-up (benches/inc/warm_check.sp: warm_xp_mv, warm_cm_mv).
-* dc_gain_db: |v(outp,outn)| / |v(xp,xn)| at 1 mHz under a purely differential drive
-* (+-0.5 V on the xp and xn fixtures, benches/inc/gain_ac.sp), where the fixtures drive the
-* top plates (1 GH is 6 Mohm there, the 1 pF plates 1.6e14 ohm), i.e. the OTA's gain with
-* its real hold-phase loading at zero differential output.
+* dc_gain_db: |A| at 1 mHz (benches/inc/gain_ac.sp), where the fixtures drive the top
+* plates (1 GH is 6 Mohm there, the 1 pF plates 1.6e14 ohm), i.e. the OTA's differential
+* gain with its real hold-phase loading at zero differential output.
 .include ../cir/spolt.sp
 .include inc/nextstage.sp
 * the hold configuration's clock (benches/gen_stim.py): vph1, vph2, and the instants
@@ -135,7 +136,7 @@ alter @vdref[dc] = $&e_od
 let e_oc = 0.5 * (e0 + e1)
 alter @vcmref[dc] = $&e_oc
 alter @vfcm[dc] = $&e_cm
-* the trimmed operating point, the trims frozen into plain DC sources, the .op again
+* the trimmed operating point
 .include inc/gain_op.sp
 let op_xp = v(xp)
 echo "op_xp_v = $&op_xp"
@@ -230,7 +231,7 @@ set z_fnn = "$&z_fnn"
 set z_fpp = "$&z_fpp"
 set z_fpn = "$&z_fpn"
 set z_ocm = "$&z_ocm"
-* the AC at the frozen point, a differential drive with no trim in the loop
+* the AC at that point: the gain solved from three drives
 .include inc/gain_ac.sp
 let g = gain_db
 let od = $op_diff
@@ -247,7 +248,7 @@ let gg = g
 echo "dc_gain_db = $&gg"
 * ---- DC gain over the swing (F4 of the design review): the xn trim above places the
 * differential output at v(dref); dref is moved to each level and the .op re-solved with
-* the trims and again with them frozen (benches/inc/gain_op.sp), then the same AC. The
+* the trims (benches/inc/gain_op.sp), then the same AC. The
 * transient is at zero output, so the 10 mV check above is made at the zero-output point
 * only. At each other level the deck compares with the zero-output .op
 * the nodes that the boosters hold and that no output level should move (the fold nodes

@@ -7,8 +7,9 @@ The scheme of revision 3 left the xn trim (k = 0.1) in the AC analysis, where it
 loop through the outputs that cancelled the drive; it read A / |1 + A_c/20| (design review,
 H1). Here: A = 1e5 (100 dB) with A_c = 20 read 93.98 dB (6.02 dB low), and A = 1e4 (80 dB)
 with A_c = -16 read 93.98 dB (13.98 dB high). test_the_old_scheme_reads_the_leak runs that
-scheme (the trim left on in the AC) and finds those numbers, so these decks do see the fault;
-the bench's scheme (trims frozen into DC sources before the AC) must read A within 0.1 dB.
+scheme (one ratio under one differential drive, the trims' loops acting) and finds those
+numbers, so these decks do see the fault; the bench's scheme (the gain solved from three
+drives, benches/inc/gain_ac.sp) must read A within 0.1 dB.
 """
 import math
 import os
@@ -22,11 +23,23 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 INC = os.path.join(ROOT, "benches", "inc")
 
 
+# The AC block of revision 3 (one differential drive, one ratio, the trims' loops acting):
+# the fault that these tests must see.
+OLD_AC = """alter @vfxp[acmag] = 0.5
+alter @vfxn[acmag] = 0.5
+ac lin 1 1m 1m
+let gain_db = db(mag(v(outp) - v(outn)) / mag(v(xp) - v(xn)))
+alter @vfxp[acmag] = 0
+alter @vfxn[acmag] = 0
+"""
+
+
 def deck(a, a_c, vos=0.1e-3, clip=0.0, levels=(0.0, 1.0, -1.0), old=False):
     """An ideal amplifier around the bench's fixture; prints gain_at_<i>_db per level.
 
     vos: input offset (the trim must take it up); clip > 0 limits the differential output
-    to +-clip V (tanh); old: leave the trim on in the AC (the revision 3 scheme).
+    to +-clip V (tanh); old: the AC block of revision 3 (one ratio under one differential
+    drive) in place of the bench's (benches/inc/gain_ac.sp).
     """
     od = f"{a} * (v(xp) - v(xn) - {vos}) + {a_c} * (0.5 * (v(xp) + v(xn)) - 1.1)"
     if clip > 0:
@@ -52,10 +65,8 @@ def deck(a, a_c, vos=0.1e-3, clip=0.0, levels=(0.0, 1.0, -1.0), old=False):
     ]
     for i, lev in enumerate(levels):
         lines += [f"alter @vdref[dc] = {lev}", f".include {os.path.join(INC, 'gain_op.sp')}"]
-        if old:
-            # the revision 3 scheme: the trim stays on (k = 0.1) in the AC
-            lines += ["alter @vktrim[dc] = 0.1"]
-        lines += [f".include {os.path.join(INC, 'gain_ac.sp')}", f'echo "gain_at_{i}_db = $&gain_db"']
+        ac = OLD_AC if old else f".include {os.path.join(INC, 'gain_ac.sp')}"
+        lines += [ac, f'echo "gain_at_{i}_db = $&gain_db"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -113,9 +124,13 @@ def test_missing_or_garbled_output_fails():
 
 
 def test_a_broken_fixture_prints_no_gain(tmp_path):
-    # the trim's source missing from the fixture: the deck must not print a gain
+    # the trim's source missing from the fixture: the deck must print no gain but the
+    # sentinel 0 (no operating point at the level asked)
     text = deck(1e5, 20.0).replace("alter @vfxp[dc] = 1.1", "alter @vfxp[dc] = 1.1\nalter @vnone[dc] = 0")
     text = text.replace(f".include {os.path.join(INC, 'gain_fixture.sp')}",
                         open(os.path.join(INC, "gain_fixture.sp")).read().replace("vktrim ktrim 0 dc 0.1", ""))
-    with pytest.raises(ValueError):
-        run(tmp_path, text, 3)
+    try:
+        got = run(tmp_path, text, 3)
+    except ValueError:
+        return
+    assert got == [0.0, 0.0, 0.0], got

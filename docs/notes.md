@@ -1125,3 +1125,27 @@ first operating point is solved with rshunt 1e10 (`option rshunt=1e10` in the de
 control section), the transient with 1e12 as before; 1e10 and 1e9 both solve sample 20 (dev
 copies of its run.sp). The other whole-stage decks keep 1e12 for their first operating
 point: every draw of theirs in CI solved; one that does not gives "not measured", a fail.
+
+## The frozen trims of the gain bench (gain, slow_cold sample 9; design review, H1)
+Seen: in the clean-clone CI run of 8c4bd6c, dc_gain_swing printed the sentinel 0 at
+slow_cold sample 9 (the other 39 runs 90 to 96 dB): with the trims frozen into plain DC
+sources and the .op solved again (the first fix of H1, above), that .op lay 7.0 mV from the
+trimmed one at zero output (dc_gain 85.9 dB there, against about 97 dB in the other
+slow_cold draws) and 396 and 411 mV at -1 and +1 V, the output 790 to 810 mV off its level.
+Cause: the frozen .op fixes xn open loop, and the output's gain from xn is 1e4 to 1e5: the
+.op's own tolerance on xn (reltol 1e-4 of about 1 V) is worth volts at the output, so the
+frozen point is ill-conditioned; the tt draws happened to land within microvolts.
+Second attempt, not kept: the trims kept in the .op and made DC-only by reading the outputs
+through an L-R low-pass (1 GH in series, 1 ohm or 1 kohm to ground; a short at DC, 1.6e-7
+at 1 mHz). At slow_cold (signoff sim, 10 samples, and dev copies of the nominal run) the .op
+at +1 V or at -1 V then failed to solve in some runs (gmin and source stepping failed, two
+of ten samples and the nominal run), and where an .op failed silently the deck read the
+previous level's vectors.
+Fix: the .op is the trimmed one of revision 3, which solved in every CI draw, and the AC
+block solves the gain from three drives instead of reading one ratio
+(benches/inc/gain_ac.sp): the fixtures reach the stage only through the three nodes they
+hold, so v(outp, outn) = a1 v(xp) + a2 v(xn) + a3 v(cmfb) exactly, whatever the trims'
+loops; driving one fixture at a time gives three equations, Cramer's rule a1, a2, a3, and
+A = (a1 - a2)/2. The known-answer test runs it (A = 1e5 with A_c = 20, A = 1e4 with A_c =
+-16, both orders, within 0.1 dB at 0 and +-1 V; the revision 3 block in the same test still
+reads about 94 dB for both).
