@@ -72,7 +72,7 @@ review of the landed stage, each a row of `docs/review.md`.
 |---|---|---|
 | `sh` | 16 held samples of a 2 Vppd coherent sine at 3/64 fs | `error_lsb`: worst \|held - input\| at the end of hold after one fitted delay (0 to 5 ns) and the offset, amplitude not fitted, LSB = 2 V/4096 (function, function_tt); `power_mw`: vdd times the mean supply current over the last 4 whole periods (power); `capture_err_lsb`: what the next stage captures against the held output (capture); `cm_err_mv` (cm_sh) |
 | `settle` | true 2 Vppd steps, -1 V to +1 V and back, the replica driven in ph1 to the opposite full scale (D3); holds of 400 ns | `error_pct`: worst over both signs of \|v(40 ns) - v(final)\| / 2 V * 100, v(final) at the end of the hold; 100 when a final is more than 1 mV from the sampled input (after the offset common to both signs) or an output leaves vdd/2 -+ 0.6 V (D6) (settling); `cm_err_mv` (cm_settle). Tolerances reltol 1e-5, vntol 1e-7, maxstep 50 ps (D13) for the measured steps: a `command` bench (`benches/settle_run.py`) runs the warm-up at the `sh` tolerances to 90 ns into its last-but-one period (`T_SAVE` of `benches/gen_stim.py`), saves every node's voltage (`meas/restart.py`) and restarts from it at these tolerances, 1.1 periods before the first measured ph1 (the warm-up check is read in the restarted run); `benches/settle.sp` is the same bench in one run, the reference of that restart |
-| `gain` | hold configuration at zero input; .op seeded from the transient's end state through one charge fixture per floating node (top plates, CMFB node), the xn and CMFB fixtures trimmed from the outputs (benches/inc/gain_fixture.sp); the trims act at DC only: the trimmed .op is found, each trimmed value copied into its plain DC source, the trims switched off and the .op solved again (benches/inc/gain_op.sp: more than 10 mV from the trimmed .op at an output, or the differential output more than 10 mV off its level, sentinel 0), and that frozen .op is compared with the transient at every core node (more than 10 mV apart: sentinel 0, D6); the AC then drives the top plates purely differentially with no loop through a fixture (benches/inc/gain_ac.sp). Until revision 4 the xn trim stayed in the AC, cancelled the drive and the bench printed A / \|1 + A_c/20\| (A_c the input-CM-to-output-differential gain that mismatch makes: 90.0 to 110.4 dB at tt where A was 96.1 to 97.1 dB; design review, H1); tests/test_gain_fixture.py runs the same three include files around an ideal amplifier (A = 1e5 with A_c = 20, A = 1e4 with A_c = -16: read within 0.1 dB, where the old scheme read both about 94 dB, and a level it cannot reach: sentinel). Then the differential output is moved to -1 V and +1 V by the xn fixture's trim (dref), the .op re-solved and frozen and the AC repeated at each, the fold and source nodes and the output CM compared with the zero-output .op (F4); with the parameter gain_curve = 1 (`make gain-curve`) also -0.75 to +0.75 V in steps of 0.25 V | `dc_gain_db` (dc_gain, dc_gain_stretch); `dc_gain_swing_db`: the worse of the gains at +-1 V, 0 when a level's nodes moved more than 10 mV (`swing_op_diff_mv`) or the zero-output check failed (dc_gain_swing); `dc_gain_at_m100_db`, `dc_gain_at_p100_db` and the other levels; printed: `frozen_op_diff_mv`, `level_diff_mv` at each point |
+| `gain` | hold configuration at zero input; .op seeded from the transient's end state through one charge fixture per floating node (top plates, CMFB node), the xn and CMFB fixtures trimmed from the outputs (benches/inc/gain_fixture.sp, benches/inc/gain_op.sp: the output more than 10 mV off its level, sentinel 0), and that .op compared with the transient at every core node (more than 10 mV apart: sentinel 0, D6); the trims are linear in the AC too, so the AC solves the gain from three drives (benches/inc/gain_ac.sp): one fixture driven at a time, v(outp, outn) = a1 v(xp) + a2 v(xn) + a3 v(cmfb) exactly whatever the trims' loops, Cramer's rule gives a1, a2, a3 and A = (a1 - a2)/2. Until revision 4 the bench read one ratio under a differential drive, which the xn trim's loop cancelled: it printed A / \|1 + A_c/20\| (A_c the input-CM-to-output-differential gain that mismatch makes: 90.0 to 110.4 dB at tt where A was 96.1 to 97.1 dB; design review, H1); tests/test_gain_fixture.py runs the same three include files around an ideal amplifier (A = 1e5 with A_c = 20, A = 1e4 with A_c = -16, both orders: read within 0.1 dB at 0 and +-1 V, where the revision 3 block reads both about 94 dB; a level it cannot reach and a broken fixture: sentinel). Then the differential output is moved to -1 V and +1 V by the xn fixture's trim (dref), the .op re-solved and the AC repeated at each, the fold and source nodes and the output CM compared with the zero-output .op (F4); with the parameter gain_curve = 1 (`make gain-curve`) also -0.75 to +0.75 V in steps of 0.25 V | `dc_gain_db` (dc_gain, dc_gain_stretch); `dc_gain_swing_db`: the worse of the gains at +-1 V, 0 when a level's nodes moved more than 10 mV (`swing_op_diff_mv`) or the zero-output check failed (dc_gain_swing); `dc_gain_at_m100_db`, `dc_gain_at_p100_db` and the other levels; printed: `level_diff_mv` at each point |
 | `loop` | double injection (Middlebrook) in hold, and the CM loop in the sample configuration too; beside the stage, each booster closed around copies of its two branches with the drawn core's extracted wiring on fn, gcn, fp, gcp (benches/inc/boost_branches.sp, F3) and on its own lsp, lsn and tl, where boost_n's also carry its n-wells' junctions (lsload, H2), its local loop in its own AC run at the hold operating point | `pm_deg` (phase_margin), `cm_pm_deg` (cm_phase_margin), `cm_pm_sample_deg` (cm_phase_margin_sample); `boost_n_ugf_ratio`, `boost_p_ugf_ratio`: each booster's local-loop crossing over the differential loop's crossing (`dm_crossing_mhz`) of the same run (booster_n_speed, booster_p_speed); `boost_n_pm_deg`, `boost_p_pm_deg` (booster_n_loop_pm, booster_p_loop_pm) |
 | `noise` | .noise in hold from 1 kHz to 10 GHz at 85 C, plus the sampled kT/C 2kT/(beta Cs) with beta and Cs measured in the deck: an estimate | `ota_uv`, `ktc_uv`, `total_uv` (noise) |
 | `sfdr` | 64 held samples of a 2 Vppd coherent sine at 31/64 fs; FFT | `sfdr_dbc` (sfdr), `sndr_db`, `cm_err_mv` (cm_sfdr) |

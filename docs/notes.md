@@ -1038,6 +1038,9 @@ the record). The sfdr row's bound is 70 dBc; the datasheet's sfdr and sndr figur
 100 dB level carry the warm-up's state, not the circuit's alone.
 
 ## The gain bench read the xn trim's loop, not the OTA (gain; design review, H1)
+(The fix described here, trims frozen into plain sources, was replaced by the gain solved
+from three drives: see "The frozen trims of the gain bench" below; the figures here were
+read with the frozen trims.)
 Seen: at tt over CI's 8 mismatch draws the bench printed 90.0 to 110.4 dB, while the same
 runs split into a differential and a common-mode drive gave 96.1 to 97.1 dB in every draw.
 Cause: the output trims of the charge fixtures (v(fxn) = v(fxn0) - 0.1 v(outp, outn), and

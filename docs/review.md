@@ -4,8 +4,8 @@ One row for each finding of the plan's design review ("Spolt: design review of t
 D1 to D14), of the second review of the plan (cases R1 to R4), of the review of the landed
 stage (E1 to E5), of the review of the signed-off stage (F1 to F5) and of the review of the
 plan's revision 3 where this work answers it (G1, G4, G5; G2 and G3 concern the modes,
-not built yet), naming the bench, test or recorded run that answers it and its latest
-result. Every result names its run and its view. The kinds of run:
+not built yet) and of the review of the swing and headroom revision (H1 to H5), naming the
+bench, test or recorded run that answers it and its latest result. Every result names its run and its view. The kinds of run:
 - "CI run": `.ci/run` on a clean clone (section "The CI run" below), its `signoff run
   signoff/spolt.toml`. Its view is the extracted core: `spolt_core` is Magic's
   capacitance-only extraction of the drawn core with its fingers joined (`make extract`),
@@ -23,7 +23,7 @@ result. Every result names its run and its view. The kinds of run:
 | D2 | SFDR budget: S1 resistance and its spread | `sfdr` at every corner; S1 is a bootstrapped NMOS (also case R1) | CI run: sfdr_dbc 95.38 dBc (slow) to 106.29 dBc (fast), sndr 92.0 to 102.7 dB. S1 R_on 48.9 to 53.4 ohm at slow_cold (dev deck of the sampler, schematic) |
 | D3 | no bench applied a true 2 Vppd step | `settle` drives the next-stage replica to the opposite full scale in each ph1 (benches/gen_stim.py) | CI run: error_pct 0.000103% to 0.008994% over 20 runs (worst slow sample 5; 0.009125% at slow sample 1 in the previous CI run, with the input pair's dummies on fn_n, F2); the earlier CI run's waveforms read: its waveforms read (slow sample 1, slow_cold sample 5, tt sample 4): outputs within 0.85 to 2.43 V after the warm-up, the falling step 185 uV (slow sample 1) from its final value at 40 ns and within 3 uV of it from about 100 ns; an earlier stimulus left both phases low for 50 ns between the steps and railed the outputs (docs/notes.md). The start of ph2 (signoff sim, tt, schematic core) shows the replica's charge sharing pull the output the wrong way first (-0.35 V at 52 ns), then the step to +1 V |
 | D4 | booster UGF window against the main second pole | `boost` prints each booster's local-loop UGF and PM (`n_loop_pm_deg`, `p_loop_pm_deg`); `settle` shows the tail | CI run, each booster's local loop with the drawn core's extracted wiring on fn, gcn, fp, gcp (benches/inc/boost_branches.sp, the extraction of 8acd527) run in `loop` beside the stage: boost_n crosses at 102 to 138 MHz and boost_p at 107 to 147 MHz against the main loop's 58.4 to 77.2 MHz: 1.708 to 1.938 times (boost_n) and 1.788 to 1.960 times (boost_p), rows booster_n_speed, booster_p_speed (1.5); PM 67.16 to 67.69 and 71.40 to 73.27 deg (rows booster_n_loop_pm, booster_p_loop_pm, 60). **Correction**: the earlier claim here, 1.51 to 1.67 times for boost_p, came from the `boost` bench with 10 fF on fn and fp and none on gcn and gcp; with the extracted wiring the design of that run crossed at 1.29 to 1.43 times (design review F3; 1.37 to 1.52 in a dev copy of `boost` with the extraction of fe81d16, docs/notes.md "boost_p too slow with the drawn wiring"). The settle tail (signoff sim of `settle` with its hold lengthened to 1 us, slow_cold, schematic core, before the drawn core): -24 uV at 47 ns and -28 uV at 60 ns from the final value, back within 1 uV only after about 300 ns; error_pct with the 400 ns hold 0.012057% against 0.011966% with 1 us (1.8 uV apart), which is why the bench's holds are 400 ns |
-| D5 | DC gain at slow with mismatch | `gain` with 10 samples at every corner; `boost` prints diff gains | CI run: dc_gain 89.23 dB worst (slow sample 2), 89.23 to 119.91 dB; at +-1 V output (F4) 86.30 dB worst (slow sample 2); booster diff gains 31.50 dB (boost_n, fast sample 5) and 33.59 dB (boost_p, slow sample 4) worst of 10 samples at every corner (rows booster_n_diff_gain, booster_p_diff_gain, 30 dB) |
+| D5 | DC gain at slow with mismatch | `gain` with 10 samples at every corner; `boost` prints diff gains | CI run of 2873786 (the gain solved from three drives, H1): dc_gain 94.49 dB worst (slow sample 9), 94.49 to 98.01 dB; at +-1 V output (F4) 68.50 dB worst (slow_cold sample 9) and 76.28 dB (slow sample 8), missed and on `signoff/pending`; booster diff gains 31.55 dB (boost_n, fast sample 5) and 33.59 dB (boost_p, slow sample 4) worst of 10 samples at every corner (rows booster_n_diff_gain, booster_p_diff_gain, 30 dB). **Correction**: the earlier figures here (dc_gain 89.23 dB worst, 89.23 to 119.91 dB; 86.30 dB at +-1 V) were the bench's, which read A / |1 + A_c/20| (H1), not the circuit's |
 | D6 | a latched booster passes | `settle`: final against the sampled input (1 mV, after the offset common to both signs) and outputs in vdd/2 -+ 0.6 V, else 100; `gain`: .op seeded from the transient, sentinel 0 above 10 mV; `boost`: kick-and-release with a 3 sigma load skew made in the bench | CI run: no settle sentinel in 20 runs; every gain run's .op within 10 mV of the transient; n_kick_ok = p_kick_ok = 1 at all four corners (rows booster_n_latch, booster_p_latch). The planted fault boost_n_loads_swapped (the Lu-Wu loads' widths exchanged, k > 1) fails booster_n_latch (CI run, faults) |
 | D7 | booster inputs leave saturation at sf/fs | `make headroom` (benches/extra/headroom.toml) | recorded run `make headroom` on the design of the CI run (section "Recorded runs"): boost_n input margin 263.4 mV worst (sf, 3.0 V, 85 C) and tail 343.2 mV worst (fs, 3.0 V, 85 C) in the ten cases; DC gain 93.83 dB and at +-1 V 86.17 dB worst (sf, 3.0 V, 85 C, 82.99 dB at zero output before); booster speed ratios 1.577 to 2.037; no latch; the one miss is ss, 3.6 V, 85 C, bcs startup_us 99 (D8, on `signoff/pending`) |
 | D8 | worst headroom at ss/85 C with resistors bcs | `make headroom` | recorded runs (section "Recorded runs"): `make headroom` (ss, 3.6 V, 85 C, passives bcs: DC gain 95.58 dB, 93.40 dB at +-1 V, booster margins 415 / 507 mV; its startup_us is still 99, on `signoff/pending` with two attempts) and `make margins` (the core's device margins on the design of the CI run, 2026-12-26): least OTA margin 151.7 (slow_cold) to 190.7 mV (tt) at tt, fast and slow_cold over 0 and +-1 V output; at +-1 V output the N cascode keeps 82.0 mV at slow but 21.0 mV at sf, 3.0 V, 85 C and the P cascode 33.6 mV at fs, 3.0 V, 85 C, under the plan's 50 mV (on `signoff/pending`); boosters 112.5 mV or more everywhere (boost_p's tail at sf, 3.0 V, 85 C) |
@@ -45,13 +45,99 @@ result. Every result names its run and its view. The kinds of run:
 | F1 | boost_n's input margin -3.1 mV at sf, 3.0 V, 85 C (DC gain 82.99 dB there), 67 mV at slow | PMOS source followers (40u x 0.5u, own n-wells at their sources, one P1s finger of 10 uA each from vbbn) and the pair (20u x 1u) in an n-well at its tail; the tail and the vbbn reference on a short-L unit finger (P1s, 8u x 0.5u; G1); `boost` prints the pair's, the tail's and the followers' margins at the operating point and at the ends of a +-1 V swing; rows booster_n_input_margin, booster_n_tail_margin (100 mV), booster_n_diff_gain, booster_p_diff_gain (30 dB), 10 samples at the four corners; `make headroom` rows | CI run: input 394.6 mV worst (slow sample 7), tail 324.9 mV worst (slow sample 2), booster gains 31.50 / 33.59 dB worst; boost_n draws 124 uA at tt. Recorded `make headroom`: input 263.4 mV worst (sf, 3.0 V, 85 C, -3.1 mV before), tail 343.2 mV worst (fs, 3.0 V, 85 C), DC gain 93.83 dB there (82.99 before) (docs/notes.md, "boost_n's level shift and its tail") |
 | F2 | both input-pair dummies tied to fn_n (55 fF on one fold node); the Lu-Wu loads and the two sink kinds not interdigitated although the netlist said so | layout/core.py: the pair's row ends on its common source (tail), dummies on tail and a dummy pair at the centre (common centroid kept); Lu-Wu loads in cross-quads; vbn and cmfb sinks interdigitated island by island; `netcheck` (layout/netcheck.py), a command bench of signoff/core.toml on the extracted netlist: rows core_pair_cap_match (5%) and core_shorted_devices (0); the slip re-created as the planted fault pair_dummies_on_fn_n (two entries, one a row) | CI run, signoff/core.toml: worst pair difference 1.884% (gcp), no shorted device on a signal net (30.0% on the drawn core of fe81d16); the planted slip reads 28.1% and 2 devices and fails both rows. Settling of the falling step at slow: the two steps now within 0.00008% of each other (slow, nominal: -0.007991% / +0.007908% in the model bench's transistor steps, CI run; 0.0012% apart before) |
 | F3 | booster speed judged without wiring: boost_p's local loop 1.29 to 1.43 times the main loop's crossing | the boosters' branch copies (benches/inc/boost_branches.sp) carry the drawn core's extracted wiring (fn, gcn, fp, gcp; the extraction of 8acd527); `loop` runs them beside the stage and prints each booster's crossing over the main loop's; rows booster_n_speed, booster_p_speed (1.5), booster_n_loop_pm, booster_p_loop_pm (60 deg); boost_p's loads at L = 4.7u, its pair 30u, its followers 12u; each booster drawn beside the cascodes it drives (gcn and gcp wiring 45 to 46 fF down to 35 to 37 fF) | CI run: boost_n 1.708 (slow) to 1.938, boost_p 1.788 (slow) to 1.960; PM 67.16 to 73.27 deg; D4's earlier claim corrected (row D4) |
-| F4 | DC gain 79.6 dB at +-1 V output at slow; the row read at zero output only; the gain bench read its figure wherever its transient ended (a bootstrap left uncharged by the first operating point) | fn about 0.1 V lower (boost_n's loads at W/L 0.58) with F1's level shift; the `gain` deck re-solves its seeded .op at -1 and +1 V output (row dc_gain_swing, 10 samples, four corners; `make headroom` row); every whole-stage bench starts in a first ph2 from the stage's hold state and reads its figures only when, after the warm-up, the top plates' common mode is within 10 mV of vcm_in's DC value and the output CM within 5 mV of vocm (meas/warm.py, benches/inc/warm_check.sp); vcm_in's divider four times stiffer; `make gain-curve` and docs/gain_swing.png | CI run: dc_gain_swing 86.30 dB worst (slow sample 2), 86.30 to 106.92 dB; warm-up check: top plates' CM 4.0 to 7.0 mV, no sentinel in any run. The failing draw (`signoff sim ... gain --corner slow_cold --seed 5`, sample 50006, top plates at 1.20 V, 96.90 dB) reads 0.993 V and 96.83 dB with the new start (docs/notes.md). `make gain-curve` (7d298e2, extracted core, no mismatch): 96.8 / 95.6 dB at 0 / +-1 V at tt, 95.1 / 90.4 dB at slow. Recorded `make headroom`: dc_gain_swing 86.17 dB worst (sf, 3.0 V, 85 C), 88.54 dB at fs, 3.0 V, 85 C. The plan's 50 mV for the N cascode at outn = 1.0 V is missed at sf and fs, 3.0 V, 85 C (21 and 34 mV, `make margins`; on `signoff/pending`) |
+| F4 | DC gain 79.6 dB at +-1 V output at slow; the row read at zero output only; the gain bench read its figure wherever its transient ended (a bootstrap left uncharged by the first operating point) | fn about 0.1 V lower (boost_n's loads at W/L 0.58) with F1's level shift; the `gain` deck re-solves its seeded .op at -1 and +1 V output (row dc_gain_swing, 10 samples, four corners; `make headroom` row); every whole-stage bench starts in a first ph2 from the stage's hold state and reads its figures only when, after the warm-up, the top plates' common mode is within 10 mV of vcm_in's DC value and the output CM within 5 mV of vocm (meas/warm.py, benches/inc/warm_check.sp); vcm_in's divider four times stiffer; `make gain-curve` and docs/gain_swing.png | CI run of 2873786: dc_gain_swing 68.50 dB (slow_cold sample 9, +1 V) and 76.28 dB (slow sample 8, +1 V), the other 38 runs 89.60 to 96.40 dB: missed, on `signoff/pending`. Read with the bench of H1 (the gain solved from three drives); dev copies of slow_cold sample 9's run: 95.04 dB at +0.95 V (outn 1.034 V) and 68.50 dB at +1.0 V (outn 1.021 V), the fold and source nodes within 1.3 mV of the zero-output .op, so the gain falls off the swing's low end at cold in that draw, where the plan's 50 mV for the N cascode at outn = 1.0 V is the open item (`make margins`; 21 and 34 mV at sf and fs, 3.0 V, 85 C, on `signoff/pending`); the same draw reads 75.50 and 77.32 dB at -0.30 and -0.25 V, not understood. Both draws are new to CI (the extracted core's instances changed with the wells, H2). `make gain-curve` at 2873786 (extracted core, no mismatch): 96.9 / 95.8 dB at 0 / +-1 V at tt, 95.3 / 91.6 dB at slow. Warm-up check: no sentinel in any run. **Correction**: the earlier figures (86.30 dB worst in the CI run of 7d298e2; `make headroom` 86.17 dB at sf, 3.0 V, 85 C, re-read with H1's first bench as 88.42 dB) were read by the bench of H1; `make headroom` was not run again with the final bench |
 | F5 | power 6.64 mW at tt; the row billed the bench's next-stage replica; the ibmon monitor drew 20 uA with no user | the replica on a supply of its own in every bench; ibmon tied to vss in the stage (the startup benches keep their copy); the vbcm replica at 1/5 scale (110 uA, from 330); vocm's divider at 4 x 100 kohm tried and not kept (powerup 99 at slow_cold) | CI run: 5.756 mW at tt (with boost_n's followers and vcm_in's stiffer divider, +30 uA); cm_settle 3.981 mV of its 5 mV. The plan's 5.5 mW budget is not met: on `signoff/pending` with three attempts (docs/notes.md, "Spending the power margin", "Where the power stands"); no [[goal]] until it is |
 | G1 | boost_n's level shift could leave its tail at 0 +- 0.1 V at slow_cold and fs, 3.0 V, -40 C (hand estimate) | shift only what sf, 85 C needs; a short-L tail finger (P1s) with vbbn on the same finger; both margins printed and held by rows | CI run: tail 324.9 mV worst (slow sample 2); the tail's worst cases are the hot ones at 3.0 V, not the cold ones (450 mV at slow_cold, docs/notes.md); `make headroom`: tail 343.2 mV worst (fs, 3.0 V, 85 C), 491.7 mV at fs, 3.0 V, -40 C |
 | G4 | 5 mW cannot close with the named levers | budget 5.5 mW, aim 5; levers: the replica's scale, the dividers, the drivers | CI run: 5.756 mW at tt; the replica at 1/5 taken; the dividers and drivers not changed (vocm's weaker divider failed powerup; vcm_in's had to become stiffer, F4); on `signoff/pending` |
-| G5 | CI would exceed its time | the settle bench restarted from a loose warm-up (a command bench, benches/settle_run.py, sharing meas/restart.py with the model bench); the +-1 V gain as more operating points in the gain deck; a run-minute ledger | CI runs: 218.7 (3c95172) and 232.6 (7d298e2) run-minutes summed (section "The CI run"), over the plan's 200; measured on the same machine on the same day, the benches of fe81d16 ran 4% (sh), 12% (gain, its new operating points) and 3% (model) faster than this design's, and settle's restart takes 30% off its runs: most of the growth against the previous ledger (192.3) is the machine, whose runs of the old benches took 16 to 44% longer than in that ledger. On `signoff/pending` |
+| G5 | CI would exceed its time | the settle bench restarted from a loose warm-up (a command bench, benches/settle_run.py, sharing meas/restart.py with the model bench); the +-1 V gain as more operating points in the gain deck; a run-minute ledger | CI run of 2873786: 156.2 run-minutes summed (section "The CI run"), against 218.7 for 3c95172 (an earlier session's run); within the plan's 200 here, not on a machine half as fast (about 310); H4's side-by-side ledger gives the ratio per bench. On `signoff/pending` |
+| H1 | the gain bench read A / \|1 + A_c/20\| (the xn trim's loop in the AC), so dc_gain and dc_gain_swing were bench figures | the trimmed .op kept and the gain solved from three AC drives, one fixture each: v(outp, outn) = a1 v(xp) + a2 v(xn) + a3 v(cmfb) exactly whatever the trims' loops, A = (a1 - a2)/2 (benches/inc/gain_fixture.sp, gain_op.sp, gain_ac.sp, shared with tests/test_gain_fixture.py: an ideal amplifier with A = 1e5 and A_c = 20, and A = 1e4 with A_c = -16, both orders, read within 0.1 dB at 0 and +-1 V, where the revision 3 block reads 93.98 dB for both; a broken fixture prints only the sentinel); two attempts not kept: the trims frozen into plain sources (the .op up to 400 mV off at slow_cold) and trims through a DC-only low-pass (.op at +-1 V unsolved) (docs/notes.md, "The gain bench read the xn trim's loop", "The frozen trims of the gain bench") | CI run of 2873786: dc_gain 94.49 dB worst (slow sample 9), 94.49 to 98.01 dB (was 89.23 to 119.91 with the old bench); dc_gain_stretch 96.91 dB (tt, no mismatch, as before: no A_c without mismatch); dc_gain_swing 68.50 dB (slow_cold sample 9) and 76.28 dB (slow sample 8): missed, on `signoff/pending` (F4); `make gain-curve` redrawn (docs/gain_swing.png) |
+| H2 | boost_n's local loop with lsp/lsn's wiring and follower wells: PM 56.6 deg and crossing 1.500 at slow (dev copy of `loop`, +87 fF); the kit's extraction holds no well junction | `signoff/pending` row `well-junctions` (`tool:`: the kit's Magic rules say "TBD" for nwell, pwell, dnwell); signal-net n-wells drawn tight to their devices (layout/core.py; the followers side by side, 139 um2 each, from about 618); `make extract` adds each such well's junction from the drawn GDS (layout/wells.py, the kit's ddnwpsub coefficients from diodes.lib, the nearest n-well-to-substrate junction the kit models, at the node's lowest bias; tests/test_wells.py): 26.0 fF on xbn_lsp and xbn_lsn, 25.7 fF on xbn_tl, 58.6 fF on xota_tail; lsp, lsn and tl with their wiring and wells in the boosters' branch copies (benches/inc/boost_branches.sp, `lsload`, names checked by tests/test_lsload.py); xbn_lsp/lsn, xbp_lsp/lsn and inp/inn in netcheck's pairs; boost_n's followers on two unit fingers (20 uA each, from 10: with the wells at 10 uA the PM row held by 0.05 deg, docs/notes.md) | CI run of 2873786: booster_n_loop_pm 64.94 deg worst (60), booster_n_speed 1.743 worst (slow; 1.5), booster_p 69.71 deg and 1.773; core.toml: netcheck 1.873% worst (inp/inn; 5%), xbn_lsp/lsn 65.39/65.43 fF and xbp_lsp/lsn 22.89/22.84 fF (its netcheck run), core area 27531 um2 (was 28909); the followers' 20 uA cost 0.070 mW (power row 5.8255 mW, was 5.7559) |
+| H3 | the output CM 5.47 mV from vocm in a draw of another seed: about 1% of draws over the warm-up check's 5 mV | each block's share first (bench copies with the kit's mm_ok = 0 outside one block, tt): the vbcm replica 2.34 mV, the core 0.59, the CMFB's capacitors and switches 0.07, the references 0.07 mV; three attempts on the replica at its current, none kept (W and L scaled in one device; stacks of the core's unit fingers; stacks of the tail and CMFB-sink copies only: sigma 1.26 mV) (docs/notes.md, "The output CM at three sigma"); `offset` prints the signed output CM at the end of the warm-up (cm_offset_mv); rows cm_offset_sigma (sigma of 30, 1.2 mV) and cm_offset (every draw within 3.5 mV) as stretch rows, printed and gating nothing until the replica meets them; the replica billed at 160 uA (cir/bias.sp) | CI run of 2873786: cm_offset_sigma 1.963 mV, cm_offset -4.78 mV worst (tt sample 7), 5 of 30 outside 3.5 mV: missed, on `signoff/pending` (cm-offset-sigma, cm-offset-draws); every warm-up check passed (the gain runs' output CM 4.95 mV at worst, slow sample 7); other seeds (offset, 10 draws at slow_cold and fast, before the wells' merge): seed 11 -3.50 to +3.46 mV, seed 12 -5.70 to +4.61 mV, seed 13 -2.38 to +3.32 mV. No current added (power unchanged by it); the remaining lever, current in the replica's N copies, is recorded against power-budget-5v5 |
+| H4 | each whole-stage run paid 15 warm-up periods and a 400 ns AC hold: 430 run-minutes on a loaded machine, 3 to 3.5 h at 2 cores | the warm-up written once (benches/gen_stim.py `WARM` = 6, with the top plates started at their hold value so that the first ph1 puts no charge on vcm_in), followed by every deck, check and post script; the AC benches' hold 150 ns; `settle` restarted 1.1 periods before its first step; decks save what they read (docs/notes.md, "The warm-up cut from 15 periods to 6", "What the 6-period warm-up leaves"); side by side, old (2ca6cd7) and new, one core each, started together (section "The CI run") | Side by side at tt (old 2ca6cd7, new 2873786, one core each, after the CI run): 143.6 against 210.9 run-minutes over CI's run counts, a ratio of 0.681 against the target of 0.5: not met (settle 0.59, gain 0.60, offset 0.53, loop 0.56, noise 0.49, sh 0.75, model 0.83, sfdr 0.89, powerup 0.98); on `signoff/pending` (ci-run-minutes). CI run of 2873786: 156.2 run-minutes against 218.7 (3c95172, an earlier session's run), 23.8 min on 8 cores. Figures moved by the shorter warm-up: sfdr_dbc 102.09 dBc worst (slow; was 104.41: the output CM's slow tail still decaying in the records, docs/notes.md), the settle and sh CM rows by tenths of a mV; the others within their draws' change (H2) |
+| H5 | claims the files did not keep | docs/blocks.md: Cr 0.35 pF a side as built; cir/bias.sp and docs/blocks.md: the replica 160 uA (110 uA in its feeds, 50 uA in the vgr copy); the datasheet names netcheck's pairs (lsp/lsn and the core's share of the top plates, inp/inn, now in them; the sampler's share, not drawn, not checked); README: the booster rows' wiring now includes lsp, lsn and tl with boost_n's wells; benches/boost.sp: the skew from boost_p's cross device as drawn (4.4u/4.7u) | read in the files at 2873786 |
 
 ## The CI run
+`.ci/run` on a clean clone of commit 2873786 (in a folder beside ../shared, so that signoff
+compared the locked limits) with an empty HOME, 2026-12-26, 07:42:08 to 08:05:53 UTC: 23.8
+minutes of wall time on 8 cores, with one single-core development run of the gain bench
+beside it for part of the time; exit 0 (323 tests passed first).
+- `signoff run signoff/core.toml`: SIGNOFF PASS (lock, pex, lvs, spec, drc, faults). DRC
+  clean, LVS match, pex (capacitance only, the signal-net wells' junctions added by
+  layout/wells.py: 26.04 fF on xbn_lsp and xbn_lsn, 25.66 fF on xbn_tl, 58.58 fF on
+  xota_tail), core area 27531 um2 (77.2 x 356.8 um); rows core_dc_gain 95.35 dB (slow) to
+  97.85 dB, core_pair_cap_match 1.873% (inp/inn), core_shorted_devices 0; the four planted
+  faults caught.
+- `signoff run signoff/spolt.toml`: SIGNOFF OPEN, not signed off: lock passed (2 of 2);
+  spec 31 of 32 items pass, every locked row met; dc_gain_swing (F4) missed at slow_cold
+  sample 9 (68.50 dB) and slow sample 8 (76.28 dB), on `signoff/pending`; the stretch rows
+  cm_offset_sigma (1.963 mV against 1.2) and cm_offset (-4.78 mV against 3.5) missed, printed
+  and gating nothing (H3); both planted circuit faults caught (boost_n_loads_swapped by
+  booster_n_latch, boost_n_ref_five_fingers by model_gain_error).
+- The run before it, of 8c4bd6c (07:04:51 to 07:28:14 UTC, in /tmp, so that lock was
+  N/A), ended SIGNOFF FAIL: dc_gain_swing printed its sentinel at slow_cold sample 9 with
+  the gain bench's trims frozen (docs/notes.md, "The frozen trims of the gain bench"), and
+  the H3 rows, then gating rows, missed. Its other figures were those of 2873786's table.
+
+Run-minute ledger of the run of 2873786 (each run folder's first to last file time,
+summed), against the run of 3c95172 (the design before this revision, an earlier session's
+run; machines differ, so the side-by-side table below is the comparison):
+
+| Bench | runs | run-minutes | per run | 3c95172 (per run) |
+|---|---|---|---|---|
+| settle | 20 | 30.5 | 1.52 | 49.3 (2.47) |
+| gain | 41 | 30.8 | 0.75 | 43.7 (1.07) |
+| offset | 30 | 14.5 | 0.48 | 29.9 (1.00) |
+| model | 9 | 22.5 | 2.50 | 26.9 (2.99) |
+| sfdr | 4 | 19.6 | 4.91 | 21.9 (5.48) |
+| powerup | 4 | 9.7 | 2.41 | 9.8 (2.45) |
+| sh | 4 | 6.6 | 1.65 | 8.6 (2.15) |
+| boost | 44 | 5.9 | 0.13 | 6.1 (0.14) |
+| loop | 4 | 3.1 | 0.76 | 5.5 (1.38) |
+| noise | 4 | 1.8 | 0.44 | 3.9 (0.98) |
+| startup | 4 | 0.4 | 0.11 | 0.4 |
+| faults (spolt.toml) | 8 | 10.4 | | 12.4 |
+| signoff/core.toml | 8 | 0.5 | | 0.2 |
+| total | | 156.2 | | 218.7 |
+
+At 2 cores this is about 78 minutes of simulation here; on a machine half as fast, about
+310 run-minutes and 155 minutes at 2 cores, over CI's 120 (on `signoff/pending`). The gain
+bench's three AC drives a level add little to its runs (0.75 min against 0.57 in the
+side-by-side runs of the warm-up work, which had one drive).
+
+Side by side (design review, H4): each whole-stage bench at tt with no mismatch, old
+(2ca6cd7, a checkout beside this one) and new (2873786), one core each, the old and new of
+a bench started together, four pairs at a time on 8 cores after the CI run
+(`signoff sim ... --samples 0 -j 1`, wall time of each command), summed over CI's run
+counts:
+
+| Bench | CI runs | old min/run | new min/run | new/old | old runs x min | new runs x min |
+|---|---|---|---|---|---|---|
+| settle | 20 | 2.59 | 1.53 | 0.59 | 51.8 | 30.7 |
+| gain | 41 | 1.07 | 0.64 | 0.60 | 43.8 | 26.4 |
+| offset | 30 | 1.00 | 0.54 | 0.53 | 30.1 | 16.1 |
+| model | 9 | 3.80 | 3.17 | 0.83 | 34.2 | 28.5 |
+| sfdr | 4 | 5.68 | 5.07 | 0.89 | 22.7 | 20.3 |
+| powerup | 4 | 2.66 | 2.62 | 0.98 | 10.6 | 10.5 |
+| sh | 4 | 2.09 | 1.56 | 0.75 | 8.4 | 6.2 |
+| loop | 4 | 1.35 | 0.76 | 0.56 | 5.4 | 3.0 |
+| noise | 4 | 1.00 | 0.49 | 0.49 | 4.0 | 2.0 |
+| sum | | | | 0.681 | 210.9 | 143.6 |
+
+The target of H4, a ratio of at most 0.5, is not met: 0.681 (0.665 in the same comparison
+made during the work on the warm-up alone, before the wells and the gain bench's three
+drives). What remains is not warm-up: the model's 7 static levels and characterisation
+steps, sfdr's 64 records, powerup's 4.5 us from the all-zero state (no warm-up to cut), and
+settle's two 400 ns holds at the settle tolerances. The same runs' printed figures, old
+against new (tt, no mismatch): error_lsb 0.1132 and 0.1132 LSB, capture 0.2062 and 0.2025
+LSB, sfdr_dbc 110.45 and 109.85 dBc, noise 159.46 and 159.43 uV, phase margin 92.41 and
+92.44 deg, CM phase margin 84.73 and 84.80 deg, powerup 0.7979 and 0.7979 us, the model's
+static gain error 29.58 and 29.59 ppm; moved by this revision's design: power 5.7559 and
+5.8255 mW and boost_n's local-loop PM 67.37 and 65.57 deg (H2's followers and wells),
+dc_gain_stretch 96.80 and 96.91 dB (H1's bench and H2's wells). Not compared side by side:
+the figures with mismatch (the CI run's table holds them; its draws moved with the
+extracted core's instances).
+
+The CI run before this revision:
 `.ci/run` on a clean clone of commit 3c95172 with an empty HOME, 2026-12-26, 01:10:03 to
 01:41:31 UTC: 31.5 minutes of wall time on 8 cores, the machine otherwise idle; exit 0
 (286 tests passed first). Its table is the same, row for row, as that of the clean-clone
