@@ -134,3 +134,19 @@ def test_a_broken_fixture_prints_no_gain(tmp_path):
     except ValueError:
         return
     assert got == [0.0, 0.0, 0.0], got
+
+
+def test_a_level_whose_analyses_fail_is_the_sentinel(tmp_path):
+    # at +1.5 V the amplifier's expression is not a number (sqrt of a negative), so the .op
+    # and AC analyses there fail and leave no new plot; the deck must not read the +1 V
+    # level's vectors again but print the sentinel, and say why
+    text = deck(1e4, 0.0, levels=(0.0, 1.0, 1.5)).replace(
+        "bod od 0 v = ", "bod od 0 v = 0 * sqrt(1.2 - v(dref)) + ")
+    (tmp_path / "t.sp").write_text(text)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the gain fixture cannot be tested")
+    p = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    g = read_gains(p.stdout, 3)
+    assert abs(g[0] - 80) < 0.1 and abs(g[1] - 80) < 0.1, g
+    assert g[2] == 0, g
+    assert "was not solved" in p.stdout

@@ -11,7 +11,9 @@
 * still. gain_db (a vector in the last AC plot): |A| in dB, the OTA's differential gain with
 * its real hold-phase loading; the sentinel 0 when the output is more than 10 mV off its
 * level (gain_level_mv: benches/inc/gain_op.sp) or the three drives are not independent
-* (|det| against the product of the drives' largest node voltages under 1e-12).
+* (|det| against the product of the drives' largest node voltages under 1e-12), or an
+* .op or AC analysis failed (no new plot: v() would read the previous analysis' vectors).
+set gac_p0 = "$curplot"
 alter @vfxp[acmag] = 1
 ac lin 1 1m 1m
 let gac_x = v(xp)
@@ -31,6 +33,10 @@ alter @vfxn[acmag] = 0
 alter @vfcm[acmag] = 1
 ac lin 1 1m 1m
 alter @vfcm[acmag] = 0
+set gac_p3 = "$curplot"
+strcmp gac_s1 $gac_p0 $gac_p1
+strcmp gac_s2 $gac_p1 $gac_p2
+strcmp gac_s3 $gac_p2 $gac_p3
 let x1 = {$gac_p1}.gac_x
 let n1 = {$gac_p1}.gac_n
 let c1 = {$gac_p1}.gac_c
@@ -52,6 +58,18 @@ if mag(gac_det) gt 1e-12 * gac_scale
   let gain_db = db(mag((gac_a1 - gac_a2) / (2 * gac_det)))
 else
   echo "note: the three drives are not independent: the gain is the sentinel"
+end
+if $gac_s1 = 0
+  echo "note: an AC analysis was not solved: the gain is the sentinel"
+  let gain_db = 0
+end
+if $gac_s2 = 0
+  echo "note: an AC analysis was not solved: the gain is the sentinel"
+  let gain_db = 0
+end
+if $gac_s3 = 0
+  echo "note: an AC analysis was not solved: the gain is the sentinel"
+  let gain_db = 0
 end
 if $gain_level_mv gt 10
   echo "note: the output is more than 10 mV from the level asked (v(dref)): the gain is the sentinel"

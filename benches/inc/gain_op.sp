@@ -6,9 +6,25 @@
 * as a string variable for the AC block's sentinel:
 *   gain_level_mv  |v(outp, outn) - v(dref)| in mV: whether the output sits at the level the
 *                  deck asked for (at most 10 mV; the xn trim's loop gain, 0.1 A, is 1e3 and
-*                  more, so a level the stage reaches is met within a few tenths of a mV).
+*                  more, so a level the stage reaches is met within a few tenths of a mV);
+*                  1e9 when the .op failed.
+* An .op that fails leaves no new plot, and v() would then read the previous level's
+* vectors: such an .op, or one whose level is not a number, sets the level's miss to 1e9 mV
+* (the sentinel follows in the AC block).
 alter @vktrim[dc] = 0.1
+set gop_p0 = "$curplot"
 op
+set gop_p1 = "$curplot"
+strcmp gop_same $gop_p0 $gop_p1
 let gfx_lev = 1e3 * abs(v(outp) - v(outn) - v(dref))
+let gop_num = gfx_lev lt 1e30
+if $gop_same = 0
+  echo "note: the operating point was not solved: the gain is the sentinel"
+  let gfx_lev = 1e9
+end
+if gop_num = 0
+  echo "note: the output level is not a number: the gain is the sentinel"
+  let gfx_lev = 1e9
+end
 set gain_level_mv = "$&gfx_lev"
 echo "level_diff_mv = $gain_level_mv"

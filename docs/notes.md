@@ -1152,3 +1152,28 @@ loops; driving one fixture at a time gives three equations, Cramer's rule a1, a2
 A = (a1 - a2)/2. The known-answer test runs it (A = 1e5 with A_c = 20, A = 1e4 with A_c =
 -16, both orders, within 0.1 dB at 0 and +-1 V; the revision 3 block in the same test still
 reads about 94 dB for both).
+
+## The DC gain at the swing's low end at cold (gain, dc_gain_swing; not fixed)
+Seen: in the clean-clone CI run of 2873786, with the gain solved from three drives,
+dc_gain_swing read 68.50 dB at slow_cold sample 9 and 76.28 dB at slow sample 8, both at
++1 V (row 84 dB); the other 38 runs 89.60 dB or more. Dev copies of slow_cold sample 9's
+run at more levels: 95.04 dB at +0.95 V (outn 1.034 V), 68.50 dB at +1.0 V (outn 1.021 V,
+the level met within 9.66 mV), the fold and source nodes within 1.3 mV of the zero-output
+.op, boost_n's and boost_p's nodes within a few mV: the output conductance rises at the
+low output's end, as the N cascode leaving saturation near outn = 1.0 V would make it
+(the plan's 50 mV there is the open item cascode-margin-swing-3v0-85; not read device by
+device here). The same draw reads 75.50 and 77.32 dB at -0.30 and -0.25 V and 96.00 dB at
+-0.20 V, which is not explained (CI reads only 0 and +-1 V). Both draws are new to CI: the
+kit draws mismatch in instance order, and the extracted core's instances changed with the
+follower wells; the bench before H1 read such points through the trims' loop. Not fixed:
+fn's window between the sinks' margin and the N cascode's (docs/notes.md, "boost_n's level
+shift and its tail") has no room left; the row stands on `signoff/pending`.
+
+## A failed analysis read the previous level's vectors (gain bench)
+Seen: with the trims read through a low-pass (the second attempt above), an .op at +1 V
+failed at slow_cold and the deck printed the -1 V level's gain again: after a failed
+analysis ngspice makes no new plot, and v() reads the vectors of the last one. Fix:
+benches/inc/gain_op.sp and gain_ac.sp compare the current plot's name before and after each
+analysis (strcmp) and give the sentinel when it did not change, or when the level is not a
+number; tests/test_gain_fixture.py has a level where the ideal amplifier's expression is
+not a number and finds the sentinel (the blocks without the check printed 80 dB there).
