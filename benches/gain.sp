@@ -79,7 +79,7 @@ vgcurve gcurve 0 dc {gain_curve}
 .save v(vdd) v(vcm_in) v(vocm) v(vbcm) v(xp) v(xn) v(cmfb) v(outp) v(outn) v(gcurve) v(xcore.fn_p) v(xcore.fn_n) v(xcore.gcn_p) v(xcore.gcn_n) v(xcore.fp_p) v(xcore.fp_n) v(xcore.gcp_p) v(xcore.gcp_n) v(xcore.xota.tail) v(xcore.xota.ts) v(xcore.xbn.tl) v(xcore.xbp.tl) v(xcore.xbp.lsp) v(xcore.xbp.lsn) v(xcore.xbn.lsp) v(xcore.xbn.lsn)
 .control
 * the references' operating values for the start (fixtures and .ic above)
-.include inc/ref_op.sp
+op
 let st_ci = v(vcm_in)
 let st_co = v(vocm)
 let st_cm = v(vbcm)

@@ -92,7 +92,7 @@ vlpn lspn 0 dc 0 ac 0 180
 .save v(vdd) v(xp) v(xn) v(cmfb) v(gs5p) v(gs5n) v(outp) v(outn) v(vocm) v(cinn) v(cinp) v(cmfbc) i(vinjp) i(vinjn) i(vinjc) v(vcm_in) v(vbcm)
 .control
 * the references' operating values for the start (fixtures and .ic above)
-.include inc/ref_op.sp
+op
 let st_ci = v(vcm_in)
 let st_co = v(vocm)
 let st_cm = v(vbcm)

@@ -69,7 +69,7 @@ rtk tk 0 1meg
 .save v(vdd) v(vcm_in) v(vocm) v(vbcm) v(xp) v(xn) v(cmfb) v(gs5p) v(gs5n) v(outp) v(outn)
 .control
 * the references' operating values for the start (fixtures and .ic above)
-.include inc/ref_op.sp
+op
 let st_ci = v(vcm_in)
 let st_co = v(vocm)
 let st_cm = v(vbcm)

@@ -37,15 +37,22 @@ xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 .ic v(x1.xp)={st_ci+k_plate*(st_co-vdd/2)} v(x1.xn)={st_ci+k_plate*(st_co-vdd/2)} v(outp)={st_co} v(outn)={st_co} v(x1.cmfb)={st_cm}
 .save v(outp) v(outn) v(x1.xp) v(x1.xn) v(x1.vcm_in) v(x1.vocm) v(x1.vbcm)
 .control
-* the references' operating values for the start (.ic above; the first operating point:
-* benches/inc/ref_op.sp), then the circuit re-read
-.include inc/ref_op.sp
+* the references' operating values for the start (.ic above), then the circuit re-read.
+* This first operating point only reads vcm_in, vocm and vbcm for the start; it is solved
+* with 1e10 ohm from every node (rshunt), the transient below with 1e12 as before: with the
+* switched-capacitor nodes held by 1e12 ohm alone, one of the 30 mismatch draws (tt sample
+* 20 of the extracted core with two-finger followers) found no operating point at all
+* (gmin, source stepping and the transient start failed, node values NaN); 1e10 solves it
+* (docs/notes.md, "A mismatch draw whose first operating point did not solve")
+option rshunt=1e10
+op
 let st_ci = v(x1.vcm_in)
 let st_co = v(x1.vocm)
 let st_cm = v(x1.vbcm)
 alterparam st_ci = $&st_ci
 alterparam st_co = $&st_co
 alterparam st_cm = $&st_cm
+option rshunt=1e12
 reset
 * the warm-up, then two periods
 let tstop = t_warm + 0.2u

@@ -49,7 +49,7 @@ xnsn vddn 0 outn ph1 ph2 vrst capn_t capn_b gs5n nextstage
 .save v(vdd) v(outp) v(outn) v(x1.vocm) v(capp_t) v(capp_b) v(capn_t) v(capn_b) v(xnsp.c2) v(xnsn.c2) i(vdd) v(x1.xp) v(x1.xn) v(x1.vcm_in) v(x1.vbcm)
 .control
 * the references' operating values for the start (.ic above), then the circuit re-read
-.include inc/ref_op.sp
+op
 let st_ci = v(x1.vcm_in)
 let st_co = v(x1.vocm)
 let st_cm = v(x1.vbcm)

@@ -36,12 +36,8 @@ START_NET = [
     ".param st_ci=0 st_co=0 st_cm=0",
     f".ic v(x1.xp)={_X} v(x1.xn)={_X} v(outp)={{st_co}} v(outn)={{st_co}} v(x1.cmfb)={{st_cm}}",
 ]
-# the first operating point's lines, written once in benches/inc/ref_op.sp
-_REF_OP = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "inc", "ref_op.sp")
-REF_OP = [l.strip() for l in open(_REF_OP) if l.strip() and not l.startswith("*")]
-if "op" not in REF_OP:
-    raise MeasError(f"{_REF_OP}: no op line")
-START_CTL = REF_OP + [
+START_CTL = [
+    "op",
     "let st_ci = v(x1.vcm_in)", "let st_co = v(x1.vocm)", "let st_cm = v(x1.vbcm)",
     'echo "vcm_in_op = $&st_ci" > start.txt',
     "alterparam st_ci = $&st_ci", "alterparam st_co = $&st_co", "alterparam st_cm = $&st_cm",
