@@ -138,8 +138,9 @@ def test_a_broken_fixture_prints_no_gain(tmp_path):
 
 def test_a_level_whose_analyses_fail_is_the_sentinel(tmp_path):
     # at +1.5 V the amplifier's expression is not a number (sqrt of a negative), so the .op
-    # and AC analyses there fail and leave no new plot; the deck must not read the +1 V
-    # level's vectors again but print the sentinel, and say why
+    # there fails (ngspice makes an empty plot) and the AC analyses fail with no new plot;
+    # the deck must not read the +1 V level's vectors again but print the sentinel, and say
+    # why
     text = deck(1e4, 0.0, levels=(0.0, 1.0, 1.5)).replace(
         "bod od 0 v = ", "bod od 0 v = 0 * sqrt(1.2 - v(dref)) + ")
     (tmp_path / "t.sp").write_text(text)

@@ -8,9 +8,11 @@
 *                  deck asked for (at most 10 mV; the xn trim's loop gain, 0.1 A, is 1e3 and
 *                  more, so a level the stage reaches is met within a few tenths of a mV);
 *                  1e9 when the .op failed.
-* An .op that fails leaves no new plot, and v() would then read the previous level's
-* vectors: such an .op, or one whose level is not a number, sets the level's miss to 1e9 mV
-* (the sentinel follows in the AC block).
+* A failed analysis must not let v() read the previous one's vectors. An .op that leaves no
+* new plot, or whose level is not a number, sets the level's miss to 1e9 mV here (the
+* sentinel follows in the AC block). An .op that fails in ngspice's usual way makes a new
+* plot with no vectors: the level then prints empty, and the AC analyses that follow fail
+* and make no plot, which benches/inc/gain_ac.sp turns into the sentinel (the test's case).
 alter @vktrim[dc] = 0.1
 set gop_p0 = "$curplot"
 op

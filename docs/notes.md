@@ -1128,6 +1128,16 @@ first operating point is solved with rshunt 1e10 (`option rshunt=1e10` in the de
 control section), the transient with 1e12 as before; 1e10 and 1e9 both solve sample 20 (dev
 copies of its run.sp). The other whole-stage decks keep 1e12 for their first operating
 point: every draw of theirs in CI solved; one that does not gives "not measured", a fail.
+Later (the clean-clone CI run of a632006): the same 1e10 ohm put in every whole-stage deck's
+first operating point left the gain bench at fast sample 5 with none (the same "singular
+matrix: check node xbias.ro3", then every fallback failed), where 1e12 had solved it. So
+the shunt only moves Newton's path, and which value a draw needs is luck: the change was
+taken back (b09d080), and the offset bench alone keeps 1e10 (which its 30 draws need). Not
+fixed at its depth: the first operating point should be tried again with another shunt
+when it fails. A failed .op in ngspice still makes a new, empty plot (unlike a failed AC,
+which makes none), so the retry must test that a node's vector exists in the new plot, not
+only that the plot's name changed; a first cut that tested the name alone missed the
+failure in a 3-line test deck and was not committed.
 
 ## The frozen trims of the gain bench (gain, slow_cold sample 9; design review, H1)
 Seen: in the clean-clone CI run of 8c4bd6c, dc_gain_swing printed the sentinel 0 at
@@ -1171,9 +1181,10 @@ shift and its tail") has no room left; the row stands on `signoff/pending`.
 
 ## A failed analysis read the previous level's vectors (gain bench)
 Seen: with the trims read through a low-pass (the second attempt above), an .op at +1 V
-failed at slow_cold and the deck printed the -1 V level's gain again: after a failed
-analysis ngspice makes no new plot, and v() reads the vectors of the last one. Fix:
-benches/inc/gain_op.sp and gain_ac.sp compare the current plot's name before and after each
-analysis (strcmp) and give the sentinel when it did not change, or when the level is not a
-number; tests/test_gain_fixture.py has a level where the ideal amplifier's expression is
+failed at slow_cold and the deck printed the -1 V level's gain again: after a failed AC
+analysis ngspice makes no new plot, and v() reads the vectors of the last one (a failed .op
+makes a new, empty plot). Fix: benches/inc/gain_op.sp and gain_ac.sp compare the current
+plot's name before and after each analysis (strcmp) and give the sentinel when it did not
+change, or when the level is not a number (a failed .op's empty plot makes the AC analyses
+after it fail, which the AC block's check catches); tests/test_gain_fixture.py has a level where the ideal amplifier's expression is
 not a number and finds the sentinel (the blocks without the check printed 80 dB there).
