@@ -33,7 +33,10 @@ benches).
 ## Results
 From `.ci/run` on a clean clone of commit 2873786 (2026-12-26, 07:42:08 to 08:05:53 UTC,
 8 cores, with one single-core development run beside it for part of the time; exit 0),
-copied from its `build/signoff/spolt/spec/table.md`. `signoff run signoff/core.toml` ended
+copied from its `build/signoff/spolt/spec/table.md`; the clean-clone run of b09d080 (the
+same code with the gain bench's check for failed analyses; 08:56:37 to 09:19:34 UTC, exit 0)
+gave the same table row for row, and later commits change comments and docs only.
+`signoff run signoff/core.toml` ended
 SIGNOFF PASS; `signoff run signoff/spolt.toml` ended **SIGNOFF OPEN**, not signed off: every
 locked row is met, and one project row, dc_gain_swing (F4: the DC gain at +-1 V output),
 misses in two of its 40 runs (68.50 dB at slow_cold sample 9 and 76.28 dB at slow sample 8,

@@ -15,7 +15,9 @@ the real-number model with the parameters fitted at that corner. The tables and 
 from `.ci/run` on a clean clone of commit 2873786 (2026-12-26, 07:42:08 to 08:05:53 UTC; its
 `signoff run signoff/core.toml` ended SIGNOFF PASS and its `signoff run signoff/spolt.toml`
 SIGNOFF OPEN: every locked row met, one project row, the DC gain at +-1 V output, missed in
-two of 40 runs and listed in "Not met"), called "the CI run" below. The `make gain-curve`
+two of 40 runs and listed in "Not met"), called "the CI run" below; the clean-clone run of
+b09d080 (the same code with the gain bench's check for failed analyses, 08:56:37 to
+09:19:34 UTC) gave the same table row for row. The `make gain-curve`
 curve comes from its own run of the same commit, named on it.
 
 ## Features

@@ -73,6 +73,20 @@ beside it for part of the time; exit 0 (323 tests passed first).
   cm_offset_sigma (1.963 mV against 1.2) and cm_offset (-4.78 mV against 3.5) missed, printed
   and gating nothing (H3); both planted circuit faults caught (boost_n_loads_swapped by
   booster_n_latch, boost_n_ref_five_fingers by model_gain_error).
+- The last clean-clone run, of b09d080 (the code of 2873786 with the gain bench's check
+  for failed analyses; the final commit changes comments, notes and docs only), in a folder
+  beside ../shared with an empty HOME, 08:56:37 to 09:19:34 UTC (23.0 min, 8 cores, exit 0, 324 tests): core.toml SIGNOFF PASS, spolt.toml SIGNOFF OPEN with the same table as 2873786, row for row (dc_gain_swing listed, the H3 stretch rows missed). Its ledger: settle 27.7, gain 24.7, model 22.8, sfdr 19.9, offset 14.2, powerup 11.6, sh 6.3, boost 5.9, loop 2.9, noise 2.0, startup 0.4, faults 10.9 run-minutes, core.toml 0.5: 149.8 in all (156.2 for 2873786 below; the two differ by the machine's load, not the code).
+- The run between them, of a632006 (08:29:46 to 08:53:01 UTC), ended SIGNOFF FAIL: with
+  the offset bench's 1e10 ohm shunt put in every deck's first operating point, gain at fast
+  sample 5 found none (docs/notes.md, "A mismatch draw whose first operating point did not
+  solve"); b09d080 takes that back.
+- Waveforms read in the run of 2873786: `settle` at slow sample 5 (the settling row's
+  worst): outputs within 0.85 to 2.22 V; the rising 2 Vppd step at +0.5179, +0.9755,
+  +0.9988 and +1.000652 V at 10, 20, 30 and 40 ns into its hold against a final +1.000830 V
+  (178 uV, 0.0089% of the step, from one side, at its final value within 1 uV from 60 ns on), the output CM
+  1.404 V 5 ns into the hold (the replica's charge sharing, D3) and within 1.4 mV of vocm
+  (1.4978 V) at 40 ns; the gain bench's operating points at +-1 V and at eight levels
+  between for slow_cold sample 9 (dev copies of its run: F4's row above).
 - The run before it, of 8c4bd6c (07:04:51 to 07:28:14 UTC, in /tmp, so that lock was
   N/A), ended SIGNOFF FAIL: dc_gain_swing printed its sentinel at slow_cold sample 9 with
   the gain bench's trims frozen (docs/notes.md, "The frozen trims of the gain bench"), and
