@@ -29,7 +29,13 @@ curve comes from its own run of the same commit, named on it.
   common-mode loop of their own, so that no booster CMFB loads the high-impedance nodes.
 - Switched-capacitor CMFB of the main output with its reference from a replica of one half
   of the OTA (the output CM is off vocm only by the replica's mismatch).
-- Bootstrapped input switches (constant on-resistance over the signal range).
+- Bootstrapped input switches (constant on-resistance over the signal range). S1's
+  bootstrap puts more than vdd across the gate oxide, and from drain to source, of some of
+  its devices, and at each ph1 start it drives internal nodes (the boost capacitor's bottom
+  plate, and the gate of the PMOS that joins its top plate to S1's gate) below vss, which
+  forward-biases their n+ junctions to the substrate; in the first periods after the supply
+  comes up, S1 and S3 see more than vdd too. No requirement sets a rating, and the stage's
+  device voltages are not checked against one.
 - Cascode bias from a constant-gm cell with start-up; every bias reference is one unit
   finger of the devices it biases.
 - No logic: the user's clock supplies both phases. There is therefore no digital flow: the
@@ -60,8 +66,8 @@ The subcircuit `spolt vdd vss inp inn outp outn ph1 ph2`.
 |---|---|---|---|
 | `vdd` | supply | 3.0 to 3.6 V | the analog supply; the stage draws about 1.74 mA at tt (power below) |
 | `vss` | supply | 0 V | analog ground and substrate |
-| `inp`, `inn` | analog input | vdd/2 -+ 0.5 V a side (2 Vppd differential), common mode vdd/2 | the column buffer's outputs, 1 kohm a side (the source impedance of the specification and of every bench; others are not characterised); sampled on Cs in ph1 through the bootstrapped S1 |
-| `outp`, `outn` | analog output | vdd/2 -+ 0.5 V a side in hold, common mode vocm = vdd/2 (made inside); shorted to each other in ph1 | the next stage's sampling capacitor, 2 pF a side through its own switch; the held value is within 0.025% of a 2 Vppd step 40 ns after ph2 rises, and the next stage captures it at ph2's fall |
+| `inp`, `inn` | analog input | vdd/2 -+ 0.5 V a side (2 Vppd differential), common mode vdd/2 | the column buffer's outputs, 1 kohm a side (the source impedance of the specification and of every bench; others are not characterised); sampled on Cs in ph1 through the bootstrapped S1; at each ph1 start the pin takes a charge kick as S1's boost capacitor joins it (the benches' figures include it, through 1 kohm) |
+| `outp`, `outn` | analog output | vdd/2 -+ 0.5 V a side in hold, common mode vocm = vdd/2 (made inside); shorted to each other in ph1 | the next stage's sampling capacitor, 2 pF a side through its own switch; the held value is within 0.025% of a 2 Vppd step 40 ns after ph2 rises, and the next stage must capture it at ph2's fall, before S3 opens (Load, under "Operating conditions") |
 | `ph1` | digital input | 0 / vdd | sample phase: high 47 ns of the 100 ns period |
 | `ph2` | digital input | 0 / vdd | hold phase: high 47 ns, not overlapping ph1, 3 ns gaps |
 
@@ -77,7 +83,7 @@ is no bias or reference pin.
 | Sample rate | 10 MS/s | 100 ns period |
 | Phases | ph1 1 to 48 ns, ph2 51 to 98 ns of each period; 3 ns non-overlap; 0.2 ns edges through 100 ohm (as the benches drive them) | ph1 must not overlap ph2; the benches start with the supply up in a first ph2 (the stage in its hold state, its bootstrap capacitors charged), and read their figures only when, after 6 warm-up periods (`WARM`, benches/gen_stim.py), the top plates' common mode is within 10 mV of vcm_in's DC value and the output CM within 5 mV of vocm (docs/benches.md, "Warm-up check") |
 | Source impedance | 1 kohm a side | the sampling time constant is about 1 ns against 47 ns of ph1 |
-| Load | 2 pF a side, sampled on its bottom plate at ph2's fall (the benches' replica, benches/inc/nextstage.sp) | reset to any level in ph1; a load reset to the opposite full scale is the worst 2 Vppd step |
+| Load | 2 pF a side, sampled on its bottom plate at ph2's fall (the benches' replica, benches/inc/nextstage.sp: the bottom plate's NMOS switch to vss opens at the fall, and S5, the bootstrapped NMOS from the output to the capacitor, after it) | reset to any level in ph1; a load reset to the opposite full scale is the worst 2 Vppd step. The output holds the sample only until S3 opens, 0.5 ns after ph2's fall at the earliest (S3's gates pass midswing 0.51 to 0.95 ns after the fall at fast and slow; the replica's bottom-plate switch opens 0.13 to 0.22 ns after it: dev deck, cir/sampler.sp). The next stage's bottom-plate switch must be off before S3 opens, which leaves its own clock buffers and skew about 0.3 ns beyond the replica's timing; a switch that opens after S3 takes the output as it leaves the hold, not the held sample |
 
 ## Figures
 Every row of the specification and of the project, copied from the CI run's

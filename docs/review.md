@@ -4,7 +4,8 @@ One row for each finding of the plan's design review ("Spolt: design review of t
 D1 to D14), of the second review of the plan (cases R1 to R4), of the review of the landed
 stage (E1 to E5), of the review of the signed-off stage (F1 to F5) and of the review of the
 plan's revision 3 where this work answers it (G1, G4, G5; G2 and G3 concern the modes,
-not built yet) and of the review of the swing and headroom revision (H1 to H5), naming the
+not built yet), of the review of the swing and headroom revision (H1 to H5) and of a review
+of the documents (I1), naming the
 bench, test or recorded run that answers it and its latest result. Every result names its run and its view. The kinds of run:
 - "CI run": `.ci/run` on a clean clone (section "The CI run" below), its `signoff run
   signoff/spolt.toml`. Its view is the extracted core: `spolt_core` is Magic's
@@ -55,6 +56,7 @@ bench, test or recorded run that answers it and its latest result. Every result 
 | H3 | the output CM 5.47 mV from vocm in a draw of another seed: about 1% of draws over the warm-up check's 5 mV | each block's share first (bench copies with the kit's mm_ok = 0 outside one block, tt): the vbcm replica 2.34 mV, the core 0.59, the CMFB's capacitors and switches 0.07, the references 0.07 mV; three attempts on the replica at its current, none kept (W and L scaled in one device; stacks of the core's unit fingers; stacks of the tail and CMFB-sink copies only: sigma 1.26 mV) (docs/notes.md, "The output CM at three sigma"); `offset` prints the signed output CM at the end of the warm-up (cm_offset_mv); rows cm_offset_sigma (sigma of 30, 1.2 mV) and cm_offset (every draw within 3.5 mV) as stretch rows, printed and gating nothing until the replica meets them; the replica billed at 160 uA (cir/bias.sp) | CI run of 2873786: cm_offset_sigma 1.963 mV, cm_offset -4.78 mV worst (tt sample 7), 5 of 30 outside 3.5 mV: missed, on `signoff/pending` (cm-offset-sigma, cm-offset-draws); every warm-up check passed (the gain runs' output CM 4.95 mV at worst, slow sample 7); other seeds (offset, 10 draws at slow_cold and fast, before the wells' merge): seed 11 -3.50 to +3.46 mV, seed 12 -5.70 to +4.61 mV, seed 13 -2.38 to +3.32 mV. No current added (power unchanged by it); the remaining lever, current in the replica's N copies, is recorded against power-budget-5v5 |
 | H4 | each whole-stage run paid 15 warm-up periods and a 400 ns AC hold: 430 run-minutes on a loaded machine, 3 to 3.5 h at 2 cores | the warm-up written once (benches/gen_stim.py `WARM` = 6, with the top plates started at their hold value so that the first ph1 puts no charge on vcm_in), followed by every deck, check and post script; the AC benches' hold 150 ns; `settle` restarted 1.1 periods before its first step; decks save what they read (docs/notes.md, "The warm-up cut from 15 periods to 6", "What the 6-period warm-up leaves"); side by side, old (2ca6cd7) and new, one core each, started together (section "The CI run") | Side by side at tt (old 2ca6cd7, new 2873786, one core each, after the CI run): 143.6 against 210.9 run-minutes over CI's run counts, a ratio of 0.681 against the target of 0.5: not met (settle 0.59, gain 0.60, offset 0.53, loop 0.56, noise 0.49, sh 0.75, model 0.83, sfdr 0.89, powerup 0.98); on `signoff/pending` (ci-run-minutes). CI run of 2873786: 156.2 run-minutes against 218.7 (3c95172, an earlier session's run), 23.8 min on 8 cores. Figures moved by the shorter warm-up: sfdr_dbc 102.09 dBc worst (slow; was 104.41: the output CM's slow tail still decaying in the records, docs/notes.md), the settle and sh CM rows by tenths of a mV; the others within their draws' change (H2) |
 | H5 | claims the files did not keep | docs/blocks.md: Cr 0.35 pF a side as built; cir/bias.sp and docs/blocks.md: the replica 160 uA (110 uA in its feeds, 50 uA in the vgr copy); the datasheet names netcheck's pairs (lsp/lsn and the core's share of the top plates, inp/inn, now in them; the sampler's share, not drawn, not checked); README: the booster rows' wiring now includes lsp, lsn and tl with boost_n's wells; benches/boost.sp: the skew from boost_p's cross device as drawn (4.4u/4.7u) | read in the files at 2873786 |
+| I1 | documents left out the next stage's capture deadline and the input bootstrap's device voltages, and called the replica's S5 a CMOS switch | docs/datasheet.md: Features, Pins, Load; docs/blocks.md, "Next stage (bench replica)" | documents only, no run |
 
 ## The CI run
 `.ci/run` on a clean clone of commit 2873786 (in a folder beside ../shared, so that signoff
