@@ -84,5 +84,6 @@ The bench's replica (benches/inc/nextstage.sp), not a block. Each output drives 
 cap_cmim through S5, an NMOS closed in ph2 whose gate is bootstrapped as S1's, with a
 charge-compensation NMOS on that plate; the sample is taken on the capacitor's other
 (bottom) plate by an NMOS switch to vss that opens at ph2's fall, before S5 and S3 open.
-With a CMOS S5 the capture missed its 1 LSB at slow_cold (1.21 LSB; docs/notes.md, "The
-next stage's capture carried a gain error at slow_cold").
+With a CMOS S5 the capture missed its 1 LSB at slow_cold (`sh` at slow_cold, schematic,
+read in the charge form: 1.21 LSB; docs/notes.md, "The next stage's capture carried a gain
+error at slow_cold").

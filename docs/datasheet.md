@@ -83,7 +83,7 @@ is no bias or reference pin.
 | Sample rate | 10 MS/s | 100 ns period |
 | Phases | ph1 1 to 48 ns, ph2 51 to 98 ns of each period; 3 ns non-overlap; 0.2 ns edges through 100 ohm (as the benches drive them) | ph1 must not overlap ph2; the benches start with the supply up in a first ph2 (the stage in its hold state, its bootstrap capacitors charged), and read their figures only when, after 6 warm-up periods (`WARM`, benches/gen_stim.py), the top plates' common mode is within 10 mV of vcm_in's DC value and the output CM within 5 mV of vocm (docs/benches.md, "Warm-up check") |
 | Source impedance | 1 kohm a side | the sampling time constant is about 1 ns against 47 ns of ph1 |
-| Load | 2 pF a side, sampled on its bottom plate at ph2's fall (the benches' replica, benches/inc/nextstage.sp: the bottom plate's NMOS switch to vss opens at the fall, and S5, the bootstrapped NMOS from the output to the capacitor, after it) | reset to any level in ph1; a load reset to the opposite full scale is the worst 2 Vppd step. The output holds the sample only until S3 opens, 0.5 ns after ph2's fall at the earliest (S3's gates pass midswing 0.51 to 0.95 ns after the fall at fast and slow; the replica's bottom-plate switch opens 0.13 to 0.22 ns after it: dev deck, cir/sampler.sp). The next stage's bottom-plate switch must be off before S3 opens, which leaves its own clock buffers and skew about 0.3 ns beyond the replica's timing; a switch that opens after S3 takes the output as it leaves the hold, not the held sample |
+| Load | 2 pF a side, sampled on its bottom plate at ph2's fall (the benches' replica, benches/inc/nextstage.sp: the bottom plate's NMOS switch to vss opens at the fall, and S5, the bootstrapped NMOS from the output to the capacitor, after it) | reset to any level in ph1; a load reset to the opposite full scale is the worst 2 Vppd step. The output holds the sample only until S3 opens, 0.5 ns after ph2's fall at the earliest (S3's gates pass midswing 0.51 to 0.95 ns after the fall at fast and slow; the replica's bottom-plate switch opens 0.13 to 0.22 ns after it: the sampler's dev deck with the replica, schematic, figures kept in cir/sampler.sp). The next stage's bottom-plate switch must be off before S3 opens, which leaves its own clock buffers and skew about 0.3 ns beyond the replica's timing; a switch that opens after S3 takes the output as it leaves the hold, not the held sample |
 
 ## Figures
 Every row of the specification and of the project, copied from the CI run's

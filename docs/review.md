@@ -5,8 +5,7 @@ D1 to D14), of the second review of the plan (cases R1 to R4), of the review of 
 stage (E1 to E5), of the review of the signed-off stage (F1 to F5) and of the review of the
 plan's revision 3 where this work answers it (G1, G4, G5; G2 and G3 concern the modes,
 not built yet), of the review of the swing and headroom revision (H1 to H5) and of a review
-of the documents (I1), naming the
-bench, test or recorded run that answers it and its latest result. Every result names its run and its view. The kinds of run:
+of the documents (I1), naming the bench, test or recorded run that answers it and its latest result. Every result names its run and its view. The kinds of run:
 - "CI run": `.ci/run` on a clean clone (section "The CI run" below), its `signoff run
   signoff/spolt.toml`. Its view is the extracted core: `spolt_core` is Magic's
   capacitance-only extraction of the drawn core with its fingers joined (`make extract`),
